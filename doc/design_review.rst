@@ -1,0 +1,131 @@
+Design review
+=============
+
+This table is our record of the review findings against the Edder plan. Each
+row gives the case that fails, its severity, the fix we took or the reason we
+took none, and the test or run that covers it. Severity is judged by what would
+ship wrong if the fix were missed. High means a cell or view that is wrong in a
+block, medium a figure that is wrong or goes unchecked, and low a cost in
+schedule or CI time. Where the covering test or run is not built yet, the row
+names the ``signoff/pending`` entry that stands for it until then.
+
+First review
+------------
+
+Rows 1 to 10 come from the design review of the first plan, which read the
+requirements and the plan for ordinary operation, for limits and errors, and
+for budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The paper's S10T does not restore at 1.2 V.
+     - Paper sizing over the 57-vector walk gives 4 wrong vectors at tt 27 C and 29 at ss -40 C 1.08 V.
+     - high
+     - Every pass-transistor cell restores its steering node and outputs inside. The paper-exact core stays a study variant.
+     - ``edder:logic:*``, ``edder:spec:*``, ``library:cell:FAS10_1`` and ``study:sizing``
+   * - 2
+     - The LEF left inner Metal2 without OBS.
+     - A cell with inner Metal2 gets OBS on Metal1 only, so signoff ``lef`` fails and the router can cross it.
+     - high
+     - OBS over every routing and cut layer the cell draws, and no inner Metal2 on a track a pin needs.
+     - Signoff ``lef`` and ``tests/test_views.py``
+   * - 3
+     - Characterisation ran outside CI, and its run count did not fit.
+     - One ``when`` per side state on 7 x 7 grids needs about 52,000 transients (22 core-hours).
+     - medium
+     - One ngspice process per cell and corner in CI, a 5 x 5 grid, one transient per point, and ``rebuilt`` on lib/.
+     - Stage times from ``.ci/run``, ``edder:arcs:*``, ``edder:rebuilt:*`` and ``library:view:liberty``
+   * - 4
+     - CI went over its 60-minute budget on 2 cores.
+     - Bench at 8 loads, spec rows, arcs and two block flows tally about 215 core-minutes against 120.
+     - low
+     - CI runs the bench at 20 fF only. The load and PVT sweeps and the kit-only block run outside CI.
+     - Stage times from ``.ci/run``, with later stages under ``edder:spec:*`` and ``mult8:*``
+   * - 5
+     - FA_1's locked restore figure had no nodes to measure.
+     - The mirror adder has no pass-transistor node, so ``fa_1.restore_margin_v`` crashes or passes vacuously.
+     - medium
+     - Restore nodes per cell in the topology table (carry-bar and sum-bar for FA_1). An empty list is an error.
+     - ``tests/test_topology.py`` for the table. FA_1_restore_m40C stays under ``edder:spec:*`` until FA_1 is built.
+   * - 6
+     - Heavy loads do not settle within a 2.5 ns vector.
+     - A paper-sized buffer into 500 fF takes about 6 ns (tt) to 9 ns (ss) to reach 50%.
+     - medium
+     - An unsettled output fails the measurement, and the sweep takes longer vectors at that load and reports the frequency.
+     - ``study:loads`` and ``edder:spec:*``
+   * - 7
+     - Area bars sat below the kit's own cell widths.
+     - XOR2_1 at the kit's 8 sites is 14.5152 um², over a 14.515 bar. HA_1's bar left 10 sites for at least 8 columns.
+     - low
+     - Bars in whole sites plus 0.001 um² of rounding. XOR and HA_1 bars at the kit's size, FAS10_1 and FA9_1 at 22 sites.
+     - Signoff ``goals`` for XOR2_1.area_um2 and XNOR2_1.area_um2, and ``edder:goals:*`` for the rest
+   * - 8
+     - A central cell that misses a cold row would hold back the second group for good.
+     - FAS10_1 fails the locked ss -40 C 1.08 V rows, and a gate of "every check first" never opens.
+     - low
+     - The gate is the drawn, extracted and view checks plus routing. A miss goes on pending with its margin, and blocks release.
+     - ``signoff/pending``, where ``edder:spec:*`` stands until the margin is measured
+   * - 9
+     - The XNOR-cut fault would crash the Table I test.
+     - The cut fails LVS, so extraction can lose the steering node's name or float a gate.
+     - medium
+     - The fault is registered to fail ``lvs``, and the Table I test reports a missing node apart from a wrong row.
+     - ``fault:fas10_xnor_cut``, ``edder:faults:*`` and ``study:table1``
+   * - 10
+     - Issues were too large, and sizing came after characterisation.
+     - Step 1 held seven pieces of work, and sizing after characterisation means characterising twice.
+     - low
+     - Issues of about three hours, with sizing on the schematic before characterisation.
+     - Order of work in *Edder architecture*, section 9, and ``study:sizing``
+
+Second review
+-------------
+
+Rows 11 to 14 come from an outside reading of the plan and the specification.
+The cases were found by reading, and nothing was simulated for them when they
+were filed, so their voltages and delays are estimates until a testbench
+measures them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 11
+     - The 4T XNOR core of FAS10_1 cannot meet its slow cold restore row.
+     - At ss -40 C 1.08 V with B=C=1 only NMOS devices drive the node, to about 0.53 V. No inverter on it trips at 0.43 V with margin, and a keeper acts only after the trip.
+     - high
+     - Drive the steering node to both rails in every state (for example a transmission-gate XNOR and an in-cell inverter). The 4T core stays a study variant, and FA9_1 is treated likewise.
+     - Not built yet. ``library:cell:FAS10_1`` and ``edder:spec:*``, taken with the FAS10_1 work
+   * - 12
+     - Ideal sources hide failures where an input feeds an internal node through source or drain.
+     - The 3T XOR of FA9_1 at inputs 1 and 0 reaches 0.86 V from an ideal source but 0.72 V from a PMOS-sized driver (threshold 0.70 V).
+     - high
+     - Benches and characterisation drive each such input through the weakest driver a block may use.
+     - XOR2_1 and XNOR2_1 inputs drive gates only, and the XOR study report in reports/ runs each candidate from ideal sources and through sg13g2_inv_1. The rest under ``edder:spec:*`` and ``library:view:liberty``
+   * - 13
+     - Liberty that keeps only the slowest side state makes fast-corner hold checks optimistic.
+     - A to SUM takes 60 ps with B=CI=0 and 90 ps with B=CI=1, so one 90 ps arc hides -20 ps of hold slack.
+     - high
+     - One arc per side state, each with its own ``when``. This replaces the grouping by sense in row 3.
+     - Not built yet. ``library:view:liberty`` and ``edder:arcs:*``
+   * - 14
+     - Power and leakage counted from VDD alone miss current drawn through input pins.
+     - The 3T XOR held at A=1, B=0 carries a steady current from pin A to VSS.
+     - medium
+     - Sum the energy from VDD and every input source, and put steady input-pin current into each state's leakage.
+     - Not built yet. ``study:levels``, ``study:kit_compare`` and ``library:view:liberty``

@@ -1,0 +1,733 @@
+"""Placement, routing and drawing of one single-height cell.
+
+Devices sit in columns on one PMOS row and one NMOS row with a shared poly line per column. Diffusion contacts
+sit on fixed levels away from the channel, gate contacts in the channel, and a maze router joins the terminals
+of each net in Metal1 on a grid of those columns and levels. Every spacing, width and enclosure comes from the
+rule table; the numbers here are template choices (rails, anchors) and the kit's site and track pitches.
+"""
+
+import itertools
+import math
+from dataclasses import dataclass, field
+from heapq import heappop, heappush
+from pathlib import Path
+
+from .topology import Cell
+
+RAILS = ("VDD", "VSS")
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def nm(value_um: float) -> int:
+    return int(round(value_um * 1000))
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def gap(self, other: "Rect") -> float:
+        dx = max(0, other.x0 - self.x1, self.x0 - other.x1)
+        dy = max(0, other.y0 - self.y1, self.y0 - other.y1)
+        return math.hypot(dx, dy)
+
+    def overlaps(self, other: "Rect") -> bool:
+        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
+
+    def grow(self, dx: int, dy: int | None = None) -> "Rect":
+        dy = dx if dy is None else dy
+        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    @property
+    def area(self) -> int:
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+
+def box(cx: int, cy: int, half_x: int, half_y: int) -> Rect:
+    return Rect(cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+
+
+@dataclass
+class Template:
+    """Row geometry: the kit's site and tracks, the rule table, and our anchors."""
+
+    rules: dict[str, int]
+    site_nm: int
+    row_nm: int
+    track_nm: int
+    m2_pitch_nm: int
+    rail_half_nm: int = 220
+    gate_level_nm: int = 1700
+
+    @property
+    def tap_half(self) -> int:
+        return self.rules["Cnt.a"] // 2 + self.rules["Cnt.c"]
+
+    @property
+    def n_top(self) -> int:
+        # room for the gate contact and Cnt.e below it
+        return self.gate_level_nm - self.rules["Cnt.a"] // 2 - self.rules["Cnt.e"] - 70
+
+    @property
+    def p_bottom(self) -> int:
+        # NWell encloses P+ Activ by NW.c and keeps NW.d from the NMOS Activ
+        return self.n_top + self.rules["NW.c"] + self.rules["NW.d"]
+
+    @property
+    def n_floor(self) -> int:
+        return self.tap_half + self.rules["pSD.c1"] + self.rules["pSD.j"]
+
+    @property
+    def p_ceiling(self) -> int:
+        return self.row_nm - self.tap_half - self.rules["pSD.d1"] - self.rules["pSD.i"]
+
+    @property
+    def contact_pitch(self) -> int:
+        return self.rules["Cnt.a"] + self.rules["Cnt.b"]
+
+    @property
+    def gate_to_contact(self) -> int:
+        # gate centre to diffusion contact centre
+        return self.rules["Gat.a"] // 2 + self.rules["Cnt.f"] + self.rules["Cnt.a"] // 2
+
+    @property
+    def pad_half(self) -> int:
+        return self.rules["Cnt.a"] // 2 + self.rules["Cnt.d"]
+
+    def levels(self) -> list[int]:
+        low = self.rail_half_nm + self.rules["M1.b"] + self.rules["M1.a"] // 2
+        high = self.row_nm - low
+        return [y for y in range(0, self.row_nm, self.track_nm) if low <= y <= high]
+
+
+def template(rules_um: dict[str, float]) -> Template:
+    from .kit import core_site, track_pitches
+    rules = {name: nm(value) for name, value in rules_um.items()}
+    site, row = core_site()
+    m1_pitch, m2_pitch = track_pitches()
+    return Template(rules, site, row, m1_pitch, m2_pitch)
+
+
+@dataclass
+class Column:
+    x: int = 0
+    gate: str | None = None
+    p_device: object = None
+    n_device: object = None
+    pad_x: int = 0
+
+
+@dataclass
+class Drawn:
+    """The shapes of one cell, by layer, in nm."""
+
+    name: str
+    width: int
+    height: int
+    layers: dict[str, list[Rect]] = field(default_factory=dict)
+    metal: dict[str, list[Rect]] = field(default_factory=dict)      # Metal1 by net
+    upper: dict[str, list[tuple[Rect, str]]] = field(default_factory=dict)   # Via1 and Metal2
+    pins: dict[str, Rect] = field(default_factory=dict)             # one access pad per signal port
+    labels: dict[str, tuple[int, int]] = field(default_factory=dict)
+
+    def add(self, layer: str, rect: Rect) -> None:
+        self.layers.setdefault(layer, []).append(rect)
+
+
+# placement
+
+def _orient(devices, row_name, cell_name):
+    """Left and right diffusion nets of each device so that neighbours share a net."""
+    sides = [None] * len(devices)
+    index = 0
+    while index < len(devices):
+        if devices[index] is None:
+            index += 1
+            continue
+        stop = index
+        while stop < len(devices) and devices[stop] is not None:
+            stop += 1
+        segment = devices[index:stop]
+        for first in ((segment[0].source, segment[0].drain), (segment[0].drain, segment[0].source)):
+            chosen = [first]
+            for device in segment[1:]:
+                left = chosen[-1][1]
+                if device.source == left:
+                    chosen.append((device.source, device.drain))
+                elif device.drain == left:
+                    chosen.append((device.drain, device.source))
+                else:
+                    break
+            if len(chosen) == len(segment):
+                sides[index:stop] = chosen
+                break
+        else:
+            raise LayoutError(f"{cell_name}: {row_name} row: {[d.name for d in segment]} cannot share diffusion "
+                              f"in this order")
+        index = stop
+    return sides
+
+
+def _parse_order(order, by_name):
+    columns, breaks = [], []
+    pending_break = False
+    for entry in order:
+        if entry == "|":
+            pending_break = True
+            continue
+        columns.append(None if entry == "-" else by_name[entry])
+        breaks.append(pending_break)
+        pending_break = False
+    return columns, breaks
+
+
+def place(cell: Cell, tech: Template):
+    by_name = {device.name: device for device in cell.devices}
+    p_devices, p_breaks = _parse_order(cell.p_order, by_name)
+    n_devices, n_breaks = _parse_order(cell.n_order, by_name)
+    if len(p_devices) != len(n_devices):
+        raise LayoutError(f"{cell.name}: p_order has {len(p_devices)} columns and n_order {len(n_devices)}")
+
+    columns = []
+    for p_device, n_device in zip(p_devices, n_devices):
+        gates = {device.gate for device in (p_device, n_device) if device is not None}
+        if len(gates) != 1:
+            raise LayoutError(f"{cell.name}: a column holds gates {sorted(gates)}; one gate net per column")
+        columns.append(Column(gate=gates.pop(), p_device=p_device, n_device=n_device))
+
+    rows = {}
+    for row_name, devices, breaks in (("p", p_devices, p_breaks), ("n", n_devices, n_breaks)):
+        chain = []
+        for device, broken in zip(devices, breaks):
+            if broken or device is None:
+                chain.append("break")
+            if device is not None:
+                chain.append(device)
+        sides_all = _orient([d if d != "break" else None for d in chain], row_name, cell.name)
+        sides = []
+        for device, side in zip(chain, sides_all):
+            if device == "break":
+                continue
+            sides.append(side)
+        rows[row_name] = sides
+
+    # column pitch: contacted gap, bare gap, or diffusion break, worst of both rows
+    rules = tech.rules
+    contacted = 2 * tech.gate_to_contact
+    bare = max(rules["Gat.a"] + rules["Gat.b"], 2 * tech.pad_half + rules["Gat.b"])
+    end = tech.gate_to_contact + rules["Cnt.a"] // 2 + rules["Cnt.c"]
+    broken = 2 * end + rules["Act.b"]
+
+    def row_pitch(devices, breaks, sides, index):
+        left, right = devices[index - 1], devices[index]
+        if left is None or right is None:
+            return 0 if (left is None and right is None) else end + rules["Act.b"] // 2
+        if breaks[index]:
+            return broken
+        net = sides[index][0]
+        return contacted if _needs_contact(net, cell, right, left) else bare
+
+    p_sides = _column_sides(p_devices, rows["p"])
+    n_sides = _column_sides(n_devices, rows["n"])
+    x = 0
+    for index, column in enumerate(columns):
+        if index:
+            pitch = max(row_pitch(p_devices, p_breaks, p_sides, index),
+                        row_pitch(n_devices, n_breaks, n_sides, index), bare)
+            x += pitch
+        column.x = x
+    margin = end + rules["Act.b"] // 2
+    span = columns[-1].x + 2 * margin
+    sites = math.ceil(span / tech.site_nm)
+    width = sites * tech.site_nm
+    shift = (width - columns[-1].x) // 2
+    shift -= shift % 5
+    for column in columns:
+        column.x += shift
+    return columns, p_sides, n_sides, p_breaks, n_breaks, width
+
+
+def _column_sides(devices, sides):
+    out, it = [], iter(sides)
+    for device in devices:
+        out.append(next(it) if device is not None else None)
+    return out
+
+
+def _needs_contact(net, cell, right, left) -> bool:
+    """A diffusion net between two devices needs a contact unless it joins only those two."""
+    if net in RAILS or net in cell.ports:
+        return True
+    users = 0
+    for device in cell.devices:
+        users += (device.drain == net) + (device.source == net)
+        if device.gate == net:
+            return True
+    return users > 2
+
+
+# drawing of devices and terminals
+
+@dataclass
+class Terminal:
+    net: str
+    shape: Rect
+    kind: str          # strip, pad, rail
+
+
+def draw_devices(cell: Cell, tech: Template, columns, p_sides, n_sides, p_breaks, n_breaks, width):
+    rules = tech.rules
+    drawn = Drawn(cell.name, width, tech.row_nm)
+    terminals: list[Terminal] = []
+    half_gate = rules["Gat.a"] // 2
+    end = tech.gate_to_contact + rules["Cnt.a"] // 2 + rules["Cnt.c"]
+
+    def device_span(row, device):
+        # anchored at the rails, so that narrow devices leave the levels next to the channel free
+        if row == "n":
+            top = tech.n_floor + device.width_nm
+            if top > tech.n_top:
+                raise LayoutError(f"{cell.name}: {device.name} at {device.width_nm} nm does not fit the NMOS row")
+            return tech.n_floor, top
+        bottom = tech.p_ceiling - device.width_nm
+        if bottom < tech.p_bottom:
+            raise LayoutError(f"{cell.name}: {device.name} at {device.width_nm} nm does not fit the PMOS row")
+        return bottom, tech.p_ceiling
+
+    for row, sides, breaks in (("p", p_sides, p_breaks), ("n", n_sides, n_breaks)):
+        devices = [column.p_device if row == "p" else column.n_device for column in columns]
+        for index, device in enumerate(devices):
+            if device is None:
+                continue
+            y0, y1 = device_span(row, device)
+            x = columns[index].x
+            left_shared = index > 0 and devices[index - 1] is not None and not breaks[index]
+            right_shared = (index + 1 < len(devices) and devices[index + 1] is not None
+                            and not breaks[index + 1])
+            left = (columns[index - 1].x + x) // 2 if left_shared else x - end
+            right = (columns[index + 1].x + x) // 2 if right_shared else x + end
+            # a wider device keeps Act.c of its own width past the gate before the step down
+            reach = half_gate + rules["Act.c"]
+            if left_shared and devices[index - 1].width_nm < device.width_nm:
+                left = min(left, x - reach)
+            if right_shared and devices[index + 1].width_nm < device.width_nm:
+                right = max(right, x + reach)
+            drawn.add("Activ", Rect(left, y0, right, y1))
+            if row == "p":
+                drawn.add("pSD_gate", Rect(x - half_gate, y0, x + half_gate, y1))
+
+            # contacts: left end, and the gap to the right
+            gaps = []
+            if not left_shared:
+                gaps.append((x - tech.gate_to_contact, sides[index][0], (y0, y1)))
+            if right_shared:
+                other = devices[index + 1]
+                o0, o1 = device_span(row, other)
+                net = sides[index][1]
+                if _needs_contact(net, cell, device, other):
+                    gaps.append(((columns[index + 1].x + x) // 2, net, (max(y0, o0), min(y1, o1))))
+            else:
+                gaps.append((x + tech.gate_to_contact, sides[index][1], (y0, y1)))
+            for gx, net, span in gaps:
+                terminals.append(_contact_strip(drawn, tech, row, gx, net, span))
+
+    # poly: one line per column, a contact pad in the channel
+    for column in columns:
+        spans = []
+        for row, device in (("p", column.p_device), ("n", column.n_device)):
+            if device is not None:
+                spans.append(device_span(row, device))
+        bottom = min(span[0] for span in spans) - rules["Gat.c"]
+        top = max(span[1] for span in spans) + rules["Gat.c"]
+        bottom = min(bottom, tech.gate_level_nm - tech.pad_half)
+        top = max(top, tech.gate_level_nm + tech.pad_half)
+        drawn.add("GatPoly", Rect(column.x - half_gate, bottom, column.x + half_gate, top))
+    return drawn, terminals
+
+
+def _contact_strip(drawn, tech, row, x, net, span):
+    rules = tech.rules
+    cont = rules["Cnt.a"]
+    enclosure = rules["Cnt.c"]
+    low, high = span[0] + enclosure + cont // 2, span[1] - enclosure - cont // 2
+    if high < low:
+        raise LayoutError(f"{drawn.name}: a {row} diffusion of {span[1] - span[0]} nm holds no contact")
+    # contacts on the track levels that fit, else one in the middle
+    levels = [y for y in tech.levels() if low <= y <= high]
+    if row == "n":
+        levels = [y for y in levels if y <= tech.n_top]
+    else:
+        levels = [y for y in levels if y > tech.gate_level_nm + tech.track_nm]
+    centres = levels or [((low + high) // 2) // 5 * 5]
+    for y in centres:
+        drawn.add("Cont", box(x, y, cont // 2, cont // 2))
+    endcap = rules["M1.c1"]
+    strip = Rect(x - cont // 2, min(centres) - cont // 2 - endcap, x + cont // 2, max(centres) + cont // 2 + endcap)
+    if net in RAILS:
+        if net == "VDD":
+            strip = Rect(strip.x0, strip.y0, strip.x1, tech.row_nm)
+        else:
+            strip = Rect(strip.x0, 0, strip.x1, strip.y1)
+    return Terminal(net, strip, "rail" if net in RAILS else "strip")
+
+
+# routing
+
+class Router:
+    """Maze router on Metal1 and Metal2 over a grid of columns and levels; Metal2 and Via1 cost more."""
+
+    def __init__(self, tech: Template, width: int, fixed: list[tuple[str, Rect, str]], xs, ys):
+        self.tech = tech
+        self.width = width
+        self.shapes = list(fixed)
+        self.keep: list[tuple[Rect, str]] = []
+        self.xs = sorted(set(xs))
+        self.ys = sorted(set(ys))
+        rules = tech.rules
+        self.half = {"M1": rules["M1.a"] // 2, "M2": rules["M2.a"] // 2}
+        self.space = {"M1": rules["M1.b"], "M2": rules["M2.b"], "V1": rules["V1.b"]}
+        self.via_half = rules["V1.a"] // 2
+        self.via_m1 = (self.via_half + rules["V1.c1"], self.via_half + rules["V1.c"])
+        self.via_m2 = (self.via_half + rules["M2.c"], self.via_half + rules["M2.c1"])
+        self.cost = {"M1": 1, "M2": 3}
+        self.via_cost = 4 * tech.track_nm
+
+    def legal(self, layer: str, rect: Rect, net: str) -> bool:
+        edge = self.space["M2" if layer == "M2" else "M1"] // 2
+        if layer != "V1" and (rect.x0 < edge or rect.x1 > self.width - edge):
+            return False
+        for other_layer, shape, owner in self.shapes:
+            if other_layer != layer:
+                continue
+            if layer == "V1":
+                if shape != rect and rect.gap(shape) < self.space["V1"]:
+                    return False
+            elif owner != net and rect.gap(shape) < self.space[layer]:
+                return False
+        if layer == "M2":
+            for shape, owner in self.keep:
+                if owner != net and rect.gap(shape) < self.space["M2"]:
+                    return False
+        return True
+
+    def via_shapes(self, x, y):
+        return [("V1", box(x, y, self.via_half, self.via_half)),
+                ("M1", box(x, y, *self.via_m1)),
+                ("M2", box(x, y, *self.via_m2))]
+
+    def segment(self, layer, a, b) -> Rect:
+        (x0, y0), (x1, y1) = a, b
+        half = self.half[layer]
+        return Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def point(self, node):
+        return self.xs[node[0]], self.ys[node[1]]
+
+    def layer(self, node) -> str:
+        return "M1" if node[2] == 0 else "M2"
+
+    def step_shapes(self, a, b):
+        if a[2] != b[2]:
+            return self.via_shapes(*self.point(a))
+        layer = self.layer(a)
+        return [(layer, self.segment(layer, self.point(a), self.point(b)))]
+
+    def neighbours(self, node):
+        ix, iy, z = node
+        for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            jx, jy = ix + dx, iy + dy
+            if 0 <= jx < len(self.xs) and 0 <= jy < len(self.ys):
+                yield (jx, jy, z)
+        yield (ix, iy, 1 - z)
+
+    def route(self, net: str, groups: list[set], optional: list | None = None):
+        """Join every group of Metal1 nodes; then, if given, reach one node of optional (a pin spot)."""
+        tree = set(groups[0])
+        targets_list = [set(group) for group in groups[1:]] + ([set(optional)] if optional else [])
+        paths = []
+        while targets_list:
+            targets = set().union(*targets_list)
+            path = self._search(net, tree, targets)
+            if path is None:
+                return None
+            paths.append(path)
+            tree.update(path)
+            for group in list(targets_list):
+                if path[-1] in group:
+                    targets_list.remove(group)
+                    tree.update(group)
+                    break
+            if len(path) == 1:
+                self.shapes.append(("M1", self.segment("M1", self.point(path[0]), self.point(path[0])), net))
+            for a, b in zip(path, path[1:]):
+                for layer, rect in self.step_shapes(a, b):
+                    self.shapes.append((layer, rect, net))
+        return paths
+
+    def _search(self, net, sources, targets):
+        best = {}
+        heap = []
+        count = itertools.count()
+        for node in sorted(sources):
+            if self.legal("M1", self.segment("M1", self.point(node), self.point(node)), net):
+                best[(node, None)] = 0
+                heappush(heap, (0, next(count), node, None, (node,)))
+        bend = 2 * self.tech.track_nm
+        while heap:
+            cost, _, node, direction, path = heappop(heap)
+            if node in targets:
+                return list(path)
+            if best.get((node, direction), math.inf) < cost:
+                continue
+            for following in self.neighbours(node):
+                if not all(self.legal(layer, rect, net) for layer, rect in self.step_shapes(node, following)):
+                    continue
+                if following[2] != node[2]:
+                    step, extra = None, self.via_cost
+                else:
+                    step = (following[0] - node[0], following[1] - node[1])
+                    a, b = self.point(node), self.point(following)
+                    extra = (abs(a[0] - b[0]) + abs(a[1] - b[1])) * self.cost[self.layer(node)]
+                    if direction is not None and step != direction:
+                        extra += bend
+                total = cost + extra
+                if total < best.get((following, step), math.inf):
+                    best[(following, step)] = total
+                    heappush(heap, (total, next(count), following, step, path + (following,)))
+        return None
+
+
+def _nodes_in(router: Router, rect: Rect) -> set:
+    nodes = set()
+    for ix, x in enumerate(router.xs):
+        if rect.x0 <= x <= rect.x1:
+            for iy, y in enumerate(router.ys):
+                if rect.y0 <= y <= rect.y1:
+                    nodes.add((ix, iy, 0))
+    return nodes
+
+
+def _pad_options(tech: Template, columns):
+    """Each gate contact pad hangs left, sits centred, or hangs right of its poly line."""
+    shift = tech.pad_half - tech.rules["Gat.a"] // 2
+    return [(-shift, 0, shift) for _ in columns]
+
+
+def _pads_legal(tech: Template, columns, offsets) -> bool:
+    space = tech.rules["Gat.b"]
+    half = tech.pad_half
+    half_gate = tech.rules["Gat.a"] // 2
+    for (a, oa), (b, ob) in zip(zip(columns, offsets), zip(columns[1:], offsets[1:])):
+        pad_a = (a.x + oa - half, a.x + oa + half)
+        pad_b = (b.x + ob - half, b.x + ob + half)
+        if pad_b[0] - pad_a[1] < space:
+            return False
+        if (b.x - half_gate) - pad_a[1] < space or pad_b[0] - (a.x + half_gate) < space:
+            return False
+    return True
+
+
+def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int = 400):
+    rules = tech.rules
+    cont_half = rules["Cnt.a"] // 2
+    pad_m1 = (cont_half, cont_half + rules["M1.c1"])
+    via_pad = (rules["V1.a"] // 2 + rules["V1.c1"], rules["V1.a"] // 2 + rules["V1.c"])
+    levels = tech.levels()
+    pin_xs = [x for x in range(tech.m2_pitch_nm, width, tech.m2_pitch_nm)]
+    signal_ports = cell.inputs + cell.outputs
+
+    nets = sorted({t.net for t in terminals} | {c.gate for c in columns})
+    nets = [net for net in nets if net not in RAILS]
+    attempts = 0
+    failures = {}
+    options = _pad_options(tech, columns)
+    for offsets in itertools.product(*options):
+        if not _pads_legal(tech, columns, offsets):
+            continue
+        pads = []
+        for column, offset in zip(columns, offsets):
+            column.pad_x = column.x + offset
+            pads.append(Terminal(column.gate, box(column.pad_x, tech.gate_level_nm, *pad_m1), "pad"))
+        fixed = [("M1", t.shape, t.net) for t in terminals + pads]
+        rails = [("M1", Rect(0, -tech.rail_half_nm, width, tech.rail_half_nm), "VSS"),
+                 ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
+        xs = [c.x for c in columns] + [c.pad_x for c in columns] + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs
+        ys = levels + [tech.gate_level_nm] + [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
+        for order in _net_orders(nets, cell):
+            attempts += 1
+            if attempts > tries:
+                raise LayoutError(f"{cell.name}: no routing found in {tries} attempts (failed nets: {failures})")
+            router = Router(tech, width, fixed + rails, xs, ys)
+            pins = {}
+            ok = True
+            for net in order:
+                groups = [_nodes_in(router, t.shape) for t in terminals + pads if t.net == net]
+                groups = [g for g in groups if g]
+                if len(groups) < len([t for t in terminals + pads if t.net == net]):
+                    ok = False
+                    break
+                spots = None
+                if net in signal_ports:
+                    spots = [node for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm))
+                             if router.xs[node[0]] in pin_xs and router.ys[node[1]] in levels
+                             and router.legal("M1", box(*router.point(node), *via_pad), net)
+                             and router.legal("M2", _pin_column(router, node, tech), net)]
+                    if not spots:
+                        ok = False
+                        break
+                if len(groups) == 1 and not spots:
+                    continue
+                paths = router.route(net, groups or [set(spots)], spots if groups else None)
+                if paths is None:
+                    failures[net] = failures.get(net, 0) + 1
+                    ok = False
+                    break
+                if spots:
+                    end = _pin_spot(paths, groups, spots)
+                    pad = box(*router.point(end), *via_pad)
+                    router.shapes.append(("M1", pad, net))
+                    router.keep.append((_pin_column(router, end, tech), net))
+                    pins[net] = pad
+            if ok:
+                return router, pads, pins, offsets
+    raise LayoutError(f"{cell.name}: no routing found")
+
+
+def _pin_column(router, node, tech):
+    """The Metal2 track above a pin, which the block's router takes down to the pin's Via1."""
+    x, y = router.point(node)
+    half = tech.rules["M2.a"] // 2
+    return Rect(x - half, y - half, x + half, tech.row_nm)
+
+
+def _pin_spot(paths, groups, spots):
+    spots = set(spots)
+    for path in paths:
+        for node in path:
+            if node in spots:
+                return node
+    for group in groups:
+        for node in group:
+            if node in spots:
+                return node
+    raise LayoutError("pin spot lost")
+
+
+def _net_orders(nets, cell):
+    # busiest nets first, then the other orders
+    def weight(net):
+        return -sum(1 for d in cell.devices for n in (d.drain, d.source, d.gate) if n == net)
+    first = sorted(nets, key=weight)
+    yield first
+    for order in itertools.permutations(nets):
+        if list(order) != first:
+            yield list(order)
+
+
+def generate(cell: Cell, tech: Template) -> Drawn:
+    placed = place(cell, tech)
+    columns, p_sides, n_sides, p_breaks, n_breaks, width = placed
+    drawn, terminals = draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
+    router, pads, pins, offsets = route_cell(cell, tech, columns, terminals, width)
+    rules = tech.rules
+
+    # gate contacts and their poly pads
+    for column in columns:
+        drawn.add("Cont", box(column.pad_x, tech.gate_level_nm, rules["Cnt.a"] // 2, rules["Cnt.a"] // 2))
+        drawn.add("GatPoly", box(column.pad_x, tech.gate_level_nm, tech.pad_half, tech.pad_half))
+
+    # wells, implants, taps and rails
+    tap = tech.tap_half
+    drawn.add("Activ", Rect(0, -tap, width, tap))
+    drawn.add("Activ", Rect(0, tech.row_nm - tap, width, tech.row_nm + tap))
+    psd_tap = tap + rules["pSD.c1"]
+    drawn.add("pSD", Rect(-rules["pSD.c1"], -psd_tap, width + rules["pSD.c1"], psd_tap))
+    p_actives = [r for r in drawn.layers["Activ"] if r.y0 >= tech.p_bottom and r.y1 <= tech.p_ceiling]
+    low = min(r.x0 for r in p_actives) - rules["pSD.c"]
+    high = max(r.x1 for r in p_actives) + rules["pSD.c"]
+    drawn.add("pSD", Rect(min(0, low), tech.p_bottom - rules["pSD.i"], max(width, high),
+                          tech.row_nm - tap - rules["pSD.d1"]))
+    drawn.add("NWell", Rect(-rules["NW.e"], tech.p_bottom - rules["NW.c"], width + rules["NW.e"],
+                            tech.row_nm + tap + rules["NW.e"]))
+    half = rules["Cnt.a"] // 2
+    for x in range(tech.site_nm // 2, width, tech.site_nm):
+        drawn.add("Cont", box(x, 0, half, half))
+        drawn.add("Cont", box(x, tech.row_nm, half, half))
+    drawn.layers.pop("pSD_gate", None)
+
+    for layer_name, shape, net in router.shapes:
+        if layer_name == "M1":
+            drawn.metal.setdefault(net, []).append(shape)
+        else:
+            drawn.upper.setdefault(layer_name, []).append((shape, net))
+    drawn.pins = pins
+    for net, pad in pins.items():
+        drawn.labels[net] = ((pad.x0 + pad.x1) // 2, (pad.y0 + pad.y1) // 2)
+    drawn.labels["VDD"] = (width // 2, tech.row_nm)
+    drawn.labels["VSS"] = (width // 2, 0)
+    _fill_notches(drawn, rules)
+    _min_area(drawn, rules)
+    return drawn
+
+
+def _fill_notches(drawn: Drawn, rules) -> None:
+    """Close same-net gaps below M1.b: two pieces of one net that face each other closer than the
+    spacing rule form a notch, which the deck flags like a spacing fault."""
+    import klayout.db as db
+    grow = rules["M1.b"] // 2 + 5
+    others = {}
+    for net, shapes in drawn.metal.items():
+        region = db.Region()
+        for r in shapes:
+            region.insert(db.Box(r.x0, r.y0, r.x1, r.y1))
+        others[net] = region.merged()
+    for net in list(drawn.metal):
+        closed = others[net].sized(grow).sized(-grow)
+        added = closed - others[net]
+        if added.is_empty():
+            continue
+        foreign = db.Region()
+        for other, region in others.items():
+            if other != net:
+                foreign += region
+        if not (added.separation_check(foreign, rules["M1.b"]).is_empty()) or not (added & foreign).is_empty():
+            raise LayoutError(f"{drawn.name}: closing a notch of {net} would come too near another net")
+        for polygon in added.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            b = polygon.bbox()
+            drawn.metal[net].append(Rect(b.left, b.bottom, b.right, b.top))
+
+
+def _min_area(drawn: Drawn, rules) -> None:
+    """Grow a Metal1 piece below M1.d along its own column, up or down, where the spacing allows."""
+    import klayout.db as db
+    least = rules["M1.d"] * 1000   # M1.d is an area: um2 read as nm, times 1000 gives nm2
+    for net in list(drawn.metal):
+        region = db.Region()
+        for r in drawn.metal[net]:
+            region.insert(db.Box(r.x0, r.y0, r.x1, r.y1))
+        for polygon in region.merged().each():
+            if polygon.area() >= least:
+                continue
+            b = polygon.bbox()
+            grown = None
+            for step in range(5, 2000, 5):
+                for candidate in (Rect(b.left, b.bottom - step, b.right, b.top),
+                                  Rect(b.left, b.bottom, b.right, b.top + step)):
+                    if polygon.area() + (candidate.area - b.width() * b.height()) < least:
+                        continue
+                    if all(candidate.gap(r) >= rules["M1.b"] for other, rects in drawn.metal.items()
+                           if other != net for r in rects) and candidate.y0 >= -drawn.height and candidate.y1 <= 2 * drawn.height:
+                        grown = candidate
+                        break
+                if grown:
+                    break
+            if grown is None:
+                raise LayoutError(f"{drawn.name}: a piece of {net} has {polygon.area() / 1e6:.4f} um2 of Metal1, "
+                                  f"below M1.d, and cannot grow")
+            drawn.metal[net].append(grown)

@@ -1,0 +1,231 @@
+"""Topology table rows to sized transistor netlists."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "cells" / "topologies.toml"
+GRID_NM = 5
+
+
+class TopologyError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str            # nmos or pmos
+    drain: str
+    gate: str
+    source: str
+    group: str
+    stack: int = 1
+    width_nm: int = 0
+    floored: bool = False
+
+    @property
+    def model(self) -> str:
+        return "sg13_lv_nmos" if self.kind == "nmos" else "sg13_lv_pmos"
+
+    @property
+    def bulk(self) -> str:
+        return "VSS" if self.kind == "nmos" else "VDD"
+
+
+@dataclass
+class Topology:
+    inputs: list[str]
+    outputs: list[str]
+    function: dict[str, str]
+    devices: list[Device]
+
+
+@dataclass
+class Cell:
+    name: str
+    topology: str
+    inputs: list[str]
+    outputs: list[str]
+    function: dict[str, str]
+    devices: list[Device]
+    restore: list[str]
+    p_order: list[str]
+    n_order: list[str]
+    height: int = 1
+    drive: int = 1
+    comment: str = ""
+    length_nm: int = 130
+    floored: list[str] = field(default_factory=list)
+
+    @property
+    def ports(self) -> list[str]:
+        return self.inputs + self.outputs + ["VDD", "VSS"]
+
+    def nets(self) -> set[str]:
+        found = set()
+        for device in self.devices:
+            found.update((device.drain, device.gate, device.source))
+        return found
+
+
+def _mos(name, kind, drain, gate, source, group, stack=1):
+    return Device(name, kind, drain, gate, source, group, stack)
+
+
+def xor2_static() -> Topology:
+    # NOR2 then AOI21: Y = !(A & B | !(A | B))
+    devices = [
+        _mos("nor_n_a", "nmos", "nx", "A", "VSS", "core"),
+        _mos("nor_n_b", "nmos", "nx", "B", "VSS", "core"),
+        _mos("nor_p_a", "pmos", "p1", "A", "VDD", "core", 2),
+        _mos("nor_p_b", "pmos", "nx", "B", "p1", "core", 2),
+        _mos("aoi_n_a", "nmos", "Y", "A", "n1", "out", 2),
+        _mos("aoi_n_b", "nmos", "n1", "B", "VSS", "out", 2),
+        _mos("aoi_n_c", "nmos", "Y", "nx", "VSS", "out"),
+        _mos("aoi_p_a", "pmos", "m", "A", "VDD", "out", 2),
+        _mos("aoi_p_b", "pmos", "m", "B", "VDD", "out", 2),
+        _mos("aoi_p_c", "pmos", "Y", "nx", "m", "out", 2),
+    ]
+    return Topology(["A", "B"], ["Y"], {"Y": "A ^ B"}, devices)
+
+
+def xnor2_static() -> Topology:
+    # NAND2 then OAI21: Y = !((A | B) & !(A & B))
+    devices = [
+        _mos("nand_n_a", "nmos", "nd", "A", "q", "core", 2),
+        _mos("nand_n_b", "nmos", "q", "B", "VSS", "core", 2),
+        _mos("nand_p_a", "pmos", "nd", "A", "VDD", "core"),
+        _mos("nand_p_b", "pmos", "nd", "B", "VDD", "core"),
+        _mos("oai_n_c", "nmos", "Y", "nd", "k", "out", 2),
+        _mos("oai_n_a", "nmos", "k", "A", "VSS", "out", 2),
+        _mos("oai_n_b", "nmos", "k", "B", "VSS", "out", 2),
+        _mos("oai_p_a", "pmos", "Y", "A", "m", "out", 2),
+        _mos("oai_p_b", "pmos", "m", "B", "VDD", "out", 2),
+        _mos("oai_p_c", "pmos", "Y", "nd", "VDD", "out"),
+    ]
+    return Topology(["A", "B"], ["Y"], {"Y": "!(A ^ B)"}, devices)
+
+
+TOPOLOGIES = {
+    "xor2_static": xor2_static,
+    "xnor2_static": xnor2_static,
+}
+
+
+def base_width_nm(kind: str, rules: dict[str, float]) -> float:
+    """The paper's sizing rule: NMOS W = Lmin, PMOS W = 2 Lmin, NMOS clipped up to the least width."""
+    lmin = rules["Gat.a"] * 1000
+    if kind == "nmos":
+        return max(lmin, rules["Act.a"] * 1000)
+    return 2 * lmin
+
+
+def _round_up(value: float) -> int:
+    return int(math.ceil(round(value / GRID_NM, 6)) * GRID_NM)
+
+
+def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
+    for key in ("topology", "w", "p_order", "n_order", "restore"):
+        if key not in row:
+            raise TopologyError(f"{name}: the row has no '{key}'")
+    topology = row["topology"]
+    if topology not in TOPOLOGIES:
+        raise TopologyError(f"{name}: unknown topology '{topology}'")
+    shape = TOPOLOGIES[topology]()
+    multipliers = row["w"]
+    narrow = row.get("narrow", "floor")
+    if narrow != "floor":
+        raise TopologyError(f"{name}: narrow = '{narrow}' is not drawn; only 'floor' is")
+
+    least = rules["Act.a"] * 1000
+    contact = (rules["Cnt.a"] + 2 * rules["Cnt.c"]) * 1000
+    floored = []
+    for device in shape.devices:
+        if device.group not in multipliers:
+            raise TopologyError(f"{name}: no W multiplier for group '{device.group}' ({device.name})")
+        multiplier = multipliers[device.group]
+        if not isinstance(multiplier, (int, float)) or multiplier <= 0:
+            raise TopologyError(f"{name}: W multiplier of '{device.group}' must be a positive number")
+        width = multiplier * device.stack * base_width_nm(device.kind, rules)
+        if width < least - 1e-6:
+            raise TopologyError(
+                f"{name}: {device.name} would be {width / 1000:.3f} um wide, below the least width {least / 1000:.3f} um (Act.a)")
+        width = _round_up(width)
+        if width < contact:
+            width = _round_up(contact)
+            device.floored = True
+            floored.append(device.name)
+        device.width_nm = width
+
+    unused = set(multipliers) - {device.group for device in shape.devices}
+    if unused:
+        raise TopologyError(f"{name}: W groups {sorted(unused)} are used by no device")
+
+    restore = list(row["restore"])
+    if not restore:
+        raise TopologyError(f"{name}: the restore-node list is empty; every cell names the nodes that feed a restoring stage")
+    cell = Cell(name=name, topology=topology, inputs=shape.inputs, outputs=shape.outputs,
+                function=shape.function, devices=shape.devices, restore=restore,
+                p_order=list(row["p_order"]), n_order=list(row["n_order"]),
+                height=int(row.get("height", 1)), drive=int(row.get("drive", 1)),
+                length_nm=int(round(rules["Gat.a"] * 1000)), floored=floored)
+    internal = cell.nets() - set(cell.ports)
+    for node in restore:
+        if node not in internal:
+            raise TopologyError(f"{name}: restore node '{node}' is not an internal net of {topology}")
+    _check_order(cell)
+    return cell
+
+
+def _check_order(cell: Cell) -> None:
+    by_name = {device.name: device for device in cell.devices}
+    placed = []
+    for row_name, order, kind in (("p_order", cell.p_order, "pmos"), ("n_order", cell.n_order, "nmos")):
+        for entry in order:
+            if entry in ("|", "-"):
+                continue
+            if entry not in by_name:
+                raise TopologyError(f"{cell.name}: {row_name} names an unknown device '{entry}'")
+            if by_name[entry].kind != kind:
+                raise TopologyError(f"{cell.name}: {entry} is not a {kind} and cannot sit in {row_name}")
+            placed.append(entry)
+    missing = set(by_name) - set(placed)
+    if missing:
+        raise TopologyError(f"{cell.name}: devices {sorted(missing)} are in no row")
+    if len(placed) != len(set(placed)):
+        raise TopologyError(f"{cell.name}: a device is placed twice")
+
+
+def load(path: Path | None = None) -> dict[str, dict]:
+    path = Path(path) if path else TABLE
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    if not table:
+        raise TopologyError(f"{path}: no cells")
+    return table
+
+
+def build_all(rules: dict[str, float], path: Path | None = None, names=None) -> dict[str, Cell]:
+    table = load(path)
+    names = names or list(table)
+    cells = {}
+    for name in names:
+        if name not in table:
+            raise TopologyError(f"no row for {name} in the topology table")
+        cells[name] = build(name, table[name], rules)
+    return cells
+
+
+def cdl(cell: Cell) -> str:
+    lines = [f"* {cell.name}: written by edder from its topology row ({cell.topology}); do not edit",
+             f".SUBCKT {cell.name} {' '.join(cell.ports)}"]
+    pins = [f"{p}:I" for p in cell.inputs] + [f"{p}:O" for p in cell.outputs] + ["VDD:B", "VSS:B"]
+    lines.append("*.PININFO " + " ".join(pins))
+    for device in cell.devices:
+        lines.append(f"M{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                     f"w={device.width_nm / 1000:g}u l={cell.length_nm / 1000:g}u")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,119 @@
+"""GDS, LEF and CDL views of a generated cell."""
+
+from pathlib import Path
+
+import gdstk
+
+from .layers import layer
+from .layout import Drawn, Rect
+from .topology import Cell, cdl
+
+DRAWING = {
+    "Activ": "Activ.drawing",
+    "GatPoly": "GatPoly.drawing",
+    "Cont": "Cont.drawing",
+    "pSD": "pSD.drawing",
+    "NWell": "NWell.drawing",
+}
+UPPER = {"V1": "Via1.drawing", "M2": "Metal2.drawing"}
+LEF_LAYER = {"V1": "Via1", "M2": "Metal2"}
+
+
+def _rect(cell: gdstk.Cell, rect: Rect, name: str) -> None:
+    number, datatype = layer(name)
+    cell.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
+                             layer=number, datatype=datatype))
+
+
+def rails(drawn: Drawn, rail_half: int) -> dict[str, Rect]:
+    return {"VSS": Rect(0, -rail_half, drawn.width, rail_half),
+            "VDD": Rect(0, drawn.height - rail_half, drawn.width, drawn.height + rail_half)}
+
+
+def write_gds(drawn: Drawn, path: Path, rail_half: int) -> None:
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(drawn.name)
+    for name, rects in drawn.layers.items():
+        for rect in rects:
+            _rect(cell, rect, DRAWING[name])
+    for net, rects in drawn.metal.items():
+        for rect in rects:
+            _rect(cell, rect, "Metal1.drawing")
+    for name, shapes in drawn.upper.items():
+        for rect, net in shapes:
+            _rect(cell, rect, UPPER[name])
+    for net, rect in rails(drawn, rail_half).items():
+        _rect(cell, rect, "Metal1.drawing")
+        _rect(cell, rect, "Metal1.pin")
+    for net, rect in drawn.pins.items():
+        _rect(cell, rect, "Metal1.pin")
+    text_layer, text_type = layer("Metal1.text")
+    for net, (x, y) in drawn.labels.items():
+        cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=text_layer, texttype=text_type))
+    _rect(cell, Rect(0, 0, drawn.width, drawn.height), "prBoundary.boundary")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def _um(value: int) -> str:
+    return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def write_lef(cell: Cell, drawn: Drawn, path: Path, rail_half: int, site: str = "CoreSite") -> None:
+    lines = [f"# {cell.name}: written by edder from its generated layout; do not edit",
+             "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {cell.name}",
+             "  CLASS CORE ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {cell.name} 0 0 ;",
+             f"  SIZE {_um(drawn.width)} BY {_um(drawn.height)} ;",
+             "  SYMMETRY X Y ;",
+             f"  SITE {site} ;"]
+    power = rails(drawn, rail_half)
+    for port in cell.ports:
+        if port in power:
+            direction, use = "INOUT", "POWER" if port == "VDD" else "GROUND"
+            shapes = [power[port]] + drawn.metal.get(port, [])
+        else:
+            direction = "INPUT" if port in cell.inputs else "OUTPUT"
+            use = "SIGNAL"
+            shapes = drawn.metal.get(port, [])
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if port in power:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        for rect in _merged(shapes):
+            lines.append(f"        RECT {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)} ;")
+        lines += ["    END", f"  END {port}"]
+    inner = [rect for net, rects in drawn.metal.items() if net not in cell.ports for rect in rects]
+    obstructions = [("Metal1", inner)] + [(LEF_LAYER[name], [rect for rect, net in shapes])
+                                          for name, shapes in sorted(drawn.upper.items())]
+    obstructions = [(name, rects) for name, rects in obstructions if rects]
+    if obstructions:
+        lines.append("  OBS")
+        for name, rects in obstructions:
+            lines.append(f"    LAYER {name} ;")
+            for rect in _merged(rects):
+                lines.append(f"      RECT {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)} ;")
+        lines.append("  END")
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def _merged(rects: list[Rect]) -> list[Rect]:
+    """Non-overlapping rectangles covering the union, in a fixed order."""
+    import klayout.db as db
+    region = db.Region()
+    for r in rects:
+        region.insert(db.Box(r.x0, r.y0, r.x1, r.y1))
+    out = []
+    for polygon in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        b = polygon.bbox()
+        out.append(Rect(b.left, b.bottom, b.right, b.top))
+    return sorted(out, key=lambda r: (r.y0, r.x0, r.y1, r.x1))
+
+
+def write_cdl(cell: Cell, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cdl(cell))

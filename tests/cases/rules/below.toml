@@ -1,0 +1,5 @@
+# Metal1 space 0.005 um below the deck
+
+[rules]
+"M1.a" = 0.16
+"M1.b" = 0.175

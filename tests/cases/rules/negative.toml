@@ -1,0 +1,4 @@
+# Negative rule value
+
+[rules]
+"M1.b" = -0.18

@@ -1,0 +1,4 @@
+# Rule value given as text
+
+[rules]
+"M1.b" = "0.18"
