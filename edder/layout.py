@@ -385,31 +385,52 @@ class Router:
     def __init__(self, tech: Template, width: int, fixed: list[tuple[str, Rect, str]], xs, ys):
         self.tech = tech
         self.width = width
-        self.shapes = list(fixed)
+        self.shapes: list[tuple[str, Rect, str]] = []
+        self.index: dict[tuple[str, int, int], list[tuple[Rect, str]]] = {}
         self.keep: list[tuple[Rect, str]] = []
         self.xs = sorted(set(xs))
         self.ys = sorted(set(ys))
         rules = tech.rules
         self.half = {"M1": rules["M1.a"] // 2, "M2": rules["M2.a"] // 2}
         self.space = {"M1": rules["M1.b"], "M2": rules["M2.b"], "V1": rules["V1.b"]}
+        self.reach = max(self.space.values())
         self.via_half = rules["V1.a"] // 2
         self.via_m1 = (self.via_half + rules["V1.c1"], self.via_half + rules["V1.c"])
         self.via_m2 = (self.via_half + rules["M2.c"], self.via_half + rules["M2.c1"])
-        self.cost = {"M1": 1, "M2": 3}
-        self.via_cost = 4 * tech.track_nm
+        # Metal2 only where Metal1 cannot close a net: it blocks the block's own Metal2 tracks
+        self.cost = {"M1": 1, "M2": 10}
+        self.via_cost = 20 * tech.track_nm
+        for shape in fixed:
+            self.add(*shape)
+
+    BUCKET = 500
+
+    def _buckets(self, rect: Rect, grow: int):
+        b = self.BUCKET
+        for bx in range((rect.x0 - grow) // b, (rect.x1 + grow) // b + 1):
+            for by in range((rect.y0 - grow) // b, (rect.y1 + grow) // b + 1):
+                yield bx, by
+
+    def add(self, layer: str, rect: Rect, net: str) -> None:
+        self.shapes.append((layer, rect, net))
+        for bx, by in self._buckets(rect, self.reach):
+            self.index.setdefault((layer, bx, by), []).append((rect, net))
 
     def legal(self, layer: str, rect: Rect, net: str) -> bool:
         edge = self.space["M2" if layer == "M2" else "M1"] // 2
         if layer != "V1" and (rect.x0 < edge or rect.x1 > self.width - edge):
             return False
-        for other_layer, shape, owner in self.shapes:
-            if other_layer != layer:
-                continue
-            if layer == "V1":
-                if shape != rect and rect.gap(shape) < self.space["V1"]:
+        seen = set()
+        for bucket in self._buckets(rect, 0):
+            for shape, owner in self.index.get((layer,) + bucket, ()):
+                if id(shape) in seen:
+                    continue
+                seen.add(id(shape))
+                if layer == "V1":
+                    if shape != rect and rect.gap(shape) < self.space["V1"]:
+                        return False
+                elif owner != net and rect.gap(shape) < self.space[layer]:
                     return False
-            elif owner != net and rect.gap(shape) < self.space[layer]:
-                return False
         if layer == "M2":
             for shape, owner in self.keep:
                 if owner != net and rect.gap(shape) < self.space["M2"]:
@@ -449,25 +470,29 @@ class Router:
     def route(self, net: str, groups: list[set], optional: list | None = None):
         """Join every group of Metal1 nodes; then, if given, reach one node of optional (a pin spot)."""
         tree = set(groups[0])
-        targets_list = [set(group) for group in groups[1:]] + ([set(optional)] if optional else [])
+        remaining = [set(group) for group in groups[1:]]
         paths = []
-        while targets_list:
-            targets = set().union(*targets_list)
+        while remaining or optional:
+            if remaining:
+                targets = set().union(*remaining)
+            else:
+                targets = set(optional)
+                optional = None
             path = self._search(net, tree, targets)
             if path is None:
                 return None
             paths.append(path)
             tree.update(path)
-            for group in list(targets_list):
+            for group in remaining:
                 if path[-1] in group:
-                    targets_list.remove(group)
+                    remaining.remove(group)
                     tree.update(group)
                     break
             if len(path) == 1:
-                self.shapes.append(("M1", self.segment("M1", self.point(path[0]), self.point(path[0])), net))
+                self.add("M1", self.segment("M1", self.point(path[0]), self.point(path[0])), net)
             for a, b in zip(path, path[1:]):
                 for layer, rect in self.step_shapes(a, b):
-                    self.shapes.append((layer, rect, net))
+                    self.add(layer, rect, net)
         return paths
 
     def _search(self, net, sources, targets):
@@ -533,7 +558,7 @@ def _pads_legal(tech: Template, columns, offsets) -> bool:
     return True
 
 
-def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int = 400):
+def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int = 600, orders_each: int = 8):
     rules = tech.rules
     cont_half = rules["Cnt.a"] // 2
     pad_m1 = (cont_half, cont_half + rules["M1.c1"])
@@ -546,8 +571,11 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int
     nets = [net for net in nets if net not in RAILS]
     attempts = 0
     failures = {}
+    best, best_score = None, None
     options = _pad_options(tech, columns)
     for offsets in itertools.product(*options):
+        if attempts >= tries or (best_score is not None and best_score[0] == 0):
+            break
         if not _pads_legal(tech, columns, offsets):
             continue
         pads = []
@@ -559,10 +587,8 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int
                  ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
         xs = [c.x for c in columns] + [c.pad_x for c in columns] + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs
         ys = levels + [tech.gate_level_nm] + [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
-        for order in _net_orders(nets, cell):
+        for order in itertools.islice(_net_orders(nets, cell), orders_each):
             attempts += 1
-            if attempts > tries:
-                raise LayoutError(f"{cell.name}: no routing found in {tries} attempts (failed nets: {failures})")
             router = Router(tech, width, fixed + rails, xs, ys)
             pins = {}
             ok = True
@@ -591,12 +617,30 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int
                 if spots:
                     end = _pin_spot(paths, groups, spots)
                     pad = box(*router.point(end), *via_pad)
-                    router.shapes.append(("M1", pad, net))
+                    router.add("M1", pad, net)
                     router.keep.append((_pin_column(router, end, tech), net))
                     pins[net] = pad
             if ok:
-                return router, pads, pins, offsets
-    raise LayoutError(f"{cell.name}: no routing found")
+                score = _score(router)
+                if best_score is None or score < best_score:
+                    best, best_score = (router, pads, pins, offsets), score
+                if score[0] == 0:
+                    break
+    if best is None:
+        raise LayoutError(f"{cell.name}: no routing found in {attempts} attempts (failed nets: {failures})")
+    for column, offset in zip(columns, best[3]):
+        column.pad_x = column.x + offset
+    return best
+
+
+def _score(router):
+    """Fewest vias, then least Metal2, then least Metal1."""
+    vias = sum(1 for layer, _, _ in router.shapes if layer == "V1")
+    length = {"M1": 0, "M2": 0}
+    for layer, rect, _ in router.shapes:
+        if layer in length:
+            length[layer] += max(rect.x1 - rect.x0, rect.y1 - rect.y0)
+    return vias, length["M2"], length["M1"]
 
 
 def _pin_column(router, node, tech):

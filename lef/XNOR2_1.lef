@@ -15,9 +15,11 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.57 0.64 1.89 ;
-        RECT 2.52 1.57 2.68 2.02 ;
-        RECT 2.32 2.02 2.68 2.18 ;
+        RECT 0.815 1.155 1.105 1.18 ;
+        RECT 0.65 1.18 2.52 1.34 ;
+        RECT 2.52 1.18 2.68 1.83 ;
+        RECT 0.65 1.34 1.105 1.365 ;
+        RECT 0.65 1.365 0.81 1.83 ;
     END
   END A
   PIN B
@@ -25,9 +27,12 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.99 1.57 1.15 1.83 ;
-        RECT 1.84 1.57 2.17 1.895 ;
-        RECT 1.15 1.575 1.585 1.785 ;
+        RECT 1.16 1.57 1.32 1.6 ;
+        RECT 2.01 1.57 2.17 1.83 ;
+        RECT 1.32 1.575 1.585 1.6 ;
+        RECT 1.16 1.6 2.01 1.76 ;
+        RECT 1.16 1.76 1.585 1.785 ;
+        RECT 1.16 1.785 1.32 1.83 ;
     END
   END B
   PIN Y
@@ -35,8 +40,12 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.28 0.57 3.53 0.97 ;
-        RECT 2.735 2.735 3.025 3.07 ;
+        RECT 3.37 0.71 3.53 2.415 ;
+        RECT 3.215 2.415 3.53 2.6 ;
+        RECT 2.86 2.44 3.215 2.6 ;
+        RECT 2.86 2.6 3.02 3.07 ;
+        RECT 3.215 2.6 3.505 2.625 ;
+        RECT 2.8 2.86 2.86 3.02 ;
     END
   END Y
   PIN VDD
@@ -65,26 +74,20 @@ MACRO XNOR2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.31 0.575 0.47 1.18 ;
-      RECT 1.84 0.71 2 1.18 ;
-      RECT 2.86 0.71 3.02 0.97 ;
-      RECT 2.8 0.76 2.86 0.97 ;
-      RECT 2.8 0.97 2.96 1.34 ;
-      RECT 0.755 1.155 1.045 1.365 ;
-      RECT 0.31 1.18 0.755 1.34 ;
-      RECT 1.84 1.18 2.8 1.34 ;
-      RECT 2.965 1.57 3.255 1.905 ;
-      RECT 0.755 2.415 1.045 2.625 ;
-      RECT 0.82 2.625 0.98 3.235 ;
+      RECT 0.31 0.575 0.47 2.02 ;
+      RECT 1.775 0.635 2.065 0.97 ;
+      RECT 2.735 0.635 3.025 0.97 ;
+      RECT 3.03 1.57 3.19 2.18 ;
+      RECT 0.31 2.02 3.03 2.18 ;
+      RECT 0.82 2.18 0.98 3.235 ;
     LAYER Metal2 ;
-      RECT 0.8 1.115 1 1.36 ;
-      RECT 1 1.16 3.01 1.36 ;
-      RECT 3.01 1.16 3.21 1.825 ;
-      RECT 0.8 1.36 1 2.665 ;
+      RECT 1.82 0.695 2.02 0.74 ;
+      RECT 2.78 0.695 2.98 0.985 ;
+      RECT 1.82 0.74 2.78 0.94 ;
+      RECT 1.82 0.94 2.02 0.985 ;
     LAYER Via1 ;
-      RECT 0.805 1.165 0.995 1.355 ;
-      RECT 3.015 1.585 3.205 1.775 ;
-      RECT 0.805 2.425 0.995 2.615 ;
+      RECT 1.825 0.745 2.015 0.935 ;
+      RECT 2.785 0.745 2.975 0.935 ;
   END
 END XNOR2_1
 

@@ -15,9 +15,11 @@ MACRO XOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.32 1.18 2.68 1.34 ;
-        RECT 2.52 1.34 2.68 1.83 ;
-        RECT 0.335 1.51 0.64 1.83 ;
+        RECT 0.65 1.57 0.81 2.02 ;
+        RECT 2.605 1.57 2.765 2.18 ;
+        RECT 2.255 1.995 2.545 2.205 ;
+        RECT 2.545 1.995 2.605 2.18 ;
+        RECT 0.65 2.02 2.255 2.18 ;
     END
   END A
   PIN B
@@ -25,11 +27,12 @@ MACRO XOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.84 1.505 2.17 1.83 ;
-        RECT 0.99 1.57 1.15 1.83 ;
-        RECT 0.88 1.62 0.99 1.995 ;
-        RECT 0.99 1.83 1.105 2.205 ;
-        RECT 0.815 1.995 0.99 2.205 ;
+        RECT 1.16 1.57 1.32 1.6 ;
+        RECT 2.01 1.57 2.17 1.83 ;
+        RECT 1.32 1.575 1.585 1.6 ;
+        RECT 1.16 1.6 2.01 1.76 ;
+        RECT 1.16 1.76 1.585 1.785 ;
+        RECT 1.16 1.785 1.32 1.83 ;
     END
   END B
   PIN Y
@@ -37,7 +40,8 @@ MACRO XOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.8 0.46 3.02 0.92 ;
+        RECT 2.86 0.53 3.02 0.735 ;
+        RECT 2.795 0.735 3.085 0.945 ;
         RECT 3.37 2.39 3.53 3.07 ;
         RECT 3.215 2.415 3.37 2.625 ;
     END
@@ -68,28 +72,31 @@ MACRO XOR2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.82 0.5 0.98 0.58 ;
-      RECT 0.82 0.58 1.04 0.76 ;
-      RECT 0.88 0.76 1.04 1.18 ;
-      RECT 0.88 1.18 1.33 1.34 ;
-      RECT 1.33 1.18 1.49 2.02 ;
-      RECT 3.03 1.57 3.19 2.18 ;
-      RECT 1.33 2.02 1.49 3.07 ;
-      RECT 1.49 2.02 3.03 2.18 ;
+      RECT 0.82 0.5 0.98 1.18 ;
+      RECT 0.31 1.18 3.115 1.34 ;
+      RECT 3.115 1.18 3.275 1.83 ;
+      RECT 0.31 1.34 0.47 2.6 ;
       RECT 1.84 2.39 2 3.07 ;
       RECT 2.86 2.39 3.02 3.07 ;
       RECT 1.775 2.415 1.84 2.625 ;
       RECT 2 2.415 2.065 2.625 ;
       RECT 2.735 2.415 2.86 2.625 ;
       RECT 3.02 2.415 3.025 2.625 ;
+      RECT 0.47 2.44 1.33 2.6 ;
+      RECT 1.33 2.44 1.49 3.07 ;
     LAYER Metal2 ;
-      RECT 1.82 2.375 2.02 2.42 ;
-      RECT 2.78 2.375 2.98 2.665 ;
-      RECT 1.82 2.42 2.78 2.62 ;
-      RECT 1.82 2.62 2.02 2.665 ;
+      RECT 2.84 0.695 3.04 0.94 ;
+      RECT 3.04 0.74 3.46 0.94 ;
+      RECT 2.84 0.94 3.04 0.985 ;
+      RECT 3.26 0.94 3.46 2.665 ;
+      RECT 1.82 1.58 2.78 1.78 ;
+      RECT 2.78 1.58 2.98 2.665 ;
+      RECT 1.82 1.78 2.02 2.665 ;
     LAYER Via1 ;
+      RECT 2.845 0.745 3.035 0.935 ;
       RECT 1.825 2.425 2.015 2.615 ;
       RECT 2.785 2.425 2.975 2.615 ;
+      RECT 3.265 2.425 3.455 2.615 ;
   END
 END XOR2_1
 

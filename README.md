@@ -1,0 +1,72 @@
+# Edder
+
+Edder generates adder-family standard cells for IHP SG13G2 from a topology table. Each row of
+`cells/topologies.toml` becomes a finished cell that abuts the kit's `sg13g2_stdcell`: GDS, CDL and LEF now,
+with Verilog, Liberty per corner and a datasheet to follow. The circuits come from the paper "Two New Low Power
+High Performance Full Adders with Minimum Gates", rebuilt from its text and rerun at 1.2 V on extracted cells.
+
+## Two commands
+
+On a fresh machine, from the repository's root:
+
+    make cells     # installs the Python packages, then writes build/gds, build/cdl and build/lef
+    make check     # installs, rebuilds every cell, runs pytest, then `signoff run signoff/edder.toml`
+
+`make check` is what CI (`.ci/run`) runs, and it prints each stage's time. `make views` copies the rebuilt CDL
+and LEF over the committed `cdl/` and `lef/`; the sign-off's `rebuilt` check holds the committed files to a fresh
+build.
+
+## Sign-off
+
+The project is judged by `signoff`, a tool this project needs on the machine (it is not part of the repository).
+`signoff run signoff/edder.toml` runs every check of the cell library: the kit's KLayout DRC, abutment, LVS with
+Magic and Netgen, extraction, LEF against layout, originality, and later logic, Liberty and arcs. Only a last line
+of `SIGNOFF PASS` is signed off. While work is open the run ends `SIGNOFF OPEN`, and `signoff/pending` lists, row by
+row, everything that is not met yet. The specification is locked: `signoff/edder.limits.toml` is an unchanged copy.
+
+## What is needed
+
+| what | where it comes from |
+| --- | --- |
+| Python 3.11, `gdstk`, `klayout`, `pytest` | PyPI, installed by `make setup` (part of both commands) |
+| the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
+| KLayout, Magic, Netgen, ngspice 45, `signoff` | on the machine's PATH; CI stops with a message if one is missing |
+
+No Debian package is installed: every tool the flow calls is already part of the machine image.
+
+## Cells
+
+| cell | topology | transistors | size | status |
+| --- | --- | --- | --- | --- |
+| XOR2_1 | NOR2 into AOI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF |
+| XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF |
+
+The two-input cells were chosen by a schematic study of six candidates over all 12 input transitions at the
+corners and at -40 C (`reports/xor_study.md`, made by `python3 study/xor/run.py`). The paper's 4T and 3T cores
+lose a threshold and fail at slow or cold points, while the static pair holds every point with full swing.
+
+## How a cell is drawn
+
+Devices sit in columns on one PMOS row and one NMOS row, in the order the table gives, sharing diffusion where
+neighbours share a net. NMOS devices hang from the VSS side and PMOS devices from the VDD side, so the levels next
+to the channel stay free for wiring. Gate contacts sit in the channel, and their pads may hang left or right of the
+poly line. A maze router joins each net on Metal1 over a grid of columns and levels, and uses Metal2 only where
+Metal1 cannot close a net. Every pin gets a Via1 landing on a 0.42 um track, at an x on the 0.48 um Metal2 grid,
+with its Metal2 track kept clear above it.
+
+Every spacing, width and enclosure comes from `rules/sg13g2.toml`, which `tests/test_rules.py` holds equal to
+the kit's KLayout deck. Layer numbers come from the kit's layer properties, the site from its LEF. A device
+narrower than its contacts need is floored to the contact's width (`narrow = "floor"` in the table).
+
+## Layout of the repository
+
+| path | what |
+| --- | --- |
+| `cells/topologies.toml` | the topology table |
+| `rules/sg13g2.toml` | kit rule values the layout uses |
+| `edder/` | the generator (`python3 -m edder cells`) |
+| `cdl/`, `lef/` | committed views, generated |
+| `study/`, `reports/` | schematic studies and their short reports |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
+| `doc/design_review.rst` | the review table of the plan |
