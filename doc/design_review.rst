@@ -43,7 +43,7 @@ for budgets.
      - One ``when`` per side state on 7 x 7 grids needs about 52,000 transients (22 core-hours).
      - medium
      - One ngspice process per cell and corner in CI, a 5 x 5 grid, one transient per point, and ``rebuilt`` on lib/.
-     - Stage times from ``.ci/run``, ``edder:arcs:*``, ``edder:rebuilt:*`` and ``library:view:liberty``
+     - Stage times from ``.ci/run``, ``edder:arcs:*`` and ``library:view:liberty``
    * - 4
      - CI went over its 60-minute budget on 2 cores.
      - Bench at 8 loads, spec rows, arcs and two block flows tally about 215 core-minutes against 120.
@@ -79,7 +79,7 @@ for budgets.
      - The cut fails LVS, so extraction can lose the steering node's name or float a gate.
      - medium
      - The fault is registered to fail ``lvs``, and the Table I test reports a missing node apart from a wrong row.
-     - ``fault:fas10_xnor_cut``, ``edder:faults:*`` and ``study:table1``
+     - ``fault:fas10_xnor_cut`` and ``study:table1``
    * - 10
      - Issues were too large, and sizing came after characterisation.
      - Step 1 held seven pieces of work, and sizing after characterisation means characterising twice.
@@ -110,13 +110,13 @@ measures them.
      - At ss -40 C 1.08 V with B=C=1 only NMOS devices drive the node, to about 0.53 V. No inverter on it trips at 0.43 V with margin, and a keeper acts only after the trip.
      - high
      - Drive the steering node to both rails in every state (for example a transmission-gate XNOR and an in-cell inverter). The 4T core stays a study variant, and FA9_1 is treated likewise.
-     - Not built yet. ``library:cell:FAS10_1`` and ``edder:spec:*``, taken with the FAS10_1 work
+     - Seen in the XOR study (``python3 study/xor/run.py``): the same 4T core, as a two-input XNOR at the paper's sizing, reaches 0.538 V at ss -40 C 1.08 V against its inverter's 0.547 V threshold (margin -0.009 V). The fix is not built yet; ``library:cell:FAS10_1`` and ``edder:spec:*`` stand for it
    * - 12
      - Ideal sources hide failures where an input feeds an internal node through source or drain.
      - The 3T XOR of FA9_1 at inputs 1 and 0 reaches 0.86 V from an ideal source but 0.72 V from a PMOS-sized driver (threshold 0.70 V).
      - high
      - Benches and characterisation drive each such input through the weakest driver a block may use.
-     - XOR2_1 and XNOR2_1 inputs drive gates only, and the XOR study report in reports/ runs each candidate from ideal sources and through sg13g2_inv_1. The rest under ``edder:spec:*`` and ``library:view:liberty``
+     - XOR2_1 and XNOR2_1 inputs drive gates only. The XOR study runs every candidate from ideal sources and through sg13g2_inv_1; the 3T core pulls the driving inv_1 92 mV below VDD at ff -40 C and its ratioed 1 falls from 0.248 V to 0.203 V. Benches and characterisation under ``edder:spec:*`` and ``library:view:liberty``
    * - 13
      - Liberty that keeps only the slowest side state makes fast-corner hold checks optimistic.
      - A to SUM takes 60 ps with B=CI=0 and 90 ps with B=CI=1, so one 90 ps arc hides -20 ps of hold slack.
@@ -128,4 +128,4 @@ measures them.
      - The 3T XOR held at A=1, B=0 carries a steady current from pin A to VSS.
      - medium
      - Sum the energy from VDD and every input source, and put steady input-pin current into each state's leakage.
-     - Not built yet. ``study:levels``, ``study:kit_compare`` and ``library:view:liberty``
+     - The XOR study shows the steady pin current of the 3T core as the 92 mV droop of its driver (row 12). Energy and leakage are not built yet; ``study:levels``, ``study:kit_compare`` and ``library:view:liberty`` stand for them
