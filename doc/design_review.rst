@@ -31,7 +31,7 @@ for budgets.
      - Paper sizing over the 57-vector walk gives 4 wrong vectors at tt 27 C and 29 at ss -40 C 1.08 V.
      - high
      - Every pass-transistor cell restores its steering node and outputs inside. The paper-exact core stays a study variant.
-     - ``edder:logic:*``, ``edder:spec:*``, ``library:cell:FAS10_1`` and ``study:sizing``
+     - ``edder:logic:*``, ``edder:spec:FAS10_1_*``, ``library:cell:FAS10_1`` and ``study:sizing``
    * - 2
      - The LEF left inner Metal2 without OBS.
      - A cell with inner Metal2 gets OBS on Metal1 only, so signoff ``lef`` fails and the router can cross it.
@@ -49,31 +49,31 @@ for budgets.
      - Bench at 8 loads, spec rows, arcs and two block flows tally about 215 core-minutes against 120.
      - low
      - CI runs the bench at 20 fF only. The load and PVT sweeps and the kit-only block run outside CI.
-     - Stage times from ``.ci/run``, with later stages under ``edder:spec:*`` and ``mult8:*``
+     - Stage times from ``.ci/run``, with later stages under the ``edder:spec`` rows of each cell and ``mult8:*``
    * - 5
      - FA_1's locked restore figure had no nodes to measure.
      - The mirror adder has no pass-transistor node, so ``fa_1.restore_margin_v`` crashes or passes vacuously.
      - medium
      - Restore nodes per cell in the topology table (carry-bar and sum-bar for FA_1). An empty list is an error.
-     - ``tests/test_topology.py`` for the table. FA_1_restore_m40C stays under ``edder:spec:*`` until FA_1 is built.
+     - ``tests/test_topology.py`` for the table. FA_1_restore_m40C stays under ``edder:spec:FA_1_*`` until FA_1 is built.
    * - 6
      - Heavy loads do not settle within a 2.5 ns vector.
      - A paper-sized buffer into 500 fF takes about 6 ns (tt) to 9 ns (ss) to reach 50%.
      - medium
      - An unsettled output fails the measurement, and the sweep takes longer vectors at that load and reports the frequency.
-     - ``study:loads`` and ``edder:spec:*``
+     - ``study:loads`` and the ``edder:spec`` rows of each cell
    * - 7
      - Area bars sat below the kit's own cell widths.
      - XOR2_1 at the kit's 8 sites is 14.5152 um², over a 14.515 bar. HA_1's bar left 10 sites for at least 8 columns.
      - low
      - Bars in whole sites plus 0.001 um² of rounding. XOR and HA_1 bars at the kit's size, FAS10_1 and FA9_1 at 22 sites.
-     - Signoff ``goals`` for XOR2_1.area_um2 and XNOR2_1.area_um2, and ``edder:goals:*`` for the rest
+     - Signoff ``goals`` for XOR2_1.area_um2 and XNOR2_1.area_um2, and the ``edder:goals`` row of each cell not drawn yet for the rest
    * - 8
      - A central cell that misses a cold row would hold back the second group for good.
      - FAS10_1 fails the locked ss -40 C 1.08 V rows, and a gate of "every check first" never opens.
      - low
      - The gate is the drawn, extracted and view checks plus routing. A miss goes on pending with its margin, and blocks release.
-     - ``signoff/pending``, where ``edder:spec:*`` stands until the margin is measured
+     - ``signoff/pending``, where ``edder:spec:FAS10_1_*`` stands until the margin is measured
    * - 9
      - The XNOR-cut fault would crash the Table I test.
      - The cut fails LVS, so extraction can lose the steering node's name or float a gate.
@@ -110,13 +110,13 @@ measures them.
      - At ss -40 C 1.08 V with B=C=1 only NMOS devices drive the node, to about 0.53 V. No inverter on it trips at 0.43 V with margin, and a keeper acts only after the trip.
      - high
      - Drive the steering node to both rails in every state (for example a transmission-gate XNOR and an in-cell inverter). The 4T core stays a study variant, and FA9_1 is treated likewise.
-     - Seen in the XOR study (``python3 study/xor/run.py``): the same 4T core, as a two-input XNOR at the paper's sizing, reaches 0.538 V at ss -40 C 1.08 V against its inverter's 0.547 V threshold (margin -0.009 V). The fix is not built yet; ``library:cell:FAS10_1`` and ``edder:spec:*`` stand for it
+     - Seen in the XOR study (``python3 study/xor/run.py``): the same 4T core, as a two-input XNOR at the paper's sizing, reaches 0.538 V at ss -40 C 1.08 V against its inverter's 0.547 V threshold (margin -0.009 V). The fix is not built yet; ``library:cell:FAS10_1`` and ``edder:spec:FAS10_1_*`` stand for it
    * - 12
      - Ideal sources hide failures where an input feeds an internal node through source or drain.
      - The 3T XOR of FA9_1 at inputs 1 and 0 reaches 0.86 V from an ideal source but 0.72 V from a PMOS-sized driver (threshold 0.70 V).
      - high
      - Benches and characterisation drive each such input through the weakest driver a block may use.
-     - XOR2_1 and XNOR2_1 inputs drive gates only. The XOR study runs every candidate from ideal sources and through sg13g2_inv_1; the 3T core pulls the driving inv_1 92 mV below VDD at ff -40 C and its ratioed 1 falls from 0.248 V to 0.203 V. Benches and characterisation under ``edder:spec:*`` and ``library:view:liberty``
+     - XOR2_1 and XNOR2_1 inputs drive gates only. The XOR study runs every candidate from ideal sources and through sg13g2_inv_1; the 3T core pulls the driving inv_1 92 mV below VDD at ff -40 C and its ratioed 1 falls from 0.248 V to 0.203 V. The specification benches of XOR2_1 and XNOR2_1 (``benches/``) drive every input through sg13g2_inv_1. Characterisation under ``library:view:liberty``
    * - 13
      - Liberty that keeps only the slowest side state makes fast-corner hold checks optimistic.
      - A to SUM takes 60 ps with B=CI=0 and 90 ps with B=CI=1, so one 90 ps arc hides -20 ps of hold slack.

@@ -544,6 +544,28 @@ def _pad_options(tech: Template, columns):
     return [(-shift, 0, shift) for _ in columns]
 
 
+def _pad_choices(tech: Template, columns, exhaustive: int = 729, samples: int = 400, seed: int = 1):
+    """Every combination of pad positions for a small cell; for a wide one all-centred first, then a fixed
+    sample drawn with a fixed seed, each pad chosen among those its left neighbour allows."""
+    import random
+    options = _pad_options(tech, columns)
+    if 3 ** len(columns) <= exhaustive:
+        yield from itertools.product(*options)
+        return
+    yield tuple(0 for _ in columns)
+    draw = random.Random(seed)
+    for _ in range(samples):
+        chosen = []
+        for index, option in enumerate(options):
+            allowed = [o for o in option
+                       if not chosen or _pads_legal(tech, columns[index - 1:index + 1], (chosen[-1], o))]
+            if not allowed:
+                break
+            chosen.append(draw.choice(allowed))
+        if len(chosen) == len(options):
+            yield tuple(chosen)
+
+
 def _pads_legal(tech: Template, columns, offsets) -> bool:
     space = tech.rules["Gat.b"]
     half = tech.pad_half
@@ -572,8 +594,7 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int
     attempts = 0
     failures = {}
     best, best_score = None, None
-    options = _pad_options(tech, columns)
-    for offsets in itertools.product(*options):
+    for offsets in _pad_choices(tech, columns):
         if attempts >= tries or (best_score is not None and best_score[0] == 0):
             break
         if not _pads_legal(tech, columns, offsets):

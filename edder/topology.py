@@ -109,9 +109,46 @@ def xnor2_static() -> Topology:
     return Topology(["A", "B"], ["Y"], {"Y": "!(A ^ B)"}, devices)
 
 
+def fa_mirror() -> Topology:
+    # textbook mirror adder: carry-bar and sum-bar stages, each with an output inverter; 28 transistors
+    devices = [
+        _mos("c_n_a1", "nmos", "con", "A", "na", "carry", 2),
+        _mos("c_n_b1", "nmos", "na", "B", "VSS", "carry", 2),
+        _mos("c_n_ci", "nmos", "con", "CI", "nb", "carry", 2),
+        _mos("c_n_a2", "nmos", "nb", "A", "VSS", "carry", 2),
+        _mos("c_n_b2", "nmos", "nb", "B", "VSS", "carry", 2),
+        _mos("c_p_a1", "pmos", "con", "A", "pa", "carry", 2),
+        _mos("c_p_b1", "pmos", "pa", "B", "VDD", "carry", 2),
+        _mos("c_p_ci", "pmos", "con", "CI", "pb", "carry", 2),
+        _mos("c_p_a2", "pmos", "pb", "A", "VDD", "carry", 2),
+        _mos("c_p_b2", "pmos", "pb", "B", "VDD", "carry", 2),
+        _mos("s_n_a1", "nmos", "sn", "A", "nc", "sum", 3),
+        _mos("s_n_b1", "nmos", "nc", "B", "nd", "sum", 3),
+        _mos("s_n_ci1", "nmos", "nd", "CI", "VSS", "sum", 3),
+        _mos("s_n_co", "nmos", "sn", "con", "ne", "sum", 2),
+        _mos("s_n_a2", "nmos", "ne", "A", "VSS", "sum", 2),
+        _mos("s_n_b2", "nmos", "ne", "B", "VSS", "sum", 2),
+        _mos("s_n_ci2", "nmos", "ne", "CI", "VSS", "sum", 2),
+        _mos("s_p_a1", "pmos", "sn", "A", "pc", "sum", 3),
+        _mos("s_p_b1", "pmos", "pc", "B", "pd", "sum", 3),
+        _mos("s_p_ci1", "pmos", "pd", "CI", "VDD", "sum", 3),
+        _mos("s_p_co", "pmos", "sn", "con", "pe", "sum", 2),
+        _mos("s_p_a2", "pmos", "pe", "A", "VDD", "sum", 2),
+        _mos("s_p_b2", "pmos", "pe", "B", "VDD", "sum", 2),
+        _mos("s_p_ci2", "pmos", "pe", "CI", "VDD", "sum", 2),
+        _mos("o_n_co", "nmos", "COUT", "con", "VSS", "out"),
+        _mos("o_p_co", "pmos", "COUT", "con", "VDD", "out"),
+        _mos("o_n_s", "nmos", "SUM", "sn", "VSS", "out"),
+        _mos("o_p_s", "pmos", "SUM", "sn", "VDD", "out"),
+    ]
+    return Topology(["A", "B", "CI"], ["SUM", "COUT"], {"SUM": "A ^ B ^ CI", "COUT": "(A & B) | (CI & (A | B))"},
+                    devices)
+
+
 TOPOLOGIES = {
     "xor2_static": xor2_static,
     "xnor2_static": xnor2_static,
+    "fa_mirror": fa_mirror,
 }
 
 

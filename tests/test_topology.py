@@ -67,3 +67,65 @@ def test_cli_writes_no_file_on_a_bad_row(tmp_path, case):
     assert result.returncode == 1
     assert result.stderr.startswith("edder: ")
     assert not out.exists() or not any(out.rglob("*"))
+
+
+def settle(cell, inputs: dict[str, int]) -> dict[str, int | None]:
+    """Switch-level value of every net of a static CMOS netlist: each on device joins its two nets."""
+    values = dict(inputs, VDD=1, VSS=0)
+    for _ in range(len(cell.devices) + 2):
+        parent = {}
+
+        def find(net):
+            while parent.get(net, net) != net:
+                net = parent[net]
+            return net
+
+        for device in cell.devices:
+            gate = values.get(device.gate)
+            if gate is None:
+                continue
+            if (device.kind == "nmos") == bool(gate):
+                parent[find(device.drain)] = find(device.source)
+        driven = {}
+        for net in cell.nets():
+            root = find(net)
+            for rail, level in (("VDD", 1), ("VSS", 0)):
+                if find(rail) == root:
+                    if driven.get(net, level) != level:
+                        raise AssertionError(f"{net} is driven to both rails")
+                    driven[net] = level
+        updated = dict(values)
+        updated.update(driven)
+        if updated == values:
+            break
+        values = updated
+    return values
+
+
+@pytest.mark.parametrize("table, name", [(None, "XOR2_1"), (None, "XNOR2_1"),
+                                         (CASES / "fa_mirror.toml", "FA_1")])
+def test_netlist_does_its_function(rule_table, table, name):
+    cell = topology.build_all(rule_table, table, [name])[name]
+    for bits in range(2 ** len(cell.inputs)):
+        inputs = {pin: (bits >> index) & 1 for index, pin in enumerate(cell.inputs)}
+        values = settle(cell, inputs)
+        names = {pin: bool(value) for pin, value in inputs.items()}
+        for output, expression in cell.function.items():
+            expected = int(eval(expression.replace("!", " not "), {}, names))
+            assert values.get(output) == expected, f"{name} {inputs}: {output} is {values.get(output)}"
+
+
+def test_settle_finds_a_wrong_netlist(rule_table):
+    cell = topology.build_all(rule_table, names=["XOR2_1"])["XOR2_1"]
+    for device in cell.devices:
+        if device.name == "aoi_n_c":
+            device.gate = "A"     # the restoring stage no longer reads nx
+    with pytest.raises(AssertionError, match="is driven to both rails"):
+        settle(cell, {"A": 1, "B": 0})
+
+
+def test_mirror_adder_row_fits_its_bar(rule_table):
+    cell = topology.build_all(rule_table, CASES / "fa_mirror.toml", ["FA_1"])["FA_1"]
+    assert len(cell.devices) == 28 and cell.restore == ["con", "sn"]
+    *_, width = layout.place(cell, layout.template(rule_table))
+    assert width // 480 <= 25
