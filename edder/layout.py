@@ -1,16 +1,9 @@
-"""Placement, routing and drawing of one single-height cell.
-
-Devices sit in columns on one PMOS row and one NMOS row with a shared poly line per column. Diffusion contacts
-sit on fixed levels away from the channel, gate contacts in the channel, and a maze router joins the terminals
-of each net in Metal1 on a grid of those columns and levels. Every spacing, width and enclosure comes from the
-rule table; the numbers here are template choices (rails, anchors) and the kit's site and track pitches.
-"""
+"""Placement, routing and drawing of one single-height cell."""
 
 import itertools
 import math
 from dataclasses import dataclass, field
 from heapq import heappop, heappush
-from pathlib import Path
 
 from .topology import Cell
 
@@ -64,6 +57,7 @@ class Template:
     m2_pitch_nm: int
     rail_half_nm: int = 220
     gate_level_nm: int = 1700
+    channel_margin_nm: int = 70
 
     @property
     def tap_half(self) -> int:
@@ -72,7 +66,7 @@ class Template:
     @property
     def n_top(self) -> int:
         # room for the gate contact and Cnt.e below it
-        return self.gate_level_nm - self.rules["Cnt.a"] // 2 - self.rules["Cnt.e"] - 70
+        return self.gate_level_nm - self.rules["Cnt.a"] // 2 - self.rules["Cnt.e"] - self.channel_margin_nm
 
     @property
     def p_bottom(self) -> int:
