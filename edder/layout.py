@@ -602,39 +602,53 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int
                  ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
         xs = [c.x for c in columns] + [c.pad_x for c in columns] + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs
         ys = levels + [tech.gate_level_nm] + [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
-        for order in itertools.islice(_net_orders(nets, cell), orders_each):
+        spans = {}
+        for t in terminals + pads:
+            low, high = spans.get(t.net, (t.shape.x0, t.shape.x1))
+            spans[t.net] = (min(low, t.shape.x0), max(high, t.shape.x1))
+        spans = {net: high - low for net, (low, high) in spans.items()}
+        for order in itertools.islice(_net_orders(nets, spans), orders_each):
             attempts += 1
             router = Router(tech, width, fixed + rails, xs, ys)
             pins = {}
             ok = True
+            trees = {}
             for net in order:
                 groups = [_nodes_in(router, t.shape) for t in terminals + pads if t.net == net]
                 groups = [g for g in groups if g]
                 if len(groups) < len([t for t in terminals + pads if t.net == net]):
                     ok = False
                     break
-                spots = None
-                if net in signal_ports:
-                    spots = [node for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm))
-                             if router.xs[node[0]] in pin_xs and router.ys[node[1]] in levels
-                             and router.legal("M1", box(*router.point(node), *via_pad), net)
-                             and router.legal("M2", _pin_column(router, node, tech), net)]
-                    if not spots:
-                        ok = False
-                        break
-                if len(groups) == 1 and not spots:
+                trees[net] = set().union(*groups) if groups else set()
+                if len(groups) < 2:
                     continue
-                paths = router.route(net, groups or [set(spots)], spots if groups else None)
+                paths = router.route(net, groups)
                 if paths is None:
                     failures[net] = failures.get(net, 0) + 1
                     ok = False
                     break
-                if spots:
-                    end = _pin_spot(paths, groups, spots)
-                    pad = box(*router.point(end), *via_pad)
-                    router.add("M1", pad, net)
-                    router.keep.append((_pin_column(router, end, tech), net))
-                    pins[net] = pad
+                trees[net].update(node for path in paths for node in path if node[2] == 0)
+            # pins last, each on a track whose Metal2 is clear up or down to the cell's edge
+            for net in signal_ports if ok else []:
+                spots = {}
+                for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm)):
+                    if router.xs[node[0]] not in pin_xs or router.ys[node[1]] not in levels:
+                        continue
+                    if not router.legal("M1", box(*router.point(node), *via_pad), net):
+                        continue
+                    column = next((c for c in _pin_columns(router, node, tech) if router.legal("M2", c, net)), None)
+                    if column is not None:
+                        spots[node] = column
+                paths = router.route(net, [trees[net]], list(spots)) if spots and trees[net] else None
+                if paths is None:
+                    failures[net] = failures.get(net, 0) + 1
+                    ok = False
+                    break
+                end = paths[-1][-1] if paths else next(iter(trees[net] & set(spots)))
+                pad = box(*router.point(end), *via_pad)
+                router.add("M1", pad, net)
+                router.keep.append((spots[end], net))
+                pins[net] = pad
             if ok:
                 score = _score(router)
                 if best_score is None or score < best_score:
@@ -658,34 +672,22 @@ def _score(router):
     return vias, length["M2"], length["M1"]
 
 
-def _pin_column(router, node, tech):
-    """The Metal2 track above a pin, which the block's router takes down to the pin's Via1."""
+def _pin_columns(router, node, tech):
+    """The Metal2 track above a pin, then the one below: the block's router comes along one to the pin's Via1."""
     x, y = router.point(node)
     half = tech.rules["M2.a"] // 2
-    return Rect(x - half, y - half, x + half, tech.row_nm)
+    return [Rect(x - half, y - half, x + half, tech.row_nm), Rect(x - half, 0, x + half, y + half)]
 
 
-def _pin_spot(paths, groups, spots):
-    spots = set(spots)
-    for path in paths:
-        for node in path:
-            if node in spots:
-                return node
-    for group in groups:
-        for node in group:
-            if node in spots:
-                return node
-    raise LayoutError("pin spot lost")
-
-
-def _net_orders(nets, cell):
-    # busiest nets first, then the other orders
-    def weight(net):
-        return -sum(1 for d in cell.devices for n in (d.drain, d.source, d.gate) if n == net)
-    first = sorted(nets, key=weight)
+def _net_orders(nets, spans):
+    """Shortest nets first, so that local detours round a rail strip are laid before long runs; then the
+    busiest-first order, then the other permutations."""
+    first = sorted(nets, key=lambda net: (spans[net], net))
     yield first
+    second = sorted(nets, key=lambda net: (-spans[net], net))
+    yield second
     for order in itertools.permutations(nets):
-        if list(order) != first:
+        if list(order) not in (first, second):
             yield list(order)
 
 

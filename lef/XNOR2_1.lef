@@ -40,12 +40,11 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.37 0.71 3.53 2.415 ;
-        RECT 3.215 2.415 3.53 2.6 ;
-        RECT 2.86 2.44 3.215 2.6 ;
-        RECT 2.86 2.6 3.02 3.07 ;
-        RECT 3.215 2.6 3.505 2.625 ;
-        RECT 2.8 2.86 2.86 3.02 ;
+        RECT 3.37 0.71 3.53 2.44 ;
+        RECT 2.86 2.44 3.02 2.835 ;
+        RECT 3.02 2.44 3.53 2.6 ;
+        RECT 2.735 2.835 3.025 3.045 ;
+        RECT 2.86 3.045 3.02 3.07 ;
     END
   END Y
   PIN VDD

@@ -15,11 +15,15 @@ MACRO XOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.65 1.57 0.81 2.02 ;
-        RECT 2.605 1.57 2.765 2.18 ;
-        RECT 2.255 1.995 2.545 2.205 ;
-        RECT 2.545 1.995 2.605 2.18 ;
-        RECT 0.65 2.02 2.255 2.18 ;
+        RECT 0.335 1.155 0.48 1.365 ;
+        RECT 0.48 1.155 0.625 1.365 ;
+        RECT 1.265 1.155 1.555 1.34 ;
+        RECT 1.555 1.18 2.52 1.34 ;
+        RECT 2.52 1.18 2.68 1.83 ;
+        RECT 1.265 1.34 1.555 1.365 ;
+        RECT 0.4 1.365 0.48 1.76 ;
+        RECT 0.48 1.365 0.56 1.57 ;
+        RECT 0.48 1.57 0.64 1.83 ;
     END
   END A
   PIN B
@@ -29,10 +33,9 @@ MACRO XOR2_1
       LAYER Metal1 ;
         RECT 1.16 1.57 1.32 1.6 ;
         RECT 2.01 1.57 2.17 1.83 ;
-        RECT 1.32 1.575 1.585 1.6 ;
-        RECT 1.16 1.6 2.01 1.76 ;
-        RECT 1.16 1.76 1.585 1.785 ;
-        RECT 1.16 1.785 1.32 1.83 ;
+        RECT 1.775 1.575 2.01 1.785 ;
+        RECT 1.16 1.6 1.775 1.76 ;
+        RECT 1.16 1.76 1.32 1.83 ;
     END
   END B
   PIN Y
@@ -40,10 +43,11 @@ MACRO XOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.86 0.53 3.02 0.735 ;
-        RECT 2.795 0.735 3.085 0.945 ;
-        RECT 3.37 2.39 3.53 3.07 ;
-        RECT 3.215 2.415 3.37 2.625 ;
+        RECT 2.86 0.53 3.02 1.18 ;
+        RECT 3.215 1.155 3.505 1.18 ;
+        RECT 2.86 1.18 3.215 1.34 ;
+        RECT 3.215 1.18 3.53 1.365 ;
+        RECT 3.37 1.365 3.53 3.07 ;
     END
   END Y
   PIN VDD
@@ -72,31 +76,32 @@ MACRO XOR2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.82 0.5 0.98 1.18 ;
-      RECT 0.31 1.18 3.115 1.34 ;
-      RECT 3.115 1.18 3.275 1.83 ;
-      RECT 0.31 1.34 0.47 2.6 ;
+      RECT 0.82 0.5 0.98 2.02 ;
+      RECT 3.03 1.57 3.19 2.18 ;
+      RECT 0.82 2.02 0.98 2.86 ;
+      RECT 0.98 2.02 3.03 2.18 ;
       RECT 1.84 2.39 2 3.07 ;
       RECT 2.86 2.39 3.02 3.07 ;
       RECT 1.775 2.415 1.84 2.625 ;
       RECT 2 2.415 2.065 2.625 ;
       RECT 2.735 2.415 2.86 2.625 ;
       RECT 3.02 2.415 3.025 2.625 ;
-      RECT 0.47 2.44 1.33 2.6 ;
-      RECT 1.33 2.44 1.49 3.07 ;
+      RECT 1.33 2.81 1.49 3.07 ;
+      RECT 0.82 2.86 1.33 3.02 ;
     LAYER Metal2 ;
-      RECT 2.84 0.695 3.04 0.94 ;
-      RECT 3.04 0.74 3.46 0.94 ;
-      RECT 2.84 0.94 3.04 0.985 ;
-      RECT 3.26 0.94 3.46 2.665 ;
-      RECT 1.82 1.58 2.78 1.78 ;
-      RECT 2.78 1.58 2.98 2.665 ;
-      RECT 1.82 1.78 2.02 2.665 ;
+      RECT 0.38 1.115 0.58 1.16 ;
+      RECT 1.31 1.115 1.51 1.405 ;
+      RECT 0.38 1.16 1.31 1.36 ;
+      RECT 0.38 1.36 0.58 1.405 ;
+      RECT 1.82 2.375 2.02 2.42 ;
+      RECT 2.78 2.375 2.98 2.665 ;
+      RECT 1.82 2.42 2.78 2.62 ;
+      RECT 1.82 2.62 2.02 2.665 ;
     LAYER Via1 ;
-      RECT 2.845 0.745 3.035 0.935 ;
+      RECT 0.385 1.165 0.575 1.355 ;
+      RECT 1.315 1.165 1.505 1.355 ;
       RECT 1.825 2.425 2.015 2.615 ;
       RECT 2.785 2.425 2.975 2.615 ;
-      RECT 3.265 2.425 3.455 2.615 ;
   END
 END XOR2_1
 
