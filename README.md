@@ -54,9 +54,9 @@ lose a threshold and fail at slow or cold points, while the static pair holds ev
 Devices sit in columns on one PMOS row and one NMOS row, in the order the table gives, sharing diffusion where
 neighbours share a net. NMOS devices hang from the VSS side and PMOS devices from the VDD side, so the levels next
 to the channel stay free for wiring. Gate contacts sit in the channel, and their pads may hang left or right of the
-poly line. A maze router joins each net on Metal1 over a grid of columns and levels, and uses Metal2 only where
-Metal1 cannot close a net. Every pin gets a Via1 landing on a 0.42 um track, at an x on the 0.48 um Metal2 grid,
-with its Metal2 track kept clear above it.
+poly line. A maze router joins each net on Metal1 over a grid of columns and levels, shortest nets first, and uses
+Metal2 only where Metal1 cannot close a net. The pins come last: each gets a Via1 landing on a 0.42 um track, at
+an x on the 0.48 um Metal2 grid, where its Metal2 track is clear up or down to the cell's edge.
 
 Every spacing, width and enclosure comes from `rules/sg13g2.toml`, which `tests/test_rules.py` holds equal to
 the kit's KLayout deck. Layer numbers come from the kit's layer properties, the site from its LEF. A device
