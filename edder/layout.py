@@ -431,10 +431,14 @@ class Router:
                     return False
         return True
 
-    def via_shapes(self, x, y):
-        return [("V1", box(x, y, self.via_half, self.via_half)),
-                ("M1", box(x, y, *self.via_m1)),
-                ("M2", box(x, y, *self.via_m2))]
+    def via_options(self, x, y):
+        """Via1 with the endcaps of each metal across or along, whichever fits."""
+        cut = ("V1", box(x, y, self.via_half, self.via_half))
+        options = []
+        for lower in (self.via_m1, self.via_m1[::-1]):
+            for upper in (self.via_m2, self.via_m2[::-1]):
+                options.append([cut, ("M1", box(x, y, *lower)), ("M2", box(x, y, *upper))])
+        return options
 
     def segment(self, layer, a, b) -> Rect:
         (x0, y0), (x1, y1) = a, b
@@ -447,11 +451,17 @@ class Router:
     def layer(self, node) -> str:
         return "M1" if node[2] == 0 else "M2"
 
-    def step_shapes(self, a, b):
+    def step_shapes(self, a, b, net):
+        """The shapes of one step, or None where no variant of it is legal for net."""
         if a[2] != b[2]:
-            return self.via_shapes(*self.point(a))
-        layer = self.layer(a)
-        return [(layer, self.segment(layer, self.point(a), self.point(b)))]
+            options = self.via_options(*self.point(a))
+        else:
+            layer = self.layer(a)
+            options = [[(layer, self.segment(layer, self.point(a), self.point(b)))]]
+        for shapes in options:
+            if all(self.legal(layer, rect, net) for layer, rect in shapes):
+                return shapes
+        return None
 
     def neighbours(self, node):
         ix, iy, z = node
@@ -485,7 +495,7 @@ class Router:
             if len(path) == 1:
                 self.add("M1", self.segment("M1", self.point(path[0]), self.point(path[0])), net)
             for a, b in zip(path, path[1:]):
-                for layer, rect in self.step_shapes(a, b):
+                for layer, rect in self.step_shapes(a, b, net):
                     self.add(layer, rect, net)
         return paths
 
@@ -505,9 +515,15 @@ class Router:
             if best.get((node, direction), math.inf) < cost:
                 continue
             for following in self.neighbours(node):
-                if not all(self.legal(layer, rect, net) for layer, rect in self.step_shapes(node, following)):
+                if self.step_shapes(node, following, net) is None:
                     continue
                 if following[2] != node[2]:
+                    # the cuts of one path keep V1.b between them too
+                    cut = box(*self.point(node), self.via_half, self.via_half)
+                    if any(a[2] != b[2] and a[:2] != node[:2]
+                           and cut.gap(box(*self.point(a), self.via_half, self.via_half)) < self.space["V1"]
+                           for a, b in zip(path, path[1:])):
+                        continue
                     step, extra = None, self.via_cost
                 else:
                     step = (following[0] - node[0], following[1] - node[1])
