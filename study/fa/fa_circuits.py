@@ -8,13 +8,17 @@ from pathlib import Path
 sys.path.append(str(Path(__file__).resolve().parent.parent / "xor"))
 
 import circuits
-from circuits import DRIVER_CELL, EDGE, LOAD, MAX_STEP, PERIOD, STDCELL_SPICE, STEP, Point, header, pdk_path, pwl
+from circuits import DRIVER_CELL, LOAD, PERIOD, STDCELL_SPICE, STEP, Point, header, pdk_path, pwl
 
 PINS = ("a", "b", "ci")
 OUTPUTS = ("sum", "cout")
 NOMINAL = "tt_27"
 MIN_WIDTH = 0.15
 GRID = 0.005
+
+# ngspice 45 stopped with "timestep too small" at input breakpoints in some
+# runs with a 10 ps step limit, so the limit here does not divide the vector.
+MAX_STEP = 8e-12
 
 POINTS = circuits.POINTS + (Point(NOMINAL, "tt", 27, 1.20),)
 DRIVES = circuits.DRIVES
@@ -43,6 +47,10 @@ def carry_bar(a, b, ci):
 
 def steering(a, b, ci):
     return 1 - (b ^ ci)
+
+
+def steering_bar(a, b, ci):
+    return b ^ ci
 
 
 FUNCTIONS = {"sum": full_sum, "cout": carry}
@@ -188,18 +196,18 @@ SUM_STAGE = Stage(
 
 CANDIDATES = (
     Candidate(
-        "s10t_paper", "S10T as in the paper: 4T XNOR, semi-inverter, NMOS/PMOS muxes",
+        "s10t_paper", "4T XNOR, semi-inverter, single-device muxes",
         MUX_RESTORES, XNOR_4T + SEMI_INVERTER + PASS_MUXES + BUFFERS, ("x",),
     ),
     Candidate(
         "s10t_restored", "4T XNOR, restorer and keeper on x, transmission-gate muxes",
         (Restore("x", steering, (Stage("restorer", ("MRN", "MRP"), "xb"),)),) + MUX_RESTORES,
-        XNOR_4T + RESTORER + SEMI_INVERTER + GATE_MUXES + BUFFERS,
+        XNOR_4T + RESTORER + SEMI_INVERTER + GATE_MUXES + BUFFERS, ("xb",),
     ),
     Candidate(
         "s10t_tg", "transmission-gate XNOR, inverter on x, transmission-gate muxes",
         (Restore("x", steering, (Stage("x inverter", ("MRN", "MRP"), "xb"),)),) + MUX_RESTORES,
-        XNOR_TG + X_INVERTER + SEMI_INVERTER + GATE_MUXES + BUFFERS,
+        XNOR_TG + X_INVERTER + SEMI_INVERTER + GATE_MUXES + BUFFERS, ("xb",),
     ),
     Candidate(
         "fa_mirror", "28T mirror adder",
@@ -227,6 +235,70 @@ def sized(candidate, multipliers, name):
         width = max(MIN_WIDTH, round(round(width / GRID) * GRID, 3))
         devices.append(replace(device, width=width))
     return replace(candidate, name=name, devices=tuple(devices))
+
+
+def table_one(a, b, ci):
+    """SUM and COUT from the steering rule of the paper's Table I, with S = B xor CI."""
+    select = b ^ ci
+    return (1 - a if select else a), (a if select else ci)
+
+
+def switch_levels(devices, vector):
+    """Steady logic level of every node at one input vector, at the switch level.
+
+    A device conducts when its gate is at its on level. Every node takes the
+    level of the rails and pins it is connected to, and keeps its previous
+    level while nothing connects it. Threshold losses are not modelled.
+    """
+    levels = {"vdd": 1, "vss": 0, **dict(zip(PINS, vector))}
+    driven = dict(levels)
+    nodes = {node for device in devices for node in (device.drain, device.gate, device.source)}
+    for _ in range(len(nodes) + 1):
+        parent = {node: node for node in nodes | set(driven)}
+
+        def root(node):
+            while parent[node] != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        for device in devices:
+            if levels.get(device.gate) == {"n": 1, "p": 0}[device.kind]:
+                parent[root(device.drain)] = root(device.source)
+
+        sources = {}
+        for node, level in driven.items():
+            sources.setdefault(root(node), set()).add(level)
+        if any(len(found) > 1 for found in sources.values()):
+            raise ValueError(f"rails or pins shorted at {vector}")
+
+        updated = dict(levels)
+        for node in nodes - set(driven):
+            found = sources.get(root(node))
+            if found:
+                updated[node] = next(iter(found))
+        if updated == levels:
+            return levels
+        levels = updated
+    raise ValueError(f"no steady state at {vector}")
+
+
+def logic_errors(candidate):
+    """Rows of the truth table where an output or a restore node is wrong at the switch level."""
+    errors = []
+    for vector in itertools.product((0, 1), repeat=3):
+        row = "".join(map(str, vector))
+        try:
+            levels = switch_levels(candidate.devices, vector)
+        except ValueError as error:
+            errors.append(f"{candidate.name} {row}: {error}")
+            continue
+        expected = {output: function(*vector) for output, function in FUNCTIONS.items()}
+        expected.update({restore.node: restore.function(*vector) for restore in candidate.restores})
+        for node, level in expected.items():
+            if levels.get(node) != level:
+                errors.append(f"{candidate.name} {row}: {node} is {levels.get(node)}, not {level}")
+    return errors
 
 
 def euler_walk(inputs=3):

@@ -1,5 +1,6 @@
 """Levels, margins, delay and supply energy of three-input cells from ngspice wrdata files."""
 
+import bisect
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +8,12 @@ from pathlib import Path
 sys.path.append(str(Path(__file__).resolve().parent.parent / "xor"))
 
 import measure
-from measure import MeasureError, read_wrdata, worst_levels
+from measure import MeasureError, read_wrdata, switching_threshold, worst_levels
+
+
+def span(time, start, end):
+    """Index range that holds every sample in [start, end] and one sample either side."""
+    return max(bisect.bisect_left(time, start) - 1, 0), bisect.bisect_right(time, end) + 1
 
 
 def vector_levels(time, values, walk, period, function):
@@ -15,7 +21,11 @@ def vector_levels(time, values, walk, period, function):
     levels = []
     for index, vector in enumerate(walk):
         expected = function(*vector)
-        levels.append((expected, measure.settled(time, values, (index + 1) * period, period, expected)))
+        end = (index + 1) * period
+
+        # The shared window scans the whole trace, so it gets only the samples near its window.
+        low, high = span(time, end - measure.SETTLE_FRACTION * period, end)
+        levels.append((expected, measure.settled(time[low:high], values[low:high], end, period, expected)))
     return levels
 
 
@@ -37,6 +47,7 @@ class Result:
     output_zero: float
     swing_frac: float
     nodes: tuple
+    wrong_vectors: tuple = ()
 
     @property
     def least(self):
@@ -87,21 +98,27 @@ def evaluate(trace, outputs, restores, walk, period, vdd):
         output_zero=max(zeros),
         swing_frac=measure.swing_frac(min(ones), max(zeros), vdd),
         nodes=nodes,
+        wrong_vectors=tuple(index for index, bad in enumerate(wrong) if bad),
     )
+
+
+def input_level(column):
+    return lambda *vector: vector[column]
 
 
 def pin_levels(trace, pins, walk, period):
     """Worst settled 1 and 0 over the input pins."""
     levels = []
     for column, name in enumerate(pins):
-        levels += vector_levels(trace["scale"], trace[name], walk, period, lambda *vector, column=column: vector[column])
+        levels += vector_levels(trace["scale"], trace[name], walk, period, input_level(column))
     return worst_levels(levels)
 
 
 def crossings(time, values, level, start, end):
     """Interpolated times in [start, end] at which the trace passes through level."""
     found = []
-    for index in range(1, len(time)):
+    low, high = span(time, start, end)
+    for index in range(max(low, 1), min(high, len(time))):
         if time[index] < start or time[index - 1] > end:
             continue
         before, after = values[index - 1] - level, values[index] - level
@@ -169,9 +186,9 @@ def energy(time, voltage, current):
 
 
 def walk_energy(trace, supply, vdd, sources):
-    """Energy over the whole trace from the supply and from every input source, sources mapping voltage to current."""
+    """(supply, inputs) energy over the whole trace, sources mapping each input's voltage to its current."""
     time = trace["scale"]
-    total = energy(time, [vdd] * len(time), trace[supply])
-    for voltage, current in sources.items():
-        total += energy(time, trace[voltage], trace[current])
-    return total
+    if not sources:
+        raise MeasureError("no input source")
+    inputs = sum(energy(time, trace[voltage], trace[current]) for voltage, current in sources.items())
+    return energy(time, [vdd] * len(time), trace[supply]), inputs
