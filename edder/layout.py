@@ -382,6 +382,7 @@ class Router:
         self.shapes: list[tuple[str, Rect, str]] = []
         self.index: dict[tuple[str, int, int], list[tuple[Rect, str]]] = {}
         self.keep: list[tuple[Rect, str]] = []
+        self.memo: dict = {}
         self.xs = sorted(set(xs))
         self.ys = sorted(set(ys))
         rules = tech.rules
@@ -406,11 +407,18 @@ class Router:
                 yield bx, by
 
     def add(self, layer: str, rect: Rect, net: str) -> None:
+        self.memo = {}
         self.shapes.append((layer, rect, net))
         for bx, by in self._buckets(rect, self.reach):
             self.index.setdefault((layer, bx, by), []).append((rect, net))
 
     def legal(self, layer: str, rect: Rect, net: str) -> bool:
+        key = (layer, rect, net)
+        if key not in self.memo:
+            self.memo[key] = self._legal(layer, rect, net)
+        return self.memo[key]
+
+    def _legal(self, layer: str, rect: Rect, net: str) -> bool:
         edge = self.space["M2" if layer == "M2" else "M1"] // 2
         if layer != "V1" and (rect.x0 < edge or rect.x1 > self.width - edge):
             return False
@@ -453,6 +461,12 @@ class Router:
 
     def step_shapes(self, a, b, net):
         """The shapes of one step, or None where no variant of it is legal for net."""
+        key = (a, b, net)
+        if key not in self.memo:
+            self.memo[key] = self._step_shapes(a, b, net)
+        return self.memo[key]
+
+    def _step_shapes(self, a, b, net):
         if a[2] != b[2]:
             options = self.via_options(*self.point(a))
         else:
@@ -664,6 +678,7 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int
                 pad = box(*router.point(end), *via_pad)
                 router.add("M1", pad, net)
                 router.keep.append((spots[end], net))
+                router.memo = {}
                 pins[net] = pad
             if ok:
                 score = _score(router)

@@ -23,6 +23,7 @@ class Device:
     source: str
     group: str
     stack: int = 1
+    scale: float = 1.0      # a fixed ratio within its group, as between a buffer's two inverters
     width_nm: int = 0
     floored: bool = False
 
@@ -71,8 +72,13 @@ class Cell:
         return found
 
 
-def _mos(name, kind, drain, gate, source, group, stack=1):
-    return Device(name, kind, drain, gate, source, group, stack)
+def _mos(name, kind, drain, gate, source, group, stack=1, scale=1.0):
+    return Device(name, kind, drain, gate, source, group, stack, scale)
+
+
+def _inverter(name, input_net, output_net, group, scale=1.0):
+    return [_mos(f"{name}_n", "nmos", output_net, input_net, "VSS", group, 1, scale),
+            _mos(f"{name}_p", "pmos", output_net, input_net, "VDD", group, 1, scale)]
 
 
 def xor2_static() -> Topology:
@@ -145,10 +151,47 @@ def fa_mirror() -> Topology:
                     devices)
 
 
+def fa_s10t_tg() -> Topology:
+    # The paper's S10T (structure (a), steering by B xnor CI) with its steering node driven to a rail in every
+    # state: a transmission-gate XNOR, an inverter on x for the muxes, and transmission-gate muxes. The paper's
+    # ten devices become 18, plus the two-inverter buffers; see the full adder study report.
+    devices = _inverter("b_inv", "B", "bb", "core")
+    devices += [
+        _mos("xnor_n1", "nmos", "x", "B", "CI", "core"),
+        _mos("xnor_p1", "pmos", "x", "bb", "CI", "core"),
+        _mos("xnor_n2", "nmos", "x", "CI", "B", "core"),
+        _mos("xnor_p2", "pmos", "x", "CI", "bb", "core"),
+    ]
+    devices += _inverter("x_inv", "x", "xb", "restorer")
+    # semi-inverter of A: its NMOS returns to x, so not-A is pulled low only while x is 0
+    devices += [
+        _mos("semi_p", "pmos", "an", "A", "VDD", "semi"),
+        _mos("semi_n", "nmos", "an", "A", "x", "semi"),
+    ]
+    # SUM mux: A while x is 1, not-A while x is 0; COUT mux: CI while x is 1, A while x is 0
+    devices += [
+        _mos("sum_n1", "nmos", "sm", "x", "A", "muxes"),
+        _mos("sum_p1", "pmos", "sm", "xb", "A", "muxes"),
+        _mos("sum_n2", "nmos", "sm", "xb", "an", "muxes"),
+        _mos("sum_p2", "pmos", "sm", "x", "an", "muxes"),
+        _mos("cout_n1", "nmos", "cm", "x", "CI", "muxes"),
+        _mos("cout_p1", "pmos", "cm", "xb", "CI", "muxes"),
+        _mos("cout_n2", "nmos", "cm", "xb", "A", "muxes"),
+        _mos("cout_p2", "pmos", "cm", "x", "A", "muxes"),
+    ]
+    devices += _inverter("sum_buf1", "sm", "sum_b", "buffers")
+    devices += _inverter("sum_buf2", "sum_b", "SUM", "buffers", 1.2)
+    devices += _inverter("cout_buf1", "cm", "cout_b", "buffers")
+    devices += _inverter("cout_buf2", "cout_b", "COUT", "buffers", 1.2)
+    return Topology(["A", "B", "CI"], ["SUM", "COUT"], {"SUM": "A ^ B ^ CI", "COUT": "(A & B) | (CI & (A | B))"},
+                    devices)
+
+
 TOPOLOGIES = {
     "xor2_static": xor2_static,
     "xnor2_static": xnor2_static,
     "fa_mirror": fa_mirror,
+    "fa_s10t_tg": fa_s10t_tg,
 }
 
 
@@ -186,7 +229,7 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
         multiplier = multipliers[device.group]
         if not isinstance(multiplier, (int, float)) or multiplier <= 0:
             raise TopologyError(f"{name}: W multiplier of '{device.group}' must be a positive number")
-        width = multiplier * device.stack * base_width_nm(device.kind, rules)
+        width = multiplier * device.stack * device.scale * base_width_nm(device.kind, rules)
         if width < least - 1e-6:
             raise TopologyError(
                 f"{name}: {device.name} would be {width / 1000:.3f} um wide, below the least width {least / 1000:.3f} um (Act.a)")
