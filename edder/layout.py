@@ -8,6 +8,8 @@ from heapq import heappop, heappush
 from .topology import Cell
 
 RAILS = ("VDD", "VSS")
+GROWTH, HISTORY = 1.5, 2
+DEBUG = False
 
 
 class LayoutError(RuntimeError):
@@ -229,11 +231,19 @@ def place(cell: Cell, tech: Template):
 
     p_sides = _column_sides(p_devices, rows["p"])
     n_sides = _column_sides(n_devices, rows["n"])
+    # where one net has a contact in both rows of a shared gap it climbs through the channel there, so that
+    # gap leaves room for the climb beside a Via1 on either gate contact
+    climb = 2 * (rules["M1.a"] // 2 + rules["M1.b"] + rules["V1.a"] // 2 + rules["V1.c"])
     x = 0
     for index, column in enumerate(columns):
         if index:
             pitch = max(row_pitch(p_devices, p_breaks, p_sides, index),
                         row_pitch(n_devices, n_breaks, n_sides, index), bare)
+            shared = [sides[index][0] for devices, breaks, sides in ((p_devices, p_breaks, p_sides),
+                                                                    (n_devices, n_breaks, n_sides))
+                      if devices[index - 1] is not None and devices[index] is not None and not breaks[index]]
+            if len(shared) == 2 and shared[0] == shared[1] and shared[0] not in RAILS:
+                pitch = max(pitch, climb)
             x += pitch
         column.x = x
     margin = end + rules["Act.b"] // 2
@@ -397,6 +407,12 @@ class Router:
         self.via_cost = 20 * tech.track_nm
         for shape in fixed:
             self.add(*shape)
+        # negotiation: routed nets' shapes are soft, a conflict with one costs, and a place that
+        # stays in conflict grows dearer from pass to pass
+        self.soft: dict[str, list[tuple[str, Rect, tuple]]] = {}
+        self.soft_index: dict[tuple[str, int, int], list[tuple[Rect, str, tuple]]] = {}
+        self.history: dict[tuple, int] = {}
+        self.pressure = 0
 
     BUCKET = 500
 
@@ -411,6 +427,49 @@ class Router:
         self.shapes.append((layer, rect, net))
         for bx, by in self._buckets(rect, self.reach):
             self.index.setdefault((layer, bx, by), []).append((rect, net))
+
+    def add_soft(self, layer: str, rect: Rect, net: str, step: tuple) -> None:
+        self.soft.setdefault(net, []).append((layer, rect, step))
+        for bx, by in self._buckets(rect, self.reach):
+            self.soft_index.setdefault((layer, bx, by), []).append((rect, net, step))
+
+    def rip_up(self, net: str) -> None:
+        if self.soft.pop(net, None) is None:
+            return
+        self.soft_index = {}
+        for owner, shapes in self.soft.items():
+            for layer, rect, step in shapes:
+                for bx, by in self._buckets(rect, self.reach):
+                    self.soft_index.setdefault((layer, bx, by), []).append((rect, owner, step))
+
+    def clashes(self, layer: str, rect: Rect, net: str) -> list[tuple]:
+        """Soft shapes of other nets too near rect, as (net, step) pairs."""
+        found, seen = [], set()
+        for bucket in self._buckets(rect, 0):
+            for shape, owner, step in self.soft_index.get((layer,) + bucket, ()):
+                if owner == net or id(shape) in seen:
+                    continue
+                seen.add(id(shape))
+                if rect.gap(shape) < self.space[layer]:
+                    found.append((owner, step))
+        return found
+
+    def harden(self) -> None:
+        """Make every soft shape fixed, once the negotiation has settled."""
+        for net, shapes in self.soft.items():
+            for layer, rect, step in shapes:
+                self.add(layer, rect, net)
+        self.soft, self.soft_index = {}, {}
+
+    def conflicts(self) -> set[tuple]:
+        """Steps whose shapes clash with another net's."""
+        bad = set()
+        for net, shapes in self.soft.items():
+            for layer, rect, step in shapes:
+                for other, other_step in self.clashes(layer, rect, net):
+                    bad.add(step)
+                    bad.add(other_step)
+        return bad
 
     def legal(self, layer: str, rect: Rect, net: str) -> bool:
         key = (layer, rect, net)
@@ -460,22 +519,28 @@ class Router:
         return "M1" if node[2] == 0 else "M2"
 
     def step_shapes(self, a, b, net):
-        """The shapes of one step, or None where no variant of it is legal for net."""
+        """The shapes of one step, the variant that clashes least with other nets' soft shapes, or None
+        where no variant of it is legal for net."""
         key = (a, b, net)
         if key not in self.memo:
-            self.memo[key] = self._step_shapes(a, b, net)
-        return self.memo[key]
+            self.memo[key] = self._step_options(a, b, net)
+        options = self.memo[key]
+        if not options:
+            return None
+        if len(options) == 1 or not self.soft:
+            return options[0]
+        return min(options, key=lambda shapes: self.clash_count(shapes, net))
 
-    def _step_shapes(self, a, b, net):
+    def clash_count(self, shapes, net) -> int:
+        return sum(len(self.clashes(layer, rect, net)) for layer, rect in shapes)
+
+    def _step_options(self, a, b, net):
         if a[2] != b[2]:
             options = self.via_options(*self.point(a))
         else:
             layer = self.layer(a)
             options = [[(layer, self.segment(layer, self.point(a), self.point(b)))]]
-        for shapes in options:
-            if all(self.legal(layer, rect, net) for layer, rect in shapes):
-                return shapes
-        return None
+        return [shapes for shapes in options if all(self.legal(layer, rect, net) for layer, rect in shapes)]
 
     def neighbours(self, node):
         ix, iy, z = node
@@ -485,7 +550,7 @@ class Router:
                 yield (jx, jy, z)
         yield (ix, iy, 1 - z)
 
-    def route(self, net: str, groups: list[set], optional: list | None = None):
+    def route(self, net: str, groups: list[set], optional: list | None = None, soft: bool = False):
         """Join every group of Metal1 nodes; then, if given, reach one node of optional (a pin spot)."""
         tree = set(groups[0])
         remaining = [set(group) for group in groups[1:]]
@@ -506,12 +571,17 @@ class Router:
                     remaining.remove(group)
                     tree.update(group)
                     break
-            if len(path) == 1:
-                self.add("M1", self.segment("M1", self.point(path[0]), self.point(path[0])), net)
-            for a, b in zip(path, path[1:]):
-                for layer, rect in self.step_shapes(a, b, net):
-                    self.add(layer, rect, net)
+            self.commit(net, path, soft)
         return paths
+
+    def commit(self, net, path, soft: bool = False):
+        place = self.add_soft if soft else (lambda layer, rect, owner, step: self.add(layer, rect, owner))
+        if len(path) == 1:
+            place("M1", self.segment("M1", self.point(path[0]), self.point(path[0])), net, (path[0], path[0]))
+        for a, b in zip(path, path[1:]):
+            key = (a, b) if a < b else (b, a)
+            for layer, rect in self.step_shapes(a, b, net):
+                place(layer, rect, net, key)
 
     def _search(self, net, sources, targets):
         best = {}
@@ -529,8 +599,13 @@ class Router:
             if best.get((node, direction), math.inf) < cost:
                 continue
             for following in self.neighbours(node):
-                if self.step_shapes(node, following, net) is None:
+                shapes = self.step_shapes(node, following, net)
+                if shapes is None:
                     continue
+                contest = 0
+                if self.pressure:
+                    key = (node, following) if node < following else (following, node)
+                    contest = self.history.get(key, 0) + self.pressure * self.clash_count(shapes, net)
                 if following[2] != node[2]:
                     # the cuts of one path keep V1.b between them too
                     cut = box(*self.point(node), self.via_half, self.via_half)
@@ -545,7 +620,7 @@ class Router:
                     extra = (abs(a[0] - b[0]) + abs(a[1] - b[1])) * self.cost[self.layer(node)]
                     if direction is not None and step != direction:
                         extra += bend
-                total = cost + extra
+                total = cost + extra + contest
                 if total < best.get((following, step), math.inf):
                     best[(following, step)] = total
                     heappush(heap, (total, next(count), following, step, path + (following,)))
@@ -604,7 +679,11 @@ def _pads_legal(tech: Template, columns, offsets) -> bool:
     return True
 
 
-def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int = 600, orders_each: int = 8):
+def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: int = 243, passes: int = 30,
+               enough: int = 10):
+    """Route every net by negotiation (nets first ignore each other, then each pass rips up and reroutes
+    them all with clashes and lasting clash places dearer) for a series of gate pad placements, and keep
+    the cheapest of the first few that settle; pins come last."""
     rules = tech.rules
     cont_half = rules["Cnt.a"] // 2
     pad_m1 = (cont_half, cont_half + rules["M1.c1"])
@@ -615,82 +694,107 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, tries: int
 
     nets = sorted({t.net for t in terminals} | {c.gate for c in columns})
     nets = [net for net in nets if net not in RAILS]
-    attempts = 0
+    rails = [("M1", Rect(0, -tech.rail_half_nm, width, tech.rail_half_nm), "VSS"),
+             ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
+    tried = 0
     failures = {}
-    best, best_score = None, None
+    settled = []
+    last_unsettled = None
     for offsets in _pad_choices(tech, columns):
-        if attempts >= tries or (best_score is not None and best_score[0] == 0):
+        if tried >= combos or len(settled) >= enough:
             break
         if not _pads_legal(tech, columns, offsets):
             continue
+        tried += 1
         pads = []
         for column, offset in zip(columns, offsets):
             column.pad_x = column.x + offset
             pads.append(Terminal(column.gate, box(column.pad_x, tech.gate_level_nm, *pad_m1), "pad"))
-        fixed = [("M1", t.shape, t.net) for t in terminals + pads]
-        rails = [("M1", Rect(0, -tech.rail_half_nm, width, tech.rail_half_nm), "VSS"),
-                 ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
-        xs = [c.x for c in columns] + [c.pad_x for c in columns] + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs
+        fixed = [("M1", t.shape, t.net) for t in terminals + pads] + rails
+        xs = ([c.x for c in columns] + [c.pad_x for c in columns]
+              + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs)
         ys = levels + [tech.gate_level_nm] + [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
         spans = {}
         for t in terminals + pads:
             low, high = spans.get(t.net, (t.shape.x0, t.shape.x1))
             spans[t.net] = (min(low, t.shape.x0), max(high, t.shape.x1))
-        spans = {net: high - low for net, (low, high) in spans.items()}
-        for order in itertools.islice(_net_orders(nets, spans), orders_each):
-            attempts += 1
-            router = Router(tech, width, fixed + rails, xs, ys)
-            pins = {}
-            ok = True
-            trees = {}
+        order = sorted(nets, key=lambda net: (spans[net][1] - spans[net][0], net))
+        router = Router(tech, width, fixed, xs, ys)
+        groups = {}
+        for net in order:
+            found = [_nodes_in(router, t.shape) for t in terminals + pads if t.net == net]
+            groups[net] = found if all(found) else None
+        if any(groups[net] is None for net in order):
+            failures["unreachable terminal"] = failures.get("unreachable terminal", 0) + 1
+            continue
+
+        trees = {}
+        blocked = None
+        for round_ in range(passes):
+            router.pressure = 0 if round_ == 0 else int(tech.track_nm * 2 * GROWTH ** round_)
             for net in order:
-                groups = [_nodes_in(router, t.shape) for t in terminals + pads if t.net == net]
-                groups = [g for g in groups if g]
-                if len(groups) < len([t for t in terminals + pads if t.net == net]):
-                    ok = False
-                    break
-                trees[net] = set().union(*groups) if groups else set()
-                if len(groups) < 2:
+                router.rip_up(net)
+                if len(groups[net]) < 2:
+                    trees[net] = set().union(*groups[net]) if groups[net] else set()
                     continue
-                paths = router.route(net, groups)
+                paths = router.route(net, groups[net], soft=True)
                 if paths is None:
-                    failures[net] = failures.get(net, 0) + 1
-                    ok = False
+                    blocked = net
                     break
-                trees[net].update(node for path in paths for node in path if node[2] == 0)
-            # pins last, each on a track whose Metal2 is clear up or down to the cell's edge
-            for net in signal_ports if ok else []:
-                spots = {}
-                for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm)):
-                    if router.xs[node[0]] not in pin_xs or router.ys[node[1]] not in levels:
-                        continue
-                    if not router.legal("M1", box(*router.point(node), *via_pad), net):
-                        continue
-                    column = next((c for c in _pin_columns(router, node, tech) if router.legal("M2", c, net)), None)
-                    if column is not None:
-                        spots[node] = column
-                paths = router.route(net, [trees[net]], list(spots)) if spots and trees[net] else None
-                if paths is None:
-                    failures[net] = failures.get(net, 0) + 1
-                    ok = False
-                    break
-                end = paths[-1][-1] if paths else next(iter(trees[net] & set(spots)))
-                pad = box(*router.point(end), *via_pad)
-                router.add("M1", pad, net)
-                router.keep.append((spots[end], net))
-                router.memo = {}
-                pins[net] = pad
-            if ok:
-                score = _score(router)
-                if best_score is None or score < best_score:
-                    best, best_score = (router, pads, pins, offsets), score
-                if score[0] == 0:
-                    break
-    if best is None:
-        raise LayoutError(f"{cell.name}: no routing found in {attempts} attempts (failed nets: {failures})")
-    for column, offset in zip(columns, best[3]):
-        column.pad_x = column.x + offset
-    return best
+                trees[net] = set().union(*groups[net]) | {node for path in paths for node in path if node[2] == 0}
+            if blocked:
+                break
+            clashing = router.conflicts()
+            if not clashing:
+                break
+            for key in clashing:
+                router.history[key] = router.history.get(key, 0) + HISTORY * tech.track_nm
+        else:
+            failures["unsettled"] = failures.get("unsettled", 0) + 1
+            last_unsettled = router
+            continue
+        if blocked:
+            failures[blocked] = failures.get(blocked, 0) + 1
+            continue
+
+        # pins last, each on a track whose Metal2 is clear up or down to the cell's edge
+        router.harden()
+        router.pressure = 0
+        pins = {}
+        for net in signal_ports:
+            spots = {}
+            for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm)):
+                if router.xs[node[0]] not in pin_xs or router.ys[node[1]] not in levels:
+                    continue
+                if not router.legal("M1", box(*router.point(node), *via_pad), net):
+                    continue
+                column = next((c for c in _pin_columns(router, node, tech) if router.legal("M2", c, net)), None)
+                if column is not None:
+                    spots[node] = column
+            paths = router.route(net, [trees[net]], list(spots)) if spots and trees.get(net) else None
+            if paths is None:
+                failures[f"pin {net}"] = failures.get(f"pin {net}", 0) + 1
+                break
+            end = paths[-1][-1] if paths else next(iter(trees[net] & set(spots)))
+            pad = box(*router.point(end), *via_pad)
+            router.add("M1", pad, net)
+            router.keep.append((spots[end], net))
+            router.memo = {}
+            pins[net] = pad
+        else:
+            settled.append((_score(router), tried, router, pads, pins, offsets))
+    if not settled:
+        error = LayoutError(f"{cell.name}: no routing found over {tried} pad placements ({failures})")
+        error.router = last_unsettled      # the last negotiation that did not settle, for a look
+        raise error
+    return [entry[2:] for entry in sorted(settled, key=lambda entry: entry[:2])]
+
+
+def _pin_columns(router, node, tech):
+    """The Metal2 track above a pin, then the one below: the block's router comes along one to the pin's Via1."""
+    x, y = router.point(node)
+    half = tech.rules["M2.a"] // 2
+    return [Rect(x - half, y - half, x + half, tech.row_nm), Rect(x - half, 0, x + half, y + half)]
 
 
 def _score(router):
@@ -703,30 +807,26 @@ def _score(router):
     return vias, length["M2"], length["M1"]
 
 
-def _pin_columns(router, node, tech):
-    """The Metal2 track above a pin, then the one below: the block's router comes along one to the pin's Via1."""
-    x, y = router.point(node)
-    half = tech.rules["M2.a"] // 2
-    return [Rect(x - half, y - half, x + half, tech.row_nm), Rect(x - half, 0, x + half, y + half)]
-
-
-def _net_orders(nets, spans):
-    """Shortest nets first, so that local detours round a rail strip are laid before long runs; then the
-    busiest-first order, then the other permutations."""
-    first = sorted(nets, key=lambda net: (spans[net], net))
-    yield first
-    second = sorted(nets, key=lambda net: (-spans[net], net))
-    yield second
-    for order in itertools.permutations(nets):
-        if list(order) not in (first, second):
-            yield list(order)
-
-
 def generate(cell: Cell, tech: Template) -> Drawn:
     placed = place(cell, tech)
     columns, p_sides, n_sides, p_breaks, n_breaks, width = placed
-    drawn, terminals = draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
-    router, pads, pins, offsets = route_cell(cell, tech, columns, terminals, width)
+    complaints = []
+    # the cheapest routing whose Metal1 can be finished (notches closed, every piece of M1.d) wins
+    for router, pads, pins, offsets in route_cell(cell, tech, columns, *draw_devices(
+            cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)[1:], width):
+        drawn, _ = draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
+        for column, offset in zip(columns, offsets):
+            column.pad_x = column.x + offset
+        try:
+            _finish(drawn, cell, tech, columns, router, pins, width)
+        except LayoutError as error:
+            complaints.append(str(error))
+            continue
+        return drawn
+    raise LayoutError(f"{cell.name}: no routing could be finished: {complaints[:3]}")
+
+
+def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, router, pins, width) -> None:
     rules = tech.rules
 
     # gate contacts and their poly pads
@@ -765,7 +865,6 @@ def generate(cell: Cell, tech: Template) -> Drawn:
     drawn.labels["VSS"] = (width // 2, 0)
     _fill_notches(drawn, rules)
     _min_area(drawn, rules)
-    return drawn
 
 
 def _fill_notches(drawn: Drawn, rules) -> None:
@@ -796,9 +895,10 @@ def _fill_notches(drawn: Drawn, rules) -> None:
 
 
 def _min_area(drawn: Drawn, rules) -> None:
-    """Grow a Metal1 piece below M1.d along its own column, up or down, where the spacing allows."""
+    """Grow a Metal1 piece below M1.d over its own bounding box, to one side, where the spacing allows."""
     import klayout.db as db
     least = rules["M1.d"] * 1000   # M1.d is an area: um2 read as nm, times 1000 gives nm2
+    edge = rules["M1.b"] // 2
     for net in list(drawn.metal):
         region = db.Region()
         for r in drawn.metal[net]:
@@ -810,11 +910,13 @@ def _min_area(drawn: Drawn, rules) -> None:
             grown = None
             for step in range(5, 2000, 5):
                 for candidate in (Rect(b.left, b.bottom - step, b.right, b.top),
-                                  Rect(b.left, b.bottom, b.right, b.top + step)):
+                                  Rect(b.left, b.bottom, b.right, b.top + step),
+                                  Rect(b.left - step, b.bottom, b.right, b.top),
+                                  Rect(b.left, b.bottom, b.right + step, b.top)):
                     if polygon.area() + (candidate.area - b.width() * b.height()) < least:
                         continue
                     if all(candidate.gap(r) >= rules["M1.b"] for other, rects in drawn.metal.items()
-                           if other != net for r in rects) and candidate.y0 >= -drawn.height and candidate.y1 <= 2 * drawn.height:
+                           if other != net for r in rects) and edge <= candidate.x0 and candidate.x1 <= drawn.width - edge:
                         grown = candidate
                         break
                 if grown:

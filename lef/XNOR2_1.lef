@@ -15,11 +15,8 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 1.155 1.105 1.18 ;
-        RECT 0.65 1.18 2.52 1.34 ;
-        RECT 2.52 1.18 2.68 1.83 ;
-        RECT 0.65 1.34 1.105 1.365 ;
-        RECT 0.65 1.365 0.81 1.83 ;
+        RECT 0.335 1.51 0.64 1.83 ;
+        RECT 2.37 1.57 2.745 1.83 ;
     END
   END A
   PIN B
@@ -27,12 +24,12 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.16 1.57 1.32 1.6 ;
+        RECT 1.295 1.155 1.585 1.365 ;
+        RECT 1.36 1.365 1.52 1.57 ;
+        RECT 1.16 1.57 1.52 1.6 ;
         RECT 2.01 1.57 2.17 1.83 ;
-        RECT 1.32 1.575 1.585 1.6 ;
         RECT 1.16 1.6 2.01 1.76 ;
-        RECT 1.16 1.76 1.585 1.785 ;
-        RECT 1.16 1.785 1.32 1.83 ;
+        RECT 1.16 1.76 1.32 1.83 ;
     END
   END B
   PIN Y
@@ -73,20 +70,28 @@ MACRO XNOR2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.31 0.575 0.47 2.02 ;
-      RECT 1.775 0.635 2.065 0.97 ;
-      RECT 2.735 0.635 3.025 0.97 ;
+      RECT 0.31 0.575 0.47 0.785 ;
+      RECT 0.47 0.625 0.98 0.785 ;
+      RECT 1.84 0.71 2 1.18 ;
+      RECT 2.86 0.71 3.02 0.97 ;
+      RECT 2.8 0.76 2.86 0.97 ;
+      RECT 0.31 0.785 0.47 0.835 ;
+      RECT 0.82 0.785 0.98 2.44 ;
+      RECT 2.8 0.97 2.96 1.34 ;
+      RECT 1.84 1.18 2.8 1.34 ;
       RECT 3.03 1.57 3.19 2.18 ;
-      RECT 0.31 2.02 3.03 2.18 ;
-      RECT 0.82 2.18 0.98 3.235 ;
+      RECT 1.36 2.02 1.52 2.44 ;
+      RECT 1.52 2.02 3.03 2.18 ;
+      RECT 0.82 2.44 1.52 2.6 ;
+      RECT 0.82 2.6 0.98 3.235 ;
     LAYER Metal2 ;
-      RECT 1.82 0.695 2.02 0.74 ;
-      RECT 2.78 0.695 2.98 0.985 ;
-      RECT 1.82 0.74 2.78 0.94 ;
-      RECT 1.82 0.94 2.02 0.985 ;
+      RECT 0.38 1.535 0.58 1.58 ;
+      RECT 2.5 1.535 2.7 1.825 ;
+      RECT 0.38 1.58 2.5 1.78 ;
+      RECT 0.38 1.78 0.58 1.825 ;
     LAYER Via1 ;
-      RECT 1.825 0.745 2.015 0.935 ;
-      RECT 2.785 0.745 2.975 0.935 ;
+      RECT 0.385 1.585 0.575 1.775 ;
+      RECT 2.505 1.585 2.695 1.775 ;
   END
 END XNOR2_1
 
