@@ -31,7 +31,7 @@ for budgets.
      - Paper sizing over the 57-vector walk gives 4 wrong vectors at tt 27 C and 29 at ss -40 C 1.08 V.
      - high
      - Every pass-transistor cell restores its steering node and outputs inside. The paper-exact core stays a study variant.
-     - ``edder:logic:*``, ``edder:spec:FAS10_1_*``, ``library:cell:FAS10_1`` and ``study:sizing``
+     - The full adder study (``python3 study/fa/run.py``) on the schematic: the paper-exact S10T has 7 wrong vectors at tt 27 C and 27 at ss -40 C 1.08 V (20 fF), the restored S10T 8 at ss -40 C 1.08 V, and the transmission-gate S10T none at six points. On the drawn cell, ``edder:spec:FAS10_1_*``, ``library:cell:FAS10_1`` and ``study:sizing``
    * - 2
      - The LEF left inner Metal2 without OBS.
      - A cell with inner Metal2 gets OBS on Metal1 only, so signoff ``lef`` fails and the router can cross it.
@@ -79,7 +79,7 @@ for budgets.
      - The cut fails LVS, so extraction can lose the steering node's name or float a gate.
      - medium
      - The fault is registered to fail ``lvs``, and the Table I test reports a missing node apart from a wrong row.
-     - ``fault:fas10_xnor_cut`` and ``study:table1``
+     - ``tests/test_table_one.py`` reports a cut steering node as missing on a schematic case. On the drawn cell, ``fault:fas10_xnor_cut`` and ``study:table1``
    * - 10
      - Issues were too large, and sizing came after characterisation.
      - Step 1 held seven pieces of work, and sizing after characterisation means characterising twice.
@@ -110,7 +110,7 @@ measures them.
      - At ss -40 C 1.08 V with B=C=1 only NMOS devices drive the node, to about 0.53 V. No inverter on it trips at 0.43 V with margin, and a keeper acts only after the trip.
      - high
      - Drive the steering node to both rails in every state (for example a transmission-gate XNOR and an in-cell inverter). The 4T core stays a study variant, and FA9_1 is treated likewise.
-     - Seen in the XOR study (``python3 study/xor/run.py``): the same 4T core, as a two-input XNOR at the paper's sizing, reaches 0.538 V at ss -40 C 1.08 V against its inverter's 0.547 V threshold (margin -0.009 V). The fix is not built yet; ``library:cell:FAS10_1`` and ``edder:spec:FAS10_1_*`` stand for it
+     - Seen twice on the schematic. In the XOR study the 4T core, as a two-input XNOR, reaches 0.538 V at ss -40 C 1.08 V against its inverter's 0.547 V. In the full adder study the restored S10T's steering node reaches 0.518 V against its restorer's 0.508 V, the keeper hardly turns on, and 8 vectors are wrong; the transmission-gate S10T holds every point and is the FAS10_1 topology. Its layout is not drawn yet; ``library:cell:FAS10_1`` and ``edder:spec:FAS10_1_*`` stand for it
    * - 12
      - Ideal sources hide failures where an input feeds an internal node through source or drain.
      - The 3T XOR of FA9_1 at inputs 1 and 0 reaches 0.86 V from an ideal source but 0.72 V from a PMOS-sized driver (threshold 0.70 V).
@@ -129,3 +129,31 @@ measures them.
      - medium
      - Sum the energy from VDD and every input source, and put steady input-pin current into each state's leakage.
      - The XOR study shows the steady pin current of the 3T core as the 92 mV droop of its driver (row 12). Energy and leakage are not built yet; ``study:levels``, ``study:kit_compare`` and ``library:view:liberty`` stand for them
+
+Findings of the work
+--------------------
+
+Rows 15 and 16 were found while building the first cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 15
+     - The contact floor changes a sized cell.
+     - The full adder study sized the transmission-gate S10T with 0.15 um NMOS devices, but a contact needs 0.30 um of diffusion, so 17 of its 26 devices are drawn wider than simulated.
+     - medium
+     - Rerun the sizing sweep with floored widths, or draw dog-bone diffusions, before FAS10_1 is characterised.
+     - ``study:sizing`` and ``library:cell:FAS10_1``
+   * - 16
+     - The one-row template cannot yet route the mirror adder.
+     - FA_1 (28 devices, 18 sites): every gate contact sits on one level of the channel, and the router still leaves clashes between CI and the sum-bar node after its passes.
+     - high
+     - Not fixed yet. Gate contacts on more than one level, or shared poly between neighbouring columns of one input, are the next steps.
+     - ``library:cell:FA_1``

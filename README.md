@@ -49,6 +49,13 @@ The two-input cells were chosen by a schematic study of six candidates over all 
 corners and at -40 C (`reports/xor_study.md`, made by `python3 study/xor/run.py`). The paper's 4T and 3T cores
 lose a threshold and fail at slow or cold points, while the static pair holds every point with full swing.
 
+The full adders follow the same route (`reports/fa_study.md`, made by `python3 study/fa/run.py`). Over the
+56-transition walk at six points, the paper's S10T fails everywhere, the restored S10T fails at ss -40 C 1.08 V,
+and the transmission-gate S10T and the 28-transistor mirror adder hold every point. FAS10_1 takes the
+transmission-gate S10T. Neither full adder is drawn yet: `signoff/pending` says why.
+The function `edder.tableone.run` checks Table I's eight rows on a netlist, and reports a missing steering node
+apart from a wrong row (`tests/test_table_one.py`).
+
 ## How a cell is drawn
 
 Devices sit in columns on one PMOS row and one NMOS row, in the order the table gives, sharing diffusion where
