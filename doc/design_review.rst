@@ -152,8 +152,8 @@ Rows 15 and 16 were found while building the first cells.
      - Rerun the sizing sweep with floored widths, or draw dog-bone diffusions, before FAS10_1 is characterised.
      - ``study:sizing`` and ``library:cell:FAS10_1``
    * - 16
-     - The one-row template cannot yet route the mirror adder.
-     - FA_1 (28 devices, 18 sites): every gate contact sits on one level of the channel, and the router still leaves clashes between CI and the sum-bar node after its passes.
+     - A channel with one level of gate contacts cannot route the mirror adder.
+     - FA_1 (28 devices, 18 sites) with every gate contact on one level: after 30 negotiation passes the router still leaves clashes between CI and the sum-bar node.
      - high
-     - Not fixed yet. Gate contacts on more than one level, or shared poly between neighbouring columns of one input, are the next steps.
-     - ``library:cell:FA_1``
+     - A wide cell puts the gate contacts of each of its three longest input nets on a level of their own (1.26, 1.70 and 2.10 um), and a gap where one net climbs through the channel is widened to clear a Via1 beside it.
+     - FA_1 in signoff ``drc``, ``lvs``, ``lef`` and ``abutment``

@@ -117,6 +117,8 @@ class Column:
     p_device: object = None
     n_device: object = None
     pad_x: int = 0
+    pad_y: int = 0
+    channel: tuple[int, int] = (0, 0)   # lowest and highest gate contact centre that keeps Cnt.e
 
 
 @dataclass
@@ -352,6 +354,10 @@ def draw_devices(cell: Cell, tech: Template, columns, p_sides, n_sides, p_breaks
         bottom = min(bottom, tech.gate_level_nm - tech.pad_half)
         top = max(top, tech.gate_level_nm + tech.pad_half)
         drawn.add("GatPoly", Rect(column.x - half_gate, bottom, column.x + half_gate, top))
+        reach = rules["Cnt.e"] + rules["Cnt.a"] // 2
+        low = spans[1][1] if len(spans) == 2 else (spans[0][1] if column.p_device is None else tech.n_top)
+        high = spans[0][0] if column.p_device is not None else tech.p_bottom
+        column.channel = (low + reach, high - reach)
     return drawn, terminals
 
 
@@ -644,14 +650,34 @@ def _pad_options(tech: Template, columns):
 
 
 def _pad_choices(tech: Template, columns, exhaustive: int = 729, samples: int = 400, seed: int = 1):
-    """Every combination of pad positions for a small cell; for a wide one all-centred first, then a fixed
-    sample drawn with a fixed seed, each pad chosen among those its left neighbour allows."""
+    """Pad places as (offset, level) per column. A small cell tries every offset on the gate level. A wide
+    one first puts the pads of each of its three longest gate nets on a level of their own, centred, in
+    every assignment of levels, then a fixed sample of offsets drawn with a fixed seed on the gate level."""
     import random
     options = _pad_options(tech, columns)
+    level = tech.gate_level_nm
     if 3 ** len(columns) <= exhaustive:
-        yield from itertools.product(*options)
+        for offsets in itertools.product(*options):
+            yield tuple((offset, level) for offset in offsets)
         return
-    yield tuple(0 for _ in columns)
+    spans = {}
+    for column in columns:
+        low, high = spans.get(column.gate, (column.x, column.x))
+        spans[column.gate] = (min(low, column.x), max(high, column.x))
+    longest = sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net))[:3]
+    tracks = tech.levels()
+    levels = [max(y for y in tracks if y < level - tech.track_nm // 2), level,
+              min(y for y in tracks if y > level + tech.track_nm // 2)]
+    for assignment in itertools.permutations(levels, len(longest)):
+        chosen = dict(zip(longest, assignment))
+        combo = []
+        for column in columns:
+            wanted = chosen.get(column.gate, level)
+            low, high = column.channel
+            fits = [y for y in sorted(levels, key=lambda y: abs(y - wanted)) if low <= y <= high]
+            combo.append((0, fits[0] if fits else level))
+        yield tuple(combo)
+    yield tuple((0, level) for _ in columns)
     draw = random.Random(seed)
     for _ in range(samples):
         chosen = []
@@ -662,7 +688,7 @@ def _pad_choices(tech: Template, columns, exhaustive: int = 729, samples: int = 
                 break
             chosen.append(draw.choice(allowed))
         if len(chosen) == len(options):
-            yield tuple(chosen)
+            yield tuple((offset, level) for offset in chosen)
 
 
 def _pads_legal(tech: Template, columns, offsets) -> bool:
@@ -696,20 +722,24 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
     nets = [net for net in nets if net not in RAILS]
     rails = [("M1", Rect(0, -tech.rail_half_nm, width, tech.rail_half_nm), "VSS"),
              ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
+    if 3 ** len(columns) > 729:
+        # a wide cell: each negotiation takes seconds, so take the first that settles
+        combos, enough = min(combos, 12), 1
     tried = 0
     failures = {}
     settled = []
     last_unsettled = None
-    for offsets in _pad_choices(tech, columns):
+    for places in _pad_choices(tech, columns):
         if tried >= combos or len(settled) >= enough:
             break
+        offsets = [offset for offset, _ in places]
         if not _pads_legal(tech, columns, offsets):
             continue
         tried += 1
         pads = []
-        for column, offset in zip(columns, offsets):
-            column.pad_x = column.x + offset
-            pads.append(Terminal(column.gate, box(column.pad_x, tech.gate_level_nm, *pad_m1), "pad"))
+        for column, (offset, level) in zip(columns, places):
+            column.pad_x, column.pad_y = column.x + offset, level
+            pads.append(Terminal(column.gate, box(column.pad_x, column.pad_y, *pad_m1), "pad"))
         fixed = [("M1", t.shape, t.net) for t in terminals + pads] + rails
         xs = ([c.x for c in columns] + [c.pad_x for c in columns]
               + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs)
@@ -782,7 +812,7 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
             router.memo = {}
             pins[net] = pad
         else:
-            settled.append((_score(router), tried, router, pads, pins, offsets))
+            settled.append((_score(router), tried, router, pads, pins, places))
     if not settled:
         error = LayoutError(f"{cell.name}: no routing found over {tried} pad placements ({failures})")
         error.router = last_unsettled      # the last negotiation that did not settle, for a look
@@ -812,11 +842,11 @@ def generate(cell: Cell, tech: Template) -> Drawn:
     columns, p_sides, n_sides, p_breaks, n_breaks, width = placed
     complaints = []
     # the cheapest routing whose Metal1 can be finished (notches closed, every piece of M1.d) wins
-    for router, pads, pins, offsets in route_cell(cell, tech, columns, *draw_devices(
+    for router, pads, pins, places in route_cell(cell, tech, columns, *draw_devices(
             cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)[1:], width):
         drawn, _ = draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
-        for column, offset in zip(columns, offsets):
-            column.pad_x = column.x + offset
+        for column, (offset, level) in zip(columns, places):
+            column.pad_x, column.pad_y = column.x + offset, level
         try:
             _finish(drawn, cell, tech, columns, router, pins, width)
         except LayoutError as error:
@@ -830,9 +860,12 @@ def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, router, pins, wid
     rules = tech.rules
 
     # gate contacts and their poly pads
+    half_gate = rules["Gat.a"] // 2
     for column in columns:
-        drawn.add("Cont", box(column.pad_x, tech.gate_level_nm, rules["Cnt.a"] // 2, rules["Cnt.a"] // 2))
-        drawn.add("GatPoly", box(column.pad_x, tech.gate_level_nm, tech.pad_half, tech.pad_half))
+        drawn.add("Cont", box(column.pad_x, column.pad_y, rules["Cnt.a"] // 2, rules["Cnt.a"] // 2))
+        drawn.add("GatPoly", box(column.pad_x, column.pad_y, tech.pad_half, tech.pad_half))
+        drawn.add("GatPoly", Rect(column.x - half_gate, min(column.pad_y, tech.gate_level_nm) - tech.pad_half,
+                                  column.x + half_gate, max(column.pad_y, tech.gate_level_nm) + tech.pad_half))
 
     # wells, implants, taps and rails
     tap = tech.tap_half
@@ -868,30 +901,42 @@ def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, router, pins, wid
 
 
 def _fill_notches(drawn: Drawn, rules) -> None:
-    """Close same-net gaps below M1.b: two pieces of one net that face each other closer than the
+    """Close same-net gaps below M1.b and M2.b: two pieces of one net that face each other closer than the
     spacing rule form a notch, which the deck flags like a spacing fault."""
+    metal2 = {}
+    for rect, net in drawn.upper.get("M2", []):
+        metal2.setdefault(net, []).append(rect)
+    for by_net, space in ((drawn.metal, rules["M1.b"]), (metal2, rules["M2.b"])):
+        for net, added in _closing(drawn.name, by_net, space).items():
+            if by_net is drawn.metal:
+                drawn.metal[net].extend(added)
+            else:
+                drawn.upper["M2"].extend((rect, net) for rect in added)
+
+
+def _closing(name: str, by_net: dict[str, list[Rect]], space: int) -> dict[str, list[Rect]]:
     import klayout.db as db
-    grow = rules["M1.b"] // 2 + 5
-    others = {}
-    for net, shapes in drawn.metal.items():
+    grow = space // 2 + 5
+    merged = {}
+    for net, shapes in by_net.items():
         region = db.Region()
         for r in shapes:
             region.insert(db.Box(r.x0, r.y0, r.x1, r.y1))
-        others[net] = region.merged()
-    for net in list(drawn.metal):
-        closed = others[net].sized(grow).sized(-grow)
-        added = closed - others[net]
+        merged[net] = region.merged()
+    fills = {}
+    for net, region in merged.items():
+        added = region.sized(grow).sized(-grow) - region
         if added.is_empty():
             continue
         foreign = db.Region()
-        for other, region in others.items():
+        for other, other_region in merged.items():
             if other != net:
-                foreign += region
-        if not (added.separation_check(foreign, rules["M1.b"]).is_empty()) or not (added & foreign).is_empty():
-            raise LayoutError(f"{drawn.name}: closing a notch of {net} would come too near another net")
-        for polygon in added.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
-            b = polygon.bbox()
-            drawn.metal[net].append(Rect(b.left, b.bottom, b.right, b.top))
+                foreign += other_region
+        if not added.separation_check(foreign, space).is_empty() or not (added & foreign).is_empty():
+            raise LayoutError(f"{name}: closing a notch of {net} would come too near another net")
+        fills[net] = [Rect(p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top)
+                      for p in added.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()]
+    return fills
 
 
 def _min_area(drawn: Drawn, rules) -> None:

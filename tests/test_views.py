@@ -66,18 +66,18 @@ def cdl_ports(text: str, name: str) -> list[str]:
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("views")
-    cells = cli.build_cells(["XOR2_1", "XNOR2_1"], out)
+    cells = cli.build_cells(["XOR2_1", "XNOR2_1", "FA_1"], out)
     return out, cells
 
 
-@pytest.mark.parametrize("name", ["XOR2_1", "XNOR2_1"])
+@pytest.mark.parametrize("name", ["XOR2_1", "XNOR2_1", "FA_1"])
 def test_every_shape_under_pin_or_obs(built, name):
     out, _ = built
     lef = parse_lef((out / "lef" / f"{name}.lef").read_text())
     assert uncovered(out / "gds" / f"{name}.gds", name, lef) == []
 
 
-@pytest.mark.parametrize("name", ["XOR2_1", "XNOR2_1"])
+@pytest.mark.parametrize("name", ["XOR2_1", "XNOR2_1", "FA_1"])
 def test_pins_agree_across_cdl_and_lef(built, name):
     out, _ = built
     lef = parse_lef((out / "lef" / f"{name}.lef").read_text())

@@ -40,6 +40,7 @@ No Debian package is installed: every tool the flow calls is already part of the
 | --- | --- | --- | --- | --- |
 | XOR2_1 | NOR2 into AOI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF; meets its spec rows |
 | XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF; meets its spec rows |
+| FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF |
 
 The specification's swing and restore rows run on the extracted cells at -40 C at each corner, with every input
 driven through the kit's `sg13g2_inv_1` (`benches/`). In the sign-off run of this tree both cells give a
@@ -52,7 +53,7 @@ lose a threshold and fail at slow or cold points, while the static pair holds ev
 The full adders follow the same route (`reports/fa_study.md`, made by `python3 study/fa/run.py`). Over the
 56-transition walk at six points, the paper's S10T fails everywhere, the restored S10T fails at ss -40 C 1.08 V,
 and the transmission-gate S10T and the 28-transistor mirror adder hold every point. FAS10_1 takes the
-transmission-gate S10T. Neither full adder is drawn yet: `signoff/pending` says why.
+transmission-gate S10T, which is not drawn yet: `signoff/pending` says why.
 The function `edder.tableone.run` checks Table I's eight rows on a netlist, and reports a missing steering node
 apart from a wrong row (`tests/test_table_one.py`).
 
@@ -60,9 +61,13 @@ apart from a wrong row (`tests/test_table_one.py`).
 
 Devices sit in columns on one PMOS row and one NMOS row, in the order the table gives, sharing diffusion where
 neighbours share a net. NMOS devices hang from the VSS side and PMOS devices from the VDD side, so the levels next
-to the channel stay free for wiring. Gate contacts sit in the channel, and their pads may hang left or right of the
-poly line. A maze router joins each net on Metal1 over a grid of columns and levels, shortest nets first, and uses
-Metal2 only where Metal1 cannot close a net. The pins come last: each gets a Via1 landing on a 0.42 um track, at
+to the channel stay free for wiring. Gate contacts sit in the channel. In a small cell their pads may hang left
+or right of the poly line; in a wide one the contacts of each of the three longest input nets share a level of
+their own. Where one net has contacts in both rows of a gap it climbs through the channel there, and that gap is
+widened to clear a Via1 beside it. The router works by negotiation: every net is routed on a grid of columns and
+levels, then ripped up and routed again pass by pass, with clashes and places that stay in conflict growing
+dearer, until no two nets clash. Metal2 costs ten times Metal1 and a Via1 twenty tracks, so it is used only where
+Metal1 cannot close a net. The pins come last: each gets a Via1 landing on a 0.42 um track, at
 an x on the 0.48 um Metal2 grid, where its Metal2 track is clear up or down to the cell's edge.
 
 Every spacing, width and enclosure comes from `rules/sg13g2.toml`, which `tests/test_rules.py` holds equal to
