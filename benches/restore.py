@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
-"""Post script of the two-input pattern benches: prints swing_frac and restore_margin_v."""
+"""Post script of the pattern benches: prints swing_frac and restore_margin_v."""
 
+import bisect
 import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-WALK = ((0, 0), (0, 1), (0, 0), (1, 1), (0, 0), (1, 0), (0, 1), (1, 1), (0, 1), (1, 0), (1, 1), (1, 0), (0, 0))
+TWO_INPUT_WALK = ((0, 0), (0, 1), (0, 0), (1, 1), (0, 0), (1, 0), (0, 1), (1, 1), (0, 1), (1, 0), (1, 1), (1, 0), (0, 0))
+THREE_INPUT_WALK = tuple(tuple(int(bit) for bit in word) for word in """
+    000 001 000 010 000 011 000 100 000 101 000 110 000 111 001 010 001 011 001 100 001 101 001 110 001 111
+    010 011 010 100 010 101 010 110 010 111 011 100 011 101 011 110 011 111 100 101 100 110 100 111
+    101 110 101 111 110 111 000
+""".split())
 PERIOD = 2.5e-9
 SETTLE_SHARE = 0.05
 STIMULUS_TOLERANCE = 0.01
@@ -18,32 +24,68 @@ class MeasureError(Exception):
     pass
 
 
+def state_name(state):
+    return "".join(str(bit) for bit in state)
+
+
+# An input net is driven from an ideal source on its name with n appended. A
+# stage is a (forced node, stage output) pair of the threshold sweep, one for
+# each stage and side state that the restore node feeds.
 @dataclass(frozen=True)
 class Cell:
-    output: object
-    restore: str
-    restore_function: object
-    side_states: tuple
+    inputs: tuple
+    walk: tuple
+    outputs: dict
+    restores: dict
+    stages: dict
+
+
+def side_sweeps(node, states, output):
+    return tuple(
+        (f"v(xside{state_name(state)}.{node})", output.format(state=state_name(state)))
+        for state in states
+    )
+
+
+def majority(a, b, ci):
+    return (a & b) | (ci & (a | b))
 
 
 CELLS = {
     "XOR2_1": Cell(
-        output=lambda a, b: a ^ b,
-        restore="nx",
-        restore_function=lambda a, b: 1 - (a | b),
-        side_states=((0, 0), (0, 1), (1, 0)),
+        inputs=("a", "b"),
+        walk=TWO_INPUT_WALK,
+        outputs={"y": lambda a, b: a ^ b},
+        restores={"nx": lambda a, b: 1 - (a | b)},
+        stages={"nx": side_sweeps("nx", ((0, 0), (0, 1), (1, 0)), "v(y{state})")},
     ),
     "XNOR2_1": Cell(
-        output=lambda a, b: 1 - (a ^ b),
-        restore="nd",
-        restore_function=lambda a, b: 1 - (a & b),
-        side_states=((0, 1), (1, 0), (1, 1)),
+        inputs=("a", "b"),
+        walk=TWO_INPUT_WALK,
+        outputs={"y": lambda a, b: 1 - (a ^ b)},
+        restores={"nd": lambda a, b: 1 - (a & b)},
+        stages={"nd": side_sweeps("nd", ((0, 1), (1, 0), (1, 1)), "v(y{state})")},
+    ),
+    # con feeds the COUT inverter and the sum-bar stage, which inverts con in
+    # every side state but 000 and 111
+    "FA_1": Cell(
+        inputs=("a", "b", "ci"),
+        walk=THREE_INPUT_WALK,
+        outputs={"sum": lambda a, b, ci: a ^ b ^ ci, "cout": majority},
+        restores={
+            "con": lambda a, b, ci: 1 - majority(a, b, ci),
+            "sn": lambda a, b, ci: 1 - (a ^ b ^ ci),
+        },
+        stages={
+            "con": (("v(xinv.con)", "v(coutinv)"),) + side_sweeps(
+                "con",
+                ((0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0)),
+                "v(xside{state}.sn)",
+            ),
+            "sn": (("v(xinv.sn)", "v(suminv)"),),
+        },
     ),
 }
-
-
-def state_name(state):
-    return "".join(str(bit) for bit in state)
 
 
 # Reading
@@ -96,7 +138,7 @@ def supply(values):
 
 # Settled levels
 
-def windows(time, values, walk=WALK, period=PERIOD):
+def windows(time, values, walk, period=PERIOD):
     """(lowest, highest) sample over the last 5% of every vector."""
     if time[-1] < len(walk) * period - TIME_TOLERANCE:
         raise MeasureError(f"the run ends at {time[-1]:g} s, before the pattern does")
@@ -104,23 +146,22 @@ def windows(time, values, walk=WALK, period=PERIOD):
     for index in range(len(walk)):
         end = (index + 1) * period
         start = end - SETTLE_SHARE * period
-        samples = [
-            value for moment, value in zip(time, values)
-            if start - TIME_TOLERANCE <= moment <= end + TIME_TOLERANCE
-        ]
+        first = bisect.bisect_left(time, start - TIME_TOLERANCE)
+        last = bisect.bisect_right(time, end + TIME_TOLERANCE)
+        samples = values[first:last]
         if len(samples) < 2:
             raise MeasureError(f"fewer than two samples in the window of vector {index}")
         spans.append((min(samples), max(samples)))
     return spans
 
 
-def settled(spans, vdd, node, walk=WALK):
+def settled(spans, vdd, node, walk):
     """Fails on any window where the node moves by more than 5% of vdd."""
     for index, (low, high) in enumerate(spans):
         if high - low > SETTLE_SHARE * vdd:
             raise MeasureError(
                 f"{node} moves {high - low:.4f} V in the window of vector {index} "
-                f"(AB = {state_name(walk[index])}), so it has not settled"
+                f"(inputs {state_name(walk[index])}), so it has not settled"
             )
     return spans
 
@@ -133,7 +174,7 @@ def check_stimulus(spans, bits, vdd, source):
             raise MeasureError(f"{source} is not at {level:g} V in vector {index}, as the walk has it")
 
 
-def worst_levels(spans, function, walk=WALK):
+def worst_levels(spans, function, walk):
     """Least settled value where the node should be 1, greatest where it should be 0."""
     ones = [low for (low, _), vector in zip(spans, walk) if function(*vector)]
     zeros = [high for (_, high), vector in zip(spans, walk) if not function(*vector)]
@@ -175,30 +216,44 @@ def measure(folder, cell_name):
     if cell_name not in CELLS:
         raise MeasureError(f"no pattern is defined for cell {cell_name}")
     cell = CELLS[cell_name]
+    walk = cell.walk
     folder = Path(folder)
-    restore_probe = f"v(xdut.{cell.restore})"
+    sources = [f"v({net}n)" for net in cell.inputs]
+    outputs = {f"v({net})": function for net, function in cell.outputs.items()}
+    restores = [f"v(xdut.{node})" for node in cell.restores]
 
-    pattern = read_columns(folder / "pattern.txt", ["v(vdd)", "v(an)", "v(bn)", "v(y)", restore_probe])
+    pattern = read_columns(folder / "pattern.txt", ["v(vdd)", *sources, *outputs, *restores])
     time = pattern["scale"]
     vdd = supply(pattern["v(vdd)"])
-    check_stimulus(windows(time, pattern["v(an)"]), [a for a, _ in WALK], vdd, "v(an)")
-    check_stimulus(windows(time, pattern["v(bn)"]), [b for _, b in WALK], vdd, "v(bn)")
+    for position, source in enumerate(sources):
+        bits = [vector[position] for vector in walk]
+        check_stimulus(windows(time, pattern[source], walk), bits, vdd, source)
 
-    output = settled(windows(time, pattern["v(y)"]), vdd, "v(y)")
-    restore = settled(windows(time, pattern[restore_probe]), vdd, restore_probe)
-    output_one, output_zero = worst_levels(output, cell.output)
-    restore_one, restore_zero = worst_levels(restore, cell.restore_function)
+    # swing over every output together
+    ones, zeros = [], []
+    for probe, function in outputs.items():
+        spans = settled(windows(time, pattern[probe], walk), vdd, probe, walk)
+        one, zero = worst_levels(spans, function, walk)
+        ones.append(one)
+        zeros.append(zero)
 
-    probes = {
-        state: (f"v(xside{state_name(state)}.{cell.restore})", f"v(y{state_name(state)})")
-        for state in cell.side_states
-    }
-    sweep = read_columns(folder / "threshold.txt", [name for pair in probes.values() for name in pair])
-    thresholds = [switching_threshold(sweep[node], sweep[out]) for node, out in probes.values()]
+    levels = {}
+    for (node, function), probe in zip(cell.restores.items(), restores):
+        spans = settled(windows(time, pattern[probe], walk), vdd, probe, walk)
+        levels[node] = worst_levels(spans, function, walk)
+
+    # every restore node against each stage it feeds
+    pairs = [pair for node in cell.restores for pair in cell.stages[node]]
+    sweep = read_columns(folder / "threshold.txt", [name for pair in pairs for name in pair])
+    margins = []
+    for node in cell.restores:
+        one, zero = levels[node]
+        thresholds = [switching_threshold(sweep[forced], sweep[output]) for forced, output in cell.stages[node]]
+        margins.append(restore_margin(one, zero, thresholds))
 
     return {
-        "swing_frac": swing_frac(output_one, output_zero, vdd),
-        "restore_margin_v": restore_margin(restore_one, restore_zero, thresholds),
+        "swing_frac": swing_frac(min(ones), max(zeros), vdd),
+        "restore_margin_v": min(margins),
     }
 
 

@@ -16,12 +16,14 @@ VDD = 1.2
 STEPS_PER_VECTOR = 500
 STEP = restore.PERIOD / STEPS_PER_VECTOR
 SETTLE_STEPS = int(STEPS_PER_VECTOR * restore.SETTLE_SHARE)
+XOR_WALK = restore.CELLS["XOR2_1"].walk
+FA_THRESHOLDS = [0.60, 0.58, 0.61, 0.62, 0.59, 0.64, 0.60, 0.66]
 
 
 # Synthetic bench output
 
-def node_levels(function, overrides=None):
-    levels = [function(*vector) * VDD for vector in restore.WALK]
+def node_levels(walk, function, overrides=None):
+    levels = [function(*vector) * VDD for vector in walk]
     for index, level in (overrides or {}).items():
         levels[index] = level
     return levels
@@ -41,28 +43,41 @@ def trace(levels, drift=None):
     return values
 
 
-def write_pattern(folder, cell_name, output=None, restore_node=None, drift=None, source_a=None):
+def pattern_functions(cell):
+    functions = {}
+    for position, net in enumerate(cell.inputs):
+        functions[f"v({net}n)"] = lambda *vector, position=position: 1 - vector[position]
+    for net, function in cell.outputs.items():
+        functions[f"v({net})"] = function
+    for node, function in cell.restores.items():
+        functions[f"v(xdut.{node})"] = function
+    return functions
+
+
+def write_pattern(folder, cell_name, levels=None, drift=None, leave_out=()):
+    """levels = {probe: {vector: volts}} overrides the logic levels; drift = {probe: (vector, volts)}."""
     cell = restore.CELLS[cell_name]
-    probe = f"v(xdut.{cell.restore})"
-    columns = {
-        "v(vdd)": [VDD] * (STEPS_PER_VECTOR * len(restore.WALK) + 1),
-        "v(an)": trace(source_a or node_levels(lambda a, b: 1 - a)),
-        "v(bn)": trace(node_levels(lambda a, b: 1 - b)),
-        "v(y)": trace(node_levels(cell.output, output), (drift or {}).get("v(y)")),
-        probe: trace(node_levels(cell.restore_function, restore_node), (drift or {}).get(probe)),
-    }
+    columns = {"v(vdd)": [VDD] * (STEPS_PER_VECTOR * len(cell.walk) + 1)}
+    for probe, function in pattern_functions(cell).items():
+        if probe not in leave_out:
+            overrides = (levels or {}).get(probe)
+            columns[probe] = trace(node_levels(cell.walk, function, overrides), (drift or {}).get(probe))
     rows = [" time " + " ".join(columns)]
     for step in range(len(columns["v(vdd)"])):
         rows.append(" ".join(f"{value:.10e}" for value in [step * STEP] + [column[step] for column in columns.values()]))
     (Path(folder) / "pattern.txt").write_text("\n".join(rows) + "\n")
 
 
+def stage_count(cell_name):
+    return sum(len(pairs) for pairs in restore.CELLS[cell_name].stages.values())
+
+
 def write_threshold(folder, cell_name, thresholds):
+    """One threshold for each stage pair, in the order of the cell's restore nodes."""
     cell = restore.CELLS[cell_name]
-    names = []
-    for state in cell.side_states:
-        label = restore.state_name(state)
-        names += [f"v(xside{label}.{cell.restore})", f"v(y{label})"]
+    pairs = [pair for node in cell.restores for pair in cell.stages[node]]
+    assert len(pairs) == len(thresholds)
+    names = [name for pair in pairs for name in pair]
     rows = [" v-sweep " + " ".join(names)]
     for step in range(101):
         sweep = step / 100
@@ -97,6 +112,7 @@ def xor_folder(tmp_path):
 @pytest.mark.parametrize("cell_name, thresholds, margin", [
     ("XOR2_1", [0.60, 0.62, 0.64], 0.56),
     ("XNOR2_1", [0.58, 0.55, 0.57], 0.55),
+    ("FA_1", FA_THRESHOLDS, 0.54),
 ])
 def test_rail_to_rail_cell(tmp_path, monkeypatch, capsys, cell_name, thresholds, margin):
     write_pattern(tmp_path, cell_name)
@@ -107,47 +123,65 @@ def test_rail_to_rail_cell(tmp_path, monkeypatch, capsys, cell_name, thresholds,
     assert figures["restore_margin_v"] == pytest.approx(margin, abs=1e-3)
 
 
+@pytest.mark.parametrize("cell_name, probe, vector", [("XOR2_1", "v(y)", 1), ("FA_1", "v(cout)", 11)])
 @pytest.mark.parametrize("worst_one, below", [(0.95 * VDD - 1e-4, True), (0.95 * VDD + 1e-4, False)])
-def test_swing_just_past_its_limit_is_printed_unrounded(tmp_path, monkeypatch, capsys, worst_one, below):
-    write_pattern(tmp_path, "XOR2_1", output={1: worst_one})
-    write_threshold(tmp_path, "XOR2_1", [0.6, 0.6, 0.6])
-    code, figures, _ = run_main(tmp_path, "XOR2_1", monkeypatch, capsys)
+def test_swing_just_past_its_limit_is_printed_unrounded(
+    tmp_path, monkeypatch, capsys, cell_name, probe, vector, worst_one, below
+):
+    write_pattern(tmp_path, cell_name, levels={probe: {vector: worst_one}})
+    write_threshold(tmp_path, cell_name, [0.6] * stage_count(cell_name))
+    code, figures, _ = run_main(tmp_path, cell_name, monkeypatch, capsys)
     assert code == 0
     assert (figures["swing_frac"] < 0.95) is below
 
 
+@pytest.mark.parametrize("cell_name, probe, vector", [("XOR2_1", "v(xdut.nx)", 1), ("FA_1", "v(xdut.sn)", 1)])
 @pytest.mark.parametrize("worst_zero, below", [(0.5 + 1e-4, True), (0.5 - 1e-4, False)])
-def test_margin_just_past_its_limit_is_printed_unrounded(tmp_path, monkeypatch, capsys, worst_zero, below):
-    write_pattern(tmp_path, "XOR2_1", restore_node={1: worst_zero})
-    write_threshold(tmp_path, "XOR2_1", [0.6, 0.6, 0.6])
-    code, figures, _ = run_main(tmp_path, "XOR2_1", monkeypatch, capsys)
+def test_margin_just_past_its_limit_is_printed_unrounded(
+    tmp_path, monkeypatch, capsys, cell_name, probe, vector, worst_zero, below
+):
+    write_pattern(tmp_path, cell_name, levels={probe: {vector: worst_zero}})
+    write_threshold(tmp_path, cell_name, [0.6] * stage_count(cell_name))
+    code, figures, _ = run_main(tmp_path, cell_name, monkeypatch, capsys)
     assert code == 0
     assert (figures["restore_margin_v"] < 0.1) is below
 
 
 def test_levels_are_classified_by_function(tmp_path, monkeypatch, capsys):
     # vector 1 (AB = 01) should give Y = 1; a Y stuck low there is a worst logic 1 of 0 V
-    write_pattern(tmp_path, "XOR2_1", output={1: 0.0})
+    write_pattern(tmp_path, "XOR2_1", levels={"v(y)": {1: 0.0}})
     write_threshold(tmp_path, "XOR2_1", [0.6, 0.6, 0.6])
     code, figures, _ = run_main(tmp_path, "XOR2_1", monkeypatch, capsys)
     assert code == 0
     assert figures["swing_frac"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_full_adder_levels_are_classified_by_function(tmp_path, monkeypatch, capsys):
+    # vector 11 (A B CI = 110) should give COUT = 1 and SUM = 0; the two swapped
+    # look rail to rail to a reading by level
+    walk = restore.CELLS["FA_1"].walk
+    assert walk[11] == (1, 1, 0)
+    write_pattern(tmp_path, "FA_1", levels={"v(cout)": {11: 0.0}, "v(sum)": {11: VDD}})
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    code, figures, _ = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code == 0
+    assert figures["swing_frac"] == pytest.approx(-1.0, abs=1e-9)
+
+
 # Worst picks, in both orders
 
 @pytest.mark.parametrize("first, second", [(1.10, 1.15), (1.15, 1.10)])
 def test_worst_logic_one_is_the_least(first, second):
-    spans = [(VDD, VDD)] * len(restore.WALK)
+    spans = [(VDD, VDD)] * len(XOR_WALK)
     spans[1], spans[6] = (first, first), (second, second)
-    assert restore.worst_levels(spans, restore.CELLS["XOR2_1"].output)[0] == 1.10
+    assert restore.worst_levels(spans, restore.CELLS["XOR2_1"].outputs["y"], XOR_WALK)[0] == 1.10
 
 
 @pytest.mark.parametrize("first, second", [(0.05, 0.08), (0.08, 0.05)])
 def test_worst_logic_zero_is_the_greatest(first, second):
-    spans = [(0.0, 0.0)] * len(restore.WALK)
+    spans = [(0.0, 0.0)] * len(XOR_WALK)
     spans[0], spans[3] = (first, first), (second, second)
-    assert restore.worst_levels(spans, restore.CELLS["XOR2_1"].output)[1] == 0.08
+    assert restore.worst_levels(spans, restore.CELLS["XOR2_1"].outputs["y"], XOR_WALK)[1] == 0.08
 
 
 @pytest.mark.parametrize("thresholds", [[0.5, 0.7], [0.7, 0.5]])
@@ -158,21 +192,63 @@ def test_margin_takes_the_worst_threshold_on_each_side(thresholds):
 
 @pytest.mark.parametrize("thresholds", [[0.60, 0.62, 0.66], [0.66, 0.62, 0.60]])
 def test_bench_takes_the_worst_side_state(tmp_path, monkeypatch, capsys, thresholds):
-    write_pattern(tmp_path, "XOR2_1", restore_node={1: 0.5})
+    write_pattern(tmp_path, "XOR2_1", levels={"v(xdut.nx)": {1: 0.5}})
     write_threshold(tmp_path, "XOR2_1", thresholds)
     code, figures, _ = run_main(tmp_path, "XOR2_1", monkeypatch, capsys)
     assert code == 0
     assert figures["restore_margin_v"] == pytest.approx(0.10, abs=1e-3)
 
 
+@pytest.mark.parametrize("sum_one, cout_zero", [(1.10, 0.04), (1.16, 0.08)])
+@pytest.mark.parametrize("swapped", [False, True])
+def test_swing_takes_the_worst_of_both_outputs(tmp_path, monkeypatch, capsys, sum_one, cout_zero, swapped):
+    # vector 1 (001) has SUM = 1 and COUT = 0, vector 11 (110) the opposite
+    levels = {"v(sum)": {1: sum_one}, "v(cout)": {1: cout_zero}}
+    if swapped:
+        levels = {"v(cout)": {11: sum_one}, "v(sum)": {11: cout_zero}}
+    write_pattern(tmp_path, "FA_1", levels=levels)
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    code, figures, _ = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code == 0
+    assert figures["swing_frac"] == pytest.approx((sum_one - cout_zero) / VDD)
+
+
+@pytest.mark.parametrize("con_zero, sn_zero", [(0.52, 0.45), (0.50, 0.47)])
+def test_margin_takes_the_worst_restore_node(tmp_path, monkeypatch, capsys, con_zero, sn_zero):
+    # vector 11 (110) has con = 0, vector 1 (001) has sn = 0
+    write_pattern(tmp_path, "FA_1", levels={"v(xdut.con)": {11: con_zero}, "v(xdut.sn)": {1: sn_zero}})
+    write_threshold(tmp_path, "FA_1", [0.60] * 7 + [0.55])
+    code, figures, _ = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code == 0
+    assert figures["restore_margin_v"] == pytest.approx(0.08, abs=1e-3)
+
+
+@pytest.mark.parametrize("stage", range(7))
+def test_every_stage_on_con_counts(tmp_path, monkeypatch, capsys, stage):
+    thresholds = [0.60] * 8
+    thresholds[stage] = 0.70
+    write_pattern(tmp_path, "FA_1", levels={"v(xdut.con)": {0: 0.85}})
+    write_threshold(tmp_path, "FA_1", thresholds)
+    code, figures, _ = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code == 0
+    assert figures["restore_margin_v"] == pytest.approx(0.15, abs=1e-3)
+
+
 # Settling
 
-@pytest.mark.parametrize("node", ["v(y)", "v(xdut.nx)"])
+@pytest.mark.parametrize("cell_name, node", [
+    ("XOR2_1", "v(y)"),
+    ("XOR2_1", "v(xdut.nx)"),
+    ("FA_1", "v(sum)"),
+    ("FA_1", "v(cout)"),
+    ("FA_1", "v(xdut.con)"),
+    ("FA_1", "v(xdut.sn)"),
+])
 @pytest.mark.parametrize("share, voided", [(0.049, False), (0.051, True)])
-def test_a_node_that_moves_in_its_window_voids_the_run(tmp_path, monkeypatch, capsys, node, share, voided):
-    write_pattern(tmp_path, "XOR2_1", drift={node: (4, -share * VDD)})
-    write_threshold(tmp_path, "XOR2_1", [0.6, 0.6, 0.6])
-    code, figures, error = run_main(tmp_path, "XOR2_1", monkeypatch, capsys)
+def test_a_node_that_moves_in_its_window_voids_the_run(tmp_path, monkeypatch, capsys, cell_name, node, share, voided):
+    write_pattern(tmp_path, cell_name, drift={node: (4, -share * VDD)})
+    write_threshold(tmp_path, cell_name, [0.6] * stage_count(cell_name))
+    code, figures, error = run_main(tmp_path, cell_name, monkeypatch, capsys)
     if voided:
         assert code != 0 and not figures
         assert "has not settled" in error
@@ -181,14 +257,14 @@ def test_a_node_that_moves_in_its_window_voids_the_run(tmp_path, monkeypatch, ca
 
 
 def test_only_the_last_share_of_a_vector_is_judged():
-    time = [step * STEP for step in range(STEPS_PER_VECTOR * len(restore.WALK) + 1)]
+    time = [step * STEP for step in range(STEPS_PER_VECTOR * len(XOR_WALK) + 1)]
     values = [0.0] * len(time)
     edge = STEPS_PER_VECTOR - SETTLE_STEPS - 1
     values[edge] = VDD
-    spans = restore.windows(time, values)
+    spans = restore.windows(time, values, XOR_WALK)
     assert spans[0] == (0.0, 0.0)
     values[edge + 2] = VDD
-    assert restore.windows(time, values)[0] == (0.0, VDD)
+    assert restore.windows(time, values, XOR_WALK)[0] == (0.0, VDD)
 
 
 # Missing or garbled input
@@ -221,6 +297,23 @@ def test_pattern_without_the_restore_probe_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures and "v(xdut.nd)" in error
 
 
+@pytest.mark.parametrize("probe", ["v(cin)", "v(cout)", "v(xdut.sn)"])
+def test_full_adder_pattern_without_a_probe_fails(tmp_path, monkeypatch, capsys, probe):
+    write_pattern(tmp_path, "FA_1", leave_out=[probe])
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures and probe in error
+
+
+def test_threshold_without_a_side_state_fails(tmp_path, monkeypatch, capsys):
+    write_pattern(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    path = tmp_path / "threshold.txt"
+    path.write_text(path.read_text().replace("v(xside101.sn)", "v(xside111.sn)"))
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures and "v(xside101.sn)" in error
+
+
 def test_run_that_stops_early_fails(xor_folder, monkeypatch, capsys):
     path = xor_folder / "pattern.txt"
     rows = path.read_text().splitlines()
@@ -229,17 +322,44 @@ def test_run_that_stops_early_fails(xor_folder, monkeypatch, capsys):
     assert code != 0 and not figures and "before the pattern does" in error
 
 
+def test_full_adder_run_of_the_two_input_length_fails(tmp_path, monkeypatch, capsys):
+    write_pattern(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    path = tmp_path / "pattern.txt"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[:STEPS_PER_VECTOR * len(XOR_WALK) + 2]) + "\n")
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures and "before the pattern does" in error
+
+
 def test_stimulus_off_the_walk_fails(tmp_path, monkeypatch, capsys):
-    write_pattern(tmp_path, "XOR2_1", source_a=node_levels(lambda a, b: a))
+    write_pattern(tmp_path, "XOR2_1", levels={"v(an)": dict(enumerate(node_levels(XOR_WALK, lambda a, b: a)))})
     write_threshold(tmp_path, "XOR2_1", [0.6, 0.6, 0.6])
     code, figures, error = run_main(tmp_path, "XOR2_1", monkeypatch, capsys)
     assert code != 0 and not figures and "v(an)" in error
+
+
+def test_full_adder_carry_stimulus_off_the_walk_fails(tmp_path, monkeypatch, capsys):
+    write_pattern(tmp_path, "FA_1", levels={"v(cin)": {1: VDD}})
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures and "v(cin)" in error
 
 
 def test_sweep_that_does_not_invert_fails():
     data = restore.read_columns(CASES / "flat_threshold.txt", ["v(xside00.nx)", "v(y00)"])
     with pytest.raises(restore.MeasureError, match="does not invert"):
         restore.switching_threshold(data["v(xside00.nx)"], data["v(y00)"])
+
+
+def test_full_adder_side_state_that_does_not_invert_fails(tmp_path, monkeypatch, capsys):
+    # a threshold above the sweep holds sn at vdd, as a series stack left on would
+    thresholds = list(FA_THRESHOLDS)
+    thresholds[3] = 1.5
+    write_pattern(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", thresholds)
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures and "does not invert" in error
 
 
 def test_unknown_cell_fails(xor_folder, monkeypatch, capsys):
@@ -251,6 +371,44 @@ def test_no_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert restore.main(["restore.py", "XOR2_1"]) != 0
     assert capsys.readouterr().out == ""
+
+
+# Walks and stages against the cells
+
+@pytest.mark.parametrize("width", [2, 3])
+def test_walk_holds_every_ordered_pair_once(width):
+    walk = restore.TWO_INPUT_WALK if width == 2 else restore.THREE_INPUT_WALK
+    pairs = list(zip(walk, walk[1:]))
+    vectors = list(itertools.product((0, 1), repeat=width))
+    assert sorted(pairs) == sorted(itertools.permutations(vectors, 2))
+    assert walk[0] == walk[-1] == (0,) * width
+
+
+@pytest.mark.parametrize("cell_name", sorted(restore.CELLS))
+def test_cell_walk_matches_its_inputs(cell_name):
+    cell = restore.CELLS[cell_name]
+    assert all(len(vector) == len(cell.inputs) for vector in cell.walk)
+    assert set(cell.stages) == set(cell.restores)
+
+
+def test_sum_stage_sweeps_every_state_that_inverts_con():
+    # mirror sum-bar stage: the series stacks on A B CI, and con through the
+    # parallel A B CI on each side
+    def inverts_con(a, b, ci):
+        def pulls_down(con):
+            return (a & b & ci) | (con & (a | b | ci))
+
+        def pulls_up(con):
+            return ((1 - a) & (1 - b) & (1 - ci)) | ((1 - con) & ((1 - a) | (1 - b) | (1 - ci)))
+
+        return pulls_down(1) and not pulls_up(1) and pulls_up(0) and not pulls_down(0)
+
+    expected = {
+        f"v(xside{restore.state_name(state)}.sn)"
+        for state in itertools.product((0, 1), repeat=3) if inverts_con(*state)
+    }
+    swept = {output for _, output in restore.CELLS["FA_1"].stages["con"] if output.startswith("v(xside")}
+    assert swept == expected and len(expected) == 6
 
 
 # Decks against the walk
@@ -284,28 +442,24 @@ def pwl_level(points, moment):
     return points[-1][1]
 
 
-def test_walk_holds_every_ordered_pair_once():
-    pairs = list(zip(restore.WALK, restore.WALK[1:]))
-    vectors = list(itertools.product((0, 1), repeat=2))
-    assert sorted(pairs) == sorted(itertools.permutations(vectors, 2))
-
-
 @pytest.mark.parametrize("cell_name", sorted(restore.CELLS))
 def test_deck_follows_the_walk(cell_name):
     lines = deck_lines(BENCHES / f"{cell_name.lower()}.sp")
-    for source, column in (("VAN", 0), ("VBN", 1)):
+    cell = restore.CELLS[cell_name]
+    for column, net in enumerate(cell.inputs):
+        source = f"V{net.upper()}N"
         points = pwl_points(lines, source)
-        for index, vector in enumerate(restore.WALK):
+        for index, vector in enumerate(cell.walk):
             settle = (index + 1 - restore.SETTLE_SHARE / 2) * restore.PERIOD
             assert pwl_level(points, settle) == 1 - vector[column], f"{source} in vector {index}"
         for (start, first), (end, second) in zip(points, points[1:]):
             if first != second:
                 assert end - start == pytest.approx(125e-12)
-    assert "XDRIVEA a an vdd vss sg13g2_inv_1" in lines
-    assert "XDRIVEB b bn vdd vss sg13g2_inv_1" in lines
-    assert f"XDUT a b y vdd vss {cell_name}" in lines
-    assert "CY y vss 20f" in lines
-    stop = len(restore.WALK) * restore.PERIOD
+        assert f"XDRIVE{net.upper()} {net} {net}n vdd vss sg13g2_inv_1" in lines
+    assert f"XDUT {' '.join(cell.inputs)} {' '.join(cell.outputs)} vdd vss {cell_name}" in lines
+    for net in cell.outputs:
+        assert f"C{net.upper()} {net} vss 20f" in lines
+    stop = len(cell.walk) * restore.PERIOD
     transient = next(line for line in lines if line.startswith("tran "))
     assert seconds(transient.split()[2]) == pytest.approx(stop)
 
@@ -314,10 +468,23 @@ def test_deck_follows_the_walk(cell_name):
 def test_deck_forces_the_restore_node_in_every_side_state(cell_name):
     lines = deck_lines(BENCHES / f"{cell_name.lower()}.sp")
     cell = restore.CELLS[cell_name]
-    rails = {0: "vss", 1: "vdd"}
+    rails = {"0": "vss", "1": "vdd"}
+    forced = {
+        line.split()[1] for line in lines
+        if line.startswith("EFORCE") and line.split()[2:] == ["0", "sweep", "0", "{vdd}"]
+    }
+    labels = set()
+    for node, pairs in cell.stages.items():
+        for probe, _ in pairs:
+            assert probe[2:-1] in forced
+            side = re.fullmatch(rf"v\(xside(\d+)\.{node}\)", probe)
+            if side:
+                labels.add(side.group(1))
     copies = [line for line in lines if line.startswith("XSIDE")]
-    assert len(copies) == len(cell.side_states)
-    for state in cell.side_states:
-        label = restore.state_name(state)
-        assert f"XSIDE{label} {rails[state[0]]} {rails[state[1]]} y{label} vdd vss {cell_name}" in lines
-        assert f"EFORCE{label} xside{label}.{cell.restore} 0 sweep 0 {{vdd}}" in lines
+    assert len(copies) == len(labels)
+    for label in labels:
+        outputs = " ".join(f"{net}{label}" for net in cell.outputs)
+        ties = " ".join(rails[bit] for bit in label)
+        assert f"XSIDE{label} {ties} {outputs} vdd vss {cell_name}" in lines
+    written = next(line for line in lines if line.startswith("wrdata threshold.txt")).split()[2:]
+    assert set(written) == {name for pairs in cell.stages.values() for pair in pairs for name in pair}

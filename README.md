@@ -40,11 +40,11 @@ No Debian package is installed: every tool the flow calls is already part of the
 | --- | --- | --- | --- | --- |
 | XOR2_1 | NOR2 into AOI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF; meets its spec rows |
 | XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF; meets its spec rows |
-| FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF |
+| FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF; meets its spec rows |
 
 The specification's swing and restore rows run on the extracted cells at -40 C at each corner, with every input
-driven through the kit's `sg13g2_inv_1` (`benches/`). In the sign-off run of this tree both cells give a
-swing_frac of 0.9999 and a restore margin of at least 0.517 V (XOR2_1, slow corner).
+driven through the kit's `sg13g2_inv_1` (`benches/`). In the sign-off run of this tree every drawn cell gives a
+swing_frac of 0.9999 or more, and the least restore margin is 0.517 V (XOR2_1, slow corner); FA_1's is 0.533 V.
 
 The two-input cells were chosen by a schematic study of six candidates over all 12 input transitions at the
 corners and at -40 C (`reports/xor_study.md`, made by `python3 study/xor/run.py`). The paper's 4T and 3T cores
