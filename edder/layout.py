@@ -8,8 +8,9 @@ from heapq import heappop, heappush
 from .topology import Cell
 
 RAILS = ("VDD", "VSS")
+# negotiation: the clash price grows by GROWTH each pass, and a place in conflict after a pass costs HISTORY
+# tracks more from then on
 GROWTH, HISTORY = 1.5, 2
-DEBUG = False
 
 
 class LayoutError(RuntimeError):
@@ -31,13 +32,6 @@ class Rect:
         dx = max(0, other.x0 - self.x1, self.x0 - other.x1)
         dy = max(0, other.y0 - self.y1, self.y0 - other.y1)
         return math.hypot(dx, dy)
-
-    def overlaps(self, other: "Rect") -> bool:
-        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
-
-    def grow(self, dx: int, dy: int | None = None) -> "Rect":
-        dy = dx if dy is None else dy
-        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
 
     @property
     def area(self) -> int:
@@ -728,7 +722,6 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
     tried = 0
     failures = {}
     settled = []
-    last_unsettled = None
     for places in _pad_choices(tech, columns):
         if tried >= combos or len(settled) >= enough:
             break
@@ -781,7 +774,6 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
                 router.history[key] = router.history.get(key, 0) + HISTORY * tech.track_nm
         else:
             failures["unsettled"] = failures.get("unsettled", 0) + 1
-            last_unsettled = router
             continue
         if blocked:
             failures[blocked] = failures.get(blocked, 0) + 1
@@ -814,9 +806,7 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
         else:
             settled.append((_score(router), tried, router, pads, pins, places))
     if not settled:
-        error = LayoutError(f"{cell.name}: no routing found over {tried} pad placements ({failures})")
-        error.router = last_unsettled      # the last negotiation that did not settle, for a look
-        raise error
+        raise LayoutError(f"{cell.name}: no routing found over {tried} pad placements ({failures})")
     return [entry[2:] for entry in sorted(settled, key=lambda entry: entry[:2])]
 
 
