@@ -147,10 +147,10 @@ Rows 15 and 16 were found while building the first cells.
      - Covered by
    * - 15
      - The contact floor changes a sized cell.
-     - The full adder study sized the transmission-gate S10T with 0.15 um NMOS devices, but a contact needs 0.30 um of diffusion, so 17 of its 26 devices are drawn wider than simulated.
+     - The full adder study sized the transmission-gate S10T with 0.15 um NMOS devices, but a contact needs 0.30 um of diffusion, so 12 of its 26 devices are drawn wider than simulated.
      - medium
-     - Rerun the sizing sweep with floored widths, or draw dog-bone diffusions, before FAS10_1 is characterised.
-     - ``study:sizing`` and ``library:cell:FAS10_1``
+     - Simulate the floored widths, and draw dog-bone diffusions where the loss matters.
+     - The full adder study runs the sized S10T at the widths the layout draws: no wrong vector at six points, +0.531 V least margin at ss -40 C 1.08 V, but 4.06 fJ against 3.40 fJ at tt 27 C. Dog-bone diffusions stand under ``study:sizing``
    * - 16
      - A channel with one level of gate contacts cannot route the mirror adder.
      - FA_1 (28 devices, 18 sites) with every gate contact on one level: after 30 negotiation passes the router still leaves clashes between CI and the sum-bar node.

@@ -189,6 +189,52 @@ def mirror():
     return tuple(devices)
 
 
+# s10t_tg at sizing point s20 as the layout's netlist of FAS10_1 has it. The
+# layout generator floors every device narrower than 0.30 um to 0.30 um, the
+# Activ a diffusion contact needs, and draws the second buffer PMOS at 0.625 um.
+# The rows are copied from that netlist, so the study does not import the generator.
+DRAWN_REFERENCE = "s10t_tg_s20"
+DRAWN_FLOOR = 0.30
+DRAWN_ROWS = (
+    ("Mb_inv_n", "n", "bb", "b", "vss", 0.30, "core"),
+    ("Mb_inv_p", "p", "bb", "b", "vdd", 0.52, "core"),
+    ("Mxnor_n1", "n", "x", "b", "ci", 0.30, "core"),
+    ("Mxnor_p1", "p", "x", "bb", "ci", 0.52, "core"),
+    ("Mxnor_n2", "n", "x", "ci", "b", 0.30, "core"),
+    ("Mxnor_p2", "p", "x", "ci", "bb", 0.52, "core"),
+    ("Mx_inv_n", "n", "xb", "x", "vss", 0.30, "restorer"),
+    ("Mx_inv_p", "p", "xb", "x", "vdd", 0.30, "restorer"),
+    ("Msemi_p", "p", "an", "a", "vdd", 0.30, "semi"),
+    ("Msemi_n", "n", "an", "a", "x", 0.30, "semi"),
+    ("Msum_n1", "n", "sm", "x", "a", 0.30, "muxes"),
+    ("Msum_p1", "p", "sm", "xb", "a", 0.30, "muxes"),
+    ("Msum_n2", "n", "sm", "xb", "an", 0.30, "muxes"),
+    ("Msum_p2", "p", "sm", "x", "an", 0.30, "muxes"),
+    ("Mcout_n1", "n", "cm", "x", "ci", 0.30, "muxes"),
+    ("Mcout_p1", "p", "cm", "xb", "ci", 0.30, "muxes"),
+    ("Mcout_n2", "n", "cm", "xb", "a", 0.30, "muxes"),
+    ("Mcout_p2", "p", "cm", "x", "a", 0.30, "muxes"),
+    ("Msum_buf1_n", "n", "sum_b", "sm", "vss", 0.30, "buffers"),
+    ("Msum_buf1_p", "p", "sum_b", "sm", "vdd", 0.52, "buffers"),
+    ("Msum_buf2_n", "n", "sum", "sum_b", "vss", 0.36, "buffers"),
+    ("Msum_buf2_p", "p", "sum", "sum_b", "vdd", 0.625, "buffers"),
+    ("Mcout_buf1_n", "n", "cout_b", "cm", "vss", 0.30, "buffers"),
+    ("Mcout_buf1_p", "p", "cout_b", "cm", "vdd", 0.52, "buffers"),
+    ("Mcout_buf2_n", "n", "cout", "cout_b", "vss", 0.36, "buffers"),
+    ("Mcout_buf2_p", "p", "cout", "cout_b", "vdd", 0.625, "buffers"),
+)
+DRAWN = Candidate(
+    "s10t_tg_drawn", "s10t_tg at s20 with the layout's floored widths",
+    (
+        Restore("x", steering, (Stage("x inverter", ("Mx_inv_n", "Mx_inv_p"), "xb"),)),
+        Restore("sm", full_sum, (Stage("buffer inverter", ("Msum_buf1_n", "Msum_buf1_p"), "sum_b"),)),
+        Restore("cm", carry, (Stage("buffer inverter", ("Mcout_buf1_n", "Mcout_buf1_p"), "cout_b"),)),
+    ),
+    tuple(Device(name, kind, drain, gate, source, width, group=group)
+          for name, kind, drain, gate, source, width, group in DRAWN_ROWS),
+    ("xb",),
+)
+
 MIXED_STATES = tuple(state for state in itertools.product((0, 1), repeat=3) if 0 < sum(state) < 3)
 SUM_STAGE = Stage(
     "sum stage", tuple(f"M{tag}{index}" for tag in "NP" for index in range(6, 13)), "sb", MIXED_STATES,
@@ -209,6 +255,7 @@ CANDIDATES = (
         (Restore("x", steering, (Stage("x inverter", ("MRN", "MRP"), "xb"),)),) + MUX_RESTORES,
         XNOR_TG + X_INVERTER + SEMI_INVERTER + GATE_MUXES + BUFFERS, ("xb",),
     ),
+    DRAWN,
     Candidate(
         "fa_mirror", "28T mirror adder",
         (
@@ -235,6 +282,28 @@ def sized(candidate, multipliers, name):
         width = max(MIN_WIDTH, round(round(width / GRID) * GRID, 3))
         devices.append(replace(device, width=width))
     return replace(candidate, name=name, devices=tuple(devices))
+
+
+def counterparts(candidate, reference):
+    """(device, reference device) for every device, matched by kind, gate and the pair of channel nodes."""
+    def key(device):
+        return device.kind, device.gate, frozenset((device.drain, device.source))
+
+    by_key = {}
+    for device in reference.devices:
+        by_key.setdefault(key(device), []).append(device)
+    if len(candidate.devices) != len(reference.devices):
+        raise ValueError(f"{candidate.name} has {len(candidate.devices)} devices, {reference.name} has "
+                         f"{len(reference.devices)}")
+    pairs = []
+    for device in candidate.devices:
+        found = by_key.get(key(device), [])
+        if len(found) != 1:
+            raise ValueError(f"{candidate.name}: {device.name} has {len(found)} counterparts in {reference.name}")
+        pairs.append((device, found[0]))
+    if len({reference_device.name for _, reference_device in pairs}) != len(pairs):
+        raise ValueError(f"{candidate.name}: two devices share a counterpart in {reference.name}")
+    return pairs
 
 
 def table_one(a, b, ci):

@@ -81,6 +81,22 @@ def cold_margin(results, name):
     return min(results[name, COLD, drive].least.margin for drive in circuits.DRIVES)
 
 
+def comparison(found, name):
+    """Total wrong vectors, failed points and least ss -40 C margin over every run of a cell, and its nominal."""
+    if not complete(found.results, name) or name not in found.nominals:
+        raise ValueError(f"{name} lacks runs for the comparison")
+    wrong = sum(found.results[name, point.name, drive].wrong for point in circuits.POINTS for drive in circuits.DRIVES)
+    return wrong, failures(found.results, name), cold_margin(found.results, name), found.nominals[name]
+
+
+def widened(candidate, reference):
+    """Devices wider than their counterparts in the reference, as (device, reference width)."""
+    return [
+        (device, match.width) for device, match in circuits.counterparts(candidate, reference)
+        if device.width > match.width
+    ]
+
+
 def candidates_of(results):
     names = []
     for name, _, _ in results:
@@ -221,6 +237,27 @@ def sizing_table(variants, sizing, chosen):
             f"| {label} | " + " | ".join(f"{multipliers[group]:g}" for group in groups)
             + f" | {nominal.power * 1e6:.2f} | {delay} | {pdp} | {signed(cold_margin(sizing.results, name))} "
             f"| {status} |"
+        )
+    return "\n".join(lines)
+
+
+def drawn_table(main, sizing):
+    lines = [
+        "| cell | runs | wrong vectors | points failed | least ss -40 C margin (V) | power (uW) "
+        "| worst delay (ps) | PDP (fJ) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    cells = (
+        ("s20", sizing, circuits.DRAWN_REFERENCE, "sizing/"),
+        (circuits.DRAWN.name, main, circuits.DRAWN.name, ""),
+    )
+    for label, found, name, folder in cells:
+        wrong, failed, margin, nominal = comparison(found, name)
+        delay = "none" if nominal.failure else f"{nominal.delay * 1e12:.0f}"
+        pdp = "none" if nominal.failure else f"{nominal.pdp * 1e15:.2f}"
+        lines.append(
+            f"| {label} | build/study/fa/{folder}{name}_<point>_<drive> | {wrong} | {len(failed)} "
+            f"| {signed(margin)} | {nominal.power * 1e6:.2f} | {delay} | {pdp} |"
         )
     return "\n".join(lines)
 
@@ -386,6 +423,74 @@ def nominal_findings(nominals, transistors):
     return " ".join(text)
 
 
+def change(new, old):
+    return f"{(new / old - 1) * 100:+.0f} %"
+
+
+def drawn_findings(main, sizing, variants, walk):
+    reference = variants[circuits.DRAWN_REFERENCE][0]
+    grown = widened(circuits.DRAWN, reference)
+    floored = [(device, width) for device, width in grown if device.width == circuits.DRAWN_FLOOR]
+    other = [(device, width) for device, width in grown if device.width != circuits.DRAWN_FLOOR]
+    wrong, failed, margin, nominal = comparison(main, circuits.DRAWN.name)
+    s20_wrong, s20_failed, s20_margin, s20_nominal = comparison(sizing, circuits.DRAWN_REFERENCE)
+
+    def moved(kind):
+        found = [width for device, width in floored if device.kind == kind]
+        name = {"n": "NMOS", "p": "PMOS"}[kind]
+        return f"{len(found)} {name} from {widths_of(found)} um"
+
+    text = [
+        f"s10t_tg_drawn is s20 as the layout draws it. Its {circuits.DRAWN.transistors} devices, their names and "
+        f"their widths are those of the layout's netlist of FAS10_1, and they connect exactly as in s10t_tg. "
+        f"A diffusion contact needs {circuits.DRAWN_FLOOR:.2f} um of Activ (Cnt.a 0.16 um plus twice Cnt.c "
+        f"0.07 um), so the generator floors every narrower device to that width. Against s20 that widens "
+        f"{len(floored)} devices ({moved('n')} and {moved('p')}), all of them in the "
+        f"{listing(dict.fromkeys(GROUP_NAMES[device.group] for device, _ in floored))}."
+    ]
+    if other:
+        text.append(
+            f"The layout also draws {listing(sorted(device.name for device, _ in other))} at "
+            f"{widths_of([device.width for device, _ in other])} um, where s20 has "
+            f"{widths_of([width for _, width in other])} um. Every other width equals s20's."
+        )
+    if nominal.failure or s20_nominal.failure:
+        timing = "One of the two has no delay at tt 27 C 1.2 V, so the PDP is not compared."
+    else:
+        timing = (
+            f"At tt 27 C 1.2 V it takes {nominal.power * 1e6:.2f} uW against {s20_nominal.power * 1e6:.2f} uW "
+            f"({change(nominal.power, s20_nominal.power)}), its worst delay is {nominal.delay * 1e12:.0f} ps "
+            f"({nominal.output.upper()} in {transition(walk, nominal.vector)}) against "
+            f"{s20_nominal.delay * 1e12:.0f} ps ({s20_nominal.output.upper()} in "
+            f"{transition(walk, s20_nominal.vector)}), and its PDP is {nominal.pdp * 1e15:.2f} fJ against "
+            f"{s20_nominal.pdp * 1e15:.2f} fJ ({change(nominal.pdp, s20_nominal.pdp)})."
+        )
+    mirror = main.nominals.get("fa_mirror")
+    if mirror and mirror.pdp and nominal.pdp and s20_nominal.pdp:
+        side = "above" if nominal.pdp > mirror.pdp else "below"
+        timing += (
+            f" That is {side} the mirror adder's {mirror.pdp * 1e15:.2f} fJ from the run "
+            f"build/study/fa/fa_mirror_tt_27_ideal, against which s20 has "
+            f"{change(s20_nominal.pdp, mirror.pdp)} and the drawn cell {change(nominal.pdp, mirror.pdp)}."
+        )
+    text += [
+        f"Over the six points with both drives the drawn cell has {wrong} wrong vectors and s20 has {s20_wrong}, "
+        f"and the drawn cell "
+        + (f"fails at {listing(failed)}." if failed else "holds every point.")
+        + f" Its least margin at ss -40 C 1.08 V is {signed(margin)} V against {signed(s20_margin)} V for s20.",
+        timing,
+        f"The drawn cell's figures come from the runs build/study/fa/{circuits.DRAWN.name}_<point>_<drive> with "
+        f"the thresholds of build/study/fa/threshold_<point>, and those of s20 from the runs "
+        f"build/study/fa/sizing/{circuits.DRAWN_REFERENCE}_<point>_<drive> with the thresholds of "
+        f"build/study/fa/sizing/threshold_<point>, all made by `{COMMAND}`.",
+    ]
+    return " ".join(text)
+
+
+def widths_of(values):
+    return listing([f"{value:g}" for value in sorted(set(values))]).replace(" and ", " or ")
+
+
 def setting(multipliers):
     return ", ".join(f"{GROUP_NAMES[group]} {value:g}" for group, value in multipliers.items())
 
@@ -469,7 +574,9 @@ def render(walk, main, base, held, variants, sizing):
         "Power High Performance Full Adders with Minimum Gates\" (Section V.B) rebuilt exactly from the text, "
         "two restored versions of it, and the 28T mirror adder as the reference. Each is simulated at six PVT "
         "points with two input drives, power and delay are taken at the paper's point, and the restored "
-        "variant that holds is then sized for the least PDP. Every figure in this report comes from one run of "
+        "variant that holds is then sized for the least PDP. A fifth entry, s10t_tg_drawn, is the chosen "
+        "sizing of s10t_tg at the widths the layout draws, and it is run like the candidates but not sized. "
+        "Every figure in this report comes from one run of "
         f"`{COMMAND}` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file.",
         "## Logic",
         "Table I of the paper gives COUT and SUM from the steering signal S = B xor CI: COUT = S ? A : CI and "
@@ -501,6 +608,9 @@ def render(walk, main, base, held, variants, sizing):
         "from an in-cell inverter of B. An inverter on x makes xb for the transmission-gate muxes. Against the "
         "paper's ten devices it adds eight: the inverter of B, the inverter of x and four devices in the muxes, "
         "with the XNOR itself still four devices.",
+        "s10t_tg_drawn is s10t_tg at sizing point s20 with the devices, names and widths of the layout's "
+        "netlist of FAS10_1, in which no device is narrower than 0.30 um. Its widths are compared with s20 "
+        "in the section after the sizing.",
         "fa_mirror is the textbook mirror adder: a carry-bar stage (CI over A or B, in parallel with A over B, "
         "and its mirror), a sum-bar stage (carry-bar over A or B or CI, in parallel with A over B over CI, and "
         "its mirror), and an inverter on each. Its widths take twice the paper rule (NMOS 0.30 um, PMOS 0.52 um "
@@ -508,7 +618,7 @@ def render(walk, main, base, held, variants, sizing):
         "of the three-high path 0.90 and 1.56 um. Its output inverters are the size of the buffers' second "
         "inverter, so every candidate drives its load from the same stage. The carry-bar node feeds the COUT "
         "inverter and the sum-bar stage, and the sum-bar node feeds the SUM inverter.",
-        "Every length is 0.13 um. The S10T widths follow the paper's rule clipped at the kit's 0.15 um minimum "
+        "Every length is 0.13 um. The S10T widths other than s10t_tg_drawn's follow the paper's rule clipped at the kit's 0.15 um minimum "
         "(NMOS 0.15 um, PMOS 0.26 um, n-fold in series), and every S10T output has the two-inverter buffer "
         "(N 0.30 um and P 0.52 um, then N 0.36 um and P 0.62 um). Source and drain areas are left at zero, so "
         "the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits apply their own estimates.",
@@ -567,8 +677,11 @@ def render(walk, main, base, held, variants, sizing):
         sizing_text,
         sizing_table(variants, sizing, chosen),
         *chosen_section,
-        "This study is on the schematic, with no layout parasitics. The chosen widths are to be confirmed on "
-        "the extracted cell, and leakage and area are not measured here.",
+        "## s20 at the layout's widths",
+        drawn_findings(main, sizing, variants, walk),
+        drawn_table(main, sizing),
+        "This study is on the schematic, with no layout parasitics. The drawn cell is to be confirmed on "
+        "the extracted layout, and leakage and area are not measured here.",
         "## Reproduction",
         f"`{COMMAND}` writes one deck per run under build/study/fa/ (a folder per candidate, point and drive, "
         "threshold_<point> for the DC sweeps, and the same under sizing/ for the sweep), runs ngspice in each "
@@ -589,4 +702,5 @@ def summary(walk, main, base, held, variants, sizing):
         "Ideal drive", output_table(main.results, "ideal", transistors),
         "tt 27 C 1.2 V, ideal drive", nominal_table(main.nominals, walk),
         "Sizing", sizing_text,
+        "s20 at the layout's widths", drawn_table(main, sizing),
     ]) + "\n"

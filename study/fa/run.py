@@ -184,8 +184,11 @@ def study(pool, folder, candidates, walk, thresholds, runs, found=None):
     return found
 
 
-def sweep(pool, walk, variants):
-    """Screen every sizing point, then check the passing ones at the other runs in order of PDP until one holds."""
+def sweep(pool, walk, variants, required=()):
+    """Screen every sizing point, then check the passing ones at the other runs in order of PDP until one holds.
+
+    The required sizing points are run at every point and drive in any case.
+    """
     folder = BUILD / "sizing"
     if folder.exists():
         shutil.rmtree(folder)
@@ -204,6 +207,12 @@ def sweep(pool, walk, variants):
         study(pool, folder, [candidates[name]], walk, thresholds, rest, found)
         if report.holds(found.results, name):
             break
+
+    # s10t_tg_drawn is compared with s20 at every run, whichever point the sweep chose
+    for name in required:
+        missing = [run for run in rest if (name, run[0].name, run[1]) not in found.results]
+        if missing:
+            study(pool, folder, [candidates[name]], walk, thresholds, missing, found)
     return found
 
 
@@ -241,7 +250,7 @@ def main():
         by_name = {candidate.name: candidate for candidate in circuits.CANDIDATES}
         base, held = base_for_sizing(main)
         variants = sizing_variants(by_name[base])
-        sizing = sweep(pool, walk, variants)
+        sizing = sweep(pool, walk, variants, [name for name in variants if name == circuits.DRAWN_REFERENCE])
 
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(report.render(walk, main, base, held, variants, sizing))

@@ -57,8 +57,10 @@ def test_undriven_node_keeps_no_level():
 
 def test_transistor_counts():
     counts = {name: candidate.transistors for name, candidate in BY_NAME.items()}
-    assert counts == {"s10t_paper": 18, "s10t_restored": 25, "s10t_tg": 26, "fa_mirror": 28}
-    assert circuits.CORE_TRANSISTORS == {"s10t_paper": 10, "s10t_restored": 17, "s10t_tg": 18, "fa_mirror": 28}
+    assert counts == {"s10t_paper": 18, "s10t_restored": 25, "s10t_tg": 26, "s10t_tg_drawn": 26, "fa_mirror": 28}
+    assert circuits.CORE_TRANSISTORS == {
+        "s10t_paper": 10, "s10t_restored": 17, "s10t_tg": 18, "s10t_tg_drawn": 18, "fa_mirror": 28,
+    }
 
 
 @pytest.mark.parametrize("name", sorted(BY_NAME))
@@ -114,6 +116,51 @@ def test_sizing_rounds_to_grid():
 def test_sizing_unknown_group_raises():
     with pytest.raises(ValueError, match="keeper"):
         circuits.sized(BY_NAME["s10t_tg"], {"keeper": 2}, "trial")
+
+
+# layout widths
+
+S20 = circuits.sized(BY_NAME["s10t_tg"], {"core": 2}, circuits.DRAWN_REFERENCE)
+
+
+def test_drawn_cell_connects_as_s10t_tg():
+    pairs = circuits.counterparts(circuits.DRAWN, S20)
+    assert len(pairs) == 26
+    assert all(device.group == match.group for device, match in pairs)
+
+
+def test_drawn_widths_are_s20_floored_to_a_contact():
+    for device, match in circuits.counterparts(circuits.DRAWN, S20):
+        if device.name.endswith("buf2_p"):
+            assert (match.width, device.width) == (0.62, 0.625)
+        else:
+            assert device.width == max(match.width, circuits.DRAWN_FLOOR)
+
+
+def test_counterpart_with_swapped_channel_nodes_is_found():
+    swapped = rewired(circuits.DRAWN, "Mxnor_n1", drain="ci", source="x")
+    names = dict((device.name, match.name) for device, match in circuits.counterparts(swapped, S20))
+    assert names["Mxnor_n1"] == "MN1"
+
+
+def test_device_without_counterpart_raises():
+    with pytest.raises(ValueError, match="Msum_n1 has 0 counterparts"):
+        circuits.counterparts(rewired(circuits.DRAWN, "Msum_n1", gate="b"), S20)
+
+
+def test_shared_counterpart_raises():
+    devices = tuple(
+        replace(device, drain="sm", gate="x", source="a") if device.name == "Msum_n2" else device
+        for device in circuits.DRAWN.devices
+    )
+    with pytest.raises(ValueError, match="share"):
+        circuits.counterparts(replace(circuits.DRAWN, devices=devices), S20)
+
+
+def test_missing_device_raises():
+    shorter = replace(circuits.DRAWN, devices=circuits.DRAWN.devices[1:])
+    with pytest.raises(ValueError, match="25 devices"):
+        circuits.counterparts(shorter, S20)
 
 
 # stimulus

@@ -1,3 +1,6 @@
+from dataclasses import replace
+from types import SimpleNamespace
+
 import pytest
 
 import fa_circuits as circuits
@@ -353,3 +356,53 @@ def test_least_margin_is_taken_over_nodes_in_both_orders(order):
         measure.NodeResult("v(sm)", 1.0, 0.5, "buffer inverter", 0.6, -0.1),
     )[::order]
     assert measure.Result(0, 0, VDD, 0.0, 1.0, nodes).least.node == "v(sm)"
+
+
+# drawn cell against s20
+
+def study_with(results, nominal=True):
+    nominals = {"trial": SimpleNamespace(power=1e-5, delay=3e-10, failure=None)} if nominal else {}
+    return SimpleNamespace(results=results, nominals=nominals)
+
+
+def test_comparison_sums_wrong_vectors_over_every_run():
+    results = results_with(wrong=3)
+    results["trial", "tt_25", "ideal"] = replace(results["trial", "tt_25", "ideal"], wrong=2)
+    wrong, failed, _, _ = fa_report.comparison(study_with(results), "trial")
+    assert wrong == 5
+    assert failed == ["tt 25 C 1.20 V", "ss -40 C 1.08 V"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_comparison_takes_least_cold_margin_of_both_drives(order):
+    results = results_with()
+    for drive, margin in zip(circuits.DRIVES, (0.2, 0.1)[::order]):
+        node = measure.NodeResult("v(x)", 1.0, 0.0, "inverter", 0.6, margin)
+        results["trial", "ss_m40", drive] = measure.Result(0, 0, VDD, 0.0, 1.0, (node,))
+    assert fa_report.comparison(study_with(results), "trial")[2] == 0.1
+
+
+def test_comparison_with_a_missing_run_raises():
+    results = results_with()
+    del results["trial", "ss_125", "inv_1"]
+    with pytest.raises(ValueError, match="lacks runs"):
+        fa_report.comparison(study_with(results), "trial")
+
+
+def test_comparison_without_nominal_raises():
+    with pytest.raises(ValueError, match="lacks runs"):
+        fa_report.comparison(study_with(results_with(), nominal=False), "trial")
+
+
+@pytest.mark.parametrize("widths", [(0.15, 0.30), (0.30, 0.15)])
+def test_widened_lists_only_wider_devices(widths):
+    reference = circuits.Candidate("reference", "", (), (
+        circuits.Device("MN", "n", "y", "a", "vss", widths[0]),
+        circuits.Device("MP", "p", "y", "a", "vdd", 0.26),
+    ))
+    candidate = replace(reference, name="trial", devices=(
+        circuits.Device("MA", "n", "y", "a", "vss", widths[1]),
+        circuits.Device("MB", "p", "y", "a", "vdd", 0.26),
+    ))
+    grown = [(device.name, width) for device, width in fa_report.widened(candidate, reference)]
+    assert grown == ([("MA", 0.15)] if widths[1] > widths[0] else [])

@@ -1,6 +1,6 @@
 # Full adder topology study
 
-We want a full adder for the library whose outputs reach their rails at every corner, and we settle its topology on the schematic before layout. Four candidates are compared: the S10T of "Two New Low Power High Performance Full Adders with Minimum Gates" (Section V.B) rebuilt exactly from the text, two restored versions of it, and the 28T mirror adder as the reference. Each is simulated at six PVT points with two input drives, power and delay are taken at the paper's point, and the restored variant that holds is then sized for the least PDP. Every figure in this report comes from one run of `python3 study/fa/run.py` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file.
+We want a full adder for the library whose outputs reach their rails at every corner, and we settle its topology on the schematic before layout. Four candidates are compared: the S10T of "Two New Low Power High Performance Full Adders with Minimum Gates" (Section V.B) rebuilt exactly from the text, two restored versions of it, and the 28T mirror adder as the reference. Each is simulated at six PVT points with two input drives, power and delay are taken at the paper's point, and the restored variant that holds is then sized for the least PDP. A fifth entry, s10t_tg_drawn, is the chosen sizing of s10t_tg at the widths the layout draws, and it is run like the candidates but not sized. Every figure in this report comes from one run of `python3 study/fa/run.py` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file.
 
 ## Logic
 
@@ -26,6 +26,7 @@ Both columns equal A xor B xor CI and the majority of A, B and CI on all eight r
 | s10t_paper | 4T XNOR, semi-inverter, single-device muxes | 18 | 10 | sm (buffer inverter), cm (buffer inverter) |
 | s10t_restored | 4T XNOR, restorer and keeper on x, transmission-gate muxes | 25 | 17 | x (restorer), sm (buffer inverter), cm (buffer inverter) |
 | s10t_tg | transmission-gate XNOR, inverter on x, transmission-gate muxes | 26 | 18 | x (x inverter), sm (buffer inverter), cm (buffer inverter) |
+| s10t_tg_drawn | s10t_tg at s20 with the layout's floored widths | 26 | 18 | x (x inverter), sm (buffer inverter), cm (buffer inverter) |
 | fa_mirror | 28T mirror adder | 28 | 28 | cb (COUT inverter, sum stage), sb (SUM inverter) |
 
 s10t_paper is the plan's rebuild of Section V.B. The 4T XNOR has N1 (gate B) passing CI to x, N2 (gate CI) passing B to x, and two series PMOS (gates B and CI) from VDD. The semi-inverter of A has its NMOS source on x, so not-A is driven low only while x is 0, the one state in which the SUM mux uses it. The muxes are one NMOS and one PMOS each, both gated by x. Its restore nodes are the mux outputs sm and cm, which feed the buffers. x feeds only gates and the semi-inverter's source, and its levels are given in the findings.
@@ -34,9 +35,11 @@ s10t_restored is the variant of the plan's section 1.2. An inverter on x (the re
 
 s10t_tg follows finding 11 in the second round of the project's design review and drives x to a rail in every input state. Its XNOR is a transmission gate passing CI while B is 1, and an inverter of CI whose PMOS source is not-B and whose NMOS source is B, which gives not-CI while B is 0 and is off while B is 1. not-B comes from an in-cell inverter of B. An inverter on x makes xb for the transmission-gate muxes. Against the paper's ten devices it adds eight: the inverter of B, the inverter of x and four devices in the muxes, with the XNOR itself still four devices.
 
+s10t_tg_drawn is s10t_tg at sizing point s20 with the devices, names and widths of the layout's netlist of FAS10_1, in which no device is narrower than 0.30 um. Its widths are compared with s20 in the section after the sizing.
+
 fa_mirror is the textbook mirror adder: a carry-bar stage (CI over A or B, in parallel with A over B, and its mirror), a sum-bar stage (carry-bar over A or B or CI, in parallel with A over B over CI, and its mirror), and an inverter on each. Its widths take twice the paper rule (NMOS 0.30 um, PMOS 0.52 um per device, n-fold in an n-high stack), so devices in two-high paths get 0.60 and 1.04 um and those of the three-high path 0.90 and 1.56 um. Its output inverters are the size of the buffers' second inverter, so every candidate drives its load from the same stage. The carry-bar node feeds the COUT inverter and the sum-bar stage, and the sum-bar node feeds the SUM inverter.
 
-Every length is 0.13 um. The S10T widths follow the paper's rule clipped at the kit's 0.15 um minimum (NMOS 0.15 um, PMOS 0.26 um, n-fold in series), and every S10T output has the two-inverter buffer (N 0.30 um and P 0.52 um, then N 0.36 um and P 0.62 um). Source and drain areas are left at zero, so the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits apply their own estimates.
+Every length is 0.13 um. The S10T widths other than s10t_tg_drawn's follow the paper's rule clipped at the kit's 0.15 um minimum (NMOS 0.15 um, PMOS 0.26 um, n-fold in series), and every S10T output has the two-inverter buffer (N 0.30 um and P 0.52 um, then N 0.36 um and P 0.62 um). Source and drain areas are left at zero, so the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits apply their own estimates.
 
 | candidate | group | NMOS | PMOS | NMOS W (um) | PMOS W (um) |
 |---|---|---|---|---|---|
@@ -54,6 +57,11 @@ Every length is 0.13 um. The S10T widths follow the paper's rule clipped at the 
 | s10t_tg | semi-inverter | 1 | 1 | 0.15 | 0.26 |
 | s10t_tg | muxes | 4 | 4 | 0.15 | 0.26 |
 | s10t_tg | buffers | 4 | 4 | 0.3, 0.36 | 0.52, 0.62 |
+| s10t_tg_drawn | steering core | 3 | 3 | 0.3 | 0.52 |
+| s10t_tg_drawn | restorer | 1 | 1 | 0.3 | 0.3 |
+| s10t_tg_drawn | semi-inverter | 1 | 1 | 0.3 | 0.3 |
+| s10t_tg_drawn | muxes | 4 | 4 | 0.3 | 0.3 |
+| s10t_tg_drawn | buffers | 4 | 4 | 0.3, 0.36 | 0.52, 0.625 |
 | fa_mirror | carry-bar stage | 5 | 5 | 0.6 | 1.04 |
 | fa_mirror | sum-bar stage | 7 | 7 | 0.6, 0.9 | 1.04, 1.56 |
 | fa_mirror | output inverters | 2 | 2 | 0.36 | 0.62 |
@@ -103,6 +111,12 @@ Made by `python3 study/fa/run.py` from the runs build/study/fa/<candidate>_<poin
 | s10t_tg | tt -40 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.577 | x | 26 |
 | s10t_tg | ss -40 C 1.08 V | 0 | 0 | 1.080 | 0.000 | 1.000 | +0.533 | cm | 26 |
 | s10t_tg | tt 27 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.573 | x | 26 |
+| s10t_tg_drawn | tt 25 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.581 | x | 26 |
+| s10t_tg_drawn | ss 125 C 1.08 V | 0 | 0 | 1.080 | 0.000 | 1.000 | +0.526 | sm | 26 |
+| s10t_tg_drawn | ff -40 C 1.32 V | 0 | 0 | 1.320 | 0.000 | 1.000 | +0.636 | x | 26 |
+| s10t_tg_drawn | tt -40 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.587 | x | 26 |
+| s10t_tg_drawn | ss -40 C 1.08 V | 0 | 0 | 1.080 | 0.000 | 1.000 | +0.531 | x | 26 |
+| s10t_tg_drawn | tt 27 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.581 | x | 26 |
 | fa_mirror | tt 25 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.585 | cb | 28 |
 | fa_mirror | ss 125 C 1.08 V | 0 | 0 | 1.080 | 0.000 | 1.000 | +0.525 | sb | 28 |
 | fa_mirror | ff -40 C 1.32 V | 0 | 0 | 1.320 | 0.000 | 1.000 | +0.638 | cb | 28 |
@@ -160,6 +174,24 @@ Made by `python3 study/fa/run.py` from the runs build/study/fa/<candidate>_<poin
 | s10t_tg | tt 27 C 1.20 V | x | 1.200 | 0.000 | x inverter | 0.573 | +0.573 |
 | s10t_tg | tt 27 C 1.20 V | sm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
 | s10t_tg | tt 27 C 1.20 V | cm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
+| s10t_tg_drawn | tt 25 C 1.20 V | x | 1.200 | 0.000 | x inverter | 0.581 | +0.581 |
+| s10t_tg_drawn | tt 25 C 1.20 V | sm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
+| s10t_tg_drawn | tt 25 C 1.20 V | cm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
+| s10t_tg_drawn | ss 125 C 1.08 V | x | 1.080 | 0.000 | x inverter | 0.527 | +0.527 |
+| s10t_tg_drawn | ss 125 C 1.08 V | sm | 1.080 | 0.000 | buffer inverter | 0.554 | +0.526 |
+| s10t_tg_drawn | ss 125 C 1.08 V | cm | 1.080 | 0.000 | buffer inverter | 0.554 | +0.526 |
+| s10t_tg_drawn | ff -40 C 1.32 V | x | 1.320 | 0.000 | x inverter | 0.636 | +0.636 |
+| s10t_tg_drawn | ff -40 C 1.32 V | sm | 1.320 | 0.000 | buffer inverter | 0.670 | +0.650 |
+| s10t_tg_drawn | ff -40 C 1.32 V | cm | 1.320 | 0.000 | buffer inverter | 0.670 | +0.650 |
+| s10t_tg_drawn | tt -40 C 1.20 V | x | 1.200 | 0.000 | x inverter | 0.587 | +0.587 |
+| s10t_tg_drawn | tt -40 C 1.20 V | sm | 1.200 | 0.000 | buffer inverter | 0.612 | +0.588 |
+| s10t_tg_drawn | tt -40 C 1.20 V | cm | 1.200 | 0.000 | buffer inverter | 0.612 | +0.588 |
+| s10t_tg_drawn | ss -40 C 1.08 V | x | 1.080 | 0.000 | x inverter | 0.531 | +0.531 |
+| s10t_tg_drawn | ss -40 C 1.08 V | sm | 1.080 | 0.000 | buffer inverter | 0.547 | +0.533 |
+| s10t_tg_drawn | ss -40 C 1.08 V | cm | 1.080 | 0.000 | buffer inverter | 0.547 | +0.533 |
+| s10t_tg_drawn | tt 27 C 1.20 V | x | 1.200 | 0.000 | x inverter | 0.581 | +0.581 |
+| s10t_tg_drawn | tt 27 C 1.20 V | sm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
+| s10t_tg_drawn | tt 27 C 1.20 V | cm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
 | fa_mirror | tt 25 C 1.20 V | cb | 1.200 | 0.000 | sum stage | 0.615 | +0.585 |
 | fa_mirror | tt 25 C 1.20 V | sb | 1.200 | 0.000 | SUM inverter | 0.613 | +0.587 |
 | fa_mirror | ss 125 C 1.08 V | cb | 1.080 | 0.000 | COUT inverter | 0.555 | +0.525 |
@@ -197,6 +229,12 @@ Made by `python3 study/fa/run.py` from the runs build/study/fa/<candidate>_<poin
 | s10t_tg | tt -40 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.577 | x | 26 | 1.200 | 0.000 |
 | s10t_tg | ss -40 C 1.08 V | 0 | 0 | 1.080 | 0.000 | 1.000 | +0.533 | cm | 26 | 1.080 | 0.000 |
 | s10t_tg | tt 27 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.573 | x | 26 | 1.200 | 0.000 |
+| s10t_tg_drawn | tt 25 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.581 | x | 26 | 1.200 | 0.000 |
+| s10t_tg_drawn | ss 125 C 1.08 V | 0 | 0 | 1.080 | 0.000 | 1.000 | +0.526 | cm | 26 | 1.080 | 0.000 |
+| s10t_tg_drawn | ff -40 C 1.32 V | 0 | 0 | 1.320 | 0.000 | 1.000 | +0.636 | x | 26 | 1.320 | 0.000 |
+| s10t_tg_drawn | tt -40 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.587 | x | 26 | 1.200 | 0.000 |
+| s10t_tg_drawn | ss -40 C 1.08 V | 0 | 0 | 1.080 | 0.000 | 1.000 | +0.531 | x | 26 | 1.080 | 0.000 |
+| s10t_tg_drawn | tt 27 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.581 | x | 26 | 1.200 | 0.000 |
 | fa_mirror | tt 25 C 1.20 V | 0 | 0 | 1.200 | 0.000 | 1.000 | +0.585 | cb | 28 | 1.200 | 0.000 |
 | fa_mirror | ss 125 C 1.08 V | 0 | 0 | 1.080 | 0.000 | 1.000 | +0.525 | sb | 28 | 1.080 | 0.000 |
 | fa_mirror | ff -40 C 1.32 V | 0 | 0 | 1.320 | 0.000 | 1.000 | +0.638 | cb | 28 | 1.320 | 0.000 |
@@ -254,6 +292,24 @@ Made by `python3 study/fa/run.py` from the runs build/study/fa/<candidate>_<poin
 | s10t_tg | tt 27 C 1.20 V | x | 1.200 | 0.000 | x inverter | 0.573 | +0.573 |
 | s10t_tg | tt 27 C 1.20 V | sm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
 | s10t_tg | tt 27 C 1.20 V | cm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
+| s10t_tg_drawn | tt 25 C 1.20 V | x | 1.200 | 0.000 | x inverter | 0.581 | +0.581 |
+| s10t_tg_drawn | tt 25 C 1.20 V | sm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
+| s10t_tg_drawn | tt 25 C 1.20 V | cm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
+| s10t_tg_drawn | ss 125 C 1.08 V | x | 1.080 | 0.000 | x inverter | 0.527 | +0.527 |
+| s10t_tg_drawn | ss 125 C 1.08 V | sm | 1.080 | 0.000 | buffer inverter | 0.554 | +0.526 |
+| s10t_tg_drawn | ss 125 C 1.08 V | cm | 1.080 | 0.000 | buffer inverter | 0.554 | +0.526 |
+| s10t_tg_drawn | ff -40 C 1.32 V | x | 1.320 | 0.000 | x inverter | 0.636 | +0.636 |
+| s10t_tg_drawn | ff -40 C 1.32 V | sm | 1.320 | 0.000 | buffer inverter | 0.670 | +0.650 |
+| s10t_tg_drawn | ff -40 C 1.32 V | cm | 1.320 | 0.000 | buffer inverter | 0.670 | +0.650 |
+| s10t_tg_drawn | tt -40 C 1.20 V | x | 1.200 | 0.000 | x inverter | 0.587 | +0.587 |
+| s10t_tg_drawn | tt -40 C 1.20 V | sm | 1.200 | 0.000 | buffer inverter | 0.612 | +0.588 |
+| s10t_tg_drawn | tt -40 C 1.20 V | cm | 1.200 | 0.000 | buffer inverter | 0.612 | +0.588 |
+| s10t_tg_drawn | ss -40 C 1.08 V | x | 1.080 | 0.000 | x inverter | 0.531 | +0.531 |
+| s10t_tg_drawn | ss -40 C 1.08 V | sm | 1.080 | 0.000 | buffer inverter | 0.547 | +0.533 |
+| s10t_tg_drawn | ss -40 C 1.08 V | cm | 1.080 | 0.000 | buffer inverter | 0.547 | +0.533 |
+| s10t_tg_drawn | tt 27 C 1.20 V | x | 1.200 | 0.000 | x inverter | 0.581 | +0.581 |
+| s10t_tg_drawn | tt 27 C 1.20 V | sm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
+| s10t_tg_drawn | tt 27 C 1.20 V | cm | 1.200 | 0.000 | buffer inverter | 0.611 | +0.589 |
 | fa_mirror | tt 25 C 1.20 V | cb | 1.200 | 0.000 | sum stage | 0.615 | +0.585 |
 | fa_mirror | tt 25 C 1.20 V | sb | 1.200 | 0.000 | SUM inverter | 0.613 | +0.587 |
 | fa_mirror | ss 125 C 1.08 V | cb | 1.080 | 0.000 | COUT inverter | 0.555 | +0.525 |
@@ -276,11 +332,12 @@ Made by `python3 study/fa/run.py` from the runs build/study/fa/<candidate>_tt_27
 | s10t_paper | 1273 | 50 | 9.29 | none | cout ends vector 17 on the wrong side of VDD/2 | none |
 | s10t_restored | 1621 | 100 | 12.07 | 462 | SUM in 111 from 101 | 5.58 |
 | s10t_tg | 1334 | 99 | 10.06 | 381 | SUM in 100 from 110 | 3.83 |
+| s10t_tg_drawn | 1456 | 137 | 11.18 | 363 | SUM in 100 from 110 | 4.06 |
 | fa_mirror | 1539 | 58 | 11.21 | 326 | SUM in 001 from 011 | 3.65 |
 
 ## Findings
 
-s10t_tg and fa_mirror hold every point with both drives. No vector settles outside 10 % of its rail, swing_frac is at least 1.000, and the least restore margin is 0.525 V.
+s10t_tg, s10t_tg_drawn and fa_mirror hold every point with both drives. No vector settles outside 10 % of its rail, swing_frac is at least 1.000, and the least restore margin is 0.525 V.
 
 s10t_paper loses a threshold at both mux outputs and fails at every point with both drives. The ideal drive gives 7 wrong vectors at tt 25 C 1.20 V, 7 at ss 125 C 1.08 V, 6 at ff -40 C 1.32 V, 7 at tt -40 C 1.20 V, 27 at ss -40 C 1.08 V and 7 at tt 27 C 1.20 V. At tt 27 C 1.20 V the wrong vectors are in the rows 011 and 111 (ABC), which are 110 and 111 in the C B A order of Table I. At B=CI=1 only the pass NMOS drive x, which reaches 0.782 V, and the mux NMOS gated by x passes the 1 of A or CI with a second threshold loss, so sm settles at 0.500 V against the buffer inverter's 0.611 V. Above VDD - Vtn nothing drives x, so each entry into these rows keeps what the vector before left on x and the mux outputs, and only some of the 14 entries fail. None of the entries from B=CI=0, where the PMOS pair leaves x at VDD, fails. The PMOS side of each mux passes a 0 only down to about a PMOS threshold (0.470 V at sm), which the buffer still reads as a 0. At ss -40 C 1.08 V x stops at 0.544 V and 27 of the 57 vectors are wrong, in the rows 001, 010, 011, 100, 101, 110 and 111. Section 1.2 of "Edder architecture" counted 4 and 29 wrong vectors at these two points with 2 fF loads. This bench has 20 fF behind the buffers and a different step limit, and we have not traced the difference further.
 
@@ -288,7 +345,7 @@ s10t_restored holds 5 of the six points and fails at ss -40 C 1.08 V with both d
 
 With the inv_1 drive every pin settles within 0.4 mV of VDD (s10t_restored at ss -40 C 1.08 V) and 0.4 mV of ground (s10t_paper at ss 125 C 1.08 V). None of these cells has a ratioed path from a pin to a rail, unlike the 3T XOR, so the pins carry almost no current between edges. The count of wrong vectors changes with the drive only for s10t_paper at tt 25 C 1.20 V (7 to 5), s10t_paper at ss 125 C 1.08 V (7 to 6), s10t_paper at ff -40 C 1.32 V (6 to 4), s10t_paper at tt -40 C 1.20 V (7 to 6), s10t_paper at ss -40 C 1.08 V (27 to 26) and s10t_paper at tt 27 C 1.20 V (7 to 5). That cell's x and mux outputs float in some states and keep the charge of the vector before, so its count can change with the input edges.
 
-At tt 27 C 1.2 V the least PDP is fa_mirror's, 3.65 fJ with 28 transistors. s10t_restored has 5.58 fJ (12.07 uW, 462 ps). s10t_tg has 3.83 fJ (10.06 uW, 381 ps). The input sources supply at most 7 % of a cell's energy over the walk. s10t_paper has no delay, because an output ends a vector on the wrong side of VDD/2. Its power is still given.
+At tt 27 C 1.2 V the least PDP is fa_mirror's, 3.65 fJ with 28 transistors. s10t_restored has 5.58 fJ (12.07 uW, 462 ps). s10t_tg has 3.83 fJ (10.06 uW, 381 ps). s10t_tg_drawn has 4.06 fJ (11.18 uW, 363 ps). The input sources supply at most 9 % of a cell's energy over the walk. s10t_paper has no delay, because an output ends a vector on the wrong side of VDD/2. Its power is still given.
 
 ## Sizing
 
@@ -345,7 +402,16 @@ Widths at s20:
 | s10t_tg | muxes | 4 | 4 | 0.15 | 0.26 |
 | s10t_tg | buffers | 4 | 4 | 0.3, 0.36 | 0.52, 0.62 |
 
-This study is on the schematic, with no layout parasitics. The chosen widths are to be confirmed on the extracted cell, and leakage and area are not measured here.
+## s20 at the layout's widths
+
+s10t_tg_drawn is s20 as the layout draws it. Its 26 devices, their names and their widths are those of the layout's netlist of FAS10_1, and they connect exactly as in s10t_tg. A diffusion contact needs 0.30 um of Activ (Cnt.a 0.16 um plus twice Cnt.c 0.07 um), so the generator floors every narrower device to that width. Against s20 that widens 12 devices (6 NMOS from 0.15 um and 6 PMOS from 0.26 um), all of them in the restorer, semi-inverter and muxes. The layout also draws Mcout_buf2_p and Msum_buf2_p at 0.625 um, where s20 has 0.62 um. Every other width equals s20's. Over the six points with both drives the drawn cell has 0 wrong vectors and s20 has 0, and the drawn cell holds every point. Its least margin at ss -40 C 1.08 V is +0.531 V against +0.533 V for s20. At tt 27 C 1.2 V it takes 11.18 uW against 10.35 uW (+8 %), its worst delay is 363 ps (SUM in 100 from 110) against 329 ps (SUM in 100 from 110), and its PDP is 4.06 fJ against 3.40 fJ (+19 %). That is above the mirror adder's 3.65 fJ from the run build/study/fa/fa_mirror_tt_27_ideal, against which s20 has -7 % and the drawn cell +11 %. The drawn cell's figures come from the runs build/study/fa/s10t_tg_drawn_<point>_<drive> with the thresholds of build/study/fa/threshold_<point>, and those of s20 from the runs build/study/fa/sizing/s10t_tg_s20_<point>_<drive> with the thresholds of build/study/fa/sizing/threshold_<point>, all made by `python3 study/fa/run.py`.
+
+| cell | runs | wrong vectors | points failed | least ss -40 C margin (V) | power (uW) | worst delay (ps) | PDP (fJ) |
+|---|---|---|---|---|---|---|---|
+| s20 | build/study/fa/sizing/s10t_tg_s20_<point>_<drive> | 0 | 0 | +0.533 | 10.35 | 329 | 3.40 |
+| s10t_tg_drawn | build/study/fa/s10t_tg_drawn_<point>_<drive> | 0 | 0 | +0.531 | 11.18 | 363 | 4.06 |
+
+This study is on the schematic, with no layout parasitics. The drawn cell is to be confirmed on the extracted layout, and leakage and area are not measured here.
 
 ## Reproduction
 
