@@ -450,17 +450,7 @@ def threshold_deck(point, candidates):
                         lines.append(device.line(rename).replace(f"X{device.name} ", f"X{key}_{device.name} ", 1))
                     outputs[key] = f"{key}_{stage.output}"
 
-    vectors = " ".join(f"v({node})" for node in outputs.values())
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"dc VIN 0 {point.vdd:g} 0.5m",
-        f"wrdata dc.txt {vectors}",
-        ".endc",
-        ".end",
-    ]
+    lines += circuits.sweep_control(point, outputs)
     return "\n".join(lines) + "\n", outputs
 
 

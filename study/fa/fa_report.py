@@ -3,6 +3,7 @@
 import itertools
 
 import fa_circuits as circuits
+from report import signed, vector_text, volts
 
 COMMAND = "python3 study/fa/run.py"
 COLD = "ss_m40"
@@ -26,22 +27,8 @@ GROUP_NAMES = {
 }
 
 
-def volts(value):
-    value = round(value, 3)
-    return f"{value + 0.0:.3f}"
-
-
-def signed(value):
-    value = round(value, 3)
-    return f"{value + 0.0:+.3f}"
-
-
 def points():
     return {point.name: point for point in circuits.POINTS}
-
-
-def vector_text(vector):
-    return "".join(map(str, vector))
 
 
 def node_name(probe):

@@ -278,8 +278,14 @@ def threshold_deck(point):
                     lines.append(device.line(rename).replace(f"X{device.name} ", f"X{prefix}_{device.name} ", 1))
             outputs[prefix] = f"{prefix}_{candidate.stage_output}"
 
+    lines += sweep_control(point, outputs)
+    return "\n".join(lines) + "\n", outputs
+
+
+def sweep_control(point, outputs):
+    """Sweep VIN from rail to rail and write each output node to dc.txt."""
     vectors = " ".join(f"v({node})" for node in outputs.values())
-    lines += [
+    return [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -289,7 +295,6 @@ def threshold_deck(point):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", outputs
 
 
 def spiceinit():
