@@ -4,14 +4,18 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup cells views test signoff check study-xor clean
+.PHONY: setup cells search views test signoff reference check study-xor clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-# GDS, CDL and LEF of every row of the topology table, into build/
+# GDS, CDL and LEF of every row of the topology table, into build/, routed from cells/routing.toml
 cells: setup
 	$(PYTHON) -m edder cells
+
+# search every cell's routing again and rewrite cells/routing.toml (one cell: python3 -m edder cells --search NAME)
+search: setup
+	$(PYTHON) -m edder cells --search
 
 # copy the rebuilt CDL and LEF over the committed views, for a commit
 views: cells
@@ -23,6 +27,10 @@ test:
 
 signoff:
 	$(SIGNOFF) run signoff/edder.toml
+
+# a fixed run whose wall time scales CI times between machines: FA_1's specification bench, typical corner
+reference:
+	$(SIGNOFF) sim signoff/edder.toml fa_1 --corner typ_1p20V_25C --schematic
 
 # the whole sign-off: what CI runs
 check:

@@ -1,10 +1,7 @@
-#!/usr/bin/env python3
-"""Post script of the pattern benches: prints swing_frac and restore_margin_v."""
+"""Figures of the pattern benches, swing_frac and restore_margin_v, from a finished run folder."""
 
 import bisect
 import math
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,62 +26,78 @@ def state_name(state):
 
 
 # An input net is driven from an ideal source on its name with n appended. A
-# stage is a (forced node, stage output) pair of the threshold sweep, one for
-# each stage and side state that the restore node feeds.
+# copy of the cell for the threshold deck has its inputs tied to one side state
+# and some restore nodes forced from the sweep; a stage is a (forced node, stage
+# output) pair of probes in that deck, one for each stage and side state that
+# the restore node feeds.
+@dataclass(frozen=True)
+class Copy:
+    label: str
+    state: tuple
+    forced: tuple
+
+
 @dataclass(frozen=True)
 class Cell:
     inputs: tuple
     walk: tuple
     outputs: dict
     restores: dict
+    copies: tuple
     stages: dict
 
 
-def side_sweeps(node, states, output):
-    return tuple(
-        (f"v(xside{state_name(state)}.{node})", output.format(state=state_name(state)))
-        for state in states
-    )
+def copy_probe(label, net, outputs):
+    """A copy's output ports are nets of the threshold deck; its inner nets are probed through the instance."""
+    return f"v({net}_{label})" if net in outputs else f"v(x{label}.{net})"
+
+
+def side_copies(node, states, watched, outputs):
+    """Copies that force node in each side state, and the stage pair of each."""
+    copies = tuple(Copy(f"side{state_name(state)}", state, (node,)) for state in states)
+    pairs = tuple((f"v(x{copy.label}.{node})", copy_probe(copy.label, watched, outputs)) for copy in copies)
+    return copies, pairs
 
 
 def majority(a, b, ci):
     return (a & b) | (ci & (a | b))
 
 
-CELLS = {
-    "XOR2_1": Cell(
-        inputs=("a", "b"),
-        walk=TWO_INPUT_WALK,
-        outputs={"y": lambda a, b: a ^ b},
-        restores={"nx": lambda a, b: 1 - (a | b)},
-        stages={"nx": side_sweeps("nx", ((0, 0), (0, 1), (1, 0)), "v(y{state})")},
-    ),
-    "XNOR2_1": Cell(
-        inputs=("a", "b"),
-        walk=TWO_INPUT_WALK,
-        outputs={"y": lambda a, b: 1 - (a ^ b)},
-        restores={"nd": lambda a, b: 1 - (a & b)},
-        stages={"nd": side_sweeps("nd", ((0, 1), (1, 0), (1, 1)), "v(y{state})")},
-    ),
+def two_input_cell(output, function, node, node_function, states):
+    outputs = {output: function}
+    copies, pairs = side_copies(node, states, output, outputs)
+    return Cell(("a", "b"), TWO_INPUT_WALK, outputs, {node: node_function}, copies, {node: pairs})
+
+
+def full_adder():
     # con feeds the COUT inverter and the sum-bar stage, which inverts con in
-    # every side state but 000 and 111
-    "FA_1": Cell(
+    # every side state but 000 and 111; at 111 both are low, so the copy that
+    # forces con and sn together sees only the two output inverters
+    outputs = {"sum": lambda a, b, ci: a ^ b ^ ci, "cout": majority}
+    inverters = Copy("inv", (1, 1, 1), ("con", "sn"))
+    sides, pairs = side_copies(
+        "con", ((0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0)), "sn", outputs)
+    return Cell(
         inputs=("a", "b", "ci"),
         walk=THREE_INPUT_WALK,
-        outputs={"sum": lambda a, b, ci: a ^ b ^ ci, "cout": majority},
+        outputs=outputs,
         restores={
             "con": lambda a, b, ci: 1 - majority(a, b, ci),
             "sn": lambda a, b, ci: 1 - (a ^ b ^ ci),
         },
+        copies=(inverters,) + sides,
         stages={
-            "con": (("v(xinv.con)", "v(coutinv)"),) + side_sweeps(
-                "con",
-                ((0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0)),
-                "v(xside{state}.sn)",
-            ),
-            "sn": (("v(xinv.sn)", "v(suminv)"),),
+            "con": (("v(xinv.con)", copy_probe("inv", "cout", outputs)),) + pairs,
+            "sn": (("v(xinv.sn)", copy_probe("inv", "sum", outputs)),),
         },
-    ),
+    )
+
+
+CELLS = {
+    "XOR2_1": two_input_cell("y", lambda a, b: a ^ b, "nx", lambda a, b: 1 - (a | b), ((0, 0), (0, 1), (1, 0))),
+    "XNOR2_1": two_input_cell("y", lambda a, b: 1 - (a ^ b), "nd", lambda a, b: 1 - (a & b),
+                              ((0, 1), (1, 0), (1, 1))),
+    "FA_1": full_adder(),
 }
 
 
@@ -255,26 +268,3 @@ def measure(folder, cell_name):
         "swing_frac": swing_frac(min(ones), max(zeros), vdd),
         "restore_margin_v": min(margins),
     }
-
-
-def main(argv):
-    if len(argv) != 2:
-        print("usage: restore.py CELL (run as a bench's post, with SIGNOFF_DIR set)", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("restore.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(folder, argv[1])
-    except MeasureError as error:
-        print(f"restore.py {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    # Full precision, so that rounding never lifts a value onto a limit
-    for name, value in figures.items():
-        print(f"{name} = {value!r}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -37,7 +37,7 @@ for budgets.
      - A cell with inner Metal2 gets OBS on Metal1 only, so signoff ``lef`` fails and the router can cross it.
      - high
      - OBS over every routing and cut layer the cell draws, and no inner Metal2 on a track a pin needs.
-     - Signoff ``lef`` and ``tests/test_views.py``
+     - Signoff ``lef``. The project's own copy of that check (``tests/test_views.py``) was removed, because signoff makes it.
    * - 3
      - Characterisation ran outside CI, and its run count did not fit.
      - One ``when`` per side state on 7 x 7 grids needs about 52,000 transients (22 core-hours).
@@ -157,3 +157,65 @@ Rows 15 and 16 were found while building the first cells.
      - high
      - A wide cell puts the gate contacts of each of its three longest input nets on a level of their own (1.26, 1.70 and 2.10 um), and a gap where one net climbs through the channel is widened to clear a Via1 beside it.
      - FA_1 in signoff ``drc``, ``lvs``, ``lef`` and ``abutment``
+
+Review of the changed plan
+--------------------------
+
+Rows 17 to 21 come from the review of the changed plan (split-gate columns,
+double height, recorded routing, one arc per side state, the block's pins and
+NWell, and the CI budget), which read the requirements, the earlier cases and
+the plan. Rows 22 and 23 were found by a probe that placed and routed an 8-bit
+ripple adder of FA_1, XOR2_1 and XNOR2_1 with kit flip-flops in ORFS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - Unate carry arcs kept only their slowest side state.
+     - FA_1's A to COUT is positive unate. With (B, CI) = (1, 0) a rising A discharges only the carry-bar node, with (0, 1) it must also discharge nb, so one arc holds the slow figure and fast-corner hold analysis sees no fast one.
+     - high
+     - Every arc that more than one side state sensitises, unate or not, is written once per state with its own ``when``.
+     - Not built yet. A characteriser test with two unequal side states of one unate arc in both orders, and signoff ``arcs``; ``library:view:liberty`` and ``edder:arcs:*`` stand for them
+   * - 18
+     - A Metal1 climb between the rows of a double-height cell crosses the VDD rail.
+     - CMP42_1's S1 climbs from the lower row to the upper one through the middle rail. The cell's own DRC and LVS still pass, because the n-tap joins the two rail pieces, but in a block the Metal1 followpin covers the gap and shorts S1 to VDD.
+     - high
+     - Nets cross the middle rail only in Metal2, the rail stays whole, and the generator fails on any Metal1 of another net inside a rail band.
+     - Not built yet. A generator test with a row that needs a climb, and the block's LVS through signoff ``routed``; ``library:cell:CMP42_1`` stands for them
+   * - 19
+     - The PDN's followpins may short VDD to VSS once 7.56 um rows exist.
+     - Tall rows share the base rows' origin and alternate R0 and MX. Followpins that put VDD on top of every R0 row, whatever its height, lay a VDD followpin on a VSS one every 15.12 um. This was read from OpenROAD's source, not run.
+     - high
+     - The first double-height floorplan is probed for the net of every Metal1 followpin before CMP42_1 enters the block. If the fault holds, followpins are made before the tall rows exist, or removed from them.
+     - Not built yet. The floorplan probe and the block's LVS; ``library:cell:CMP42_1`` and ``edder:routed:*`` stand for them
+   * - 20
+     - The compressors alone overrun the CI budget.
+     - At about 0.2 CPU s per FA-sized copy and ns, a CMP42 specification bench over the 992-pair walk takes about 990 s a corner, and its characterisation about 1,600 s a corner, on the slow machine.
+     - low
+     - Threshold copies leave the transient deck, long walks are cut into segments that run in parallel, characterisation runs one process per grid point with windows sized by load, and a CMP42-sized deck is timed first.
+     - The split is built for the three drawn cells (``benches/spec_bench.py``): the transient carries only the cell and its drivers, the thresholds come from a DC deck of their own, and the maximum step is 100 ps. On this machine the specification stage of ``signoff run`` fell from 218 s wall and about 700 CPU s to the times in the CI log. Segments and the CMP42 deck stand under ``library:cell:CMP42_1``
+   * - 21
+     - A 30-minute CI rule does not survive a fourfold spread between machines.
+     - One commit took 154 s on one machine and 645 s on another, so 30 minutes on a fast machine is about 126 minutes on a slow one, past CI's limit.
+     - low
+     - CI is held to 20 minutes on 2 cores on the measuring machine, and a fixed reference run is timed at CI's start.
+     - ``.ci/run`` prints the wall time of the reference run (FA_1's specification bench at the typical corner, ``make reference``) and each stage's wall and CPU time; a clean clone under ``taskset -c 0,1`` is the measuring run
+   * - 22
+     - OpenROAD finds no access point on XNOR2_1's pin A.
+     - In the probe block, DRT-0073 on XNOR2_1/A for 11 of 11 instances, on the platform's tracks and on the kit's own, and on XOR2_1/A for 1 of 4. XNOR2_1's A is two Metal1 islands joined by an inner Metal2 strap that the LEF writes as OBS, so no Via1 from the pin clears it, and XOR2_1's A has about 0.2 um of clear room.
+     - high
+     - Every signal pin is one Metal1 shape that Metal2 tracks reach at two points or more in every orientation, with no inner Metal2 over it, and a pin-access run of our own checks every cell.
+     - ``library:pin_access`` until the pin-access run is built
+   * - 23
+     - Our NWell stops 0.03 um short of the kit's.
+     - The probe block's GDS fails NW.b once in the kit's KLayout DRC: a 0.48 x 0.03 um notch between two FA_1 with a sg13g2_fill_2 between them. Our NWell starts at y = 1.72 um and the kit's cells at 1.75 um. Signoff's abutment check did not see it, because its default partners are nand2_1, dfrbpq_1 and fill_1.
+     - high
+     - The NWell edge and overhang are read from the kit's fill cell, and ``library.abuts`` names the fill cells that the block places.
+     - Signoff ``abutment`` with sg13g2_fill_1 and sg13g2_fill_2 in ``library.abuts``, once the edge is moved

@@ -1,26 +1,83 @@
 """edder: build the cells of the topology table."""
 
 import argparse
+import os
+import shutil
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import layout, rules, topology, views
+from . import layout, record, rules, topology, views
 from .topology import ROOT
 
+VIEWS = (("gds", "gds"), ("lef", "lef"), ("cdl", "cdl"))
 
-def build_cells(names, out: Path, table: Path | None = None) -> dict:
+
+def cores() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def build_one(name: str, table: Path | None, folder: Path, recorded) -> tuple:
+    """Draw one cell into its own folder; returns its summary and gate contact places, or the error."""
+    start = time.monotonic()
+    try:
+        rule_table = rules.load_table()
+        cell = topology.build_all(rule_table, table, [name])[name]
+        tech = layout.template(rule_table)
+        drawn, places = layout.generate(cell, tech, recorded)
+    except (topology.TopologyError, layout.LayoutError) as error:
+        return name, None, None, str(error)
+    views.write_gds(drawn, folder / f"{name}.gds", tech.rail_half_nm)
+    views.write_lef(cell, drawn, folder / f"{name}.lef", tech.rail_half_nm)
+    views.write_cdl(cell, folder / f"{name}.cdl")
+    summary = (f"{name}: {len(cell.devices)} devices, {drawn.width // tech.site_nm} sites, "
+               f"{drawn.width / 1000:.2f} x {drawn.height / 1000:.2f} um, {time.monotonic() - start:.1f} s")
+    return name, summary, places, None
+
+
+def build_cells(names, out: Path, table: Path | None = None, search=(), record_path: Path | None = None,
+                jobs: int | None = None) -> list[str]:
+    """Build names in parallel, one process per cell; cells in search ignore their record and search again.
+    Returns the error messages, empty when every cell was built."""
     rule_table = rules.load_table()
-    cells = topology.build_all(rule_table, table, names)     # every row is checked before any file is written
-    tech = layout.template(rule_table)
-    drawn = {}
-    for name, cell in cells.items():
-        drawn[name] = layout.generate(cell, tech)
-    for name, cell in cells.items():
-        views.write_gds(drawn[name], out / "gds" / f"{name}.gds", tech.rail_half_nm)
-        views.write_lef(cell, drawn[name], out / "lef" / f"{name}.lef", tech.rail_half_nm)
-        views.write_cdl(cell, out / "cdl" / f"{name}.cdl")
-    return {name: (cells[name], drawn[name]) for name in cells}
+    topology.build_all(rule_table, table, names)     # every row is checked before any file is written
+    records = record.load(record_path, set(topology.load(table)))
+    work = {}
+    errors = []
+    for name in names:
+        if name in search:
+            work[name] = None
+        elif name in records:
+            work[name] = records[name]
+        else:
+            errors.append(f"{name}: no routing record; search for one: python3 -m edder cells --search {name}")
+    if errors:
+        return errors
+
+    jobs = max(1, min(jobs or cores(), len(work)))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(build_one, name, table, out / "cells" / name, recorded)
+                   for name, recorded in work.items()]
+        results = [future.result() for future in futures]
+
+    found = {}
+    for name, summary, places, error in results:
+        if error:
+            errors.append(error)
+            continue
+        print(summary)
+        for folder, suffix in VIEWS:
+            target = out / folder
+            target.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(out / "cells" / name / f"{name}.{suffix}", target / f"{name}.{suffix}")
+        if name in search:
+            found[name] = places
+    if found:
+        records.update(found)
+        record.write(records, record_path)
+        print(f"routing record rewritten for {', '.join(sorted(found))}")
+    return errors
 
 
 def main(argv=None) -> int:
@@ -28,21 +85,25 @@ def main(argv=None) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     cells = sub.add_parser("cells", help="generate GDS, LEF and CDL")
     cells.add_argument("names", nargs="*")
+    cells.add_argument("--search", action="store_true",
+                       help="search the routing of the named cells (all without names) again and record it")
     cells.add_argument("--out", type=Path, default=ROOT / "build")
     cells.add_argument("--table", type=Path, default=None)
+    cells.add_argument("--record", type=Path, default=None)
+    cells.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
 
     if args.command == "cells":
-        names = args.names or list(topology.load(args.table))
+        start = time.monotonic()
         try:
-            start = time.monotonic()
-            built = build_cells(names, args.out, args.table)
-        except (topology.TopologyError, layout.LayoutError) as error:
+            names = args.names or list(topology.load(args.table))
+            search = set(names) if args.search else set()
+            errors = build_cells(names, args.out, args.table, search, args.record, args.jobs)
+        except (topology.TopologyError, record.RecordError) as error:
+            errors = [str(error)]
+        for error in errors:
             print(f"edder: {error}", file=sys.stderr)
+        if errors:
             return 1
-        for name, (cell, drawn) in built.items():
-            sites = drawn.width // layout.template(rules.load_table()).site_nm
-            print(f"{name}: {len(cell.devices)} devices, {sites} sites, "
-                  f"{drawn.width / 1000:.2f} x {drawn.height / 1000:.2f} um")
-        print(f"built {len(built)} cells in {time.monotonic() - start:.1f} s")
+        print(f"built {len(names)} cells in {time.monotonic() - start:.1f} s")
     return 0

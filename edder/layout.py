@@ -17,6 +17,10 @@ class LayoutError(RuntimeError):
     pass
 
 
+class StaleRecord(LayoutError):
+    pass
+
+
 def nm(value_um: float) -> int:
     return int(round(value_um * 1000))
 
@@ -700,10 +704,11 @@ def _pads_legal(tech: Template, columns, offsets) -> bool:
 
 
 def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: int = 243, passes: int = 30,
-               enough: int = 10):
+               enough: int = 10, choices=None):
     """Route every net by negotiation (nets first ignore each other, then each pass rips up and reroutes
     them all with clashes and lasting clash places dearer) for a series of gate pad placements, and keep
-    the cheapest of the first few that settle; pins come last."""
+    the cheapest of the first few that settle; pins come last. choices replaces the search with the given
+    placements."""
     rules = tech.rules
     cont_half = rules["Cnt.a"] // 2
     pad_m1 = (cont_half, cont_half + rules["M1.c1"])
@@ -716,17 +721,18 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
     nets = [net for net in nets if net not in RAILS]
     rails = [("M1", Rect(0, -tech.rail_half_nm, width, tech.rail_half_nm), "VSS"),
              ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
-    if 3 ** len(columns) > 729:
+    if choices is None and 3 ** len(columns) > 729:
         # a wide cell: each negotiation takes seconds, so take the first that settles
         combos, enough = min(combos, 12), 1
     tried = 0
     failures = {}
     settled = []
-    for places in _pad_choices(tech, columns):
+    for places in _pad_choices(tech, columns) if choices is None else choices:
         if tried >= combos or len(settled) >= enough:
             break
         offsets = [offset for offset, _ in places]
         if not _pads_legal(tech, columns, offsets):
+            failures["gate pads closer than Gat.b"] = failures.get("gate pads closer than Gat.b", 0) + 1
             continue
         tried += 1
         pads = []
@@ -827,13 +833,28 @@ def _score(router):
     return vias, length["M2"], length["M1"]
 
 
-def generate(cell: Cell, tech: Template) -> Drawn:
+def generate(cell: Cell, tech: Template, recorded=None) -> tuple[Drawn, list[tuple[int, int]]]:
+    """The drawn cell and its gate contact places. With recorded places the cell is routed once on them; a
+    record that no longer routes is stale and stops the build."""
     placed = place(cell, tech)
     columns, p_sides, n_sides, p_breaks, n_breaks, width = placed
+    choices = None
+    if recorded is not None:
+        search = f"search again: python3 -m edder cells --search {cell.name}"
+        if len(recorded) != len(columns):
+            raise StaleRecord(f"{cell.name}: the routing record has {len(recorded)} columns and the cell "
+                              f"{len(columns)}; {search}")
+        choices = [tuple(tuple(place) for place in recorded)]
     complaints = []
+    try:
+        routings = route_cell(cell, tech, columns, *draw_devices(
+            cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)[1:], width, choices=choices)
+    except LayoutError as error:
+        if choices is None:
+            raise
+        raise StaleRecord(f"{cell.name}: the recorded routing no longer routes ({error}); {search}") from None
     # the cheapest routing whose Metal1 can be finished (notches closed, every piece of M1.d) wins
-    for router, pads, pins, places in route_cell(cell, tech, columns, *draw_devices(
-            cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)[1:], width):
+    for router, pads, pins, places in routings:
         drawn, _ = draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
         for column, (offset, level) in zip(columns, places):
             column.pad_x, column.pad_y = column.x + offset, level
@@ -842,7 +863,9 @@ def generate(cell: Cell, tech: Template) -> Drawn:
         except LayoutError as error:
             complaints.append(str(error))
             continue
-        return drawn
+        return drawn, [tuple(place) for place in places]
+    if choices is not None:
+        raise StaleRecord(f"{cell.name}: the recorded routing can no longer be finished ({complaints[0]}); {search}")
     raise LayoutError(f"{cell.name}: no routing could be finished: {complaints[:3]}")
 
 

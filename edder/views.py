@@ -1,5 +1,6 @@
 """GDS, LEF and CDL views of a generated cell."""
 
+import datetime
 from pathlib import Path
 
 import gdstk
@@ -52,7 +53,8 @@ def write_gds(drawn: Drawn, path: Path, rail_half: int) -> None:
         cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=text_layer, texttype=text_type))
     _rect(cell, Rect(0, 0, drawn.width, drawn.height), "prBoundary.boundary")
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    # a fixed stamp, so that a rebuild writes the same bytes
+    library.write_gds(str(path), timestamp=datetime.datetime(2000, 1, 1))
 
 
 def _um(value: int) -> str:

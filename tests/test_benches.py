@@ -11,6 +11,7 @@ CASES = Path(__file__).parent / "cases" / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import restore  # noqa: E402
+import spec_bench  # noqa: E402
 
 VDD = 1.2
 STEPS_PER_VECTOR = 500
@@ -90,8 +91,7 @@ def write_threshold(folder, cell_name, thresholds):
 
 
 def run_main(folder, cell_name, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = restore.main(["restore.py", cell_name])
+    code = spec_bench.report(Path(folder), cell_name)
     captured = capsys.readouterr()
     figures = {}
     for line in captured.out.splitlines():
@@ -367,10 +367,38 @@ def test_unknown_cell_fails(xor_folder, monkeypatch, capsys):
     assert code != 0 and not figures and "NOCELL_1" in error
 
 
-def test_no_run_folder_fails(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert restore.main(["restore.py", "XOR2_1"]) != 0
+@pytest.mark.parametrize("unset", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_bench_outside_signoff_fails(tmp_path, monkeypatch, capsys, unset):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.delenv(unset)
+    assert spec_bench.main(["spec_bench.py", "XOR2_1"]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and unset in captured.err
+
+
+def test_bench_of_an_unknown_cell_fails(capsys):
+    assert spec_bench.main(["spec_bench.py", "NOCELL_1"]) != 0
     assert capsys.readouterr().out == ""
+
+
+# Simulation failures
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spec_bench.BenchError, match="ngspice does not start"):
+        spec_bench.simulate(tmp_path, {"pattern": "* empty\n.end\n"})
+
+
+@pytest.mark.parametrize("deck, says", [
+    ("* missing include\n.include nofile.spice\n.end\n", "nofile"),
+    ((CASES / "stopped_transient.sp").read_text(), "Timestep too small"),
+])
+def test_simulation_error_fails_even_when_ngspice_exits_zero(tmp_path, deck, says):
+    with pytest.raises(spec_bench.BenchError) as caught:
+        spec_bench.simulate(tmp_path, {"threshold": "* fine\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n", "pattern": deck})
+    assert "pattern.sp" in str(caught.value) and "threshold.sp" not in str(caught.value)
+    assert says.lower() in str(caught.value).lower()
 
 
 # Walks and stages against the cells
@@ -408,14 +436,17 @@ def test_sum_stage_sweeps_every_state_that_inverts_con():
         for state in itertools.product((0, 1), repeat=3) if inverts_con(*state)
     }
     swept = {output for _, output in restore.CELLS["FA_1"].stages["con"] if output.startswith("v(xside")}
+    copies = {copy.label: copy for copy in restore.CELLS["FA_1"].copies}
+    assert {restore.state_name(copies[label].state) for label in copies if label.startswith("side")} == {
+        output[len("v(xside"):-len(".sn)")] for output in swept}
     assert swept == expected and len(expected) == 6
 
 
 # Decks against the walk
 
-def deck_lines(path):
+def deck_lines(text):
     lines = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         elif line.strip() and not line.startswith("*"):
@@ -444,8 +475,9 @@ def pwl_level(points, moment):
 
 @pytest.mark.parametrize("cell_name", sorted(restore.CELLS))
 def test_deck_follows_the_walk(cell_name):
-    lines = deck_lines(BENCHES / f"{cell_name.lower()}.sp")
+    lines = deck_lines(spec_bench.pattern_deck(cell_name, "header.spice", "cells.spice"))
     cell = restore.CELLS[cell_name]
+    assert lines[:2] == [".include header.spice", ".include cells.spice"]
     for column, net in enumerate(cell.inputs):
         source = f"V{net.upper()}N"
         points = pwl_points(lines, source)
@@ -462,29 +494,46 @@ def test_deck_follows_the_walk(cell_name):
     stop = len(cell.walk) * restore.PERIOD
     transient = next(line for line in lines if line.startswith("tran "))
     assert seconds(transient.split()[2]) == pytest.approx(stop)
+    assert transient.split()[4] == spec_bench.MAX_STEP
+    # the deck carries the cell and its drivers only, and saves just what the measurement reads
+    assert [line.split()[0] for line in lines if line[0] in "XE"] == (
+        [f"XDRIVE{net.upper()}" for net in cell.inputs] + ["XDUT"])
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    written = next(line for line in lines if line.startswith("wrdata pattern.txt")).split()[2:]
+    assert [f"v({name})" for name in saved] == written
+    assert set(written) == {"v(vdd)"} | {f"v({net}n)" for net in cell.inputs} | {
+        f"v({net})" for net in cell.outputs} | {f"v(xdut.{node})" for node in cell.restores}
 
 
 @pytest.mark.parametrize("cell_name", sorted(restore.CELLS))
 def test_deck_forces_the_restore_node_in_every_side_state(cell_name):
-    lines = deck_lines(BENCHES / f"{cell_name.lower()}.sp")
+    lines = deck_lines(spec_bench.threshold_deck(cell_name, "header.spice", "cells.spice"))
     cell = restore.CELLS[cell_name]
-    rails = {"0": "vss", "1": "vdd"}
+    rails = {0: "vss", 1: "vdd"}
     forced = {
         line.split()[1] for line in lines
         if line.startswith("EFORCE") and line.split()[2:] == ["0", "sweep", "0", "{vdd}"]
     }
-    labels = set()
+    copies = {line.split()[0] for line in lines if line.startswith("X")}
+    assert copies == {f"X{copy.label.upper()}" for copy in cell.copies}
     for node, pairs in cell.stages.items():
-        for probe, _ in pairs:
+        for probe, output in pairs:
             assert probe[2:-1] in forced
-            side = re.fullmatch(rf"v\(xside(\d+)\.{node}\)", probe)
-            if side:
-                labels.add(side.group(1))
-    copies = [line for line in lines if line.startswith("XSIDE")]
-    assert len(copies) == len(labels)
-    for label in labels:
-        outputs = " ".join(f"{net}{label}" for net in cell.outputs)
-        ties = " ".join(rails[bit] for bit in label)
-        assert f"XSIDE{label} {ties} {outputs} vdd vss {cell_name}" in lines
+            label = re.fullmatch(rf"v\(x(\w+)\.{node}\)", probe).group(1)
+            copy = next(copy for copy in cell.copies if copy.label == label)
+            outputs = " ".join(f"{net}_{label}" for net in cell.outputs)
+            ties = " ".join(rails[bit] for bit in copy.state)
+            assert f"X{label.upper()} {ties} {outputs} vdd vss {cell_name}" in lines
+            assert output.startswith(f"v(x{label}.") or output[2:-1] in outputs.split()
     written = next(line for line in lines if line.startswith("wrdata threshold.txt")).split()[2:]
     assert set(written) == {name for pairs in cell.stages.values() for pair in pairs for name in pair}
+
+
+@pytest.mark.parametrize("cell_name", sorted(restore.CELLS))
+def test_cell_ports_follow_the_topology_table(cell_name):
+    from edder import rules, topology
+    cell = topology.build_all(rules.load_table(), names=[cell_name])[cell_name]
+    bench = restore.CELLS[cell_name]
+    assert [net.upper() for net in bench.inputs] == cell.inputs
+    assert [net.upper() for net in bench.outputs] == cell.outputs
+    assert sorted(bench.restores) == sorted(cell.restore)

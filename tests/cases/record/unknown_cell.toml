@@ -1,0 +1,5 @@
+[XOR2_1]
+pads = [[-85, 1700], [-85, 1700], [-85, 1700], [-85, 1700], [-85, 1700]]
+
+[NOCELL_1]
+pads = [[0, 1700]]
