@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup cells search views test signoff reference check study-xor clean
+.PHONY: setup cells search views pin-access test signoff reference check study-xor clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -22,6 +22,10 @@ views: cells
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
 
+# every pin of every built cell through OpenROAD's pin access, in four orientations
+pin-access:
+	$(PYTHON) pin_access/run.py
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -36,6 +40,7 @@ reference:
 check:
 	@scripts/timed setup $(MAKE) --no-print-directory setup
 	@scripts/timed cells $(PYTHON) -m edder cells
+	@scripts/timed pin-access $(MAKE) --no-print-directory pin-access
 	@scripts/timed test $(MAKE) --no-print-directory test
 	@scripts/timed signoff $(MAKE) --no-print-directory signoff
 

@@ -165,7 +165,8 @@ Rows 17 to 21 come from the review of the changed plan (split-gate columns,
 double height, recorded routing, one arc per side state, the block's pins and
 NWell, and the CI budget), which read the requirements, the earlier cases and
 the plan. Rows 22 and 23 were found by a probe that placed and routed an 8-bit
-ripple adder of FA_1, XOR2_1 and XNOR2_1 with kit flip-flops in ORFS.
+ripple adder of FA_1, XOR2_1 and XNOR2_1 with kit flip-flops in ORFS, and row 24
+while fixing row 22.
 
 .. list-table::
    :header-rows: 1
@@ -212,10 +213,16 @@ ripple adder of FA_1, XOR2_1 and XNOR2_1 with kit flip-flops in ORFS.
      - In the probe block, DRT-0073 on XNOR2_1/A for 11 of 11 instances, on the platform's tracks and on the kit's own, and on XOR2_1/A for 1 of 4. XNOR2_1's A is two Metal1 islands joined by an inner Metal2 strap that the LEF writes as OBS, so no Via1 from the pin clears it, and XOR2_1's A has about 0.2 um of clear room.
      - high
      - Every signal pin is one Metal1 shape that Metal2 tracks reach at two points or more in every orientation, with no inner Metal2 over it, and a pin-access run of our own checks every cell.
-     - ``library:pin_access`` until the pin-access run is built
+     - ``make pin-access`` in CI (``pin_access/run.py``), which fails on a pin with fewer than two access points in any orientation. Before the fix it found XNOR2_1/A with none (DRT-0073 in all four orientations) and XOR2_1/A and XNOR2_1/B with one. ``library:pin_access`` keeps what row 24 leaves open
    * - 23
      - Our NWell stops 0.03 um short of the kit's.
      - The probe block's GDS fails NW.b once in the kit's KLayout DRC: a 0.48 x 0.03 um notch between two FA_1 with a sg13g2_fill_2 between them. Our NWell starts at y = 1.72 um and the kit's cells at 1.75 um. Signoff's abutment check did not see it, because its default partners are nand2_1, dfrbpq_1 and fill_1.
      - high
      - The NWell edge and overhang are read from the kit's fill cell, and ``library.abuts`` names the fill cells that the block places.
-     - Signoff ``abutment`` with sg13g2_fill_1 and sg13g2_fill_2 in ``library.abuts``, once the edge is moved
+     - Signoff ``abutment`` with sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1 and sg13g2_fill_2 in ``library.abuts``. The edge is read from sg13g2_fill_1 in the kit's GDS, and XOR2_1 and XNOR2_1 take an output stage of 2.38 times the rule (1.24 um PMOS) to keep NW.c below it
+   * - 24
+     - A pin is not always one Metal1 shape, and inner Metal2 crosses pins.
+     - The mirror adder and the static XOR cannot be drawn in one plane: in FA_1 the carry-bar node joins its PMOS and NMOS drains across the channel where A, B and CI run, and sn crosses COUT or con crosses SUM at the output end. With signal nets held to Metal1, FA_1 did not settle on any of twelve pad placements. As built, FA_1's B, CI and COUT are each two Metal1 pieces joined by Metal2, and inner Metal2 lies over some Metal1 of most pins in all three cells.
+     - medium
+     - A Via1 on a signal net costs four times an inner net's, so signal nets climb only where they must, and a signal net's Metal2 and Via1 are written into its PIN, never as OBS. Every pin keeps two Via1 landings whose Metal2 is clear, and OpenROAD finds at least three access points on every pin (row 22). Poly jumpers for the crossing, which the kit's cells use, are not drawn yet.
+     - ``make pin-access``; the open part stands under ``library:pin_access``

@@ -35,3 +35,29 @@ def track_pitches() -> tuple[int, int]:
             raise RuntimeError(f"the kit's technology LEF has no pitch for {layer}")
         pitches.append(round(float(pitch.group(1)) * 1000))
     return pitches[0], pitches[1]
+
+
+@lru_cache(maxsize=None)
+def fill_nwell(fill: str = "sg13g2_fill_1") -> tuple[int, int, int]:
+    """The kit fill cell's NWell as (overhang past each side, bottom, top) in nm, so that ours meets it flush."""
+    import klayout.db as db
+
+    from .layers import layer
+    gds = kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    if not gds.is_file():
+        raise RuntimeError(f"the kit has no {gds.name}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(fill)
+    if cell is None:
+        raise RuntimeError(f"the kit's GDS has no {fill}")
+    boundary = cell.bbox_per_layer(layout.find_layer(*layer("prBoundary.boundary")))
+    index = layout.find_layer(*layer("NWell.drawing"))
+    wells = list(db.Region(cell.begin_shapes_rec(index)).merged().each()) if index is not None else []
+    if len(wells) != 1 or not wells[0].is_box():
+        raise RuntimeError(f"{fill}: expected one NWell rectangle, found {len(wells)} shapes")
+    well = wells[0].bbox()
+    overhang = boundary.left - well.left
+    if overhang != well.right - boundary.right:
+        raise RuntimeError(f"{fill}: its NWell overhangs the two sides unequally")
+    return overhang, well.bottom, well.top

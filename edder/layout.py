@@ -11,6 +11,10 @@ RAILS = ("VDD", "VSS")
 # negotiation: the clash price grows by GROWTH each pass, and a place in conflict after a pass costs HISTORY
 # tracks more from then on
 GROWTH, HISTORY = 1.5, 2
+# access spots each signal pin gets, on distinct Metal2 tracks where the cell leaves room, and the price of a
+# Via1 on a signal pin's net over an inner net's
+PIN_SPOTS = 2
+PORT_CLIMB = 4
 
 
 class LayoutError(RuntimeError):
@@ -55,8 +59,9 @@ class Template:
     row_nm: int
     track_nm: int
     m2_pitch_nm: int
+    nwell: tuple[int, int, int] = (240, 1750, 4170)   # overhang, bottom, top: the kit fill cell's
     rail_half_nm: int = 220
-    gate_level_nm: int = 1700
+    gate_level_nm: int = 1680
     channel_margin_nm: int = 70
 
     @property
@@ -70,8 +75,8 @@ class Template:
 
     @property
     def p_bottom(self) -> int:
-        # NWell encloses P+ Activ by NW.c and keeps NW.d from the NMOS Activ
-        return self.n_top + self.rules["NW.c"] + self.rules["NW.d"]
+        # NWell encloses P+ Activ by NW.c and keeps NW.d from the NMOS Activ; its lower edge is the kit's
+        return max(self.n_top + self.rules["NW.c"] + self.rules["NW.d"], self.nwell[1] + self.rules["NW.c"])
 
     @property
     def n_floor(self) -> int:
@@ -101,11 +106,14 @@ class Template:
 
 
 def template(rules_um: dict[str, float]) -> Template:
-    from .kit import core_site, track_pitches
+    from .kit import core_site, fill_nwell, track_pitches
     rules = {name: nm(value) for name, value in rules_um.items()}
     site, row = core_site()
     m1_pitch, m2_pitch = track_pitches()
-    return Template(rules, site, row, m1_pitch, m2_pitch)
+    tech = Template(rules, site, row, m1_pitch, m2_pitch, fill_nwell())
+    if tech.nwell[1] - tech.n_top < rules["NW.d"]:
+        raise LayoutError(f"the kit's NWell edge at {tech.nwell[1]} nm is nearer than NW.d to the NMOS row")
+    return tech
 
 
 @dataclass
@@ -129,7 +137,7 @@ class Drawn:
     layers: dict[str, list[Rect]] = field(default_factory=dict)
     metal: dict[str, list[Rect]] = field(default_factory=dict)      # Metal1 by net
     upper: dict[str, list[tuple[Rect, str]]] = field(default_factory=dict)   # Via1 and Metal2
-    pins: dict[str, Rect] = field(default_factory=dict)             # one access pad per signal port
+    pins: dict[str, list[Rect]] = field(default_factory=dict)       # access pads of each signal port
     labels: dict[str, tuple[int, int]] = field(default_factory=dict)
 
     def add(self, layer: str, rect: Rect) -> None:
@@ -417,6 +425,8 @@ class Router:
         self.soft_index: dict[tuple[str, int, int], list[tuple[Rect, str, tuple]]] = {}
         self.history: dict[tuple, int] = {}
         self.pressure = 0
+        # a signal pin climbs to Metal2 only where Metal1 cannot close it, because its Metal2 joins the pin
+        self.ports: set[str] = set()
 
     BUCKET = 500
 
@@ -617,7 +627,7 @@ class Router:
                            and cut.gap(box(*self.point(a), self.via_half, self.via_half)) < self.space["V1"]
                            for a, b in zip(path, path[1:])):
                         continue
-                    step, extra = None, self.via_cost
+                    step, extra = None, self.via_cost * (PORT_CLIMB if net in self.ports else 1)
                 else:
                     step = (following[0] - node[0], following[1] - node[1])
                     a, b = self.point(node), self.point(following)
@@ -749,6 +759,7 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
             spans[t.net] = (min(low, t.shape.x0), max(high, t.shape.x1))
         order = sorted(nets, key=lambda net: (spans[net][1] - spans[net][0], net))
         router = Router(tech, width, fixed, xs, ys)
+        router.ports = set(signal_ports)
         groups = {}
         for net in order:
             found = [_nodes_in(router, t.shape) for t in terminals + pads if t.net == net]
@@ -785,30 +796,30 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
             failures[blocked] = failures.get(blocked, 0) + 1
             continue
 
-        # pins last, each on a track whose Metal2 is clear up or down to the cell's edge
+        # pins last: PIN_SPOTS Via1 spots, on distinct Metal2 tracks where the cell leaves room, each with its
+        # Metal2 clear up or down to the cell's edge, so that the block's router reaches every pin at two places
+        # in any orientation
         router.harden()
         router.pressure = 0
         pins = {}
         for net in signal_ports:
-            spots = {}
-            for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm)):
-                if router.xs[node[0]] not in pin_xs or router.ys[node[1]] not in levels:
-                    continue
-                if not router.legal("M1", box(*router.point(node), *via_pad), net):
-                    continue
-                column = next((c for c in _pin_columns(router, node, tech) if router.legal("M2", c, net)), None)
-                if column is not None:
-                    spots[node] = column
-            paths = router.route(net, [trees[net]], list(spots)) if spots and trees.get(net) else None
-            if paths is None:
+            taken = []
+            while len(taken) < PIN_SPOTS:
+                spots = _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken)
+                paths = router.route(net, [trees[net]], list(spots)) if spots and trees.get(net) else None
+                if paths is None:
+                    break
+                end = paths[-1][-1]
+                trees[net].update(node for path in paths for node in path)
+                pad = box(*router.point(end), *via_pad)
+                router.add("M1", pad, net)
+                router.keep.append((spots[end], net))
+                router.memo = {}
+                taken.append((end, pad))
+            if len(taken) < PIN_SPOTS:
                 failures[f"pin {net}"] = failures.get(f"pin {net}", 0) + 1
                 break
-            end = paths[-1][-1] if paths else next(iter(trees[net] & set(spots)))
-            pad = box(*router.point(end), *via_pad)
-            router.add("M1", pad, net)
-            router.keep.append((spots[end], net))
-            router.memo = {}
-            pins[net] = pad
+            pins[net] = [pad for _, pad in taken]
         else:
             settled.append((_score(router), tried, router, pads, pins, places))
     if not settled:
@@ -816,11 +827,32 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
     return [entry[2:] for entry in sorted(settled, key=lambda entry: entry[:2])]
 
 
+def _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken):
+    """Free Via1 spots for net with the Metal2 column each would use, first on tracks that no spot of the pin
+    has yet, else anywhere but the spots taken."""
+    used = {router.xs[node[0]] for node, _ in taken}
+    spots = {}
+    for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm)):
+        x, y = router.point(node)
+        if x not in pin_xs or y not in levels or any(node == other for other, _ in taken):
+            continue
+        if not router.legal("M1", box(x, y, *via_pad), net):
+            continue
+        column = next((c for c in _pin_columns(router, node, tech) if router.legal("M2", c, net)), None)
+        if column is not None:
+            spots[node] = column
+    fresh = {node: column for node, column in spots.items() if router.xs[node[0]] not in used}
+    return fresh or spots
+
+
 def _pin_columns(router, node, tech):
-    """The Metal2 track above a pin, then the one below: the block's router comes along one to the pin's Via1."""
+    """The Metal2 track above a pin to the cell's edge, then the one below, then a stub of one Metal1 pitch
+    up or down: the block's router comes along the track to the pin's Via1, or climbs to Metal3 beside it."""
     x, y = router.point(node)
     half = tech.rules["M2.a"] // 2
-    return [Rect(x - half, y - half, x + half, tech.row_nm), Rect(x - half, 0, x + half, y + half)]
+    return [Rect(x - half, y - half, x + half, tech.row_nm), Rect(x - half, 0, x + half, y + half),
+            Rect(x - half, y - half, x + half, y + tech.track_nm + half),
+            Rect(x - half, y - tech.track_nm - half, x + half, y + half)]
 
 
 def _score(router):
@@ -891,8 +923,8 @@ def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, router, pins, wid
     high = max(r.x1 for r in p_actives) + rules["pSD.c"]
     drawn.add("pSD", Rect(min(0, low), tech.p_bottom - rules["pSD.i"], max(width, high),
                           tech.row_nm - tap - rules["pSD.d1"]))
-    drawn.add("NWell", Rect(-rules["NW.e"], tech.p_bottom - rules["NW.c"], width + rules["NW.e"],
-                            tech.row_nm + tap + rules["NW.e"]))
+    overhang, bottom, top = tech.nwell
+    drawn.add("NWell", Rect(-overhang, bottom, width + overhang, top))
     half = rules["Cnt.a"] // 2
     for x in range(tech.site_nm // 2, width, tech.site_nm):
         drawn.add("Cont", box(x, 0, half, half))
@@ -905,8 +937,8 @@ def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, router, pins, wid
         else:
             drawn.upper.setdefault(layer_name, []).append((shape, net))
     drawn.pins = pins
-    for net, pad in pins.items():
-        drawn.labels[net] = ((pad.x0 + pad.x1) // 2, (pad.y0 + pad.y1) // 2)
+    for net, pads in pins.items():
+        drawn.labels[net] = ((pads[0].x0 + pads[0].x1) // 2, (pads[0].y0 + pads[0].y1) // 2)
     drawn.labels["VDD"] = (width // 2, tech.row_nm)
     drawn.labels["VSS"] = (width // 2, 0)
     _fill_notches(drawn, rules)

@@ -46,8 +46,9 @@ def write_gds(drawn: Drawn, path: Path, rail_half: int) -> None:
     for net, rect in rails(drawn, rail_half).items():
         _rect(cell, rect, "Metal1.drawing")
         _rect(cell, rect, "Metal1.pin")
-    for net, rect in drawn.pins.items():
-        _rect(cell, rect, "Metal1.pin")
+    for net, pads in drawn.pins.items():
+        for rect in pads:
+            _rect(cell, rect, "Metal1.pin")
     text_layer, text_type = layer("Metal1.text")
     for net, (x, y) in drawn.labels.items():
         cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=text_layer, texttype=text_type))
@@ -83,12 +84,17 @@ def write_lef(cell: Cell, drawn: Drawn, path: Path, rail_half: int, site: str = 
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if port in power:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        for rect in _merged(shapes):
-            lines.append(f"        RECT {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)} ;")
+        # a signal net's Via1 and Metal2 belong to its pin, so that no obstruction of its own covers it
+        layers = [("Metal1", shapes)] + [(LEF_LAYER[name], [rect for rect, net in upper if net == port])
+                                         for name, upper in sorted(drawn.upper.items())]
+        lines.append("    PORT")
+        for name, rects in layers:
+            if rects:
+                lines.append(f"      LAYER {name} ;")
+                lines += [f"        RECT {_um(r.x0)} {_um(r.y0)} {_um(r.x1)} {_um(r.y1)} ;" for r in _merged(rects)]
         lines += ["    END", f"  END {port}"]
     inner = [rect for net, rects in drawn.metal.items() if net not in cell.ports for rect in rects]
-    obstructions = [("Metal1", inner)] + [(LEF_LAYER[name], [rect for rect, net in shapes])
+    obstructions = [("Metal1", inner)] + [(LEF_LAYER[name], [rect for rect, net in shapes if net not in cell.ports])
                                           for name, shapes in sorted(drawn.upper.items())]
     obstructions = [(name, rects) for name, rects in obstructions if rects]
     if obstructions:

@@ -15,8 +15,15 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.51 0.64 1.83 ;
-        RECT 2.37 1.57 2.745 1.83 ;
+        RECT 0.48 1.55 0.64 2.44 ;
+        RECT 2.52 1.55 2.68 1.6 ;
+        RECT 0.335 1.575 0.48 1.785 ;
+        RECT 2.35 1.6 2.68 1.81 ;
+        RECT 2.35 1.81 2.51 2.18 ;
+        RECT 1.36 2.02 1.52 2.415 ;
+        RECT 1.52 2.02 2.35 2.18 ;
+        RECT 1.295 2.415 1.585 2.625 ;
+        RECT 0.48 2.44 1.295 2.6 ;
     END
   END A
   PIN B
@@ -24,12 +31,10 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 1.155 1.585 1.365 ;
-        RECT 1.36 1.365 1.52 1.57 ;
-        RECT 1.16 1.57 1.52 1.6 ;
-        RECT 2.01 1.57 2.17 1.83 ;
-        RECT 1.16 1.6 2.01 1.76 ;
-        RECT 1.16 1.76 1.32 1.83 ;
+        RECT 0.99 1.55 1.15 1.575 ;
+        RECT 2.01 1.55 2.17 1.81 ;
+        RECT 0.99 1.575 2.01 1.785 ;
+        RECT 0.99 1.785 1.15 1.81 ;
     END
   END B
   PIN Y
@@ -37,9 +42,11 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.37 0.71 3.53 2.44 ;
-        RECT 2.86 2.44 3.02 2.835 ;
-        RECT 3.02 2.44 3.53 2.6 ;
+        RECT 3.37 0.71 3.53 2.415 ;
+        RECT 3.215 2.415 3.53 2.6 ;
+        RECT 2.86 2.44 3.215 2.6 ;
+        RECT 2.86 2.6 3.02 2.835 ;
+        RECT 3.215 2.6 3.505 2.625 ;
         RECT 2.735 2.835 3.025 3.045 ;
         RECT 2.86 3.045 3.02 3.07 ;
     END
@@ -70,28 +77,29 @@ MACRO XNOR2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.31 0.575 0.47 0.785 ;
-      RECT 0.47 0.625 0.98 0.785 ;
+      RECT 0.31 0.575 0.47 1.18 ;
       RECT 1.84 0.71 2 1.18 ;
       RECT 2.86 0.71 3.02 0.97 ;
       RECT 2.8 0.76 2.86 0.97 ;
-      RECT 0.31 0.785 0.47 0.835 ;
-      RECT 0.82 0.785 0.98 2.44 ;
       RECT 2.8 0.97 2.96 1.34 ;
+      RECT 0.755 1.155 1.045 1.365 ;
+      RECT 0.31 1.18 0.755 1.34 ;
       RECT 1.84 1.18 2.8 1.34 ;
-      RECT 3.03 1.57 3.19 2.18 ;
-      RECT 1.36 2.02 1.52 2.44 ;
-      RECT 1.52 2.02 3.03 2.18 ;
-      RECT 0.82 2.44 1.52 2.6 ;
-      RECT 0.82 2.6 0.98 3.235 ;
+      RECT 3.03 1.55 3.085 2.205 ;
+      RECT 3.085 1.55 3.19 1.81 ;
+      RECT 2.86 1.6 3.03 1.995 ;
+      RECT 2.795 1.995 3.03 2.205 ;
+      RECT 0.755 2.835 1.045 3.045 ;
+      RECT 0.82 3.045 0.98 3.235 ;
     LAYER Metal2 ;
-      RECT 0.38 1.535 0.58 1.58 ;
-      RECT 2.5 1.535 2.7 1.825 ;
-      RECT 0.38 1.58 2.5 1.78 ;
-      RECT 0.38 1.78 0.58 1.825 ;
+      RECT 0.8 1.115 1 2 ;
+      RECT 2.84 1.955 3.04 2.245 ;
+      RECT 0.8 2 2.84 2.2 ;
+      RECT 0.8 2.2 1 3.085 ;
     LAYER Via1 ;
-      RECT 0.385 1.585 0.575 1.775 ;
-      RECT 2.505 1.585 2.695 1.775 ;
+      RECT 0.805 1.165 0.995 1.355 ;
+      RECT 2.845 2.005 3.035 2.195 ;
+      RECT 0.805 2.845 0.995 3.035 ;
   END
 END XNOR2_1
 

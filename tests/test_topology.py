@@ -29,7 +29,8 @@ def test_cdl_ports_and_widths(rule_table):
     assert ".SUBCKT XOR2_1 A B Y VDD VSS" in text
     # the NOR's NMOS is floored from 0.225 um to the 0.30 um a contact needs
     assert "Mnor_n_a nx A VSS VSS sg13_lv_nmos w=0.3u l=0.13u" in text
-    assert "Maoi_p_c Y nx m VDD sg13_lv_pmos w=1.25u l=0.13u" in text
+    # 2.38 x 2 x 0.26 um = 1.2376 um, rounded up to the 5 nm grid
+    assert "Maoi_p_c Y nx m VDD sg13_lv_pmos w=1.24u l=0.13u" in text
     assert cell.floored == ["nor_n_a", "nor_n_b"]
 
 

@@ -1,2 +1,2 @@
 [XOR2_1]
-pads = [[-85, 1700], [-85, 1700], [-85, 1700], [-85, 1700]]
+pads = [[-85, 1680], [-85, 1680], [-85, 1680], [-85, 1680]]

@@ -12,7 +12,7 @@ On a fresh machine, from the repository's root:
     make cells     # installs the Python packages, then writes build/gds, build/cdl and build/lef
     make check     # installs, rebuilds every cell, runs pytest, then `signoff run signoff/edder.toml`
 
-`make check` is what CI (`.ci/run`) runs. Each stage prints its wall time and its CPU time (user plus system,
+`make check` is what CI (`.ci/run`) runs: setup, cells, the pin-access run, pytest and the sign-off. Each stage prints its wall time and its CPU time (user plus system,
 with every process it started). Before the stages, CI times one fixed reference run, FA_1's specification bench
 at the typical corner on the schematic (`make reference`). Machines here differ in speed by about four times,
 so a stage time is read against that reference. `make views` copies the rebuilt CDL and LEF over the committed
@@ -46,17 +46,19 @@ No Debian package is installed: every tool the flow calls is already part of the
 
 | cell | topology | transistors | size | status |
 | --- | --- | --- | --- | --- |
-| XOR2_1 | NOR2 into AOI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF; meets its spec rows |
-| XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF; meets its spec rows |
-| FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF; meets its spec rows |
+| XOR2_1 | NOR2 into AOI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows |
+| XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows |
+| FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows |
 
 The specification's swing and restore rows run on the extracted cells at -40 C at each corner, with every input
 driven through the kit's `sg13g2_inv_1`. `benches/spec_bench.py` is the bench, which signoff runs as a command.
 It writes two decks from the walk and the cell's restore nodes: a transient that carries only the cell and its
 drivers and saves only the probed nodes, and a DC deck whose copies of the cell, with each restore node forced
 from one sweep, give the switching threshold of every restoring stage. `benches/restore.py` turns the two into
-figures. In the sign-off run of this tree every drawn cell gives a
-swing_frac of 0.9999 or more, and the least restore margin is 0.517 V (XOR2_1, slow corner); FA_1's is 0.533 V.
+figures. The transient's largest step is 100 ps. In a sweep of that step on the cells as first drawn, 100 ps
+moved no figure by more than 0.8 mV from a 5 ps run at any of the three corners. In the `signoff run` of this
+tree (spec check, report.json) every drawn cell gives a swing_frac of 0.9997 or more, and the least restore
+margin is 0.517 V (XOR2_1, slow corner); FA_1's is 0.533 V.
 
 The two-input cells were chosen by a schematic study of six candidates over all 12 input transitions at the
 corners and at -40 C (`reports/xor_study.md`, made by `python3 study/xor/run.py`). The paper's 4T and 3T cores
@@ -79,8 +81,21 @@ their own. Where one net has contacts in both rows of a gap it climbs through th
 widened to clear a Via1 beside it. The router works by negotiation: every net is routed on a grid of columns and
 levels, then ripped up and routed again pass by pass, with clashes and places that stay in conflict growing
 dearer, until no two nets clash. Metal2 costs ten times Metal1 and a Via1 twenty tracks, so it is used only where
-Metal1 cannot close a net. The pins come last: each gets a Via1 landing on a 0.42 um track, at
-an x on the 0.48 um Metal2 grid, where its Metal2 track is clear up or down to the cell's edge.
+Metal1 cannot close a net. A Via1 on an input or output net costs four times as much, because whatever Metal2 such
+a net takes becomes part of its pin. The pins come last: each gets two Via1 landings on 0.42 um tracks, at x
+on the 0.48 um Metal2 grid (on two different Metal2 tracks where the cell leaves room), where the Metal2 track is
+clear up or down to the cell's edge. The grids repeat under every flip, because the cell width is a whole number
+of sites and the row height is nine Metal1 pitches, so the landings serve R0, MX, MY and R180 alike.
+
+`make pin-access` (`pin_access/run.py`) checks that with OpenROAD. It places each cell between two
+`sg13g2_fill_2` on the block's tracks (Metal2 pitch across, Metal1 pitch up, read from the kit's technology
+LEF), in each of the four orientations, connects one pin at a time and runs OpenROAD's pin access. The access
+points of a pin are OpenROAD's count of valid via and planar points for it. A pin with fewer than two, a
+DRT-0073, a log without the statistics block, an unparsed statistics line, a crash or a run past 600 s fails.
+
+The NWell is drawn to the kit's fill cell, read from the kit's GDS: from y = 1.75 um to 4.17 um, 0.24 um past
+each side. Our cells therefore meet the kit's logic and fill cells flush, and the abutment check names
+`sg13g2_fill_1` and `sg13g2_fill_2` beside `sg13g2_nand2_1` and `sg13g2_dfrbpq_1`.
 
 Every spacing, width and enclosure comes from `rules/sg13g2.toml`, which `tests/test_rules.py` holds equal to
 the kit's KLayout deck. Layer numbers come from the kit's layer properties, the site from its LEF. A device
@@ -93,6 +108,7 @@ narrower than its contacts need is floored to the contact's width (`narrow = "fl
 | `cells/topologies.toml` | the topology table |
 | `cells/routing.toml` | the recorded routing choice of each cell, generated by `--search` |
 | `benches/` | the specification bench and its measurement code |
+| `pin_access/` | the pin-access run (OpenROAD) |
 | `rules/sg13g2.toml` | kit rule values the layout uses |
 | `edder/` | the generator (`python3 -m edder cells`) |
 | `cdl/`, `lef/` | committed views, generated |
