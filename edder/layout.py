@@ -796,9 +796,8 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
             failures[blocked] = failures.get(blocked, 0) + 1
             continue
 
-        # pins last: PIN_SPOTS Via1 spots, on distinct Metal2 tracks where the cell leaves room, each with its
-        # Metal2 clear up or down to the cell's edge, so that the block's router reaches every pin at two places
-        # in any orientation
+        # pins last: PIN_SPOTS Via1 spots, on distinct Metal2 tracks where the cell leaves room, each with a
+        # clear Metal2 column, so that the block's router reaches every pin at two places in any orientation
         router.harden()
         router.pressure = 0
         pins = {}
@@ -834,7 +833,7 @@ def _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken):
     spots = {}
     for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm)):
         x, y = router.point(node)
-        if x not in pin_xs or y not in levels or any(node == other for other, _ in taken):
+        if x not in pin_xs or y not in levels or node in {spot for spot, _ in taken}:
             continue
         if not router.legal("M1", box(x, y, *via_pad), net):
             continue
