@@ -2,6 +2,7 @@
 
 import re
 from functools import lru_cache
+from pathlib import Path
 
 from .layers import kit_root
 
@@ -38,12 +39,12 @@ def track_pitches() -> tuple[int, int]:
 
 
 @lru_cache(maxsize=None)
-def fill_nwell(fill: str = "sg13g2_fill_1") -> tuple[int, int, int]:
+def fill_nwell(fill: str = "sg13g2_fill_1", gds=None) -> tuple[int, int, int]:
     """The kit fill cell's NWell as (overhang past each side, bottom, top) in nm, so that ours meets it flush."""
     import klayout.db as db
 
     from .layers import layer
-    gds = kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    gds = Path(gds) if gds else kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
     if not gds.is_file():
         raise RuntimeError(f"the kit has no {gds.name}")
     layout = db.Layout()

@@ -59,7 +59,7 @@ class Template:
     row_nm: int
     track_nm: int
     m2_pitch_nm: int
-    nwell: tuple[int, int, int] = (240, 1750, 4170)   # overhang, bottom, top: the kit fill cell's
+    nwell: tuple[int, int, int]       # overhang past each side, bottom, top: the kit fill cell's
     rail_half_nm: int = 220
     gate_level_nm: int = 1680
     channel_margin_nm: int = 70

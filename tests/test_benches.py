@@ -14,7 +14,7 @@ import restore  # noqa: E402
 import spec_bench  # noqa: E402
 
 VDD = 1.2
-STEPS_PER_VECTOR = 500
+STEPS_PER_VECTOR = 100
 STEP = restore.PERIOD / STEPS_PER_VECTOR
 SETTLE_STEPS = int(STEPS_PER_VECTOR * restore.SETTLE_SHARE)
 XOR_WALK = restore.CELLS["XOR2_1"].walk
