@@ -38,7 +38,7 @@ row, everything that is not met yet. The specification is locked: `signoff/edder
 | --- | --- |
 | Python 3.11, `gdstk`, `klayout`, `pytest` | PyPI, installed by `make setup` (part of both commands) |
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
-| KLayout, Magic, Netgen, ngspice 45, `signoff` | on the machine's PATH; CI stops with a message if one is missing |
+| KLayout, Magic, Netgen, ngspice 45, OpenROAD, `signoff` | on the machine's PATH; CI stops with a message if one is missing |
 
 No Debian package is installed: every tool the flow calls is already part of the machine image.
 
