@@ -165,8 +165,8 @@ Rows 17 to 21 come from the review of the changed plan (split-gate columns,
 double height, recorded routing, one arc per side state, the block's pins and
 NWell, and the CI budget), which read the requirements, the earlier cases and
 the plan. Rows 22 and 23 were found by a probe that placed and routed an 8-bit
-ripple adder of FA_1, XOR2_1 and XNOR2_1 with kit flip-flops in ORFS, and row 24
-while fixing row 22.
+ripple adder of FA_1, XOR2_1 and XNOR2_1 with kit flip-flops in ORFS, row 24
+while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +226,9 @@ while fixing row 22.
      - medium
      - A Via1 on a signal net costs four times an inner net's, so signal nets climb only where they must, and a signal net's Metal2 and Via1 are written into its PIN, never as OBS. Every pin keeps two Via1 landings whose Metal2 is clear, and OpenROAD finds at least three access points on every pin (row 22). Poly jumpers for the crossing, which the kit's cells use, are not drawn yet.
      - ``make pin-access``; the open part stands under ``library:pin_access``
+   * - 25
+     - The two-layer channel router does not route FAS10_1.
+     - FAS10_1's 26 devices fit 22 sites in 14 columns with no split poly, because the muxes' NMOS and PMOS of one gate net share a column and the XNOR's B-gated NMOS and bb-gated PMOS stand in half-empty columns of their own. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) then run along the channel over overlapping spans. Eight gate pad placements, 30 negotiation passes each, left clashes on every one. So did a 24-site order with more diffusion breaks, 80 passes, Metal2 at three times Metal1 instead of ten, and a Via1 at 8 tracks instead of 20.
+     - high
+     - None taken yet. Split-gate columns, which the plan has for this cell, free one column. Poly jumpers for the crossings, as the kit's cells draw them, would free channel levels.
+     - ``library:cell:FAS10_1`` and the ``edder:spec:FAS10_1_*`` and ``edder:goals:FAS10_1.area_um2`` rows
