@@ -90,8 +90,9 @@ of sites and the row height is nine Metal1 pitches, so the landings serve R0, MX
 `make pin-access` (`pin_access/run.py`) checks that with OpenROAD. It places each cell between two
 `sg13g2_fill_2` on the block's tracks (Metal2 pitch across, Metal1 pitch up, read from the kit's technology
 LEF), in each of the four orientations, connects one pin at a time and runs OpenROAD's pin access. The access
-points of a pin are OpenROAD's count of valid via and planar points for it. A pin with fewer than two, a
-DRT-0073, a log without the statistics block, an unparsed statistics line, a crash or a run past 600 s fails.
+points of a pin are OpenROAD's count of valid via and planar points for it, and a router error on the pin (no
+access point, DRT-0073, or no access pattern, DRT-0085) counts as none. A pin with fewer than two, a log without
+the statistics block, an unparsed statistics line, a crash or a run past 600 s fails.
 
 The NWell is drawn to the kit's fill cell, read from the kit's GDS: from y = 1.75 um to 4.17 um, 0.24 um past
 each side. Our cells therefore meet the kit's logic and fill cells flush, and the abutment check names
