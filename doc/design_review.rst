@@ -221,11 +221,11 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - The NWell edge and overhang are read from the kit's fill cell, and ``library.abuts`` names the fill cells that the block places.
      - Signoff ``abutment`` with sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1 and sg13g2_fill_2 in ``library.abuts``. The edge is read from sg13g2_fill_1 in the kit's GDS, and XOR2_1 and XNOR2_1 take an output stage of 2.38 times the rule (1.24 um PMOS) to keep NW.c below it
    * - 24
-     - A pin is not always one Metal1 shape, and inner Metal2 crosses pins.
-     - The mirror adder and the static XOR cannot be drawn in one plane: in FA_1 the carry-bar node joins its PMOS and NMOS drains across the channel where A, B and CI run, and sn crosses COUT or con crosses SUM at the output end. With signal nets held to Metal1, FA_1 did not settle on any of twelve pad placements. As built, FA_1's B, CI and COUT are each two Metal1 pieces joined by Metal2, and inner Metal2 lies over some Metal1 of most pins in all three cells.
+     - Inner Metal2 crosses some pins.
+     - The mirror adder cannot be drawn in one plane. In FA_1 the carry-bar and sum-bar nodes join their PMOS and NMOS drains across the channel where A, B and CI run, so con crosses pin A, and sn crosses A, B and CI, in Metal2. XOR2_1's nx crosses its pin Y the same way. The first pin fix let signal nets climb as well, which left FA_1's B, CI and COUT as two Metal1 pieces joined by Metal2. Holding signal nets to Metal1 then settled on none of twelve pad placements, until the pad levels and the output order changed (below).
      - medium
-     - A Via1 on a signal net costs four times an inner net's, so signal nets climb only where they must, and a signal net's Metal2 and Via1 are written into its PIN, never as OBS. Every pin keeps two Via1 landings whose Metal2 is clear, and OpenROAD finds at least three access points on every pin (row 22). Poly jumpers for the crossing, which the kit's cells use, are not drawn yet.
-     - ``make pin-access``; the open part stands under ``library:pin_access``
+     - Signal nets never climb, so every pin is one Metal1 shape. A wide cell gives each of its longest gate nets its own channel level, including a level that only some columns reach, and keeps other pads off a level that a long net runs along at their column. FA_1's output inverters stand at the cell's two ends, with COUT and SUM on the sides and a Metal1 lane along each side. Every pin keeps two Via1 landings with clear Metal2, and inner Metal2 never covers them. The crossing Metal2 stays over FA_1's A, B and CI and XOR2_1's Y, because only poly jumpers, which the kit's cells use, would remove it, and they are not drawn yet.
+     - ``make pin-access`` (least 3 access points on every pin); the open part stands under ``library:pin_access``
    * - 25
      - The two-layer channel router does not route FAS10_1.
      - FAS10_1's 26 devices fit 22 sites in 14 columns with no split poly, because the muxes' NMOS and PMOS of one gate net share a column and the XNOR's B-gated NMOS and bb-gated PMOS stand in half-empty columns of their own. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) then run along the channel over overlapping spans. Eight gate pad placements, 30 negotiation passes each, left clashes on every one. So did a 24-site order with more diffusion breaks, 80 passes, Metal2 at three times Metal1 instead of ten, and a Via1 at 8 tracks instead of 20.

@@ -11,10 +11,8 @@ RAILS = ("VDD", "VSS")
 # negotiation: the clash price grows by GROWTH each pass, and a place in conflict after a pass costs HISTORY
 # tracks more from then on
 GROWTH, HISTORY = 1.5, 2
-# access spots each signal pin gets, on distinct Metal2 tracks where the cell leaves room, and the price of a
-# Via1 on a signal pin's net over an inner net's
+# access spots each signal pin gets, on distinct Metal2 tracks where the cell leaves room
 PIN_SPOTS = 2
-PORT_CLIMB = 4
 
 
 class LayoutError(RuntimeError):
@@ -425,7 +423,7 @@ class Router:
         self.soft_index: dict[tuple[str, int, int], list[tuple[Rect, str, tuple]]] = {}
         self.history: dict[tuple, int] = {}
         self.pressure = 0
-        # a signal pin climbs to Metal2 only where Metal1 cannot close it, because its Metal2 joins the pin
+        # a signal pin is one Metal1 shape, as the kit draws them, so its net never climbs to Metal2
         self.ports: set[str] = set()
 
     BUCKET = 500
@@ -627,7 +625,9 @@ class Router:
                            and cut.gap(box(*self.point(a), self.via_half, self.via_half)) < self.space["V1"]
                            for a, b in zip(path, path[1:])):
                         continue
-                    step, extra = None, self.via_cost * (PORT_CLIMB if net in self.ports else 1)
+                    if net in self.ports:
+                        continue
+                    step, extra = None, self.via_cost
                 else:
                     step = (following[0] - node[0], following[1] - node[1])
                     a, b = self.point(node), self.point(following)
@@ -659,8 +659,9 @@ def _pad_options(tech: Template, columns):
 
 def _pad_choices(tech: Template, columns, exhaustive: int = 729, samples: int = 400, seed: int = 1):
     """Pad places as (offset, level) per column. A small cell tries every offset on the gate level. A wide
-    one first puts the pads of each of its three longest gate nets on a level of their own, centred, in
-    every assignment of levels, then a fixed sample of offsets drawn with a fixed seed on the gate level."""
+    one first puts the pads of each of its longest gate nets on a level of their own, one net for each level
+    that a channel holds, in every assignment of levels, the assignments that leave fewest pads on another
+    net's run first; then a fixed sample of offsets drawn with a fixed seed on the gate level."""
     import random
     options = _pad_options(tech, columns)
     level = tech.gate_level_nm
@@ -672,19 +673,37 @@ def _pad_choices(tech: Template, columns, exhaustive: int = 729, samples: int = 
     for column in columns:
         low, high = spans.get(column.gate, (column.x, column.x))
         spans[column.gate] = (min(low, column.x), max(high, column.x))
-    longest = sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net))[:3]
     tracks = tech.levels()
     levels = [max(y for y in tracks if y < level - tech.track_nm // 2), level,
               min(y for y in tracks if y > level + tech.track_nm // 2)]
-    for assignment in itertools.permutations(levels, len(longest)):
+    # a level that only some columns' channels reach serves a long net that runs over the others
+    spare = [y for y in tracks if y not in levels and any(c.channel[0] <= y <= c.channel[1] for c in columns)]
+    longest = sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net))[:len(levels + spare)]
+    shift = tech.pad_half - tech.rules["Gat.a"] // 2
+    combos = []
+    for assignment in itertools.permutations(levels + spare, len(longest)):
         chosen = dict(zip(longest, assignment))
-        combo = []
+        combo, kept = [], 0
         for column in columns:
-            wanted = chosen.get(column.gate, level)
             low, high = column.channel
-            fits = [y for y in sorted(levels, key=lambda y: abs(y - wanted)) if low <= y <= high]
-            combo.append((0, fits[0] if fits else level))
-        yield tuple(combo)
+            fits = [y for y in sorted(levels + spare, key=lambda y: abs(y - chosen.get(column.gate, level)))
+                    if low <= y <= high]
+            # a pad keeps off a level that another long net runs along at its column
+            free = [y for y in fits if not any(chosen[net] == y and net != column.gate
+                                               and spans[net][0] <= column.x <= spans[net][1] for net in chosen)]
+            place = (free or fits or [level])[0]
+            kept += place == chosen.get(column.gate)
+            combo.append((0, place))
+        # the pads of the end columns hang inward, away from the cell's sides
+        inward = [(shift, combo[0][1])] + combo[1:-1] + [(-shift, combo[-1][1])]
+        clashes = sum(1 for index, (_, place) in enumerate(combo)
+                      if any(chosen[net] == place and net != columns[index].gate
+                             and spans[net][0] <= columns[index].x <= spans[net][1] for net in chosen))
+        combos.append((clashes, -kept, tuple(inward), tuple(combo)))
+    for _, _, inward, combo in sorted(combos):
+        if _pads_legal(tech, columns, [offset for offset, _ in inward]):
+            yield inward
+        yield combo
     yield tuple((0, level) for _ in columns)
     draw = random.Random(seed)
     for _ in range(samples):
@@ -732,8 +751,8 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
     rails = [("M1", Rect(0, -tech.rail_half_nm, width, tech.rail_half_nm), "VSS"),
              ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
     if choices is None and 3 ** len(columns) > 729:
-        # a wide cell: each negotiation takes seconds, so take the first that settles
-        combos, enough = min(combos, 12), 1
+        # a wide cell: each negotiation takes seconds, so take the first three that settle
+        combos, enough = min(combos, 12), 3
     tried = 0
     failures = {}
     settled = []
@@ -750,8 +769,10 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
             column.pad_x, column.pad_y = column.x + offset, level
             pads.append(Terminal(column.gate, box(column.pad_x, column.pad_y, *pad_m1), "pad"))
         fixed = [("M1", t.shape, t.net) for t in terminals + pads] + rails
+        # a lane along each side of the cell, where an output at the cell's edge passes its neighbour's pad
+        lane = rules["M1.b"] // 2 + rules["M1.a"] // 2
         xs = ([c.x for c in columns] + [c.pad_x for c in columns]
-              + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs)
+              + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs + [lane, width - lane])
         ys = levels + [tech.gate_level_nm] + [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
         spans = {}
         for t in terminals + pads:
@@ -984,7 +1005,9 @@ def _closing(name: str, by_net: dict[str, list[Rect]], space: int) -> dict[str, 
 
 
 def _min_area(drawn: Drawn, rules) -> None:
-    """Grow a Metal1 piece below M1.d over its own bounding box, to one side, where the spacing allows."""
+    """Grow a Metal1 piece below M1.d by a rectangle on its longest edge on one side of its bounding box,
+    where the spacing allows. Growing on an edge of the piece, not on its whole bounding box, adds no metal
+    beside the piece's corners and leaves no notch."""
     import klayout.db as db
     least = rules["M1.d"] * 1000   # M1.d is an area: um2 read as nm, times 1000 gives nm2
     edge = rules["M1.b"] // 2
@@ -996,13 +1019,29 @@ def _min_area(drawn: Drawn, rules) -> None:
             if polygon.area() >= least:
                 continue
             b = polygon.bbox()
+            # the longest edge of the piece on each side of its bounding box, as (length, low, high)
+            sides = {}
+            for boundary in polygon.each_edge():
+                across = boundary.y1 == boundary.y2
+                for side, on in (("bottom", across and boundary.y1 == b.bottom), ("top", across and boundary.y1 == b.top),
+                                 ("left", not across and boundary.x1 == b.left),
+                                 ("right", not across and boundary.x1 == b.right)):
+                    if on and boundary.length() > sides.get(side, (0, 0, 0))[0]:
+                        ends = (boundary.x1, boundary.x2) if across else (boundary.y1, boundary.y2)
+                        sides[side] = (boundary.length(), min(ends), max(ends))
             grown = None
             for step in range(5, 2000, 5):
-                for candidate in (Rect(b.left, b.bottom - step, b.right, b.top),
-                                  Rect(b.left, b.bottom, b.right, b.top + step),
-                                  Rect(b.left - step, b.bottom, b.right, b.top),
-                                  Rect(b.left, b.bottom, b.right + step, b.top)):
-                    if polygon.area() + (candidate.area - b.width() * b.height()) < least:
+                candidates = []
+                if "bottom" in sides:
+                    candidates.append(Rect(sides["bottom"][1], b.bottom - step, sides["bottom"][2], b.bottom))
+                if "top" in sides:
+                    candidates.append(Rect(sides["top"][1], b.top, sides["top"][2], b.top + step))
+                if "left" in sides:
+                    candidates.append(Rect(b.left - step, sides["left"][1], b.left, sides["left"][2]))
+                if "right" in sides:
+                    candidates.append(Rect(b.right, sides["right"][1], b.right + step, sides["right"][2]))
+                for candidate in candidates:
+                    if polygon.area() + candidate.area < least:
                         continue
                     if all(candidate.gap(r) >= rules["M1.b"] for other, rects in drawn.metal.items()
                            if other != net for r in rects) and edge <= candidate.x0 and candidate.x1 <= drawn.width - edge:

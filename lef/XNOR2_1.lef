@@ -15,15 +15,11 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.48 1.55 0.64 2.44 ;
-        RECT 2.52 1.55 2.68 1.6 ;
-        RECT 0.335 1.575 0.48 1.785 ;
-        RECT 2.35 1.6 2.68 1.81 ;
-        RECT 2.35 1.81 2.51 2.18 ;
-        RECT 1.36 2.02 1.52 2.415 ;
-        RECT 1.52 2.02 2.35 2.18 ;
-        RECT 1.295 2.415 1.585 2.625 ;
-        RECT 0.48 2.44 1.295 2.6 ;
+        RECT 0.48 1.55 0.64 1.995 ;
+        RECT 2.605 1.55 2.765 2.18 ;
+        RECT 0.48 1.995 1.585 2.02 ;
+        RECT 0.48 2.02 2.605 2.18 ;
+        RECT 0.815 2.18 1.585 2.205 ;
     END
   END A
   PIN B
@@ -31,10 +27,10 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.99 1.55 1.15 1.575 ;
-        RECT 2.01 1.55 2.17 1.81 ;
-        RECT 0.99 1.575 2.01 1.785 ;
-        RECT 0.99 1.785 1.15 1.81 ;
+        RECT 1.16 1.55 1.32 1.575 ;
+        RECT 2.095 1.55 2.255 1.81 ;
+        RECT 1.16 1.575 2.095 1.785 ;
+        RECT 1.16 1.785 1.32 1.81 ;
     END
   END B
   PIN Y
@@ -42,11 +38,13 @@ MACRO XNOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.37 0.71 3.53 2.415 ;
-        RECT 3.215 2.415 3.53 2.6 ;
+        RECT 3.37 0.71 3.53 0.97 ;
+        RECT 3.53 0.76 3.75 0.97 ;
+        RECT 3.59 0.97 3.75 2.415 ;
+        RECT 3.215 2.415 3.505 2.625 ;
+        RECT 3.505 2.415 3.75 2.6 ;
         RECT 2.86 2.44 3.215 2.6 ;
         RECT 2.86 2.6 3.02 2.835 ;
-        RECT 3.215 2.6 3.505 2.625 ;
         RECT 2.735 2.835 3.025 3.045 ;
         RECT 2.86 3.045 3.02 3.07 ;
     END
@@ -77,29 +75,28 @@ MACRO XNOR2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.31 0.575 0.47 1.18 ;
-      RECT 1.84 0.71 2 1.18 ;
+      RECT 0.31 0.575 0.47 0.835 ;
+      RECT 0.09 0.625 0.31 0.835 ;
+      RECT 1.84 0.71 2 0.97 ;
       RECT 2.86 0.71 3.02 0.97 ;
-      RECT 2.8 0.76 2.86 0.97 ;
-      RECT 2.8 0.97 2.96 1.34 ;
-      RECT 0.755 1.155 1.045 1.365 ;
-      RECT 0.31 1.18 0.755 1.34 ;
-      RECT 1.84 1.18 2.8 1.34 ;
-      RECT 3.03 1.55 3.085 2.205 ;
-      RECT 3.085 1.55 3.19 1.81 ;
-      RECT 2.86 1.6 3.03 1.995 ;
-      RECT 2.795 1.995 3.03 2.205 ;
-      RECT 0.755 2.835 1.045 3.045 ;
-      RECT 0.82 3.045 0.98 3.235 ;
+      RECT 1.67 0.735 1.84 0.945 ;
+      RECT 2 0.735 2.065 0.945 ;
+      RECT 2.735 0.735 2.86 0.945 ;
+      RECT 3.02 0.735 3.13 0.945 ;
+      RECT 0.09 0.835 0.25 1.34 ;
+      RECT 0.25 1.18 3.115 1.34 ;
+      RECT 3.115 1.18 3.275 1.81 ;
+      RECT 0.09 1.34 0.25 2.6 ;
+      RECT 0.25 2.44 0.98 2.6 ;
+      RECT 0.82 2.6 0.98 3.235 ;
     LAYER Metal2 ;
-      RECT 0.8 1.115 1 2 ;
-      RECT 2.84 1.955 3.04 2.245 ;
-      RECT 0.8 2 2.84 2.2 ;
-      RECT 0.8 2.2 1 3.085 ;
+      RECT 1.82 0.695 2.02 0.74 ;
+      RECT 2.78 0.695 2.98 0.985 ;
+      RECT 1.82 0.74 2.78 0.94 ;
+      RECT 1.82 0.94 2.02 0.985 ;
     LAYER Via1 ;
-      RECT 0.805 1.165 0.995 1.355 ;
-      RECT 2.845 2.005 3.035 2.195 ;
-      RECT 0.805 2.845 0.995 3.035 ;
+      RECT 1.825 0.745 2.015 0.935 ;
+      RECT 2.785 0.745 2.975 0.935 ;
   END
 END XNOR2_1
 

@@ -16,13 +16,10 @@ MACRO XOR2_1
     PORT
       LAYER Metal1 ;
         RECT 0.48 1.55 0.64 1.995 ;
-        RECT 2.52 1.55 2.68 1.81 ;
-        RECT 0.335 1.575 0.48 1.785 ;
-        RECT 2.35 1.6 2.52 1.81 ;
-        RECT 2.35 1.81 2.51 2.18 ;
-        RECT 0.48 1.995 1.105 2.02 ;
-        RECT 0.48 2.02 2.35 2.18 ;
-        RECT 0.815 2.18 1.105 2.205 ;
+        RECT 2.605 1.55 2.765 2.18 ;
+        RECT 0.48 1.995 1.585 2.02 ;
+        RECT 0.48 2.02 2.605 2.18 ;
+        RECT 0.815 2.18 1.585 2.205 ;
     END
   END A
   PIN B
@@ -30,13 +27,10 @@ MACRO XOR2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 1.155 2.545 1.365 ;
-        RECT 2.01 1.18 2.255 1.365 ;
-        RECT 2.01 1.365 2.17 1.81 ;
-        RECT 0.99 1.55 1.15 1.6 ;
-        RECT 1.775 1.575 2.01 1.785 ;
-        RECT 0.99 1.6 1.775 1.76 ;
-        RECT 0.99 1.76 1.15 1.81 ;
+        RECT 0.99 1.55 1.15 1.575 ;
+        RECT 2.095 1.55 2.255 1.81 ;
+        RECT 0.99 1.575 2.095 1.785 ;
+        RECT 0.99 1.785 1.15 1.81 ;
     END
   END B
   PIN Y
@@ -46,11 +40,12 @@ MACRO XOR2_1
       LAYER Metal1 ;
         RECT 2.86 0.53 3.02 0.735 ;
         RECT 2.735 0.735 3.025 0.945 ;
-        RECT 2.86 0.945 3.02 1.18 ;
-        RECT 3.215 1.155 3.505 1.18 ;
-        RECT 2.86 1.18 3.215 1.34 ;
-        RECT 3.215 1.18 3.53 1.365 ;
-        RECT 3.37 1.365 3.53 3.07 ;
+        RECT 2.86 0.945 3.02 1.34 ;
+        RECT 3.02 1.18 3.75 1.34 ;
+        RECT 3.59 1.34 3.75 2.39 ;
+        RECT 3.37 2.39 3.75 2.6 ;
+        RECT 3.215 2.415 3.37 2.625 ;
+        RECT 3.37 2.6 3.53 3.07 ;
     END
   END Y
   PIN VDD
@@ -79,37 +74,35 @@ MACRO XOR2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.82 0.5 0.98 0.58 ;
-      RECT 0.82 0.58 1.04 0.76 ;
-      RECT 0.88 0.76 1.04 1.18 ;
-      RECT 1.265 1.155 1.555 1.365 ;
-      RECT 0.88 1.18 1.265 1.34 ;
-      RECT 3.03 1.55 3.19 1.995 ;
-      RECT 2.795 1.995 3.085 2.205 ;
-      RECT 3.085 1.995 3.19 2.18 ;
-      RECT 1.84 2.39 2 2.625 ;
-      RECT 2.86 2.39 3.02 2.625 ;
-      RECT 1.265 2.415 1.555 2.625 ;
-      RECT 1.33 2.625 1.49 3.07 ;
-      RECT 1.775 2.625 2.065 2.835 ;
-      RECT 2.735 2.625 3.025 2.835 ;
-      RECT 1.84 2.835 2 3.07 ;
-      RECT 2.86 2.835 3.02 3.07 ;
+      RECT 0.82 0.5 0.98 1.18 ;
+      RECT 2.285 1.155 2.575 1.365 ;
+      RECT 0.09 1.18 2.285 1.34 ;
+      RECT 0.09 1.34 0.25 2.6 ;
+      RECT 3.115 1.55 3.275 1.81 ;
+      RECT 2.945 1.575 3.115 1.785 ;
+      RECT 3.275 1.575 3.34 1.785 ;
+      RECT 1.84 2.39 2 3.07 ;
+      RECT 2.86 2.39 3.02 3.07 ;
+      RECT 1.775 2.415 1.84 2.625 ;
+      RECT 2 2.415 2.065 2.625 ;
+      RECT 2.735 2.415 2.86 2.625 ;
+      RECT 3.02 2.415 3.025 2.625 ;
+      RECT 0.25 2.44 1.33 2.6 ;
+      RECT 1.33 2.44 1.49 3.07 ;
     LAYER Metal2 ;
-      RECT 1.31 1.115 1.51 2 ;
-      RECT 2.84 1.955 3.04 2.245 ;
-      RECT 1.31 2 2.84 2.2 ;
-      RECT 1.31 2.2 1.51 2.665 ;
-      RECT 1.82 2.585 2.02 2.63 ;
-      RECT 2.78 2.585 2.98 2.875 ;
-      RECT 1.82 2.63 2.78 2.83 ;
-      RECT 1.82 2.83 2.02 2.875 ;
+      RECT 2.33 1.115 2.53 1.36 ;
+      RECT 2.53 1.16 3.095 1.36 ;
+      RECT 3.095 1.16 3.295 1.825 ;
+      RECT 2.33 1.36 2.53 1.405 ;
+      RECT 1.82 2.375 2.02 2.42 ;
+      RECT 2.78 2.375 2.98 2.665 ;
+      RECT 1.82 2.42 2.78 2.62 ;
+      RECT 1.82 2.62 2.02 2.665 ;
     LAYER Via1 ;
-      RECT 1.315 1.165 1.505 1.355 ;
-      RECT 2.845 2.005 3.035 2.195 ;
-      RECT 1.315 2.425 1.505 2.615 ;
-      RECT 1.825 2.635 2.015 2.825 ;
-      RECT 2.785 2.635 2.975 2.825 ;
+      RECT 2.335 1.165 2.525 1.355 ;
+      RECT 3.1 1.585 3.29 1.775 ;
+      RECT 1.825 2.425 2.015 2.615 ;
+      RECT 2.785 2.425 2.975 2.615 ;
   END
 END XOR2_1
 

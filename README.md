@@ -81,8 +81,8 @@ their own. Where one net has contacts in both rows of a gap it climbs through th
 widened to clear a Via1 beside it. The router works by negotiation: every net is routed on a grid of columns and
 levels, then ripped up and routed again pass by pass, with clashes and places that stay in conflict growing
 dearer, until no two nets clash. Metal2 costs ten times Metal1 and a Via1 twenty tracks, so it is used only where
-Metal1 cannot close a net. A Via1 on an input or output net costs four times as much, because whatever Metal2 such
-a net takes becomes part of its pin. The pins come last: each gets two Via1 landings on 0.42 um tracks, at x
+Metal1 cannot close a net. An input or output net never climbs to Metal2, so every signal pin is one Metal1 shape,
+as in the kit's cells. The pins come last: each gets two Via1 landings on 0.42 um tracks, at x
 on the 0.48 um Metal2 grid (on two different Metal2 tracks where the cell leaves room), where the Metal2 track is
 clear up or down to the cell's edge. The grids repeat under every flip, because the cell width is a whole number
 of sites and the row height is nine Metal1 pitches, so the landings serve R0, MX, MY and R180 alike.
