@@ -228,7 +228,7 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - ``make pin-access`` (least 3 access points on every pin); the open part stands under ``library:pin_access``
    * - 25
      - The two-layer channel router does not route FAS10_1.
-     - FAS10_1's 26 devices fit 22 sites in 14 columns with no split poly, because the muxes' NMOS and PMOS of one gate net share a column and the XNOR's B-gated NMOS and bb-gated PMOS stand in half-empty columns of their own. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) then run along the channel over overlapping spans. Eight gate pad placements, 30 negotiation passes each, left clashes on every one. So did a 24-site order with more diffusion breaks, 80 passes, Metal2 at three times Metal1 instead of ten, and a Via1 at 8 tracks instead of 20.
+     - FAS10_1's 26 devices fit 22 sites in 14 columns with no split poly, because the muxes' NMOS and PMOS of one gate net share a column and the XNOR's B-gated NMOS and bb-gated PMOS stand in half-empty columns of their own. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) then run along the channel over overlapping spans. Eight gate pad placements, 30 negotiation passes each, left clashes on every one. So did a 24-site order with more diffusion breaks, 80 passes, Metal2 at three times Metal1 instead of ten, and a Via1 at 8 tracks instead of 20. Once signal nets were held to Metal1 (row 24), CI or B could not be joined at all on the first six placements, because in the S10T the inputs reach sources and drains on both sides of the steering and mux nets.
      - high
-     - None taken yet. Split-gate columns, which the plan has for this cell, free one column. Poly jumpers for the crossings, as the kit's cells draw them, would free channel levels.
+     - None taken yet. Split-gate columns, which the plan has for this cell, free one column. Poly jumpers for the crossings, as the kit's cells draw them, would free channel levels and let an input cross an inner net without Metal2 in its pin.
      - ``library:cell:FAS10_1`` and the ``edder:spec:FAS10_1_*`` and ``edder:goals:FAS10_1.area_um2`` rows
