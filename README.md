@@ -75,16 +75,17 @@ apart from a wrong row (`tests/test_table_one.py`).
 
 Devices sit in columns on one PMOS row and one NMOS row, in the order the table gives, sharing diffusion where
 neighbours share a net. NMOS devices hang from the VSS side and PMOS devices from the VDD side, so the levels next
-to the channel stay free for wiring. Gate contacts sit in the channel. In a small cell their pads may hang left
-or right of the poly line; in a wide one the contacts of each of the three longest input nets share a level of
-their own. Where one net has contacts in both rows of a gap it climbs through the channel there, and that gap is
+to the channel stay free for wiring. Gate contacts sit in the channel, on the Metal1 tracks. In a small cell their
+pads may hang left or right of the poly line. In a wide one each of the longest gate nets gets a channel level of
+its own (1.26, 1.68, 2.10 um, and 2.52 um where a column's devices leave room), and the pads of other nets keep off
+a level that a long net runs along at their column. Where one net has contacts in both rows of a gap it climbs through the channel there, and that gap is
 widened to clear a Via1 beside it. The router works by negotiation: every net is routed on a grid of columns and
 levels, then ripped up and routed again pass by pass, with clashes and places that stay in conflict growing
 dearer, until no two nets clash. Metal2 costs ten times Metal1 and a Via1 twenty tracks, so it is used only where
 Metal1 cannot close a net. An input or output net never climbs to Metal2, so every signal pin is one Metal1 shape,
 as in the kit's cells. The pins come last: each gets two Via1 landings on 0.42 um tracks, at x
 on the 0.48 um Metal2 grid (on two different Metal2 tracks where the cell leaves room), where the Metal2 track is
-clear up or down to the cell's edge. The grids repeat under every flip, because the cell width is a whole number
+clear up or down to the cell's edge, or at least for one Metal1 pitch. The grids repeat under every flip, because the cell width is a whole number
 of sites and the row height is nine Metal1 pitches, so the landings serve R0, MX, MY and R180 alike.
 
 `make pin-access` (`pin_access/run.py`) checks that with OpenROAD. It places each cell between two
