@@ -228,7 +228,7 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - ``make pin-access`` (least 3 access points on every pin); the open part stands under ``library:pin_access``
    * - 25
      - The two-layer channel router does not route FAS10_1.
-     - FAS10_1's 26 devices fit 22 sites in 14 columns with no split poly, because the muxes' NMOS and PMOS of one gate net share a column and the XNOR's B-gated NMOS and bb-gated PMOS stand in half-empty columns of their own. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) then run along the channel over overlapping spans. Eight gate pad placements, 30 negotiation passes each, left clashes on every one. So did a 24-site order with more diffusion breaks, 80 passes, Metal2 at three times Metal1 instead of ten, and a Via1 at 8 tracks instead of 20. Once signal nets were held to Metal1 (row 24), CI or B could not be joined at all on the first six placements, because in the S10T the inputs reach sources and drains on both sides of the steering and mux nets.
+     - First attempt: 26 devices in 22 sites, 14 columns, no split poly. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) run along the channel over overlapping spans, and every pad placement tried (eight at 30 negotiation passes, a 24-site order, 80 passes, Metal2 at three times Metal1, a Via1 at 8 tracks) left clashes. Once signal nets were held to Metal1 (row 24), CI or B could not be joined at all, because in the S10T the inputs reach sources and drains on both sides of the steering and mux nets. Second attempt, with split columns and a poly bar for x (below): three orders, 12 to 16 pad placements each at 30 passes. The order of one PMOS diffusion (x's inverter at the left, 21 sites) leaves x, cm and bb clashing over the XNOR's columns, or B unjoined. With x's inverter and the semi-inverter split at the right end of the mux run (23 sites), five placements settle, but then a pin (A, in the one traced) has no two Via1 landings left under the inner nets' Metal2. With x's inverter at either end (22 sites), COUT or SUM cannot be joined, or clashes stay. Metal2 at 3, 10 and 30 times Metal1, a Via1 at 10, 20 and 40 tracks, slower clash growth with more history, Metal2 columns every 0.24 um, routing the inner nets again around landings reserved for the pins, and routing each clashing net again with no clash allowed after three passes with the same clashes: none settles. The last two were taken out again.
      - high
-     - None taken yet. Split-gate columns, which the plan has for this cell, free one column. Poly jumpers for the crossings, as the kit's cells draw them, would free channel levels and let an input cross an inner net without Metal2 in its pin.
-     - ``library:cell:FAS10_1`` and the ``edder:spec:FAS10_1_*`` and ``edder:goals:FAS10_1.area_um2`` rows
+     - Split-gate columns (the plan's) and poly bars are built and tested on a draft of the cell; the kit's DRC deck, run outside signoff on the draft drawn without routing (devices, split contacts, the bar, strips, wells), found no GatPoly or Cont fault, only the density rules that no single cell meets. The cell is not drawn: in the mux columns the inputs A and CI are Metal1 walls between the PMOS and NMOS rows, so xb, cm, sm and an cross them in Metal2, and that Metal2 covers the inputs' landings or clashes. Left to do: poly jumpers for the inner nets that cross a wall (the kit's way), or a router that places the pins' landings first.
+     - ``tests/test_split.py``; the open part stands under ``library:cell:FAS10_1`` and the ``edder:spec:FAS10_1_*`` and ``edder:goals:FAS10_1.area_um2`` rows

@@ -117,12 +117,78 @@ def template(rules_um: dict[str, float]) -> Template:
 @dataclass
 class Column:
     x: int = 0
-    gate: str | None = None
+    gate: str | None = None             # the one gate net of the column, None where its poly is split
     p_device: object = None
     n_device: object = None
+    channel: tuple[int, int] = (0, 0)   # lowest and highest gate contact centre that keeps Cnt.e
+
+    @property
+    def split(self) -> bool:
+        return self.gate is None
+
+
+@dataclass
+class GatePad:
+    """One gate contact: the whole column's, or in a split column the NMOS half's or the PMOS half's."""
+
+    column: int
+    net: str
+    part: str                           # both, n or p
+    x: int
+    channel: tuple[int, int]
     pad_x: int = 0
     pad_y: int = 0
-    channel: tuple[int, int] = (0, 0)   # lowest and highest gate contact centre that keeps Cnt.e
+    bar: tuple | None = None            # the poly bar that joins this half to its net's other halves
+
+
+def gate_pads(columns, bars=()) -> list[GatePad]:
+    """The gate contacts left to right; a split column has its NMOS one first. A net in bars has its halves
+    in each run of two or more adjacent split columns joined by a poly bar across the channel, between the
+    other net's contacts below and above it."""
+    pads = []
+    for index, column in enumerate(columns):
+        if column.split:
+            pads.append(GatePad(index, column.n_device.gate, "n", column.x, column.channel))
+            pads.append(GatePad(index, column.p_device.gate, "p", column.x, column.channel))
+        else:
+            pads.append(GatePad(index, column.gate, "both", column.x, column.channel))
+    for net in bars:
+        run, found = [], False
+        for index, column in enumerate(columns + [None]):
+            if column is not None and column.split and net in (column.n_device.gate, column.p_device.gate):
+                run.append(index)
+                continue
+            if len(run) >= 2:
+                for pad in pads:
+                    if pad.column in run and pad.net == net:
+                        pad.bar = (net, run[0], run[-1])
+                found = True
+            run = []
+        if not found:
+            raise LayoutError(f"bar net {net} is not a gate in two or more adjacent split columns")
+    # the bar joins its halves in poly, so only its two end halves keep a contact
+    return [pad for pad in pads if pad.bar is None or pad.column in pad.bar[1:]]
+
+
+def _bar(tech: Template, pads, places, bar):
+    """The bar's poly line as (left, right, centre): between the other net's contacts of its columns, Gat.b
+    from each; None where they leave no room."""
+    half_gate = tech.rules["Gat.a"] // 2
+    keep = tech.pad_half + tech.rules["Gat.b"] + half_gate
+    low, high = -10 ** 9, 10 ** 9
+    xs = []
+    for pad, (_, level) in zip(pads, places):
+        if pad.bar == bar:
+            xs.append(pad.x)
+        elif bar[1] <= pad.column <= bar[2]:
+            if pad.part == "n":
+                low = max(low, level + keep)
+            else:
+                high = min(high, level - keep)
+    if low > high:
+        return None
+    middle = (low + high) // 2
+    return min(xs) - half_gate, max(xs) + half_gate, middle - middle % 5
 
 
 @dataclass
@@ -199,9 +265,10 @@ def place(cell: Cell, tech: Template):
     columns = []
     for p_device, n_device in zip(p_devices, n_devices):
         gates = {device.gate for device in (p_device, n_device) if device is not None}
-        if len(gates) != 1:
-            raise LayoutError(f"{cell.name}: a column holds gates {sorted(gates)}; one gate net per column")
-        columns.append(Column(gate=gates.pop(), p_device=p_device, n_device=n_device))
+        if not gates:
+            raise LayoutError(f"{cell.name}: a column holds no device")
+        # two gate nets split the column's poly in the channel, each half with its own contact
+        columns.append(Column(gate=gates.pop() if len(gates) == 1 else None, p_device=p_device, n_device=n_device))
 
     rows = {}
     for row_name, devices, breaks in (("p", p_devices, p_breaks), ("n", n_devices, n_breaks)):
@@ -347,20 +414,30 @@ def draw_devices(cell: Cell, tech: Template, columns, p_sides, n_sides, p_breaks
             for gx, net, span in gaps:
                 terminals.append(_contact_strip(drawn, tech, row, gx, net, span))
 
-    # poly: one line per column, a contact pad in the channel
+    # poly: one line per column through the channel, or in a split column one line per half, each reaching
+    # its own contact in the channel (drawn once the contacts are placed)
     for column in columns:
-        spans = []
+        spans = {}
         for row, device in (("p", column.p_device), ("n", column.n_device)):
             if device is not None:
-                spans.append(device_span(row, device))
-        bottom = min(span[0] for span in spans) - rules["Gat.c"]
-        top = max(span[1] for span in spans) + rules["Gat.c"]
-        bottom = min(bottom, tech.gate_level_nm - tech.pad_half)
-        top = max(top, tech.gate_level_nm + tech.pad_half)
-        drawn.add("GatPoly", Rect(column.x - half_gate, bottom, column.x + half_gate, top))
+                spans[row] = device_span(row, device)
+        if column.split:
+            for low, high in spans.values():
+                drawn.add("GatPoly", Rect(column.x - half_gate, low - rules["Gat.c"], column.x + half_gate,
+                                          high + rules["Gat.c"]))
+        else:
+            bottom = min(span[0] for span in spans.values()) - rules["Gat.c"]
+            top = max(span[1] for span in spans.values()) + rules["Gat.c"]
+            bottom = min(bottom, tech.gate_level_nm - tech.pad_half)
+            top = max(top, tech.gate_level_nm + tech.pad_half)
+            drawn.add("GatPoly", Rect(column.x - half_gate, bottom, column.x + half_gate, top))
+        # a contact keeps Cnt.e, and its poly Gat.d, from every diffusion it could come near: its own column's
+        # and a neighbour's wider one, wherever the contact sits across its poly line
+        guard = 2 * tech.pad_half - half_gate + rules["Gat.d"]
+        near = [r for r in drawn.layers["Activ"] if r.x0 < column.x + guard and r.x1 > column.x - guard]
+        low = max([r.y1 for r in near if r.y1 <= tech.n_top] or [tech.n_top])
+        high = min([r.y0 for r in near if r.y0 >= tech.p_bottom] or [tech.p_bottom])
         reach = rules["Cnt.e"] + rules["Cnt.a"] // 2
-        low = spans[1][1] if len(spans) == 2 else (spans[0][1] if column.p_device is None else tech.n_top)
-        high = spans[0][0] if column.p_device is not None else tech.p_bottom
         column.channel = (low + reach, high - reach)
     return drawn, terminals
 
@@ -651,66 +728,102 @@ def _nodes_in(router: Router, rect: Rect) -> set:
     return nodes
 
 
-def _pad_options(tech: Template, columns):
+def _pad_options(tech: Template, pads):
     """Each gate contact pad hangs left, sits centred, or hangs right of its poly line."""
     shift = tech.pad_half - tech.rules["Gat.a"] // 2
-    return [(-shift, 0, shift) for _ in columns]
+    return [(-shift, 0, shift) for _ in pads]
 
 
-def _pad_choices(tech: Template, columns, exhaustive: int = 729, samples: int = 400, seed: int = 1):
-    """Pad places as (offset, level) per column. A small cell tries every offset on the gate level. A wide
-    one first puts the pads of each of its longest gate nets on a level of their own, one net for each level
-    that a channel holds, in every assignment of levels, the assignments that leave fewest pads on another
-    net's run first; then a fixed sample of offsets drawn with a fixed seed on the gate level."""
+def _split_gap(tech: Template) -> int:
+    """The least distance between the two contacts of a split column: their poly pads keep Gat.b."""
+    return 2 * tech.pad_half + tech.rules["Gat.b"]
+
+
+def _pad_choices(tech: Template, pads, exhaustive: int = 729, samples: int = 400, seed: int = 1):
+    """Pad places as (offset, level) per gate pad. A small cell with no split column tries every offset on
+    the gate level. A wide one, or one with a split column, first puts the pads of each of its longest gate
+    nets on a level of their own, one net for each level that a channel holds, in every assignment of
+    levels, the assignments that leave fewest pads on another net's run first; then, with no split column,
+    a fixed sample of offsets drawn with a fixed seed on the gate level."""
     import random
-    options = _pad_options(tech, columns)
+    options = _pad_options(tech, pads)
     level = tech.gate_level_nm
-    if 3 ** len(columns) <= exhaustive:
+    split = any(pad.part != "both" for pad in pads)
+    if 3 ** len(pads) <= exhaustive and not split:
         for offsets in itertools.product(*options):
             yield tuple((offset, level) for offset in offsets)
         return
     spans = {}
-    for column in columns:
-        low, high = spans.get(column.gate, (column.x, column.x))
-        spans[column.gate] = (min(low, column.x), max(high, column.x))
+    for pad in pads:
+        low, high = spans.get(pad.net, (pad.x, pad.x))
+        spans[pad.net] = (min(low, pad.x), max(high, pad.x))
     tracks = tech.levels()
     levels = [max(y for y in tracks if y < level - tech.track_nm // 2), level,
               min(y for y in tracks if y > level + tech.track_nm // 2)]
     # a level that only some columns' channels reach serves a long net that runs over the others
-    spare = [y for y in tracks if y not in levels and any(c.channel[0] <= y <= c.channel[1] for c in columns)]
+    spare = [y for y in tracks if y not in levels and any(p.channel[0] <= y <= p.channel[1] for p in pads)]
     longest = sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net))[:len(levels + spare)]
     shift = tech.pad_half - tech.rules["Gat.a"] // 2
+    gap = _split_gap(tech)
+    first, last = pads[0].column, pads[-1].column
+    bars = {pad.bar for pad in pads if pad.bar}
+
+    def on_run(chosen, pad, y):
+        return any(chosen[net] == y and net != pad.net and spans[net][0] <= pad.x <= spans[net][1] for net in chosen)
+
     combos = []
     for assignment in itertools.permutations(levels + spare, len(longest)):
         chosen = dict(zip(longest, assignment))
         combo, kept = [], 0
-        for column in columns:
-            low, high = column.channel
-            fits = [y for y in sorted(levels + spare, key=lambda y: abs(y - chosen.get(column.gate, level)))
+        for index, pad in enumerate(pads):
+            paired = pad.part == "n" and index + 1 < len(pads) and pads[index + 1].column == pad.column
+            if pad.part == "p" and index and pads[index - 1].column == pad.column:
+                continue      # placed with its NMOS half
+            low, high = pad.channel
+            ranked = lambda y, net: (on_run(chosen, pad, y), abs(y - chosen.get(net, level)))
+            if paired:
+                # the NMOS half's contact below the PMOS half's, with room for both pads between them
+                upper = pads[index + 1]
+                pairs = [(yn, yp) for yn in levels + spare for yp in levels + spare
+                         if low <= yn and yp <= high and yp - yn >= gap]
+                if not pairs:
+                    pairs = [(level, level)]
+                yn, yp = min(pairs, key=lambda pair: (ranked(pair[0], pad.net), ranked(pair[1], upper.net)))
+                kept += (yn == chosen.get(pad.net)) + (yp == chosen.get(upper.net))
+                combo += [(0, yn), (0, yp)]
+                continue
+            if pad.part == "n":
+                high -= gap       # the half of the other net above it reaches down to a bar or a contact
+            elif pad.part == "p":
+                low += gap
+            fits = [y for y in sorted(levels + spare, key=lambda y: abs(y - chosen.get(pad.net, level)))
                     if low <= y <= high]
             # a pad keeps off a level that another long net runs along at its column
-            free = [y for y in fits if not any(chosen[net] == y and net != column.gate
-                                               and spans[net][0] <= column.x <= spans[net][1] for net in chosen)]
+            free = [y for y in fits if not on_run(chosen, pad, y)]
             place = (free or fits or [level])[0]
-            kept += place == chosen.get(column.gate)
+            if fits and pad.part != "both" and any(bar[1] <= pad.column <= bar[2] for bar in bars):
+                # a lone half in a bar's run keeps to the channel's far side, clear of the bar
+                place = min(fits) if pad.part == "n" else max(fits)
+            kept += place == chosen.get(pad.net)
             combo.append((0, place))
         # the pads of the end columns hang inward, away from the cell's sides
-        inward = [(shift, combo[0][1])] + combo[1:-1] + [(-shift, combo[-1][1])]
-        clashes = sum(1 for index, (_, place) in enumerate(combo)
-                      if any(chosen[net] == place and net != columns[index].gate
-                             and spans[net][0] <= columns[index].x <= spans[net][1] for net in chosen))
-        combos.append((clashes, -kept, tuple(inward), tuple(combo)))
+        inward = tuple((shift if pad.column == first else -shift if pad.column == last else 0, place)
+                       for pad, (_, place) in zip(pads, combo))
+        clashes = sum(1 for pad, (_, place) in zip(pads, combo) if on_run(chosen, pad, place))
+        combos.append((clashes, -kept, inward, tuple(combo)))
     for _, _, inward, combo in sorted(combos):
-        if _pads_legal(tech, columns, [offset for offset, _ in inward]):
+        if _pads_legal(tech, pads, inward):
             yield inward
         yield combo
-    yield tuple((0, level) for _ in columns)
+    if split:
+        return
+    yield tuple((0, level) for _ in pads)
     draw = random.Random(seed)
     for _ in range(samples):
         chosen = []
         for index, option in enumerate(options):
             allowed = [o for o in option
-                       if not chosen or _pads_legal(tech, columns[index - 1:index + 1], (chosen[-1], o))]
+                       if not chosen or _pads_legal(tech, pads[index - 1:index + 1], ((chosen[-1], level), (o, level)))]
             if not allowed:
                 break
             chosen.append(draw.choice(allowed))
@@ -718,17 +831,30 @@ def _pad_choices(tech: Template, columns, exhaustive: int = 729, samples: int = 
             yield tuple((offset, level) for offset in chosen)
 
 
-def _pads_legal(tech: Template, columns, offsets) -> bool:
+def _pads_legal(tech: Template, pads, places) -> bool:
+    """Gate pads keep Gat.b from each other and from a neighbour column's poly, and the two pads of a split
+    column keep it between them and sit NMOS below PMOS, each inside its channel."""
     space = tech.rules["Gat.b"]
     half = tech.pad_half
     half_gate = tech.rules["Gat.a"] // 2
-    for (a, oa), (b, ob) in zip(zip(columns, offsets), zip(columns[1:], offsets[1:])):
-        pad_a = (a.x + oa - half, a.x + oa + half)
-        pad_b = (b.x + ob - half, b.x + ob + half)
-        if pad_b[0] - pad_a[1] < space:
-            return False
-        if (b.x - half_gate) - pad_a[1] < space or pad_b[0] - (a.x + half_gate) < space:
-            return False
+    gap = _split_gap(tech)
+    if any(_bar(tech, pads, places, bar) is None for bar in {pad.bar for pad in pads if pad.bar}):
+        return False
+    placed = list(zip(pads, places))
+    for index, (a, (oa, ya)) in enumerate(placed):
+        for b, (ob, yb) in placed[index + 1:]:
+            if b.column == a.column:
+                if not (a.part == "n" and b.part == "p" and yb - ya >= gap):
+                    return False
+                continue
+            if b.column > a.column + 1:
+                break
+            pad_a = (a.x + oa - half, a.x + oa + half)
+            pad_b = (b.x + ob - half, b.x + ob + half)
+            if pad_b[0] - pad_a[1] < space:
+                return False
+            if (b.x - half_gate) - pad_a[1] < space or pad_b[0] - (a.x + half_gate) < space:
+                return False
     return True
 
 
@@ -738,6 +864,7 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
     them all with clashes and lasting clash places dearer) for a series of gate pad placements, and keep
     the cheapest of the first few that settle; pins come last. choices replaces the search with the given
     placements."""
+    gates = gate_pads(columns, cell.bars)
     rules = tech.rules
     cont_half = rules["Cnt.a"] // 2
     pad_m1 = (cont_half, cont_half + rules["M1.c1"])
@@ -746,32 +873,31 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
     pin_xs = [x for x in range(tech.m2_pitch_nm, width, tech.m2_pitch_nm)]
     signal_ports = cell.inputs + cell.outputs
 
-    nets = sorted({t.net for t in terminals} | {c.gate for c in columns})
+    nets = sorted({t.net for t in terminals} | {g.net for g in gates})
     nets = [net for net in nets if net not in RAILS]
     rails = [("M1", Rect(0, -tech.rail_half_nm, width, tech.rail_half_nm), "VSS"),
              ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
-    if choices is None and 3 ** len(columns) > 729:
+    if choices is None and (3 ** len(gates) > 729 or any(g.part != "both" for g in gates)):
         # a wide cell: each negotiation takes seconds, so take the first three that settle
         combos, enough = min(combos, 12), 3
     tried = 0
     failures = {}
     settled = []
-    for places in _pad_choices(tech, columns) if choices is None else choices:
+    for places in _pad_choices(tech, gates) if choices is None else choices:
         if tried >= combos or len(settled) >= enough:
             break
-        offsets = [offset for offset, _ in places]
-        if not _pads_legal(tech, columns, offsets):
+        if not _pads_legal(tech, gates, places):
             failures["gate pads closer than Gat.b"] = failures.get("gate pads closer than Gat.b", 0) + 1
             continue
         tried += 1
         pads = []
-        for column, (offset, level) in zip(columns, places):
-            column.pad_x, column.pad_y = column.x + offset, level
-            pads.append(Terminal(column.gate, box(column.pad_x, column.pad_y, *pad_m1), "pad"))
+        for gate, (offset, level) in zip(gates, places):
+            gate.pad_x, gate.pad_y = gate.x + offset, level
+            pads.append(Terminal(gate.net, box(gate.pad_x, gate.pad_y, *pad_m1), "pad"))
         fixed = [("M1", t.shape, t.net) for t in terminals + pads] + rails
         # a lane along each side of the cell, where an output at the cell's edge passes its neighbour's pad
         lane = rules["M1.b"] // 2 + rules["M1.a"] // 2
-        xs = ([c.x for c in columns] + [c.pad_x for c in columns]
+        xs = ([c.x for c in columns] + [g.pad_x for g in gates]
               + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs + [lane, width - lane])
         ys = levels + [tech.gate_level_nm] + [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
         spans = {}
@@ -782,69 +908,88 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
         router = Router(tech, width, fixed, xs, ys)
         router.ports = set(signal_ports)
         groups = {}
+        # the halves that a poly bar joins are one group
+        bars = [None] * len(terminals) + [gate.bar for gate in gates]
         for net in order:
-            found = [_nodes_in(router, t.shape) for t in terminals + pads if t.net == net]
+            found, joined = [], {}
+            for t, bar in zip(terminals + pads, bars):
+                if t.net != net:
+                    continue
+                nodes = _nodes_in(router, t.shape)
+                if not nodes or bar is None:
+                    found.append(nodes)
+                elif bar in joined:
+                    joined[bar].update(nodes)
+                else:
+                    joined[bar] = nodes
+                    found.append(nodes)
             groups[net] = found if all(found) else None
         if any(groups[net] is None for net in order):
             failures["unreachable terminal"] = failures.get("unreachable terminal", 0) + 1
             continue
 
-        trees = {}
-        blocked = None
-        for round_ in range(passes):
-            router.pressure = 0 if round_ == 0 else int(tech.track_nm * 2 * GROWTH ** round_)
-            for net in order:
-                router.rip_up(net)
-                if len(groups[net]) < 2:
-                    trees[net] = set().union(*groups[net]) if groups[net] else set()
-                    continue
-                paths = router.route(net, groups[net], soft=True)
-                if paths is None:
-                    blocked = net
-                    break
-                trees[net] = set().union(*groups[net]) | {node for path in paths for node in path if node[2] == 0}
-            if blocked:
-                break
-            clashing = router.conflicts()
-            if not clashing:
-                break
-            for key in clashing:
-                router.history[key] = router.history.get(key, 0) + HISTORY * tech.track_nm
-        else:
-            failures["unsettled"] = failures.get("unsettled", 0) + 1
+        trees = _negotiate(router, tech, order, groups, passes)
+        if isinstance(trees, str):
+            failures[trees] = failures.get(trees, 0) + 1
             continue
-        if blocked:
-            failures[blocked] = failures.get(blocked, 0) + 1
-            continue
-
-        # pins last: PIN_SPOTS Via1 spots, on distinct Metal2 tracks where the cell leaves room, each with a
-        # clear Metal2 column, so that the block's router reaches every pin at two places in any orientation
         router.harden()
         router.pressure = 0
-        pins = {}
-        for net in signal_ports:
-            taken = []
-            while len(taken) < PIN_SPOTS:
-                spots = _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken)
-                paths = router.route(net, [trees[net]], list(spots)) if spots and trees.get(net) else None
-                if paths is None:
-                    break
-                end = paths[-1][-1]
-                trees[net].update(node for path in paths for node in path)
-                pad = box(*router.point(end), *via_pad)
-                router.add("M1", pad, net)
-                router.keep.append((spots[end], net))
-                router.memo = {}
-                taken.append((end, pad))
-            if len(taken) < PIN_SPOTS:
-                failures[f"pin {net}"] = failures.get(f"pin {net}", 0) + 1
-                break
-            pins[net] = [pad for _, pad in taken]
-        else:
-            settled.append((_score(router), tried, router, pads, pins, places))
+        pins, missing = _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad)
+        if missing is not None:
+            failures[f"pin {missing}"] = failures.get(f"pin {missing}", 0) + 1
+            continue
+        settled.append((_score(router), tried, router, pads, pins, places))
     if not settled:
         raise LayoutError(f"{cell.name}: no routing found over {tried} pad placements ({failures})")
     return [entry[2:] for entry in sorted(settled, key=lambda entry: entry[:2])]
+
+
+def _negotiate(router, tech, order, groups, passes):
+    """Route every net by negotiation; the trees of Metal1 nodes by net, or 'unsettled' or the net that
+    could not be joined at all."""
+    trees = {}
+    for round_ in range(passes):
+        router.pressure = 0 if round_ == 0 else int(tech.track_nm * 2 * GROWTH ** round_)
+        for net in order:
+            router.rip_up(net)
+            if len(groups[net]) < 2:
+                trees[net] = set().union(*groups[net]) if groups[net] else set()
+                continue
+            paths = router.route(net, groups[net], soft=True)
+            if paths is None:
+                return net
+            trees[net] = set().union(*groups[net]) | {node for path in paths for node in path if node[2] == 0}
+        clashing = router.conflicts()
+        if not clashing:
+            return trees
+        for key in clashing:
+            router.history[key] = router.history.get(key, 0) + HISTORY * tech.track_nm
+    return "unsettled"
+
+
+def _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad):
+    """PIN_SPOTS Via1 landings for each pin, on distinct Metal2 tracks where the cell leaves room, each with
+    a clear Metal2 column, so that the block's router reaches every pin at two places in any orientation.
+    Returns the landings by pin and the first pin that has too few, or None."""
+    pins = {}
+    for net in signal_ports:
+        taken = []
+        while len(taken) < PIN_SPOTS:
+            spots = _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken)
+            paths = router.route(net, [trees[net]], list(spots)) if spots and trees.get(net) else None
+            if paths is None:
+                break
+            end = paths[-1][-1]
+            trees[net].update(node for path in paths for node in path)
+            pad = box(*router.point(end), *via_pad)
+            router.add("M1", pad, net)
+            router.keep.append((spots[end], net))
+            router.memo = {}
+            taken.append((end, pad))
+        if len(taken) < PIN_SPOTS:
+            return pins, net
+        pins[net] = [pad for _, pad in taken]
+    return pins, None
 
 
 def _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken):
@@ -893,9 +1038,12 @@ def generate(cell: Cell, tech: Template, recorded=None) -> tuple[Drawn, list[tup
     choices = None
     if recorded is not None:
         search = f"search again: python3 -m edder cells --search {cell.name}"
-        if len(recorded) != len(columns):
-            raise StaleRecord(f"{cell.name}: the routing record has {len(recorded)} columns and the cell "
-                              f"{len(columns)}; {search}")
+        # the gate pads are known once the devices are drawn: a split column has two
+        draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
+        count = len(gate_pads(columns, cell.bars))
+        if len(recorded) != count:
+            raise StaleRecord(f"{cell.name}: the routing record has {len(recorded)} gate pads and the cell "
+                              f"{count}; {search}")
         choices = [tuple(tuple(place) for place in recorded)]
     complaints = []
     try:
@@ -908,10 +1056,11 @@ def generate(cell: Cell, tech: Template, recorded=None) -> tuple[Drawn, list[tup
     # the cheapest routing whose Metal1 can be finished (notches closed, every piece of M1.d) wins
     for router, pads, pins, places in routings:
         drawn, _ = draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
-        for column, (offset, level) in zip(columns, places):
-            column.pad_x, column.pad_y = column.x + offset, level
+        gates = gate_pads(columns, cell.bars)
+        for gate, (offset, level) in zip(gates, places):
+            gate.pad_x, gate.pad_y = gate.x + offset, level
         try:
-            _finish(drawn, cell, tech, columns, router, pins, width)
+            _finish(drawn, cell, tech, columns, gates, router, pins, width)
         except LayoutError as error:
             complaints.append(str(error))
             continue
@@ -921,16 +1070,38 @@ def generate(cell: Cell, tech: Template, recorded=None) -> tuple[Drawn, list[tup
     raise LayoutError(f"{cell.name}: no routing could be finished: {complaints[:3]}")
 
 
-def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, router, pins, width) -> None:
+def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, gates, router, pins, width) -> None:
     rules = tech.rules
 
-    # gate contacts and their poly pads
+    # gate contacts and their poly pads, joined to the column's poly line or, in a split column, to the
+    # half of it that ends at the NMOS or the PMOS device
     half_gate = rules["Gat.a"] // 2
-    for column in columns:
-        drawn.add("Cont", box(column.pad_x, column.pad_y, rules["Cnt.a"] // 2, rules["Cnt.a"] // 2))
-        drawn.add("GatPoly", box(column.pad_x, column.pad_y, tech.pad_half, tech.pad_half))
-        drawn.add("GatPoly", Rect(column.x - half_gate, min(column.pad_y, tech.gate_level_nm) - tech.pad_half,
-                                  column.x + half_gate, max(column.pad_y, tech.gate_level_nm) + tech.pad_half))
+    for gate in gates:
+        drawn.add("Cont", box(gate.pad_x, gate.pad_y, rules["Cnt.a"] // 2, rules["Cnt.a"] // 2))
+        drawn.add("GatPoly", box(gate.pad_x, gate.pad_y, tech.pad_half, tech.pad_half))
+        column = columns[gate.column]
+        if gate.part == "both":
+            low, high = min(gate.pad_y, tech.gate_level_nm), max(gate.pad_y, tech.gate_level_nm)
+        elif gate.part == "n":
+            low, high = tech.n_floor, gate.pad_y
+        else:
+            low, high = gate.pad_y, tech.p_ceiling
+        drawn.add("GatPoly", Rect(column.x - half_gate, low - tech.pad_half, column.x + half_gate,
+                                  high + tech.pad_half))
+        if gate.bar:
+            # the half reaches on to its bar
+            y = _bar(tech, gates, [(g.pad_x - g.x, g.pad_y) for g in gates], gate.bar)[2]
+            drawn.add("GatPoly", Rect(column.x - half_gate, min(y, gate.pad_y) - half_gate, column.x + half_gate,
+                                      max(y, gate.pad_y) + half_gate))
+    for bar in sorted({gate.bar for gate in gates if gate.bar}):
+        left, right, y = _bar(tech, gates, [(g.pad_x - g.x, g.pad_y) for g in gates], bar)
+        drawn.add("GatPoly", Rect(left, y - half_gate, right, y + half_gate))
+        # the halves between its ends reach it from their devices, with no contact of their own
+        for column in columns[bar[1] + 1:bar[2]]:
+            if column.n_device.gate == bar[0]:
+                drawn.add("GatPoly", Rect(column.x - half_gate, tech.n_floor, column.x + half_gate, y + half_gate))
+            else:
+                drawn.add("GatPoly", Rect(column.x - half_gate, y - half_gate, column.x + half_gate, tech.p_ceiling))
 
     # wells, implants, taps and rails
     tap = tech.tap_half

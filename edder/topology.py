@@ -60,6 +60,7 @@ class Cell:
     comment: str = ""
     length_nm: int = 130
     floored: list[str] = field(default_factory=list)
+    bars: list[str] = field(default_factory=list)      # gate nets joined by a poly bar across split columns
 
     @property
     def ports(self) -> list[str]:
@@ -251,8 +252,13 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
                 function=shape.function, devices=shape.devices, restore=restore,
                 p_order=list(row["p_order"]), n_order=list(row["n_order"]),
                 height=int(row.get("height", 1)), drive=int(row.get("drive", 1)),
-                length_nm=int(round(rules["Gat.a"] * 1000)), floored=floored)
+                length_nm=int(round(rules["Gat.a"] * 1000)), floored=floored,
+                bars=list(row.get("bars", [])))
     internal = cell.nets() - set(cell.ports)
+    gates = {device.gate for device in cell.devices}
+    for net in cell.bars:
+        if net not in internal or net not in gates:
+            raise TopologyError(f"{name}: bar net '{net}' is not an internal gate net of {topology}")
     for node in restore:
         if node not in internal:
             raise TopologyError(f"{name}: restore node '{node}' is not an internal net of {topology}")

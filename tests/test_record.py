@@ -22,7 +22,7 @@ def test_recorded_routing_builds_once(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("case, says", [
-    ("short", "the routing record has 4 columns and the cell 5"),
+    ("short", "the routing record has 4 gate pads and the cell 5"),
     ("clashing", "the recorded routing no longer routes"),
 ])
 def test_stale_record_stops_the_build(tmp_path, capsys, case, says):

@@ -88,6 +88,15 @@ on the 0.48 um Metal2 grid (on two different Metal2 tracks where the cell leaves
 clear up or down to the cell's edge, or at least for one Metal1 pitch. The grids repeat under every flip, because the cell width is a whole number
 of sites and the row height is nine Metal1 pitches, so the landings serve R0, MX, MY and R180 alike.
 
+A column whose PMOS and NMOS have different gate nets (a transmission gate's, for one) is split: its poly is cut
+in the channel and each half gets its own contact, the NMOS one below the PMOS one and at least 0.84 um under it
+(two tracks, so that the two poly pads keep Gat.b). A table row may name gate nets under `bars`: the halves of
+such a net in a run of two or more adjacent split columns are then joined by a horizontal poly bar across the
+channel, between the other net's contacts, and only the two end halves keep a contact. The bar crosses under the
+Metal1 that joins a shared diffusion in both rows, where Metal1 alone could not pass. No shipped cell uses
+either yet: the draft of FAS10_1 that does (`tests/cases/topology/fas10_split.toml`) does not route (review row
+25), and `tests/test_split.py` checks its contacts, its bar and the poly they draw.
+
 `make pin-access` (`pin_access/run.py`) checks that with OpenROAD. It places each cell between two
 `sg13g2_fill_2` on the block's tracks (Metal2 pitch across, Metal1 pitch up, read from the kit's technology
 LEF), in each of the four orientations, connects one pin at a time and runs OpenROAD's pin access. The access
