@@ -1,10 +1,11 @@
 # Edder: make setup, make cells, make check
 PYTHON ?= python3
 SIGNOFF ?= signoff
+CELLS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('cells/topologies.toml', 'rb'))))")
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup cells search views pin-access test signoff reference check study-xor clean
+.PHONY: setup cells search views extract lib verilog bench-speed pin-access test signoff reference check study-xor clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -17,10 +18,30 @@ cells: setup
 search: setup
 	$(PYTHON) -m edder cells --search
 
-# copy the rebuilt CDL and LEF over the committed views, for a commit
-views: cells
+# copy the rebuilt CDL, LEF and Liberty over the committed views, then write the Verilog from the committed
+# typical Liberty, for a commit
+views: cells lib
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m edder verilog --out verilog
+
+# the netlist of every drawn cell as signoff extracts and simulates it
+extract:
+	$(SIGNOFF) extract signoff/edder.toml $(CELLS)
+
+# Liberty at the specification's three corners from our own ngspice runs on those netlists, into build/lib
+lib: extract
+	$(PYTHON) -m edder lib
+
+# Verilog models from the functions and the committed typical Liberty, into build/verilog
+verilog:
+	$(PYTHON) -m edder verilog
+
+# build and characterisation time of each cell, one at a time on one core each
+bench-speed: setup
+	$(PYTHON) scripts/bench_speed.py
 
 # every pin of every built cell through OpenROAD's pin access, in four orientations
 pin-access:
@@ -40,6 +61,7 @@ reference:
 check:
 	@scripts/timed setup $(MAKE) --no-print-directory setup
 	@scripts/timed cells $(PYTHON) -m edder cells
+	@scripts/timed characterise $(MAKE) --no-print-directory lib
 	@scripts/timed pin-access $(MAKE) --no-print-directory pin-access
 	@scripts/timed test $(MAKE) --no-print-directory test
 	@scripts/timed signoff $(MAKE) --no-print-directory signoff

@@ -42,8 +42,8 @@ for budgets.
      - Characterisation ran outside CI, and its run count did not fit.
      - One ``when`` per side state on 7 x 7 grids needs about 52,000 transients (22 core-hours).
      - medium
-     - One ngspice process per cell and corner in CI, a 5 x 5 grid, one transient per point, and ``rebuilt`` on lib/.
-     - Stage times from ``.ci/run``, ``edder:arcs:*`` and ``library:view:liberty``
+     - One ngspice process per cell and corner in CI, a 5 x 5 grid, one transient per point walking every single-input transition, and ``rebuilt`` on lib/.
+     - Built (``edder/characterise.py``, ``make lib``, CI's characterise stage). Signoff ``arcs`` and ``rebuilt``; the stage times and ``make bench-speed`` are in the README
    * - 4
      - CI went over its 60-minute budget on 2 cores.
      - Bench at 8 loads, spec rows, arcs and two block flows tally about 215 core-minutes against 120.
@@ -122,13 +122,13 @@ measures them.
      - A to SUM takes 60 ps with B=CI=0 and 90 ps with B=CI=1, so one 90 ps arc hides -20 ps of hold slack.
      - high
      - One arc per side state, each with its own ``when``. This replaces the grouping by sense in row 3.
-     - Not built yet. ``library:view:liberty`` and ``edder:arcs:*``
+     - Built: each timing and internal-power group holds one side state. ``tests/test_characterise.py`` (both side states of XOR2_1's arcs; FA_1's A to COUT in both orders of unequal delays) and signoff ``arcs``
    * - 14
      - Power and leakage counted from VDD alone miss current drawn through input pins.
      - The 3T XOR held at A=1, B=0 carries a steady current from pin A to VSS.
      - medium
      - Sum the energy from VDD and every input source, and put steady input-pin current into each state's leakage.
-     - The XOR study shows the steady pin current of the 3T core as the 92 mV droop of its driver (row 12). Energy and leakage are not built yet; ``study:levels``, ``study:kit_compare`` and ``library:view:liberty`` stand for them
+     - Leakage is built so: each state's figure is what every source delivers, the inputs held high included, and signoff ``arcs`` compares it with all sources in ngspice. Internal energy counts VDD alone, as signoff ``arcs`` defines it; for the three drawn cells, whose inputs drive gates only, an input source's energy nets to zero over a rise and a fall. A pass-transistor cell (FAS10_1) will need the input sources' share; ``study:levels`` and ``study:kit_compare`` stand for the study's side
 
 Findings of the work
 --------------------
@@ -183,7 +183,7 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - FA_1's A to COUT is positive unate. With (B, CI) = (1, 0) a rising A discharges only the carry-bar node, with (0, 1) it must also discharge nb, so one arc holds the slow figure and fast-corner hold analysis sees no fast one.
      - high
      - Every arc that more than one side state sensitises, unate or not, is written once per state with its own ``when``.
-     - Not built yet. A characteriser test with two unequal side states of one unate arc in both orders, and signoff ``arcs``; ``library:view:liberty`` and ``edder:arcs:*`` stand for them
+     - Built. ``tests/test_characterise.py::test_unate_carry_arc_keeps_both_side_states`` (two unequal side states of FA_1's A to COUT, in both orders) and signoff ``arcs``
    * - 18
      - A Metal1 climb between the rows of a double-height cell crosses the VDD rail.
      - CMP42_1's S1 climbs from the lower row to the upper one through the middle rail. The cell's own DRC and LVS still pass, because the n-tap joins the two rail pieces, but in a block the Metal1 followpin covers the gap and shorts S1 to VDD.

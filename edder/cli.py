@@ -80,6 +80,61 @@ def build_cells(names, out: Path, table: Path | None = None, search=(), record_p
     return errors
 
 
+def characterise_one(name: str, corner, netlist: Path, folder: Path):
+    """One cell at one corner, in its own folder; returns the result or the error."""
+    from . import characterise
+    try:
+        cell = topology.build_all(rules.load_table(), None, [name])[name]
+        return name, corner.name, characterise.run(cell, corner, netlist, folder), None
+    except characterise.CharacteriseError as error:
+        return name, corner.name, None, str(error)
+
+
+def lef_area(path: Path) -> float:
+    """The cell's area from its LEF abstract's SIZE line."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+            return float(words[1]) * float(words[3])
+    raise ValueError(f"{path.name} has no SIZE line")
+
+
+def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
+    """Liberty at every corner of the specification for names, from build/extracted/NAME.spice; a pool of
+    one process per cell and corner. Returns the error messages, empty when every file was written."""
+    from . import characterise, libfile
+    errors = []
+    netlists = {name: out / "extracted" / f"{name}.spice" for name in names}
+    for name, path in netlists.items():
+        if not path.is_file():
+            errors.append(f"{name}: no extracted netlist at {path}; run signoff extract signoff/edder.toml {name}")
+    if errors:
+        return errors
+    corner_list = characterise.corners()
+    work = [(name, corner) for corner in corner_list for name in names]
+    jobs = max(1, min(jobs or cores(), len(work)))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(characterise_one, name, corner, netlists[name],
+                               out / "char" / corner.name / name) for name, corner in work]
+        results = [future.result() for future in futures]
+    by_corner = {}
+    for name, corner_name, result, error in results:
+        if error:
+            errors.append(f"{name} at {corner_name}: {error}")
+            continue
+        print(f"characterised {name} at {corner_name} in {result.seconds:.1f} s")
+        by_corner.setdefault(corner_name, {})[name] = result
+    if errors:
+        return errors
+    for corner in corner_list:
+        cells = [libfile.cell_group(by_corner[corner.name][name], lef_area(out / "lef" / f"{name}.lef"))
+                 for name in names]
+        path = out / "lib" / f"{libfile.library_name(corner)}.lib"
+        libfile.write(path, libfile.library(corner, cells, "python3 -m edder lib (edder/characterise.py)"))
+        print(f"wrote {path}")
+    return errors
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="edder")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -91,7 +146,37 @@ def main(argv=None) -> int:
     cells.add_argument("--table", type=Path, default=None)
     cells.add_argument("--record", type=Path, default=None)
     cells.add_argument("--jobs", type=int, default=None)
+    lib = sub.add_parser("lib", help="Liberty at every corner from ngspice on the extracted netlists")
+    lib.add_argument("names", nargs="*")
+    lib.add_argument("--out", type=Path, default=ROOT / "build")
+    lib.add_argument("--jobs", type=int, default=None)
+    model = sub.add_parser("verilog", help="Verilog models from the functions and the typical Liberty")
+    model.add_argument("names", nargs="*")
+    model.add_argument("--lib", type=Path, default=ROOT / "lib" / "edder_typ_1p20V_25C.lib")
+    model.add_argument("--out", type=Path, default=ROOT / "build" / "verilog")
     args = parser.parse_args(argv)
+
+    if args.command == "lib":
+        start = time.monotonic()
+        names = args.names or list(topology.load())
+        errors = build_libraries(names, args.out, args.jobs)
+        for error in errors:
+            print(f"edder: {error}", file=sys.stderr)
+        if errors:
+            return 1
+        print(f"characterised {len(names)} cells in {time.monotonic() - start:.1f} s")
+        return 0
+    if args.command == "verilog":
+        from . import verilog
+        names = args.names or list(topology.load())
+        cells = topology.build_all(rules.load_table(), None, names)
+        try:
+            written = verilog.write_all(cells, args.lib, args.out)
+        except (OSError, ValueError, KeyError, AssertionError) as error:
+            print(f"edder: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {len(written)} Verilog models into {args.out}")
+        return 0
 
     if args.command == "cells":
         start = time.monotonic()

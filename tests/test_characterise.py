@@ -1,0 +1,243 @@
+"""The characteriser's own measurement code, on waveforms written here."""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from edder import characterise as ch
+from edder import libfile, rules, topology, verilog
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def xor():
+    return topology.build_all(rules.load_table(), None, ["XOR2_1"])["XOR2_1"]
+
+
+def ramp(t, start, length, low, high):
+    if t <= start:
+        return low
+    if t >= start + length:
+        return high
+    return low + (high - low) * (t - start) / length
+
+
+def waveforms(cell, steps, point, delays, slew_ns=0.06, stop_early=0.0):
+    """Columns as wrdata writes them: ideal input ramps, and each output a ramp whose 50% point comes
+    delays[(step index, output)] ns after the input's (default 0.05 ns) and whose 20-80% time is slew_ns."""
+    period = point.period_ns
+    stop = len(steps) * period - stop_early
+    times = [k * 0.002 for k in range(int(stop / 0.002) + 1)]
+    truths = ch.functions(cell)
+    columns = {"time": [t * 1e-9 for t in times], "i(vdd)": [0.0] * len(times)}
+    for pin in cell.inputs:
+        columns[f"i(v{pin.lower()})"] = [0.0] * len(times)
+        values = []
+        for t in times:
+            index = min(int(t // period), len(steps) - 1)
+            step = steps[index]
+            start = index * period + ch.LEAD_NS
+            level = step.before[pin] if pin != step.pin else None
+            if level is None:
+                values.append(ramp(t, start, point.ramp_ns, step.before[pin] * VDD, step.after[pin] * VDD))
+            else:
+                values.append(level * VDD)
+        columns[f"v({pin.lower()})"] = values
+    full = slew_ns / 0.6
+    for out in cell.outputs:
+        values = []
+        for t in times:
+            index = min(int(t // period), len(steps) - 1)
+            step = steps[index]
+            was, now = ch.evaluate(truths[out], step.before), ch.evaluate(truths[out], step.after)
+            middle = index * period + ch.LEAD_NS + point.ramp_ns / 2 + delays.get((index, out), 0.05)
+            values.append(ramp(t, middle - full / 2, full, was * VDD, now * VDD))
+        columns[f"v({out.lower()})"] = values
+    return columns
+
+
+def no_leakage(cell):
+    return {ch._key(state): 0.0 for state in ch.states(cell.inputs)}
+
+
+def test_walk_takes_every_single_input_transition_once():
+    for inputs in (["A", "B"], ["A", "B", "CI"]):
+        steps = ch.walk(inputs)
+        seen = {(s.pin, s.rise, tuple(sorted(s.before.items()))) for s in steps}
+        assert len(seen) == len(steps) == len(inputs) * 2 ** len(inputs)
+        assert all(a.after == b.before for a, b in zip(steps, steps[1:]))
+        assert steps[0].before == {pin: 0 for pin in inputs} == steps[-1].after
+
+
+def test_delays_and_slews_are_read_back(xor):
+    steps = ch.walk(xor.inputs)
+    point = ch.Point(0.0966, 0.0234)
+    delays = {(index, "Y"): 0.03 + 0.01 * index for index in range(len(steps))}
+    measured = ch.measure_point(waveforms(xor, steps, point, delays), xor, steps, point, VDD, no_leakage(xor))
+    for index, m in enumerate(measured):
+        (edge,) = m.edges
+        assert edge.delay_ns == pytest.approx(delays[(index, "Y")], abs=0.002)
+        assert edge.slew_ns == pytest.approx(0.06, abs=0.002)
+
+
+def test_an_output_that_does_not_switch_fails(xor):
+    steps = ch.walk(xor.inputs)
+    point = ch.Point(0.0966, 0.0234)
+    columns = waveforms(xor, steps, point, {})
+    columns["v(y)"] = [0.0] * len(columns["v(y)"])
+    with pytest.raises(ch.CharacteriseError, match="not within"):
+        ch.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
+
+
+def test_an_output_stuck_between_the_rails_fails(xor):
+    steps = ch.walk(xor.inputs)
+    point = ch.Point(0.0966, 0.0234)
+    columns = waveforms(xor, steps, point, {})
+    columns["v(y)"] = [min(v, 0.7) for v in columns["v(y)"]]
+    with pytest.raises(ch.CharacteriseError, match="not within"):
+        ch.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
+
+
+def test_a_missing_input_edge_fails(xor):
+    steps = ch.walk(xor.inputs)
+    point = ch.Point(0.0966, 0.0234)
+    columns = waveforms(xor, steps, point, {})
+    columns[f"v({steps[0].pin.lower()})"] = [0.0] * len(columns["time"])
+    with pytest.raises(ch.CharacteriseError, match="does not cross 50%"):
+        ch.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
+
+
+def test_a_transient_that_stops_early_fails(xor):
+    steps = ch.walk(xor.inputs)
+    point = ch.Point(0.0966, 0.0234)
+    columns = waveforms(xor, steps, point, {}, stop_early=0.5)
+    with pytest.raises(ch.CharacteriseError, match="stops at"):
+        ch.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
+
+
+def test_garbled_truncated_and_missing_output_fail(tmp_path):
+    names = ["time", "v(a)"]
+    for case, says in (("garbled_point.txt", "does not parse"), ("short_row_point.txt", "has 2 values, not 3"),
+                       ("no_column_point.txt", "has no column v(a)"), ("empty_point.txt", "is empty")):
+        shutil.copy(CASES / case, tmp_path / case)
+        with pytest.raises(ch.CharacteriseError, match=re.escape(says)):
+            ch.read_table(tmp_path / case, names)
+    with pytest.raises(ch.CharacteriseError, match="was not written"):
+        ch.read_table(tmp_path / "absent.txt", names)
+
+
+def test_slew_just_past_the_grid_fails():
+    assert ch.on_grid(ch.SLEWS_NS[-1]) == ch.SLEWS_NS[-1]
+    assert ch.on_grid(ch.SLEWS_NS[0]) == ch.SLEWS_NS[0]
+    with pytest.raises(ch.CharacteriseError, match="outside the grid"):
+        ch.on_grid(ch.SLEWS_NS[-1] + 0.0001)
+    with pytest.raises(ch.CharacteriseError, match="outside the grid"):
+        ch.on_grid(ch.SLEWS_NS[0] - 0.0001)
+
+
+def synthetic_result(cell, slow_side):
+    """A Result whose every delay is 0.1 ns but those with the side input at slow_side, which are 0.3 ns."""
+    steps = ch.walk(cell.inputs)
+    points = ch.grid()
+    result = ch.Result(cell, ch.Corner("typ_1p20V_25C", "tt", VDD, 25), steps, points)
+    truths = ch.functions(cell)
+    for point in points:
+        row = []
+        for step in steps:
+            side = [v for p, v in step.before.items() if p != step.pin][0]
+            delay = 0.3 if side == slow_side else 0.1
+            edge = ch.Edge("Y", bool(ch.evaluate(truths["Y"], step.after)), delay, delay / 2)
+            row.append(ch.Measured(step, [edge], 0.002 if side == slow_side else 0.001, 0.005 * VDD))
+        result.measured.append(row)
+    result.leakage_w = {ch._key(s): 1e-10 for s in ch.states(cell.inputs)}
+    return result
+
+
+def test_xor_arcs_have_one_when_for_each_side_state(xor):
+    found = ch.arcs(synthetic_result(xor, slow_side=1))
+    summary = sorted((a.pin, a.sense, a.when()) for a in found)
+    assert summary == [("A", "negative_unate", "B"), ("A", "positive_unate", "!B"),
+                       ("B", "negative_unate", "A"), ("B", "positive_unate", "!A")]
+    for arc in found:
+        slow = arc.when() in ("A", "B")
+        assert arc.delay[True][2][2] == pytest.approx(0.3 if slow else 0.1)
+        assert arc.energy[False][0][0] == pytest.approx(0.002 if slow else 0.001)
+
+
+def carry_result(fast_state):
+    """FA_1 with every delay 0.2 ns but A's with (B, CI) = fast_state, which is 0.1 ns."""
+    cell = topology.build_all(rules.load_table(), None, ["FA_1"])["FA_1"]
+    steps = ch.walk(cell.inputs)
+    truths = ch.functions(cell)
+    result = ch.Result(cell, ch.Corner("typ_1p20V_25C", "tt", VDD, 25), steps, ch.grid())
+    for point in result.points:
+        row = []
+        for step in steps:
+            edges = []
+            for out in cell.outputs:
+                was, now = ch.evaluate(truths[out], step.before), ch.evaluate(truths[out], step.after)
+                if was != now:
+                    fast = step.pin == "A" and (step.before["B"], step.before["CI"]) == fast_state
+                    edges.append(ch.Edge(out, bool(now), 0.1 if fast else 0.2, 0.1))
+            row.append(ch.Measured(step, edges, 0.001, 0.005))
+        result.measured.append(row)
+    return result
+
+
+@pytest.mark.parametrize("fast_state, slow_state", [((1, 0), (0, 1)), ((0, 1), (1, 0))])
+def test_unate_carry_arc_keeps_both_side_states(fast_state, slow_state):
+    # review row 17: A to COUT is positive unate in (B, CI) = (1, 0) and (0, 1), with unequal delays; each
+    # state is written with its own when and its own figure, whichever of the two is the faster
+    carry = [a for a in ch.arcs(carry_result(fast_state)) if a.output == "COUT" and a.pin == "A"]
+    when = {(a.side["B"], a.side["CI"]): a for a in carry}
+    assert sorted(when) == [(0, 1), (1, 0)]
+    assert all(a.sense == "positive_unate" for a in carry)
+    assert when[fast_state].delay[True][1][3] == pytest.approx(0.1)
+    assert when[slow_state].delay[False][4][0] == pytest.approx(0.2)
+    assert {a.when() for a in carry} == {"!B&CI", "B&!CI"}
+
+
+def test_a_side_state_measured_twice_fails(xor):
+    result = synthetic_result(xor, slow_side=1)
+    result.measured[0].append(result.measured[0][0])
+    with pytest.raises(ch.CharacteriseError, match="not one"):
+        ch.arcs(result)
+
+
+def test_liberty_round_trip_and_verilog(tmp_path, xor):
+    result = synthetic_result(xor, slow_side=1)
+    corner = result.corner
+    cell = libfile.cell_group(result, 14.5152)
+    path = tmp_path / "edder_typ_1p20V_25C.lib"
+    libfile.write(path, libfile.library(corner, [cell], "a test"))
+    back = libfile.read(path)
+    group = back.get_group("cell", "XOR2_1")
+    assert float(group["area"]) == pytest.approx(14.5152)
+    timings = group.get_group("pin", "Y").get_groups("timing")
+    assert len(timings) == 4
+    slow = [t for t in timings if str(t["when"]).strip('"') == "B"][0]
+    assert slow.get_group("cell_rise").get_array("values")[2][2] == pytest.approx(0.3)
+    assert float(group.get_group("pin", "A")["capacitance"]) == pytest.approx(0.005)
+    text = verilog.model(xor, group)
+    assert "assign Y = A ^ B;" in text
+    assert "if (B) (A -=> Y) = (0.3000, 0.3000);" in text
+    assert "if (!B" not in text and "if (~B) (A +=> Y) = (0.1000, 0.1000);" in text
+
+
+def test_function_with_an_unknown_sign_is_not_written():
+    with pytest.raises(ValueError):
+        verilog.verilog_expression("A + B")
+
+
+def test_committed_verilog_is_written_from_the_committed_typical_liberty():
+    root = Path(__file__).resolve().parent.parent
+    typical = libfile.read(root / "lib" / "edder_typ_1p20V_25C.lib")
+    cells = topology.build_all(rules.load_table())
+    for name, cell in cells.items():
+        committed = (root / "verilog" / f"{name}.v").read_text()
+        assert committed == verilog.model(cell, typical.get_group("cell", name)), \
+            f"verilog/{name}.v is stale: run make views"

@@ -1,8 +1,8 @@
 # Edder
 
 Edder generates adder-family standard cells for IHP SG13G2 from a topology table. Each row of
-`cells/topologies.toml` becomes a finished cell that abuts the kit's `sg13g2_stdcell`: GDS, CDL and LEF now,
-with Verilog, Liberty per corner and a datasheet to follow. The circuits come from the paper "Two New Low Power
+`cells/topologies.toml` becomes a finished cell that abuts the kit's `sg13g2_stdcell`: GDS, CDL, LEF, Liberty at
+the kit's three PVT points and a Verilog model now, with a datasheet to follow. The circuits come from the paper "Two New Low Power
 High Performance Full Adders with Minimum Gates", rebuilt from its text and rerun at 1.2 V on extracted cells.
 
 ## Two commands
@@ -12,11 +12,14 @@ On a fresh machine, from the repository's root:
     make cells     # installs the Python packages, then writes build/gds, build/cdl and build/lef
     make check     # installs, rebuilds every cell, runs pytest, then `signoff run signoff/edder.toml`
 
-`make check` is what CI (`.ci/run`) runs: setup, cells, the pin-access run, pytest and the sign-off. Each stage prints its wall time and its CPU time (user plus system,
+`make check` is what CI (`.ci/run`) runs: setup, cells, characterisation (`make lib`), the pin-access run, pytest
+and the sign-off. Each stage prints its wall time and its CPU time (user plus system,
 with every process it started). Before the stages, CI times one fixed reference run, FA_1's specification bench
 at the typical corner on the schematic (`make reference`). Machines here differ in speed by about four times,
-so a stage time is read against that reference. `make views` copies the rebuilt CDL and LEF over the committed
-`cdl/` and `lef/`, and the sign-off's `rebuilt` check holds the committed files to a fresh build.
+so a stage time is read against that reference. `make views` copies the rebuilt CDL, LEF and Liberty over the
+committed `cdl/`, `lef/` and `lib/` and writes `verilog/` from the committed typical Liberty; the sign-off's
+`rebuilt` check holds the committed CDL, LEF and Liberty to a fresh build (Liberty figures within 1%), and a
+pytest holds `verilog/` to the committed Liberty.
 
 Cells are built in parallel, one process per cell, each into its own folder under `build/cells/`. Routing is
 searched once and recorded: `cells/routing.toml` holds each cell's winning gate contact places, and a rebuild
@@ -28,7 +31,7 @@ stops the build with a message that names the cell, and a cell with no record is
 
 The project is judged by `signoff`, a tool this project needs on the machine (it is not part of the repository).
 `signoff run signoff/edder.toml` runs every check of the cell library: the kit's KLayout DRC, abutment, LVS with
-Magic and Netgen, extraction, LEF against layout, originality, and later logic, Liberty and arcs. Only a last line
+Magic and Netgen, extraction, LEF against layout, originality, logic, Liberty and arcs. Only a last line
 of `SIGNOFF PASS` is signed off. While work is open the run ends `SIGNOFF OPEN`, and `signoff/pending` lists, row by
 row, everything that is not met yet. The specification is locked: `signoff/edder.limits.toml` is an unchanged copy.
 
@@ -36,7 +39,7 @@ row, everything that is not met yet. The specification is locked: `signoff/edder
 
 | what | where it comes from |
 | --- | --- |
-| Python 3.11, `gdstk`, `klayout`, `pytest` | PyPI, installed by `make setup` (part of both commands) |
+| Python 3.11, `gdstk`, `klayout`, `liberty-parser` 0.0.29, `pytest` | PyPI, installed by `make setup` (part of both commands); `liberty-parser` writes and reads every Liberty file |
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 | KLayout, Magic, Netgen, ngspice 45, OpenROAD, `signoff` | on the machine's PATH; CI stops with a message if one is missing |
 
@@ -46,9 +49,9 @@ No Debian package is installed: every tool the flow calls is already part of the
 
 | cell | topology | transistors | size | status |
 | --- | --- | --- | --- | --- |
-| XOR2_1 | NOR2 into AOI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows |
-| XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows |
-| FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows |
+| XOR2_1 | NOR2 into AOI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
+| XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
+| FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
 
 The specification's swing and restore rows run on the extracted cells at -40 C at each corner, with every input
 driven through the kit's `sg13g2_inv_1`. `benches/spec_bench.py` is the bench, which signoff runs as a command.
@@ -70,6 +73,41 @@ and the transmission-gate S10T and the 28-transistor mirror adder hold every poi
 transmission-gate S10T, which is not drawn yet: `signoff/pending` says why.
 The function `edder.tableone.run` checks Table I's eight rows on a netlist, and reports a missing steering node
 apart from a wrong row (`tests/test_table_one.py`).
+
+## Liberty and Verilog
+
+`make lib` extracts every drawn cell with `signoff extract` (the netlist that signoff simulates) and writes
+`build/lib/edder_typ_1p20V_25C.lib`, `edder_slow_1p08V_125C.lib` and `edder_fast_1p32V_m40C.lib`, the corners of
+the locked specification and the kit's own PVT points. `python3 -m edder lib` (`edder/characterise.py`,
+`edder/libfile.py`) runs one ngspice process, one thread, for each cell and corner, each in its own folder under
+`build/char/`, in a pool over the cores. Nothing in it is random.
+
+- The grid is 5 x 5, five of the kit's seven index points each: input slew 0.0186 to 2.5074 ns, load 0.001 to
+  0.3 pF. Thresholds and units are the kit's: delays at 50%, slews from 20 to 80%, ns, pF, pJ and pW.
+- At each grid point one transient walks every single-input transition once (an Euler circuit of the input
+  cube: 8 steps for two inputs, 24 for three). Each input is a straight ramp from rail to rail whose 20 to 80%
+  time is the index slew, each output carries the index load, and a step's window grows with the slew and
+  the load (30 ns per pF). An output that has not come within 2% of its rail by the end of its window, an
+  input or output edge that is missing, an ngspice error line, a short or garbled waveform file and a run past
+  30 minutes each fail the run.
+- Each input, output and side state in which the input moves the output is one timing group and one
+  internal-power group, with the side state as its `when` (review row 17), so a block sees FA_1's fast carry
+  state as well as its slow one.
+- Internal energy is what VDD delivers in the step's window, less leakage and less the load's C V^2 where an
+  output rises; where two outputs switch in one step they share it. Input capacitance is the charge the input
+  source delivers over the swing, at the grid's middle point, rise and fall apart. Leakage is an operating point
+  in every input state, counting what every source delivers, the inputs held high too.
+- The largest time step is a twentieth of a rough output edge, 5 to 40 ps. Against 1 to 10 ps steps no delay
+  or slew of FA_1 at the slow corner moved by more than 0.6%, nor of XOR2_1 at the typical corner by more than
+  0.4% or 1 ps, and the whole run took a third of the time.
+- One arc is checked apart from the characteriser: `tests/test_crosscheck.py` runs XOR2_1's A to Y with B low
+  at the grid's middle point in a plain ngspice deck with `.meas`. On this tree it measured 0.5342 ns rising and
+  0.4965 ns falling, against 0.5352 and 0.4967 ns in the typical Liberty; the test allows 3%, and rise and fall
+  differ by 7%, so a swapped edge or a factor of 2 fails it.
+
+`python3 -m edder verilog` writes `verilog/CELL.v` from the cell's function, with a specify block whose delays
+are each arc's typical Liberty figures at the middle of its tables. `make bench-speed` prints each cell's build
+time and its characterisation time at each corner, one run at a time.
 
 ## How a cell is drawn
 
