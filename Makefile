@@ -5,7 +5,7 @@ CELLS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open(
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup cells search views extract lib verilog bench-speed pin-access test signoff reference check study-xor clean
+.PHONY: setup cells search views extract lib verilog bench-speed block-synth block-kit signoff-block pin-access test signoff reference check study-xor clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -39,6 +39,20 @@ lib: extract
 verilog:
 	$(PYTHON) -m edder verilog
 
+# the 8x8 multiplier: its generated tree checked against its generator, then synthesised with Yosys on our
+# typical Liberty and the kit's, into build/mult8/synth.v
+block-synth: setup
+	$(PYTHON) rtl/gen_mult8_tree.py --check
+	$(PYTHON) flow/mult8/synth.py
+
+# the same registers with the product written as *, on kit gates alone (outside CI): the comparison row
+block-kit: setup
+	$(PYTHON) flow/mult8/synth.py --kit
+
+# the block's sign-off, as far as it is built: the function and logic groups
+signoff-block:
+	$(SIGNOFF) run signoff/mult8.toml --only function,logic
+
 # build and characterisation time of each cell, one at a time on one core each
 bench-speed: setup
 	$(PYTHON) scripts/bench_speed.py
@@ -65,6 +79,8 @@ check:
 	@scripts/timed pin-access $(MAKE) --no-print-directory pin-access
 	@scripts/timed test $(MAKE) --no-print-directory test
 	@scripts/timed signoff $(MAKE) --no-print-directory signoff
+	@scripts/timed block-synth $(MAKE) --no-print-directory block-synth
+	@scripts/timed signoff-block $(MAKE) --no-print-directory signoff-block
 
 study-xor:
 	$(PYTHON) study/xor/run.py

@@ -12,8 +12,9 @@ On a fresh machine, from the repository's root:
     make cells     # installs the Python packages, then writes build/gds, build/cdl and build/lef
     make check     # installs, rebuilds every cell, runs pytest, then `signoff run signoff/edder.toml`
 
-`make check` is what CI (`.ci/run`) runs: setup, cells, characterisation (`make lib`), the pin-access run, pytest
-and the sign-off. Each stage prints its wall time and its CPU time (user plus system,
+`make check` is what CI (`.ci/run`) runs: setup, cells, characterisation (`make lib`), the pin-access run, pytest,
+the sign-off of the cells, the multiplier's synthesis (`make block-synth`) and the multiplier's sign-off as far
+as it is built (`make signoff-block`: the function and logic groups). Each stage prints its wall time and its CPU time (user plus system,
 with every process it started). Before the stages, CI times one fixed reference run, FA_1's specification bench
 at the typical corner on the schematic (`make reference`). Machines here differ in speed by about four times,
 so a stage time is read against that reference. `make views` copies the rebuilt CDL, LEF and Liberty over the
@@ -41,7 +42,7 @@ row, everything that is not met yet. The specification is locked: `signoff/edder
 | --- | --- |
 | Python 3.11, `gdstk`, `klayout`, `liberty-parser` 0.0.29, `pytest` | PyPI, installed by `make setup` (part of both commands); `liberty-parser` writes and reads every Liberty file |
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
-| KLayout, Magic, Netgen, ngspice 45, OpenROAD, `signoff` | on the machine's PATH; CI stops with a message if one is missing |
+| KLayout, Magic, Netgen, ngspice 45, OpenROAD, Yosys, Verilator, `signoff` | on the machine's PATH; CI stops with a message if one is missing |
 
 No Debian package is installed: every tool the flow calls is already part of the machine image.
 
@@ -109,6 +110,20 @@ the locked specification and the kit's own PVT points. `python3 -m edder lib` (`
 are each arc's typical Liberty figures at the middle of its tables. `make bench-speed` prints each cell's build
 time and its characterisation time at each corner, one run at a time.
 
+## The test block
+
+`rtl/mult8.v` is an 8x8 unsigned multiplier with registered operands, product and even parity, one clock and
+an active-low asynchronous reset. Its core, `rtl/mult8_tree.v`, is written by `rtl/gen_mult8_tree.py` (a pytest
+holds the two equal): partial products by AND, a Wallace carry-save tree of FA_1 and half adders (XOR2_1 for
+the sum, AND for the carry), a ripple carry-propagate adder, and the product's even parity by a tree of
+XNOR2_1. `tb/mult8_tb.sv` is a Verilator bench over all 65,536 operand pairs, with a reset in the middle of
+the stream, a cycle model of both register stages and a watchdog; it ends BENCH PASS. `design.json` names the
+design for signoff, and `signoff/mult8.toml` adds the synthesised netlist, our cells' Verilog models and our
+Liberty beside the kit's at each corner. `make block-synth` synthesises with Yosys on the kit's typical
+Liberty and ours (`flow/mult8/synth.py`), and `make block-kit` (outside CI) maps the same registers with the
+product written as `*` onto kit gates alone. `reports/mult8.md` compares the two: 192 cells and 4347.3 um2
+with 47 FA_1, 16 XOR2_1 and 15 XNOR2_1, against 367 kit cells and 5092.6 um2.
+
 ## How a cell is drawn
 
 Devices sit in columns on one PMOS row and one NMOS row, in the order the table gives, sharing diffusion where
@@ -159,8 +174,11 @@ narrower than its contacts need is floored to the contact's width (`narrow = "fl
 | `benches/` | the specification bench and its measurement code |
 | `pin_access/` | the pin-access run (OpenROAD) |
 | `rules/sg13g2.toml` | kit rule values the layout uses |
-| `edder/` | the generator (`python3 -m edder cells`) |
-| `cdl/`, `lef/` | committed views, generated |
+| `edder/` | the generator (`python3 -m edder cells`), the characteriser (`lib`) and the Verilog writer (`verilog`) |
+| `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
+| `rtl/`, `tb/`, `design.json` | the multiplier, its tree's generator and its bench |
+| `flow/mult8/` | the multiplier's synthesis script and runner |
+| `scripts/` | stage timing (`timed`) and `make bench-speed` |
 | `study/`, `reports/` | schematic studies and their short reports |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
