@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 CELLS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('cells/topologies.toml', 'rb'))))")
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
+ORFS_THREADS ?= 2
 
-.PHONY: setup cells search views extract lib verilog bench-speed block-synth block-kit signoff-block pin-access test signoff reference check study-xor clean
+.PHONY: setup cells search views extract lib verilog bench-speed block-synth block block-kit signoff-block pin-access test signoff reference check study-xor clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -45,13 +47,23 @@ block-synth: setup
 	$(PYTHON) rtl/gen_mult8_tree.py --check
 	$(PYTHON) flow/mult8/synth.py
 
+# the multiplier placed and routed by ORFS from that netlist, afresh, into build/block (on ORFS_THREADS threads)
+block: block-synth
+	rm -rf build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/mult8/config.mk WORK_HOME=$(CURDIR)/build/block \
+		EDDER=$(CURDIR) NUM_CORES=$(ORFS_THREADS)
+
 # the same registers with the product written as *, on kit gates alone (outside CI): the comparison row
 block-kit: setup
 	$(PYTHON) flow/mult8/synth.py --kit
+	rm -rf build/block_kit
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/mult8/config_kit.mk WORK_HOME=$(CURDIR)/build/block_kit \
+		EDDER=$(CURDIR) NUM_CORES=$(ORFS_THREADS)
+	$(SIGNOFF) run signoff/mult8_kit.toml --only timing,layout
 
-# the block's sign-off, as far as it is built: the function and logic groups
+# the block's whole sign-off
 signoff-block:
-	$(SIGNOFF) run signoff/mult8.toml --only function,logic
+	$(SIGNOFF) run signoff/mult8.toml
 
 # build and characterisation time of each cell, one at a time on one core each
 bench-speed: setup
@@ -78,8 +90,8 @@ check:
 	@scripts/timed characterise $(MAKE) --no-print-directory lib
 	@scripts/timed pin-access $(MAKE) --no-print-directory pin-access
 	@scripts/timed test $(MAKE) --no-print-directory test
+	@scripts/timed block sh -c '$(MAKE) --no-print-directory block > build/block.log 2>&1 || { tail -n 40 build/block.log; exit 1; }'
 	@scripts/timed signoff $(MAKE) --no-print-directory signoff
-	@scripts/timed block-synth $(MAKE) --no-print-directory block-synth
 	@scripts/timed signoff-block $(MAKE) --no-print-directory signoff-block
 
 study-xor:

@@ -1,0 +1,24 @@
+# The settings that Edder's multiplier (config.mk) and the kit-only comparison (config_kit.mk) share
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+
+# a core of 200 sites by 25 rows whose origin lies on the 0.48 um Metal2 and 0.42 um Metal1 tracks, so that
+# every cell's pin landings meet them; the margins leave room for the kit's power rings
+export DIE_AREA = 0 0 134.4 132.3
+export CORE_AREA = 19.2 18.9 115.2 113.4
+export PLACE_DENSITY = 0.6
+
+# tracks of our own: 0.48 um across and 0.42 um up on Metal1 to Metal5, as the technology LEF gives them
+export MAKE_TRACKS = $(EDDER)/flow/mult8/make_tracks.tcl
+export FASTROUTE_TCL = $(EDDER)/flow/mult8/fastroute.tcl
+
+# the kit's fill cells, no decap cells (they break M1.b beside ours)
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Liberty's fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# port budgets follow the clock tree: the SDC is read again after it, and timing is repaired then
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(EDDER)/flow/mult8/post_cts.tcl

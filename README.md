@@ -13,8 +13,9 @@ On a fresh machine, from the repository's root:
     make check     # installs, rebuilds every cell, runs pytest, then `signoff run signoff/edder.toml`
 
 `make check` is what CI (`.ci/run`) runs: setup, cells, characterisation (`make lib`), the pin-access run, pytest,
-the sign-off of the cells, the multiplier's synthesis (`make block-synth`) and the multiplier's sign-off as far
-as it is built (`make signoff-block`: the function and logic groups). Each stage prints its wall time and its CPU time (user plus system,
+the multiplier's synthesis, placement and routing (`make block`, ORFS on two threads), the whole sign-off of
+the cells (whose `routed` check takes that block) and the whole sign-off of the multiplier (`make
+signoff-block`). Each stage prints its wall time and its CPU time (user plus system,
 with every process it started). Before the stages, CI times one fixed reference run, FA_1's specification bench
 at the typical corner on the schematic (`make reference`). Machines here differ in speed by about four times,
 so a stage time is read against that reference. `make views` copies the rebuilt CDL, LEF and Liberty over the
@@ -121,8 +122,15 @@ the stream, a cycle model of both register stages and a watchdog; it ends BENCH 
 design for signoff, and `signoff/mult8.toml` adds the synthesised netlist, our cells' Verilog models and our
 Liberty beside the kit's at each corner. `make block-synth` synthesises with Yosys on the kit's typical
 Liberty and ours (`flow/mult8/synth.py`), and `make block-kit` (outside CI) maps the same registers with the
-product written as `*` onto kit gates alone. `reports/mult8.md` compares the two: 192 cells and 4347.3 um2
-with 47 FA_1, 16 XOR2_1 and 15 XNOR2_1, against 367 kit cells and 5092.6 um2.
+product written as `*` onto kit gates alone. `make block` places and routes the netlist with ORFS
+(`flow/mult8/config.mk`, work folder `build/block`): a core whose origin lies on the cells' track grid, tracks
+of our own (0.48 um across, 0.42 um up on Metal1 to Metal5), the kit's fill cells and no decap cells, the
+slow and fast corners with our Liberty beside the kit's, and the SDC read again after clock tree synthesis
+(`flow/mult8/post_cts.tcl`), so that its port budgets count from the tree's mean arrival. `signoff run
+signoff/mult8.toml` ends SIGNOFF PASS on it; its figures are recorded in `runs/signoff.csv`, which CI holds
+the block to within 2%. `make block-kit` (outside CI) puts the kit-only netlist through the same flow.
+`reports/mult8.md` compares the two: 4820.9 against 5660.9 um2 of cells, 0.339 against 0.371 mW on the
+bench's workload, and 3.39 against 4.18 ns of setup slack at the slow corner at 10 ns.
 
 ## How a cell is drawn
 

@@ -1,4 +1,4 @@
-# The 8x8 multiplier: synthesis
+# The 8x8 multiplier: synthesis, placement and routing
 
 The test block multiplies two registered 8-bit operands and registers the 16-bit product and its even parity
 (`rtl/mult8.v`). Its combinational core, `rtl/mult8_tree.v`, is written by `rtl/gen_mult8_tree.py`: 64
@@ -30,9 +30,34 @@ sg13g2_nand2b_1, 24 sg13g2_a21oi_1 and 103 other gates beside its 33 flip-flops.
 smaller in cell area (4347.3 against 5092.6 um2) with 52% of the cells; FA_1 alone covers 1535 um2 of it (47
 times 32.659 um2).
 
-These are synthesis figures only: no placement, routing, timing or power yet. The routed comparison (core
-area, worst setup slack at the slow corner at 10 ns, power on the bench's workload) comes with the flow, and
-`block:kit_compare` stays on `signoff/pending` until then.
+## Placed and routed
+
+`make block` places and routes the netlist with ORFS (ihp-sg13g2, `flow/mult8/config.mk`) on two threads: a
+core of 200 sites by 25 rows (96.0 by 94.5 um) whose origin lies on the 0.48 um and 0.42 um tracks, tracks of
+our own on Metal1 to Metal5, the kit's fill cells without decaps, the slow and fast corners with our Liberty
+beside the kit's, and the SDC read again after clock tree synthesis. `make block-kit` runs the kit-only
+netlist through the same floorplan and settings (`flow/mult8/config_kit.mk`). The figures are signoff's,
+from `signoff run signoff/mult8.toml --record` (whole) and `signoff run signoff/mult8_kit.toml --only
+timing,layout` (`make block-kit`), each on its block as built from the commit that adds this section; power
+is signoff's, on the bench's workload at 10 ns with parasitics extracted from the layout.
+
+| figure | with Edder cells | kit gates alone |
+| --- | --- | --- |
+| core area (um2) | 9072 | 9072 |
+| cell area after placement and routing (um2) | 4820.9 | 5660.9 |
+| wire length (um) | 5803 | 7479 |
+| worst setup slack at slow_1p08V_125C, 10 ns clock (ns) | 3.387 | 4.176 |
+| worst hold slack over the three corners (ns) | 0.084 | 0.078 |
+| power on the bench's workload (mW) | 0.339 | 0.371 |
+| of which combinational (mW) | 0.053 | 0.081 |
+
+With Edder cells the block takes 14.8% less cell area, 22% less wire and 8.6% less power, and has 0.79 ns
+less setup slack at the slow corner. Its worst path there (signoff's setup report of that corner) runs from
+b_q[3] through an AND, three carry-save FA_1 stages, six FA_1 of the ripple adder, the top bit's XOR2_1 and four
+XNOR2_1 of the parity tree into the parity register: 6.22 ns of the period. The kit-only block's paths were
+not read. Both sign off at every corner; for the
+Edder block the whole run ends SIGNOFF PASS (27 checks), and signoff/edder.toml's `routed` check takes its
+database and GDS: the kit's DRC finds no violation, and LVS matches all 3390 devices.
 
 ## Function
 
