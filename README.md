@@ -10,7 +10,8 @@ High Performance Full Adders with Minimum Gates", rebuilt from its text and reru
 On a fresh machine, from the repository's root:
 
     make cells     # installs the Python packages, then writes build/gds, build/cdl and build/lef
-    make check     # installs, rebuilds every cell, runs pytest, then `signoff run signoff/edder.toml`
+    make check     # installs, rebuilds and characterises every cell, runs pytest, builds the multiplier,
+                   # then `signoff run` on signoff/edder.toml and signoff/mult8.toml
 
 `make check` is what CI (`.ci/run`) runs: setup, cells, characterisation (`make lib`), the pin-access run, pytest,
 the multiplier's synthesis, placement and routing (`make block`, ORFS on two threads), the whole sign-off of
