@@ -93,11 +93,36 @@ def full_adder():
     )
 
 
+def s10t():
+    # the transmission-gate S10T: x = B xnor CI feeds its inverter, and the mux outputs sm and cm feed the first
+    # inverter of each output buffer; each stage is a plain inverter, so one copy forces all three nodes from
+    # the sweep
+    outputs = {"sum": lambda a, b, ci: a ^ b ^ ci, "cout": majority}
+    inverters = Copy("inv", (0, 0, 0), ("x", "sm", "cm"))
+    return Cell(
+        inputs=("a", "b", "ci"),
+        walk=THREE_INPUT_WALK,
+        outputs=outputs,
+        restores={
+            "x": lambda a, b, ci: 1 - (b ^ ci),
+            "sm": lambda a, b, ci: a ^ b ^ ci,
+            "cm": majority,
+        },
+        copies=(inverters,),
+        stages={
+            "x": (("v(xinv.x)", "v(xinv.xb)"),),
+            "sm": (("v(xinv.sm)", "v(xinv.sum_b)"),),
+            "cm": (("v(xinv.cm)", "v(xinv.cout_b)"),),
+        },
+    )
+
+
 CELLS = {
     "XOR2_1": two_input_cell("y", lambda a, b: a ^ b, "nx", lambda a, b: 1 - (a | b), ((0, 0), (0, 1), (1, 0))),
     "XNOR2_1": two_input_cell("y", lambda a, b: 1 - (a ^ b), "nd", lambda a, b: 1 - (a & b),
                               ((0, 1), (1, 0), (1, 1))),
     "FA_1": full_adder(),
+    "FAS10_1": s10t(),
 }
 
 

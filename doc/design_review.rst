@@ -31,7 +31,7 @@ for budgets.
      - Paper sizing over the 57-vector walk gives 4 wrong vectors at tt 27 C and 29 at ss -40 C 1.08 V.
      - high
      - Every pass-transistor cell restores its steering node and outputs inside. The paper-exact core stays a study variant.
-     - The full adder study (``python3 study/fa/run.py``) on the schematic: the paper-exact S10T has 7 wrong vectors at tt 27 C and 27 at ss -40 C 1.08 V (20 fF), the restored S10T 8 at ss -40 C 1.08 V, and the transmission-gate S10T none at six points. On the drawn cell, ``edder:spec:FAS10_1_*``, ``library:cell:FAS10_1`` and ``study:sizing``
+     - The full adder study (``python3 study/fa/run.py``) on the schematic: the paper-exact S10T has 7 wrong vectors at tt 27 C and 27 at ss -40 C 1.08 V (20 fF), the restored S10T 8 at ss -40 C 1.08 V, and the transmission-gate S10T none at six points. The drawn FAS10_1 (that topology), as ``signoff extract`` writes it: 0 of 57 vectors wrong at tt 27 C and at ss -40 C 1.08 V (``python3 study/fa/extracted.py``, reports/fa_extracted.md), and signoff ``spec`` meets both of its rows at every corner (least restore margin 0.530 V). ``study:sizing`` stands for the sizing on the extracted cell
    * - 2
      - The LEF left inner Metal2 without OBS.
      - A cell with inner Metal2 gets OBS on Metal1 only, so signoff ``lef`` fails and the router can cross it.
@@ -79,7 +79,7 @@ for budgets.
      - The cut fails LVS, so extraction can lose the steering node's name or float a gate.
      - medium
      - The fault is registered to fail ``lvs``, and the Table I test reports a missing node apart from a wrong row.
-     - ``tests/test_table_one.py`` reports a cut steering node as missing on a schematic case. On the drawn cell, ``fault:fas10_xnor_cut`` and ``study:table1``
+     - ``tests/test_table_one.py`` reports a cut steering node as missing on a schematic case, and passes all eight rows on the extracted FAS10_1. The fault ``fas10_xnor_cut`` (a patch that drops the Metal1 of x) fails signoff ``lvs``. On that faulty copy ``signoff extract`` writes no netlist at all (the layout does not match), so the Table I test cannot run there and reports no extracted netlist; the missing-node report is shown only on the schematic case
    * - 10
      - Issues were too large, and sizing came after characterisation.
      - Step 1 held seven pieces of work, and sizing after characterisation means characterising twice.
@@ -227,8 +227,8 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - Signal nets never climb, so every pin is one Metal1 shape. A wide cell gives each of its longest gate nets its own channel level, including a level that only some columns reach, and keeps other pads off a level that a long net runs along at their column. FA_1's output inverters stand at the cell's two ends, with COUT and SUM on the sides and a Metal1 lane along each side. Every pin keeps two Via1 landings with clear Metal2, and inner Metal2 never covers them. The crossing Metal2 stays over FA_1's A, B and CI and XOR2_1's Y, because only poly jumpers, which the kit's cells use, would remove it, and they are not drawn yet.
      - ``make pin-access`` (least 3 access points on every pin); the open part stands under ``library:pin_access``
    * - 25
-     - The two-layer channel router does not route FAS10_1.
-     - First attempt: 26 devices in 22 sites, 14 columns, no split poly. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) run along the channel over overlapping spans, and every pad placement tried (eight at 30 negotiation passes, a 24-site order, 80 passes, Metal2 at three times Metal1, a Via1 at 8 tracks) left clashes. Once signal nets were held to Metal1 (row 24), CI or B could not be joined at all, because in the S10T the inputs reach sources and drains on both sides of the steering and mux nets. Second attempt, with split columns and a poly bar for x (below): three orders, 12 to 16 pad placements each at 30 passes. The order of one PMOS diffusion (x's inverter at the left, 21 sites) leaves x, cm and bb clashing over the XNOR's columns, or B unjoined. With x's inverter and the semi-inverter split at the right end of the mux run (23 sites), five placements settle, but then a pin (A, in the one traced) has no two Via1 landings left under the inner nets' Metal2. With x's inverter at either end (22 sites), COUT or SUM cannot be joined, or clashes stay. Metal2 at 3, 10 and 30 times Metal1, a Via1 at 10, 20 and 40 tracks, slower clash growth with more history, Metal2 columns every 0.24 um, routing the inner nets again around landings reserved for the pins, and routing each clashing net again with no clash allowed after three passes with the same clashes: none settles. The last two were taken out again.
+     - The two-layer channel router did not route FAS10_1.
+     - First attempt: 26 devices in 22 sites, 14 columns, no split poly. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) run along the channel over overlapping spans, and every pad placement tried (eight at 30 negotiation passes, a 24-site order, 80 passes, Metal2 at three times Metal1, a Via1 at 8 tracks) left clashes. Once signal nets were held to Metal1 (row 24), CI or B could not be joined at all, because in the S10T the inputs reach sources and drains on both sides of the steering and mux nets. Second attempt, with split columns and a poly bar for x (below): three orders, 12 to 16 pad placements each at 30 passes. The order of one PMOS diffusion (x's inverter at the left, 21 sites) leaves x, cm and bb clashing over the XNOR's columns, or B unjoined. With x's inverter and the semi-inverter split at the right end of the mux run (23 sites), five placements settle, but then a pin (A, in the one traced) has no two Via1 landings left under the inner nets' Metal2. With x's inverter at either end (22 sites), COUT or SUM cannot be joined, or clashes stay. Metal2 at 3, 10 and 30 times Metal1, a Via1 at 10, 20 and 40 tracks, slower clash growth with more history, Metal2 columns every 0.24 um, routing the inner nets again around landings reserved for the pins, and routing each clashing net again with no clash allowed after three passes with the same clashes: none settles alone; the first was replaced by the way round the pins below, and the second is kept.
      - high
-     - Split-gate columns (the plan's) and poly bars are built and tested on a draft of the cell; the kit's DRC deck, run outside signoff on the draft drawn without routing (devices, split contacts, the bar, strips, wells), found no GatPoly or Cont fault, only the density rules that no single cell meets. The cell is not drawn: in the mux columns the inputs A and CI are Metal1 walls between the PMOS and NMOS rows, so xb, cm, sm and an cross them in Metal2, and that Metal2 covers the inputs' landings or clashes. Left to do: poly jumpers for the inner nets that cross a wall (the kit's way), or a router that places the pins' landings first.
-     - ``tests/test_split.py``; the open part stands under ``library:cell:FAS10_1`` and the ``edder:spec:FAS10_1_*`` and ``edder:goals:FAS10_1.area_um2`` rows
+     - Split-gate columns (the plan's) and a poly bar for x, then three router changes, all tried on the order with x's inverter and the semi-inverter split at the mux run's right end (23 sites): in a cell with split columns an inner net pays four times more to clash with an input or output net, which cannot climb; a clash that stays the same for three passes sends each clashing net to look for a way that clashes with nothing; and where a settled routing leaves a pin without two landings, the pins keep their Metal1, get landings above and below the diffusion rows first, and only the inner nets that then break a rule, or clash, are routed again. The first of twelve pad placements then routes. FAS10_1 is drawn in 23 sites, one over its goal, and is clean in the kit's DRC, LVS, abutment, LEF and pin access. The shipped cells are drawn as before, byte for byte.
+     - ``tests/test_split.py``, signoff on FAS10_1, ``make pin-access``; the area stands under ``edder:goals:FAS10_1.area_um2``

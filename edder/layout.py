@@ -13,6 +13,11 @@ RAILS = ("VDD", "VSS")
 GROWTH, HISTORY = 1.5, 2
 # access spots each signal pin gets, on distinct Metal2 tracks where the cell leaves room
 PIN_SPOTS = 2
+# passes with the same clashes before each clashing net looks for a way around all the others
+FROZEN = 3
+# in a cell with split columns, whose inputs reach diffusion in both rows and so stand as Metal1 walls across
+# the channel, an inner net pays this many times more to clash with an input or output net
+PORT_YIELD = 4
 
 
 class LayoutError(RuntimeError):
@@ -502,6 +507,9 @@ class Router:
         self.pressure = 0
         # a signal pin is one Metal1 shape, as the kit draws them, so its net never climbs to Metal2
         self.ports: set[str] = set()
+        self.port_yield = 1
+        # strict: no step may come near another net's routed shapes
+        self.strict = False
 
     BUCKET = 500
 
@@ -621,7 +629,13 @@ class Router:
         return min(options, key=lambda shapes: self.clash_count(shapes, net))
 
     def clash_count(self, shapes, net) -> int:
-        return sum(len(self.clashes(layer, rect, net)) for layer, rect in shapes)
+        """Clashes of shapes with other nets; an inner net pays port_yield times more to clash with a pin's
+        net, which cannot climb to Metal2 and so has to keep its Metal1."""
+        count = 0
+        for layer, rect in shapes:
+            for other, _ in self.clashes(layer, rect, net):
+                count += self.port_yield if other in self.ports and net not in self.ports else 1
+        return count
 
     def _step_options(self, a, b, net):
         if a[2] != b[2]:
@@ -692,6 +706,8 @@ class Router:
                 if shapes is None:
                     continue
                 contest = 0
+                if self.strict and self.clash_count(shapes, net):
+                    continue
                 if self.pressure:
                     key = (node, following) if node < following else (following, node)
                     contest = self.history.get(key, 0) + self.pressure * self.clash_count(shapes, net)
@@ -907,6 +923,7 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
         order = sorted(nets, key=lambda net: (spans[net][1] - spans[net][0], net))
         router = Router(tech, width, fixed, xs, ys)
         router.ports = set(signal_ports)
+        router.port_yield = PORT_YIELD if any(g.part != "both" for g in gates) else 1
         groups = {}
         # the halves that a poly bar joins are one group
         bars = [None] * len(terminals) + [gate.bar for gate in gates]
@@ -932,9 +949,13 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
         if isinstance(trees, str):
             failures[trees] = failures.get(trees, 0) + 1
             continue
+        ported = {net: set(trees[net]) for net in signal_ports}
         router.harden()
         router.pressure = 0
         pins, missing = _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad)
+        if missing is not None:
+            router, pins, missing = _make_way(tech, width, fixed, xs, ys, router, len(fixed), signal_ports, ported,
+                                              groups, order, pin_xs, levels, via_pad, passes)
         if missing is not None:
             failures[f"pin {missing}"] = failures.get(f"pin {missing}", 0) + 1
             continue
@@ -948,6 +969,7 @@ def _negotiate(router, tech, order, groups, passes):
     """Route every net by negotiation; the trees of Metal1 nodes by net, or 'unsettled' or the net that
     could not be joined at all."""
     trees = {}
+    last, frozen = None, 0
     for round_ in range(passes):
         router.pressure = 0 if round_ == 0 else int(tech.track_nm * 2 * GROWTH ** round_)
         for net in order:
@@ -964,10 +986,69 @@ def _negotiate(router, tech, order, groups, passes):
             return trees
         for key in clashing:
             router.history[key] = router.history.get(key, 0) + HISTORY * tech.track_nm
+        frozen = frozen + 1 if clashing == last else 0
+        last = clashing
+        if frozen >= FROZEN:
+            # the same clashes pass after pass: each clashing net in turn looks for a way that clashes with
+            # nothing, and keeps its old one where there is none
+            stuck = [net for net in order if any(step in clashing for _, _, step in router.soft.get(net, ()))]
+            for net in stuck:
+                old = router.soft.get(net, [])
+                router.rip_up(net)
+                router.strict = True
+                paths = router.route(net, groups[net], soft=True)
+                router.strict = False
+                if paths is None:
+                    router.rip_up(net)
+                    for layer, rect, step in old:
+                        router.add_soft(layer, rect, net, step)
+                    continue
+                trees[net] = set().union(*groups[net]) | {node for path in paths for node in path if node[2] == 0}
+            if not router.conflicts():
+                return trees
+            frozen = 0
     return "unsettled"
 
 
-def _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad):
+def _make_way(tech, width, fixed, xs, ys, settled, count, signal_ports, ported, groups, order, pin_xs, levels,
+              via_pad, passes, widenings: int = 3):
+    """Where the inner nets of a settled routing cover a pin's landings: keep the pins' Metal1 as it settled,
+    land every pin among the cell's own shapes and the pins alone (stubs and the outer levels first), and
+    route again only the inner nets that then break a rule, then those they come to clash with. Returns the
+    router, the landings and the first pin left without them, or None."""
+    router = Router(tech, width, fixed, xs, ys)
+    router.ports = set(signal_ports)
+    router.port_yield = settled.port_yield
+    routed = settled.shapes[count:]
+    for layer, rect, owner in routed:
+        if owner in signal_ports and layer == "M1":
+            router.add(layer, rect, owner)
+    pins, missing = _land_pins(router, tech, width, signal_ports, {n: set(t) for n, t in ported.items()}, pin_xs,
+                               levels, via_pad, short=True)
+    if missing is not None:
+        return router, pins, missing
+    inner = [net for net in order if net not in signal_ports]
+    for index, (layer, rect, owner) in enumerate(routed):
+        if owner not in signal_ports:
+            router.add_soft(layer, rect, owner, ("kept", index))
+    moving = {owner for owner, shapes in router.soft.items()
+              if any(not router.legal(layer, rect, owner) for layer, rect, _ in shapes)}
+    for _ in range(widenings):
+        trees = _negotiate(router, tech, [net for net in inner if net in moving], groups, passes)
+        if not isinstance(trees, str):
+            router.harden()
+            return router, pins, None
+        if trees != "unsettled":
+            return router, pins, trees
+        clashing = router.conflicts()
+        more = {owner for owner, shapes in router.soft.items() if any(step in clashing for _, _, step in shapes)}
+        if more <= moving:
+            break
+        moving |= more
+    return router, pins, "unsettled after making way for the pins"
+
+
+def _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad, short=False):
     """PIN_SPOTS Via1 landings for each pin, on distinct Metal2 tracks where the cell leaves room, each with
     a clear Metal2 column, so that the block's router reaches every pin at two places in any orientation.
     Returns the landings by pin and the first pin that has too few, or None."""
@@ -975,7 +1056,7 @@ def _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad
     for net in signal_ports:
         taken = []
         while len(taken) < PIN_SPOTS:
-            spots = _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken)
+            spots = _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken, short)
             paths = router.route(net, [trees[net]], list(spots)) if spots and trees.get(net) else None
             if paths is None:
                 break
@@ -992,7 +1073,7 @@ def _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad
     return pins, None
 
 
-def _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken):
+def _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken, short=False):
     """Free Via1 spots for net with the Metal2 column each would use, first on tracks that no spot of the pin
     has yet, else anywhere but the spots taken."""
     used = {router.xs[node[0]] for node, _ in taken}
@@ -1003,21 +1084,28 @@ def _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken):
             continue
         if not router.legal("M1", box(x, y, *via_pad), net):
             continue
-        column = next((c for c in _pin_columns(router, node, tech) if router.legal("M2", c, net)), None)
+        column = next((c for c in _pin_columns(router, node, tech, short) if router.legal("M2", c, net)), None)
         if column is not None:
             spots[node] = column
+    if short:
+        # above and below the diffusion rows, clear of the channel where the inner nets cross, on a fresh
+        # track where there is one
+        outer = {node: column for node, column in spots.items() if router.ys[node[1]] in (levels[0], levels[-1])}
+        spots = outer or spots
     fresh = {node: column for node, column in spots.items() if router.xs[node[0]] not in used}
     return fresh or spots
 
 
-def _pin_columns(router, node, tech):
+def _pin_columns(router, node, tech, short=False):
     """The Metal2 track above a pin to the cell's edge, then the one below, then a stub of one Metal1 pitch
-    up or down: the block's router comes along the track to the pin's Via1, or climbs to Metal3 beside it."""
+    up or down: the block's router comes along the track to the pin's Via1, or climbs to Metal3 beside it.
+    short puts the stubs first, where inner nets have to pass the pin in Metal2."""
     x, y = router.point(node)
     half = tech.rules["M2.a"] // 2
-    return [Rect(x - half, y - half, x + half, tech.row_nm), Rect(x - half, 0, x + half, y + half),
-            Rect(x - half, y - half, x + half, y + tech.track_nm + half),
-            Rect(x - half, y - tech.track_nm - half, x + half, y + half)]
+    columns = [Rect(x - half, y - half, x + half, tech.row_nm), Rect(x - half, 0, x + half, y + half)]
+    stubs = [Rect(x - half, y - half, x + half, y + tech.track_nm + half),
+             Rect(x - half, y - tech.track_nm - half, x + half, y + half)]
+    return stubs + columns if short else columns + stubs
 
 
 def _score(router):

@@ -23,9 +23,9 @@ def test_committed_tree_is_what_its_generator_writes():
 
 def test_tree_uses_every_two_input_cell_and_the_full_adder():
     text, count = gen_mult8_tree.build()
-    assert count["FA_1"] > 0 and count["XOR2_1"] > 0 and count["XNOR2_1"] == 15
+    assert count["FA_1"] > 0 and count["FAS10_1"] > 0 and count["XOR2_1"] > 0 and count["XNOR2_1"] == 15
     assert count["and"] == 64 + count["XOR2_1"] - 1      # partial products, and a carry per half adder
-    for name in ("FA_1", "XOR2_1", "XNOR2_1"):
+    for name in ("FA_1", "FAS10_1", "XOR2_1", "XNOR2_1"):
         assert f"  {name} u_" in text
 
 
@@ -45,6 +45,6 @@ def test_garbled_or_missing_statistics_fail(case, says):
 
 
 def test_an_edder_cell_lost_in_synthesis_fails():
-    synth.survived({"FA_1": 47, "XOR2_1": 16, "XNOR2_1": 15})
+    synth.survived({"FA_1": 31, "FAS10_1": 16, "XOR2_1": 16, "XNOR2_1": 15})
     with pytest.raises(synth.SynthError, match="no XNOR2_1 survived"):
-        synth.survived({"FA_1": 47, "XOR2_1": 16})
+        synth.survived({"FA_1": 31, "FAS10_1": 16, "XOR2_1": 16})

@@ -71,3 +71,12 @@ def test_netlist_without_the_cell_fails(tmp_path):
     netlist.write_text(".SUBCKT OTHER A B\n.ENDS\n")
     with pytest.raises(tableone.TableOneError, match="no .SUBCKT FAS10_1"):
         tableone.run(netlist, "FAS10_1", "x", tmp_path / "run")
+
+
+def test_extracted_rows():
+    # Table I on FAS10_1 as signoff extract writes it (make lib writes build/extracted first)
+    netlist = Path(__file__).resolve().parent.parent / "build" / "extracted" / "FAS10_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist at {netlist}: run make lib first")
+    rows = tableone.run(netlist, "FAS10_1", "x", Path(__file__).resolve().parent.parent / "build" / "tableone")
+    assert [row.verdict for row in rows] == ["right"] * 8, [(r.a, r.b, r.ci, r.seen) for r in rows]

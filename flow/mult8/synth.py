@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 EDDER_LIB = ROOT / "lib" / "edder_typ_1p20V_25C.lib"
-EDDER_CELLS = ("FA_1", "XOR2_1", "XNOR2_1")
+EDDER_CELLS = ("FA_1", "FAS10_1", "XOR2_1", "XNOR2_1")
 
 
 class SynthError(RuntimeError):

@@ -1,6 +1,6 @@
-# A draft of FAS10_1, written here for the tests of split columns and poly bars: the transmission-gate
-# S10T at the full adder study's sizing, with its mux columns split and x joined by a poly bar across
-# them. It places and draws, but does not route yet (review row 25).
+# FAS10_1's row as the topology table holds it, copied here so that the tests of split columns and poly
+# bars keep their case when the table changes: the transmission-gate S10T at the full adder study's sizing,
+# with its mux columns split and x joined by a poly bar across them.
 [FAS10_1]
 topology = "fa_s10t_tg"
 drive = 1

@@ -55,6 +55,7 @@ No Debian package is installed: every tool the flow calls is already part of the
 | XOR2_1 | NOR2 into AOI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
 | XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
 | FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
+| FAS10_1 | the paper's S10T with a transmission-gate XNOR, inverters of B and x, transmission-gate muxes and its two-inverter buffers | 26 | 23 sites, 41.731 um2 (one over its goal) | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs; Table I's eight rows right on the extracted cell |
 
 The specification's swing and restore rows run on the extracted cells at -40 C at each corner, with every input
 driven through the kit's `sg13g2_inv_1`. `benches/spec_bench.py` is the bench, which signoff runs as a command.
@@ -73,9 +74,11 @@ lose a threshold and fail at slow or cold points, while the static pair holds ev
 The full adders follow the same route (`reports/fa_study.md`, made by `python3 study/fa/run.py`). Over the
 56-transition walk at six points, the paper's S10T fails everywhere, the restored S10T fails at ss -40 C 1.08 V,
 and the transmission-gate S10T and the 28-transistor mirror adder hold every point. FAS10_1 takes the
-transmission-gate S10T, which is not drawn yet: `signoff/pending` says why.
-The function `edder.tableone.run` checks Table I's eight rows on a netlist, and reports a missing steering node
-apart from a wrong row (`tests/test_table_one.py`).
+transmission-gate S10T. As `signoff extract` writes it, it has no wrong vector at tt 27 C 1.2 V or at ss -40 C
+1.08 V, where the paper-exact S10T has 7 and 27 on the schematic (`reports/fa_extracted.md`, made by `python3
+study/fa/extracted.py`). The function `edder.tableone.run` checks Table I's eight rows on a netlist, and
+reports a missing steering node apart from a wrong row; `tests/test_table_one.py` runs it on the extracted
+FAS10_1, where all eight rows are right.
 
 ## Liberty and Verilog
 
@@ -116,9 +119,9 @@ time and its characterisation time at each corner, one run at a time.
 
 `rtl/mult8.v` is an 8x8 unsigned multiplier with registered operands, product and even parity, one clock and
 an active-low asynchronous reset. Its core, `rtl/mult8_tree.v`, is written by `rtl/gen_mult8_tree.py` (a pytest
-holds the two equal): partial products by AND, a Wallace carry-save tree of FA_1 and half adders (XOR2_1 for
-the sum, AND for the carry), a ripple carry-propagate adder, and the product's even parity by a tree of
-XNOR2_1. `tb/mult8_tb.sv` is a Verilator bench over all 65,536 operand pairs, with a reset in the middle of
+holds the two equal): partial products by AND, a Wallace carry-save tree of FAS10_1 (its first stage), FA_1
+and half adders (XOR2_1 for the sum, AND for the carry), a ripple carry-propagate adder, and the product's even
+parity by a tree of XNOR2_1. `tb/mult8_tb.sv` is a Verilator bench over all 65,536 operand pairs, with a reset in the middle of
 the stream, a cycle model of both register stages and a watchdog; it ends BENCH PASS. `design.json` names the
 design for signoff, and `signoff/mult8.toml` adds the synthesised netlist, our cells' Verilog models and our
 Liberty beside the kit's at each corner. `make block-synth` synthesises with Yosys on the kit's typical
@@ -130,8 +133,8 @@ slow and fast corners with our Liberty beside the kit's, and the SDC read again 
 (`flow/mult8/post_cts.tcl`), so that its port budgets count from the tree's mean arrival. `signoff run
 signoff/mult8.toml` ends SIGNOFF PASS on it; its figures are recorded in `runs/signoff.csv`, which CI holds
 the block to within 2%. `make block-kit` (outside CI) puts the kit-only netlist through the same flow.
-`reports/mult8.md` compares the two: 4820.9 against 5660.9 um2 of cells, 0.339 against 0.371 mW on the
-bench's workload, and 3.39 against 4.18 ns of setup slack at the slow corner at 10 ns.
+`reports/mult8.md` compares the two: 4966.0 against 5660.9 um2 of cells, 0.340 against 0.371 mW on the
+bench's workload, and 3.18 against 4.18 ns of setup slack at the slow corner at 10 ns.
 
 ## How a cell is drawn
 
@@ -155,9 +158,13 @@ in the channel and each half gets its own contact, the NMOS one below the PMOS o
 (two tracks, so that the two poly pads keep Gat.b). A table row may name gate nets under `bars`: the halves of
 such a net in a run of two or more adjacent split columns are then joined by a horizontal poly bar across the
 channel, between the other net's contacts, and only the two end halves keep a contact. The bar crosses under the
-Metal1 that joins a shared diffusion in both rows, where Metal1 alone could not pass. No shipped cell uses
-either yet: the draft of FAS10_1 that does (`tests/cases/topology/fas10_split.toml`) does not route (review row
-25), and `tests/test_split.py` checks its contacts, its bar and the poly they draw.
+Metal1 that joins a shared diffusion in both rows, where Metal1 alone could not pass. FAS10_1 uses both;
+`tests/test_split.py` checks the contacts, the bar and the poly they draw on a copy of its row. In such a cell
+the inputs reach diffusion in both rows and stand as Metal1 walls across the channel, so an inner net pays four
+times more to clash with an input or output net. Where the same clashes stay for three passes, each clashing
+net looks for a way that clashes with nothing. Where a settled routing leaves a pin without two landings, the
+pins keep their Metal1, get landings above and below the diffusion rows first, and only the inner nets that
+then break a rule, or clash, are routed again (review row 25).
 
 `make pin-access` (`pin_access/run.py`) checks that with OpenROAD. It places each cell between two
 `sg13g2_fill_2` on the block's tracks (Metal2 pitch across, Metal1 pitch up, read from the kit's technology

@@ -6,29 +6,32 @@ partial products by AND, a Wallace carry-save tree, a ripple carry-propagate add
 
 | part | cells |
 | --- | --- |
-| carry-save tree and final adder | 47 FA_1; 15 half adders, each an XOR2_1 and an AND; one XOR2_1 for the top bit |
+| carry-save tree, first stage | 16 FAS10_1 |
+| carry-save tree after it, and the final adder | 31 FA_1; 15 half adders, each an XOR2_1 and an AND; one XOR2_1 for the top bit |
 | parity of the product | 15 XNOR2_1 (an XNOR of two inverted parities is the parity of both) |
 | partial products and half-adder carries | 79 AND, which Yosys maps onto the kit's AND gates |
 
 The comparison design, `rtl/mult8_kit.v`, has the same ports and registers with the product written as `*` and
 the parity as a reduction, and Yosys maps it onto the kit's gates alone.
 
+## Synthesis
+
 Both come from Yosys 0.69 with the same script (`flow/mult8/synth.ys.in`, run by `flow/mult8/synth.py`):
 `synth -flatten`, the kit's flip-flops by `dfflibmap`, and ABC on the kit's typical Liberty
 (`sg13g2_stdcell_typ_1p20V_25C.lib`); our cells enter as the typical Liberty of `lib/`. The figures are
 Yosys's `stat` with both Liberty files, from the runs `make block-synth` and `make block-kit` on the commit
-that adds this report.
+that adds FAS10_1 to the tree.
 
 | design | cells | area (um2) | flip-flops | Edder cells |
 | --- | --- | --- | --- | --- |
-| with Edder cells (`make block-synth`) | 192 | 4347.3 | 33 sg13g2_dfrbpq_1 | 47 FA_1, 16 XOR2_1, 15 XNOR2_1 |
+| with Edder cells (`make block-synth`) | 192 | 4492.5 | 33 sg13g2_dfrbpq_1 | 16 FAS10_1, 31 FA_1, 16 XOR2_1, 15 XNOR2_1 |
 | kit gates alone (`make block-kit`) | 367 | 5092.6 | 33 sg13g2_dfrbpq_1 | none |
 
 The rest of the first netlist is 75 sg13g2_and2_1, 2 sg13g2_and3_1, 2 sg13g2_and4_1 and 2 sg13g2_inv_1. The
 kit-only netlist holds 60 sg13g2_xnor2_1, 36 sg13g2_xor2_1, 50 sg13g2_nand2_1, 31 sg13g2_nor2_1, 30
-sg13g2_nand2b_1, 24 sg13g2_a21oi_1 and 103 other gates beside its 33 flip-flops. The Edder netlist is 14.6%
-smaller in cell area (4347.3 against 5092.6 um2) with 52% of the cells; FA_1 alone covers 1535 um2 of it (47
-times 32.659 um2).
+sg13g2_nand2b_1, 24 sg13g2_a21oi_1 and 103 other gates beside its 33 flip-flops. The Edder netlist is 11.8%
+smaller in cell area (4492.5 against 5092.6 um2) with 52% of the cells; its full adders cover 1680.1 um2 of
+it (16 FAS10_1 at 41.731 um2 and 31 FA_1 at 32.659 um2).
 
 ## Placed and routed
 
@@ -37,33 +40,31 @@ core of 200 sites by 25 rows (96.0 by 94.5 um) whose origin lies on the 0.48 um 
 our own on Metal1 to Metal5, the kit's fill cells without decaps, the slow and fast corners with our Liberty
 beside the kit's, and the SDC read again after clock tree synthesis. `make block-kit` runs the kit-only
 netlist through the same floorplan and settings (`flow/mult8/config_kit.mk`). The figures are signoff's,
-from `signoff run signoff/mult8.toml --record` (whole) and `signoff run signoff/mult8_kit.toml --only
-timing,layout` (`make block-kit`), each on its block as built from the commit that adds this section; power
-is signoff's, on the bench's workload at 10 ns with parasitics extracted from the layout.
+from `signoff run signoff/mult8.toml --record` (whole, recorded in `runs/signoff.csv`) and `signoff run
+signoff/mult8_kit.toml --only timing,layout` (`make block-kit`, on the kit-only netlist, which FAS10_1 does
+not change); power is signoff's, on the bench's workload at 10 ns with parasitics extracted from the layout.
 
 | figure | with Edder cells | kit gates alone |
 | --- | --- | --- |
 | core area (um2) | 9072 | 9072 |
-| cell area after placement and routing (um2) | 4820.9 | 5660.9 |
-| wire length (um) | 5803 | 7479 |
-| worst setup slack at slow_1p08V_125C, 10 ns clock (ns) | 3.387 | 4.176 |
-| worst hold slack over the three corners (ns) | 0.084 | 0.078 |
-| power on the bench's workload (mW) | 0.339 | 0.371 |
-| of which combinational (mW) | 0.053 | 0.081 |
+| cell area after placement and routing (um2) | 4966.0 | 5660.9 |
+| wire length (um) | 5649 | 7479 |
+| worst setup slack at slow_1p08V_125C, 10 ns clock (ns) | 3.179 | 4.176 |
+| worst hold slack over the three corners (ns) | 0.085 | 0.078 |
+| power on the bench's workload (mW) | 0.340 | 0.371 |
+| of which combinational (mW) | 0.054 | 0.081 |
 
-With Edder cells the block takes 14.8% less cell area, 22% less wire and 8.6% less power, and has 0.79 ns
+With Edder cells the block takes 12.3% less cell area, 24% less wire and 8.4% less power, and has 1.00 ns
 less setup slack at the slow corner. Its worst path there (signoff's setup report of that corner) runs from
-b_q[3] through an AND, three carry-save FA_1 stages, six FA_1 of the ripple adder, the top bit's XOR2_1 and four
-XNOR2_1 of the parity tree into the parity register: 6.22 ns of the period. The kit-only block's paths were
-not read. Both sign off at every corner; for the
-Edder block the whole run ends SIGNOFF PASS (27 checks), and signoff/edder.toml's `routed` check takes its
-database and GDS: the kit's DRC finds no violation, and LVS matches all 3390 devices.
+b_q[4] through an AND, a FAS10_1 and two FA_1 of the carry-save tree, six FA_1 of the ripple adder, the top
+bit's XOR2_1 and four XNOR2_1 of the parity tree into the parity register: 6.43 ns of the period. The
+kit-only block's paths were not read. Both sign off at every corner; for the Edder block the whole run ends
+SIGNOFF PASS, and signoff/edder.toml's `routed` check takes its database and GDS.
 
 ## Function
 
-`signoff run signoff/mult8.toml --only function,logic` on the same tree: the bench (`tb/mult8_tb.sv`) compares
-all 65,536 operand pairs, with a reset in the middle of the stream, against a cycle model of both register
-stages and ends BENCH PASS; lines and branches 100% (11 of 11, 2 of 2); mutants 30 of 30 and 20 of 20 in
-control logic caught; the synthesised netlist passes the bench from three random starts and from all ones;
-192 cells against the 450 allowed. The checks that need the routed database or the SDC (gatesim on the final
-netlist, equiv, rtl, structure, crossings) stand on `signoff/pending`.
+`signoff run signoff/mult8.toml` on the same tree: the bench (`tb/mult8_tb.sv`) compares all 65,536 operand
+pairs, with a reset in the middle of the stream, against a cycle model of both register stages and ends BENCH
+PASS; lines and branches 100% (11 of 11, 2 of 2); mutants 30 of 30 and 20 of 20 in control logic caught; the
+synthesised and the final netlist pass the bench from three random starts and from all ones; 192 cells
+against the 450 allowed.
