@@ -115,6 +115,12 @@ the locked specification and the kit's own PVT points. `python3 -m edder lib` (`
 are each arc's typical Liberty figures at the middle of its tables. `make bench-speed` prints each cell's build
 time and its characterisation time at each corner, one run at a time.
 
+In CI on two cores (a clean clone of commit a72a8fe, empty HOME, `taskset -c 0,1`), the characterise stage took
+257 s wall and 507 s CPU for the four cells at three corners: per cell and corner 8 to 12 s for XOR2_1, 8 to 9
+s for XNOR2_1, 74 to 81 s for FA_1 and 64 to 78 s for FAS10_1. The whole CI took 643 s: setup 6 s, cells 15 s,
+characterise 257 s, pin access 11 s, pytest 29 s, the block 95 s, the cells' sign-off 145 s and the block's 81
+s, after a 3 s reference run.
+
 ## The test block
 
 `rtl/mult8.v` is an 8x8 unsigned multiplier with registered operands, product and even parity, one clock and
