@@ -224,7 +224,7 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - Inner Metal2 crosses some pins.
      - The mirror adder cannot be drawn in one plane. In FA_1 the carry-bar and sum-bar nodes join their PMOS and NMOS drains across the channel where A, B and CI run, so con crosses pin A, and sn crosses A, B and CI, in Metal2. XOR2_1's nx crosses its pin Y the same way. The first pin fix let signal nets climb as well, which left FA_1's B, CI and COUT as two Metal1 pieces joined by Metal2. Holding signal nets to Metal1 then settled on none of twelve pad placements, until the pad levels and the output order changed (below).
      - medium
-     - Signal nets never climb, so every pin is one Metal1 shape. A wide cell gives each of its longest gate nets its own channel level, including a level that only some columns reach, and keeps other pads off a level that a long net runs along at their column. FA_1's output inverters stand at the cell's two ends, with COUT and SUM on the sides and a Metal1 lane along each side. Every pin keeps two Via1 landings with clear Metal2, and inner Metal2 never covers them. The crossing Metal2 stays over FA_1's A, B and CI and XOR2_1's Y, because only poly jumpers, which the kit's cells use, would remove it, and they are not drawn yet.
+     - Signal nets never climb, so every pin is one Metal1 shape. A wide cell gives each of its longest gate nets its own channel level, including a level that only some columns reach, and keeps other pads off a level that a long net runs along at their column. FA_1's output inverters stand at the cell's two ends, with COUT and SUM on the sides and a Metal1 lane along each side. Every pin keeps two Via1 landings with clear Metal2, and inner Metal2 never covers them. The crossing Metal2 stays over FA_1's A, B and CI, XOR2_1's Y and FAS10_1's A, B and CI, because only poly jumpers, which the kit's cells use, would remove it, and they are not drawn yet.
      - ``make pin-access`` (least 3 access points on every pin); the open part stands under ``library:pin_access``
    * - 25
      - The two-layer channel router did not route FAS10_1.
