@@ -79,7 +79,7 @@ for budgets.
      - The cut fails LVS, so extraction can lose the steering node's name or float a gate.
      - medium
      - The fault is registered to fail ``lvs``, and the Table I test reports a missing node apart from a wrong row.
-     - ``tests/test_table_one.py`` reports a cut steering node as missing on a schematic case, and passes all eight rows on the extracted FAS10_1. The fault ``fas10_xnor_cut`` (a patch that drops the Metal1 of x) fails signoff ``lvs``. On that faulty copy ``signoff extract`` writes no netlist at all (the layout does not match), so the Table I test cannot run there and reports no extracted netlist; the missing-node report is shown only on the schematic case
+     - ``tests/test_table_one.py`` reports a cut steering node as missing on a schematic case, and passes all eight rows on the extracted FAS10_1. The fault ``fas10_xnor_cut`` (a patch that drops the Metal1 of x) fails signoff ``lvs``. On that faulty copy ``signoff extract`` writes no netlist (the layout does not match), so Table I also runs as signoff's command bench ``fas10_1_table1`` on the netlist that signoff simulates: on the drawn cell all eight rows are right at the three corners (spec row ``FAS10_1_table1``), and the fault ``fas10_xnor_cut_table1`` turns that row to 0, with all eight rows reported missing and none as a crash
    * - 10
      - Issues were too large, and sizing came after characterisation.
      - Step 1 held seven pieces of work, and sizing after characterisation means characterising twice.

@@ -60,11 +60,14 @@ def as_subcircuit_devices(netlist: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def deck(netlist_path: Path, cell: str, steering: str, vdd: float, corner: str, temp: float, hold_ns: float) -> str:
-    lines = [f"* Table I rows on {cell}",
-             f'.lib "{kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"}" mos_{corner}',
+def deck(netlist_path: Path, cell: str, steering: str, vdd: float, corner: str, temp: float, hold_ns: float,
+         header: Path | None = None, present: bool = True) -> str:
+    """The Table I deck; with header (signoff's, for a command bench) its models and temperature stand in for
+    the kit's corner library and temp."""
+    models = ([f'.include "{header}"'] if header else
+              [f'.lib "{kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"}" mos_{corner}', f".temp {temp}"])
+    lines = [f"* Table I rows on {cell}", *models,
              f'.include "{netlist_path}"',
-             f".temp {temp}",
              f"vdd vdd 0 {vdd}",
              "vss vss 0 0"]
     for pin in ("A", "B", "CI"):
@@ -78,7 +81,8 @@ def deck(netlist_path: Path, cell: str, steering: str, vdd: float, corner: str, 
               "csum sum 0 2f", "ccout cout 0 2f",
               ".control",
               f"tran 10p {len(ROWS) * hold_ns:g}n",
-              f"wrdata rows.txt v(xdut.{steering}) v(sum) v(cout)",
+              # a steering node that the netlist lacks is not probed: SUM stands in its column
+              f"wrdata rows.txt {f'v(xdut.{steering})' if present else 'v(sum)'} v(sum) v(cout)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -116,37 +120,35 @@ def judge(levels: dict[str, float | None], want: dict[str, int], vdd: float) -> 
 
 
 def run(netlist_path: Path, cell: str, steering: str, folder: Path, vdd: float = 1.2, corner: str = "tt",
-        temp: float = 27, hold_ns: float = 5.0) -> list[Row]:
+        temp: float = 27, hold_ns: float = 5.0, header: Path | None = None) -> list[Row]:
     """Each row of Table I, with the levels seen; a steering node the netlist lacks is reported missing,
-    apart from a wrong row, and is not simulated."""
+    apart from a wrong row, while SUM and COUT are still simulated and shown. With header (signoff's) the run
+    takes its models and temperature, and ngspice its start-up file from signoff."""
     text = Path(netlist_path).read_text()
     present = steering in subckt_nodes(text, cell)
     results = []
-    levels_by_row = None
-    if present:
-        folder.mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    if header is None:
         spiceinit = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
         (folder / ".spiceinit").write_text(spiceinit)
-        (folder / "cell.sp").write_text(as_subcircuit_devices(text))
-        (folder / "rows.cir").write_text(deck(Path("cell.sp"), cell, steering, vdd, corner, temp, hold_ns))
-        for stale in (folder / "rows.txt",):
-            stale.unlink(missing_ok=True)
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        try:
-            done = subprocess.run(["ngspice", "-b", "rows.cir"], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=300)
-        except subprocess.TimeoutExpired:
-            raise TableOneError("ngspice did not finish the Table I run") from None
-        (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or not (folder / "rows.txt").exists():
-            raise TableOneError(f"ngspice failed on the Table I deck (see {folder / 'ngspice.log'})")
-        levels_by_row = read_rows(folder / "rows.txt", hold_ns)
+    (folder / "cell.sp").write_text(as_subcircuit_devices(text))
+    (folder / "rows.cir").write_text(deck(Path("cell.sp"), cell, steering, vdd, corner, temp, hold_ns, header,
+                                          present))
+    for stale in (folder / "rows.txt",):
+        stale.unlink(missing_ok=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        done = subprocess.run(["ngspice", "-b", "rows.cir"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise TableOneError("ngspice did not finish the Table I run") from None
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (folder / "rows.txt").exists():
+        raise TableOneError(f"ngspice failed on the Table I deck (see {folder / 'ngspice.log'})")
+    levels_by_row = read_rows(folder / "rows.txt", hold_ns)
     for index, (c, b, a) in enumerate(ROWS):
         want = expected(a, b, c, steering)
-        if levels_by_row is None:
-            seen = {steering: None, "SUM": None, "COUT": None}
-        else:
-            node, total, carry = levels_by_row[index]
-            seen = {steering: node, "SUM": total, "COUT": carry}
+        node, total, carry = levels_by_row[index]
+        seen = {steering: node if present else None, "SUM": total, "COUT": carry}
         results.append(Row(a, b, c, want, seen, judge(seen, want, vdd)))
     return results

@@ -78,7 +78,10 @@ transmission-gate S10T. As `signoff extract` writes it, it has no wrong vector a
 1.08 V, where the paper-exact S10T has 7 and 27 on the schematic (`reports/fa_extracted.md`, made by `python3
 study/fa/extracted.py`). The function `edder.tableone.run` checks Table I's eight rows on a netlist, and
 reports a missing steering node apart from a wrong row; `tests/test_table_one.py` runs it on the extracted
-FAS10_1, where all eight rows are right.
+FAS10_1, where all eight rows are right, and signoff runs it as the command bench `fas10_1_table1`
+(`benches/table_one_bench.py`) for our own spec row `FAS10_1_table1`. Two planted faults cut FAS10_1's XNOR
+node in its layout (`tests/faults/fas10_xnor_cut.patch`): signoff's LVS fails, and the Table I row reports all
+eight rows with the node missing.
 
 ## Liberty and Verilog
 
