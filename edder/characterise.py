@@ -7,7 +7,6 @@ in each input state. One ngspice process (one thread) does all of it for a cell 
 """
 
 import bisect
-import math
 import os
 import re
 import subprocess
@@ -416,13 +415,6 @@ def run(cell, corner: Corner, netlist: Path, folder: Path, points: list[Point] |
     return result
 
 
-def on_grid(slew_ns: float, index=SLEWS_NS) -> float:
-    """A slew for a table lookup; one past the grid's ends fails rather than being extrapolated."""
-    if not index[0] <= slew_ns <= index[-1]:
-        raise CharacteriseError(f"slew {slew_ns:g} ns lies outside the grid ({index[0]:g} to {index[-1]:g} ns)")
-    return slew_ns
-
-
 def state_when(state: dict[str, int], pins) -> str:
     return "&".join(pin if state[pin] else f"!{pin}" for pin in pins)
 
@@ -510,6 +502,3 @@ def leakage_pw(result: Result) -> list[tuple[str, float]]:
     return [(state_when(dict(key), result.cell.inputs), value * 1e12)
             for key, value in sorted(result.leakage_w.items(), key=lambda item: [v for _, v in item[0]])]
 
-
-def is_finite(value: float) -> bool:
-    return not (math.isnan(value) or math.isinf(value))

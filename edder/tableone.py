@@ -134,8 +134,7 @@ def run(netlist_path: Path, cell: str, steering: str, folder: Path, vdd: float =
     (folder / "cell.sp").write_text(as_subcircuit_devices(text))
     (folder / "rows.cir").write_text(deck(Path("cell.sp"), cell, steering, vdd, corner, temp, hold_ns, header,
                                           present))
-    for stale in (folder / "rows.txt",):
-        stale.unlink(missing_ok=True)
+    (folder / "rows.txt").unlink(missing_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         done = subprocess.run(["ngspice", "-b", "rows.cir"], cwd=folder, env=environment,

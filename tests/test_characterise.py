@@ -130,15 +130,6 @@ def test_garbled_truncated_and_missing_output_fail(tmp_path):
         ch.read_table(tmp_path / "absent.txt", names)
 
 
-def test_slew_just_past_the_grid_fails():
-    assert ch.on_grid(ch.SLEWS_NS[-1]) == ch.SLEWS_NS[-1]
-    assert ch.on_grid(ch.SLEWS_NS[0]) == ch.SLEWS_NS[0]
-    with pytest.raises(ch.CharacteriseError, match="outside the grid"):
-        ch.on_grid(ch.SLEWS_NS[-1] + 0.0001)
-    with pytest.raises(ch.CharacteriseError, match="outside the grid"):
-        ch.on_grid(ch.SLEWS_NS[0] - 0.0001)
-
-
 def synthetic_result(cell, slow_side):
     """A Result whose every delay is 0.1 ns but those with the side input at slow_side, which are 0.3 ns."""
     steps = ch.walk(cell.inputs)

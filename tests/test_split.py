@@ -3,11 +3,9 @@ and the poly bar that joins one net's halves across a run of split columns."""
 
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from edder import layout, rules, topology
-from edder.layout import Router, box
 
 CASES = Path(__file__).parent / "cases" / "topology"
 
@@ -112,30 +110,3 @@ def test_bar_lies_between_the_other_net_contacts(drawn_cell):
     placed[lone[0]], placed[above] = (0, 2100), (0, 2100)
     assert layout._bar(tech, gates, placed, bar) is None
     assert not layout._pads_legal(tech, gates, placed)
-
-
-def test_drawn_poly_keeps_gat_b_and_joins_the_bar(drawn_cell):
-    cell, tech, columns, drawn, terminals, width = drawn_cell
-    gates = layout.gate_pads(columns, cell.bars)
-    for gate, (offset, level) in zip(gates, legal_choices(tech, gates, 1)[0]):
-        gate.pad_x, gate.pad_y = gate.x + offset, level
-    half = tech.rules["Cnt.a"] // 2
-    fixed = [("M1", t.shape, t.net) for t in terminals]
-    fixed += [("M1", box(g.pad_x, g.pad_y, half, half + tech.rules["M1.c1"]), g.net) for g in gates]
-    layout._finish(drawn, cell, tech, columns, gates, Router(tech, width, fixed, [0], [0]), {}, width)
-    poly = db.Region()
-    for r in drawn.layers["GatPoly"]:
-        poly.insert(db.Box(r.x0, r.y0, r.x1, r.y1))
-    poly.merge()
-    assert poly.space_check(tech.rules["Gat.b"]).is_empty()
-    # the bar is one piece with the x halves of columns 5 to 10 and touches no xb half
-    y = layout._bar(tech, gates, [(g.pad_x - g.x, g.pad_y) for g in gates], ("x", 5, 10))[2]
-    bar = [piece for piece in poly.each() if piece.bbox().left <= columns[5].x <= piece.bbox().right
-           and piece.bbox().left <= columns[10].x <= piece.bbox().right]
-    assert len(bar) == 1 and bar[0].bbox().bottom < y < bar[0].bbox().top
-    for index in range(5, 11):
-        column = columns[index]
-        halves = {"n": (tech.n_floor + 10, column.n_device.gate), "p": (tech.p_ceiling - 10, column.p_device.gate)}
-        for part, (height, net) in halves.items():
-            inside = bar[0].inside(db.Point(column.x, height))
-            assert inside == (net == "x"), (index, part)

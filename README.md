@@ -109,10 +109,10 @@ the locked specification and the kit's own PVT points. `python3 -m edder lib` (`
 - The largest time step is a twentieth of a rough output edge, 5 to 40 ps. Against 1 to 10 ps steps no delay
   or slew of FA_1 at the slow corner moved by more than 0.6%, nor of XOR2_1 at the typical corner by more than
   0.4% or 1 ps, and the whole run took a third of the time.
-- One arc is checked apart from the characteriser: `tests/test_crosscheck.py` runs XOR2_1's A to Y with B low
-  at the grid's middle point in a plain ngspice deck with `.meas`. On this tree it measured 0.5342 ns rising and
-  0.4965 ns falling, against 0.5352 and 0.4967 ns in the typical Liberty; the test allows 3%, and rise and fall
-  differ by 7%, so a swapped edge or a factor of 2 fails it.
+- Signoff's `arcs` check simulates every table again in ngspice, so the project keeps no test of its own that
+  does the same. One run made apart from the characteriser before that choice agreed: XOR2_1's A to Y with B
+  low at the grid's middle point, in a plain ngspice deck with `.meas`, gave 0.5342 ns rising and 0.4965 ns
+  falling, against 0.5352 and 0.4967 ns in the typical Liberty.
 
 `python3 -m edder verilog` writes `verilog/CELL.v` from the cell's function, with a specify block whose delays
 are each arc's typical Liberty figures at the middle of its tables. `make bench-speed` prints each cell's build
@@ -168,7 +168,8 @@ in the channel and each half gets its own contact, the NMOS one below the PMOS o
 such a net in a run of two or more adjacent split columns are then joined by a horizontal poly bar across the
 channel, between the other net's contacts, and only the two end halves keep a contact. The bar crosses under the
 Metal1 that joins a shared diffusion in both rows, where Metal1 alone could not pass. FAS10_1 uses both;
-`tests/test_split.py` checks the contacts, the bar and the poly they draw on a copy of its row. In such a cell
+`tests/test_split.py` checks where the contacts and the bar go, on a copy of its row; signoff's DRC and
+LVS judge the poly they draw. In such a cell
 the inputs reach diffusion in both rows and stand as Metal1 walls across the channel, so an inner net pays four
 times more to clash with an input or output net. Where the same clashes stay for three passes, each clashing
 net looks for a way that clashes with nothing. Where a settled routing leaves a pin without two landings, the
