@@ -1,20 +1,37 @@
-# Edder: make setup, make cells, make check
-PYTHON ?= python3
+# Edder: make cells, make check; make test runs the tests alone
 SIGNOFF ?= signoff
-CELLS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('cells/topologies.toml', 'rb'))))")
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 FLOW_HOME ?= /opt/orfs/flow
 ORFS_THREADS ?= 2
 
+# Our packages live in a virtual environment inside the work tree. Its bin comes first on PATH, so the
+# `python3` that signoff's benches and faults call is this tree's, and two clones on one machine never
+# re-point each other's edder.
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+SETUP := $(VENV)/.installed
+export PATH := $(VENV)/bin:$(PATH)
+CELLS ?= $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('cells/topologies.toml', 'rb'))))")
+# what a cell's GDS, LEF and CDL are made from
+CELL_SOURCES := $(addprefix edder/,cli.py kit.py layers.py layout.py record.py rules.py topology.py views.py) \
+	cells/topologies.toml cells/routing.toml rules/sg13g2.toml
+
 .PHONY: setup cells search views extract lib verilog bench-speed block-synth block block-kit signoff-block pin-access test signoff reference check study-xor clean
 
-setup:
+setup: $(SETUP)
+
+$(SETUP): pyproject.toml
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
 
 # GDS, CDL and LEF of every row of the topology table, into build/, routed from cells/routing.toml
-cells: setup
+cells: build/.cells
+
+build/.cells: $(CELL_SOURCES) $(SETUP)
 	$(PYTHON) -m edder cells
+	touch $@
 
 # search every cell's routing again and rewrite cells/routing.toml (one cell: python3 -m edder cells --search NAME)
 search: setup
@@ -30,15 +47,18 @@ views: cells lib
 	$(PYTHON) -m edder verilog --out verilog
 
 # the netlist of every drawn cell as signoff extracts and simulates it
-extract:
+extract: build/.extracted
+
+build/.extracted: build/.cells
 	$(SIGNOFF) extract signoff/edder.toml $(CELLS)
+	touch $@
 
 # Liberty at the specification's three corners from our own ngspice runs on those netlists, into build/lib
 lib: extract
 	$(PYTHON) -m edder lib
 
 # Verilog models from the functions and the committed typical Liberty, into build/verilog
-verilog:
+verilog: setup
 	$(PYTHON) -m edder verilog
 
 # the 8x8 multiplier: its generated tree checked against its generator, then synthesised with Yosys on our
@@ -70,10 +90,11 @@ bench-speed: setup
 	$(PYTHON) scripts/bench_speed.py
 
 # every pin of every built cell through OpenROAD's pin access, in four orientations
-pin-access:
+pin-access: cells
 	$(PYTHON) pin_access/run.py
 
-test:
+# the tests alone; some read the cells' extracted netlists, so those are brought up to date first
+test: setup extract
 	$(PYTHON) -m pytest -q
 
 signoff:
@@ -86,7 +107,7 @@ reference:
 # the whole sign-off: what CI runs
 check:
 	@scripts/timed setup $(MAKE) --no-print-directory setup
-	@scripts/timed cells $(PYTHON) -m edder cells
+	@scripts/timed cells $(MAKE) --no-print-directory cells
 	@scripts/timed characterise $(MAKE) --no-print-directory lib
 	@scripts/timed pin-access $(MAKE) --no-print-directory pin-access
 	@scripts/timed test $(MAKE) --no-print-directory test
@@ -94,7 +115,7 @@ check:
 	@scripts/timed signoff $(MAKE) --no-print-directory signoff
 	@scripts/timed signoff-block $(MAKE) --no-print-directory signoff-block
 
-study-xor:
+study-xor: setup
 	$(PYTHON) study/xor/run.py
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table is our record of the review findings against the Edder plan. Each
+This table is our record of the review findings against the Edder design. Each
 row gives the case that fails, its severity, the fix we took or the reason we
 took none, and the test or run that covers it. Severity is judged by what would
 ship wrong if the fix were missed. High means a cell or view that is wrong in a
@@ -12,9 +12,11 @@ names the ``signoff/pending`` entry that stands for it until then.
 First review
 ------------
 
-Rows 1 to 10 come from the design review of the first plan, which read the
-requirements and the plan for ordinary operation, for limits and errors, and
-for budgets.
+Rows 1 to 10 come from the first design review, which read the requirements
+and the design for ordinary operation, for limits and errors, and for budgets.
+The figures in the failing cases of rows 3, 4 and 7 are estimates and
+arithmetic made for the review, not runs. The runs behind the counts of row 1
+and the settling times of row 6 are not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -28,10 +30,10 @@ for budgets.
      - Covered by
    * - 1
      - The paper's S10T does not restore at 1.2 V.
-     - Paper sizing over the 57-vector walk gives 4 wrong vectors at tt 27 C and 29 at ss -40 C 1.08 V.
+     - Paper sizing over the 57-vector walk gives 4 wrong vectors at tt 27 C and 29 at ss -40 C 1.08 V, with 2 fF loads.
      - high
      - Every pass-transistor cell restores its steering node and outputs inside. The paper-exact core stays a study variant.
-     - The full adder study (``python3 study/fa/run.py``) on the schematic: the paper-exact S10T has 7 wrong vectors at tt 27 C and 27 at ss -40 C 1.08 V (20 fF), the restored S10T 8 at ss -40 C 1.08 V, and the transmission-gate S10T none at six points. The drawn FAS10_1 (that topology), as ``signoff extract`` writes it: 0 of 57 vectors wrong at tt 27 C and at ss -40 C 1.08 V (``python3 study/fa/extracted.py``, reports/fa_extracted.md), and signoff ``spec`` meets both of its rows at every corner (least restore margin 0.530 V). ``study:sizing`` stands for the sizing on the extracted cell
+     - On the schematic, with 20 fF loads, the full adder study (``python3 study/fa/run.py`` at commit 18f96de) finds 7 wrong vectors for the paper-exact S10T at tt 27 C and 27 at ss -40 C 1.08 V, 8 for the restored S10T at ss -40 C 1.08 V, and none for the transmission-gate S10T at any of its six points. FAS10_1 is drawn in that last topology. As ``signoff extract`` writes it, none of its 57 vectors is wrong at tt 27 C or at ss -40 C 1.08 V (``python3 study/fa/extracted.py`` at commit a72a8fe, in reports/fa_extracted.md). Signoff ``spec`` meets both of its rows at every corner, with a least restore margin of 0.530 V (``signoff run signoff/edder.toml`` at commit a72a8fe). ``study:sizing`` stands for the sizing on the extracted cell
    * - 2
      - The LEF left inner Metal2 without OBS.
      - A cell with inner Metal2 gets OBS on Metal1 only, so signoff ``lef`` fails and the router can cross it.
@@ -49,13 +51,13 @@ for budgets.
      - Bench at 8 loads, spec rows, arcs and two block flows tally about 215 core-minutes against 120.
      - low
      - CI runs the bench at 20 fF only. The load and PVT sweeps and the kit-only block run outside CI.
-     - Stage times from ``.ci/run``, with later stages under the ``edder:spec`` rows of each cell and ``mult8:*``
+     - Stage times from ``.ci/run``. The README gives those of a clean clone of commit a72a8fe on two cores, 643 s in all. The ``mult8:*`` rows left pending with commit e41ded4, when the block was placed, routed and signed off whole in CI, and the ``edder:spec`` rows of the cells not drawn yet remain
    * - 5
      - FA_1's locked restore figure had no nodes to measure.
      - The mirror adder has no pass-transistor node, so ``fa_1.restore_margin_v`` crashes or passes vacuously.
      - medium
      - Restore nodes per cell in the topology table (carry-bar and sum-bar for FA_1). An empty list is an error.
-     - ``tests/test_topology.py`` for the table. FA_1_restore_m40C stays under ``edder:spec:FA_1_*`` until FA_1 is built.
+     - ``tests/test_topology.py`` for the table, where an empty list fails. FA_1 is built (commit 7a08b32), and its specification bench measures the carry-bar and sum-bar nodes (con and sn). Signoff ``spec`` met FA_1_restore_m40C at every corner at commit 8aa46e2, and no pending row has stood for it since. The README gives FA_1's least margin as 0.533 V, from ``signoff run signoff/edder.toml`` at commit e5d8c51, before FA_1 was redrawn in commit cc71b73. No later figure is recorded.
    * - 6
      - Heavy loads do not settle within a 2.5 ns vector.
      - A paper-sized buffer into 500 fF takes about 6 ns (tt) to 9 ns (ss) to reach 50%.
@@ -73,24 +75,24 @@ for budgets.
      - FAS10_1 fails the locked ss -40 C 1.08 V rows, and a gate of "every check first" never opens.
      - low
      - The gate is the drawn, extracted and view checks plus routing. A miss goes on pending with its margin, and blocks release.
-     - ``signoff/pending``, where ``edder:spec:FAS10_1_*`` stands until the margin is measured
+     - ``signoff/pending``, where ``edder:spec:FAS10_1_*`` stood until the margin was measured. It left with commit a72a8fe, once FAS10_1 met both of its rows at every corner (row 1)
    * - 9
      - The XNOR-cut fault would crash the Table I test.
      - The cut fails LVS, so extraction can lose the steering node's name or float a gate.
      - medium
-     - The fault is registered to fail ``lvs``, and the Table I test reports a missing node apart from a wrong row.
-     - ``tests/test_table_one.py`` reports a cut steering node as missing on a schematic case, and passes all eight rows on the extracted FAS10_1. The fault ``fas10_xnor_cut`` (a patch that drops the Metal1 of x) fails signoff ``lvs``. On that faulty copy ``signoff extract`` writes no netlist (the layout does not match), so Table I also runs as signoff's command bench ``fas10_1_table1`` on the netlist that signoff simulates: on the drawn cell all eight rows are right at the three corners (spec row ``FAS10_1_table1``), and the fault ``fas10_xnor_cut_table1`` turns that row to 0, with all eight rows reported missing and none as a crash
+     - The fault is registered to fail ``lvs``, and the Table I test reports a missing node apart from a wrong row. The same patch is registered a second time, as ``fas10_xnor_cut_table1``, to fail the spec row ``FAS10_1_table1``.
+     - ``tests/test_table_one.py`` reports a cut steering node as missing on a schematic case, and it passes all eight rows on the extracted FAS10_1 (``python3 -m pytest tests/test_table_one.py`` at commit a72a8fe). The fault ``fas10_xnor_cut`` is a patch that drops the Metal1 of x, and it fails signoff ``lvs``. On that faulty copy ``signoff extract`` writes no netlist, because the layout does not match, so Table I also runs as signoff's command bench ``fas10_1_table1`` on the netlist that signoff simulates. On the drawn cell all eight rows are right at the three corners (spec row ``FAS10_1_table1``). The fault ``fas10_xnor_cut_table1`` turns that row's figure to 0, with all eight rows reported missing and none as a crash. Both results come from ``signoff run signoff/edder.toml`` at commit 101aca8
    * - 10
      - Issues were too large, and sizing came after characterisation.
      - Step 1 held seven pieces of work, and sizing after characterisation means characterising twice.
      - low
      - Issues of about three hours, with sizing on the schematic before characterisation.
-     - Order of work in *Edder architecture*, section 9, and ``study:sizing``
+     - The order of the commits, in which the full adder study's sizing sweep on the schematic (commit 2d5960e) comes before characterisation (commit be1fd46), and ``study:sizing``
 
 Second review
 -------------
 
-Rows 11 to 14 come from an outside reading of the plan and the specification.
+Rows 11 to 14 come from an outside reading of the design and the specification.
 The cases were found by reading, and nothing was simulated for them when they
 were filed, so their voltages and delays are estimates until a testbench
 measures them.
@@ -110,13 +112,13 @@ measures them.
      - At ss -40 C 1.08 V with B=C=1 only NMOS devices drive the node, to about 0.53 V. No inverter on it trips at 0.43 V with margin, and a keeper acts only after the trip.
      - high
      - Drive the steering node to both rails in every state (for example a transmission-gate XNOR and an in-cell inverter). The 4T core stays a study variant, and FA9_1 is treated likewise.
-     - Seen twice on the schematic. In the XOR study the 4T core, as a two-input XNOR, reaches 0.538 V at ss -40 C 1.08 V against its inverter's 0.547 V. In the full adder study the restored S10T's steering node reaches 0.518 V against its restorer's 0.508 V, the keeper hardly turns on, and 8 vectors are wrong; the transmission-gate S10T holds every point and is the FAS10_1 topology. Its layout is not drawn yet; ``library:cell:FAS10_1`` and ``edder:spec:FAS10_1_*`` stand for it
+     - Seen twice on the schematic. In the XOR study (``python3 study/xor/run.py`` at commit 1122d65) the 4T core, as a two-input XNOR, reaches 0.538 V at ss -40 C 1.08 V against its inverter's 0.547 V. In the full adder study (``python3 study/fa/run.py`` at commit 18f96de) the restored S10T's steering node reaches 0.518 V against its restorer's 0.508 V, the keeper hardly turns on, and 8 vectors are wrong. The transmission-gate S10T holds every point and is the FAS10_1 topology. FAS10_1 is drawn in it (commit a72a8fe), with x among its restore nodes, and signoff ``spec`` meets both of its rows at every corner (row 1). ``library:cell:FAS10_1`` stays on pending for the datasheet and ``edder:goals:FAS10_1.area_um2`` for the area, and ``library:cell:FA9_1`` stands for FA9_1
    * - 12
      - Ideal sources hide failures where an input feeds an internal node through source or drain.
      - The 3T XOR of FA9_1 at inputs 1 and 0 reaches 0.86 V from an ideal source but 0.72 V from a PMOS-sized driver (threshold 0.70 V).
      - high
      - Benches and characterisation drive each such input through the weakest driver a block may use.
-     - XOR2_1 and XNOR2_1 inputs drive gates only. The XOR study runs every candidate from ideal sources and through sg13g2_inv_1; the 3T core pulls the driving inv_1 92 mV below VDD at ff -40 C and its ratioed 1 falls from 0.248 V to 0.203 V. The specification benches of XOR2_1 and XNOR2_1 (``benches/``) drive every input through sg13g2_inv_1. Characterisation under ``library:view:liberty``
+     - The inputs of XOR2_1, XNOR2_1 and FA_1 drive gates only, and those of FAS10_1 also feed sources and drains. The XOR study runs every candidate from ideal sources and through sg13g2_inv_1, and the 3T core pulls the driving inv_1 92 mV below VDD at ff -40 C, while its ratioed 1 falls from 0.248 V to 0.203 V (``python3 study/xor/run.py`` at commit 1122d65). The specification bench of every drawn cell (``benches/spec_bench.py``) drives every input through sg13g2_inv_1. Characterisation (``edder/characterise.py``) drives every input from an ideal ramp, FAS10_1's included, and no pending row stands for that
    * - 13
      - Liberty that keeps only the slowest side state makes fast-corner hold checks optimistic.
      - A to SUM takes 60 ps with B=CI=0 and 90 ps with B=CI=1, so one 90 ps arc hides -20 ps of hold slack.
@@ -128,12 +130,14 @@ measures them.
      - The 3T XOR held at A=1, B=0 carries a steady current from pin A to VSS.
      - medium
      - Sum the energy from VDD and every input source, and put steady input-pin current into each state's leakage.
-     - Leakage is built so: each state's figure is what every source delivers, the inputs held high included, and signoff ``arcs`` compares it with all sources in ngspice. Internal energy counts VDD alone, as signoff ``arcs`` defines it; for the three drawn cells, whose inputs drive gates only, an input source's energy nets to zero over a rise and a fall. A pass-transistor cell (FAS10_1) will need the input sources' share; ``study:levels`` and ``study:kit_compare`` stand for the study's side
+     - Leakage is built so. Each state's figure is what every source delivers, the inputs held high included, and signoff ``arcs`` compares it with all sources in ngspice. Internal energy counts VDD alone, as signoff ``arcs`` defines it. For XOR2_1, XNOR2_1 and FA_1, whose inputs drive gates only, an input source's energy nets to zero over a rise and a fall. FAS10_1 is characterised the same way (commit a72a8fe), but its inputs reach diffusion (A at both muxes, B and CI at the XNOR, and CI at the carry mux too), so its internal power leaves out what the input sources deliver. On the schematic that share is 137 fJ against 1456 fJ from VDD over the 57-vector walk at tt 27 C (s10t_tg_drawn in ``python3 study/fa/run.py`` at commit 18f96de). No pending row stands for the input sources' share in FAS10_1's Liberty. ``study:levels`` and ``study:kit_compare`` stand for the study's side
 
 Findings of the work
 --------------------
 
-Rows 15 and 16 were found while building the first cells.
+Rows 15 and 16 were found while building the first cells. The routing run
+behind the failing case of row 16 was made on a tree that was never committed
+and is not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -147,26 +151,30 @@ Rows 15 and 16 were found while building the first cells.
      - Covered by
    * - 15
      - The contact floor changes a sized cell.
-     - The full adder study sized the transmission-gate S10T with 0.15 um NMOS devices, but a contact needs 0.30 um of diffusion, so 12 of its 26 devices are drawn wider than simulated.
+     - The full adder study sized the transmission-gate S10T with 0.15 um NMOS devices, but a contact needs 0.30 um of diffusion, so 12 of its 26 devices are drawn wider than simulated (the study's comparison of s20 with the drawn widths, commit 18f96de).
      - medium
      - Simulate the floored widths, and draw dog-bone diffusions where the loss matters.
-     - The full adder study runs the sized S10T at the widths the layout draws: no wrong vector at six points, +0.531 V least margin at ss -40 C 1.08 V, but 4.06 fJ against 3.40 fJ at tt 27 C. Dog-bone diffusions stand under ``study:sizing``
+     - The full adder study (``python3 study/fa/run.py`` at commit 18f96de) runs the sized S10T at the widths the layout draws. It has no wrong vector at six points and a least margin of +0.531 V at ss -40 C 1.08 V, but a PDP of 4.06 fJ against 3.40 fJ at tt 27 C. Dog-bone diffusions stand under ``study:sizing``
    * - 16
      - A channel with one level of gate contacts cannot route the mirror adder.
      - FA_1 (28 devices, 18 sites) with every gate contact on one level: after 30 negotiation passes the router still leaves clashes between CI and the sum-bar node.
      - high
-     - A wide cell puts the gate contacts of each of its three longest input nets on a level of their own (1.26, 1.70 and 2.10 um), and a gap where one net climbs through the channel is widened to clear a Via1 beside it.
+     - A wide cell puts the gate contacts of each of its three longest input nets on a level of their own (1.26, 1.68 and 2.10 um), and a gap where one net climbs through the channel is widened to clear a Via1 beside it.
      - FA_1 in signoff ``drc``, ``lvs``, ``lef`` and ``abutment``
 
-Review of the changed plan
---------------------------
+Review of the changed design
+----------------------------
 
-Rows 17 to 21 come from the review of the changed plan (split-gate columns,
+Rows 17 to 21 come from the review of the changed design (split-gate columns,
 double height, recorded routing, one arc per side state, the block's pins and
 NWell, and the CI budget), which read the requirements, the earlier cases and
-the plan. Rows 22 and 23 were found by a probe that placed and routed an 8-bit
-ripple adder of FA_1, XOR2_1 and XNOR2_1 with kit flip-flops in ORFS, row 24
-while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
+the design. Rows 22 and 23 were found by a probe that placed and routed an
+8-bit ripple adder of FA_1, XOR2_1 and XNOR2_1 with kit flip-flops in ORFS, row
+24 while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
+The probe block is not in the tree, and the runs behind its figures in rows 22
+and 23 are not recorded. Neither are the routing searches behind the counts of
+placements and passes in rows 24 and 25, which were run on trees that were
+never committed.
 
 .. list-table::
    :header-rows: 1
@@ -195,16 +203,16 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - Tall rows share the base rows' origin and alternate R0 and MX. Followpins that put VDD on top of every R0 row, whatever its height, lay a VDD followpin on a VSS one every 15.12 um. This was read from OpenROAD's source, not run.
      - high
      - The first double-height floorplan is probed for the net of every Metal1 followpin before CMP42_1 enters the block. If the fault holds, followpins are made before the tall rows exist, or removed from them.
-     - Not built yet. The floorplan probe and the block's LVS; ``library:cell:CMP42_1`` and ``edder:routed:*`` stand for them
+     - Not built yet. The floorplan probe and the block's LVS will cover it, and ``library:cell:CMP42_1`` stands for them. ``edder:routed:*`` left pending with commit e41ded4, when the single-height block passed signoff ``routed``
    * - 20
      - The compressors alone overrun the CI budget.
-     - At about 0.2 CPU s per FA-sized copy and ns, a CMP42 specification bench over the 992-pair walk takes about 990 s a corner, and its characterisation about 1,600 s a corner, on the slow machine.
+     - At about 0.2 CPU s per FA-sized copy and ns, a CMP42 specification bench over the 992-pair walk takes about 990 s a corner, and its characterisation about 1,600 s a corner, on the slow machine. These are estimates from that rate, and the run that gave the rate is not recorded.
      - low
      - Threshold copies leave the transient deck, long walks are cut into segments that run in parallel, characterisation runs one process per grid point with windows sized by load, and a CMP42-sized deck is timed first.
-     - The split is built for the three drawn cells (``benches/spec_bench.py``): the transient carries only the cell and its drivers, the thresholds come from a DC deck of their own, and the maximum step is 100 ps. On this machine the specification stage of ``signoff run`` fell from 218 s wall and about 700 CPU s to the times in the CI log. Segments and the CMP42 deck stand under ``library:cell:CMP42_1``
+     - The split is built for every drawn cell (``benches/spec_bench.py``): the transient carries only the cell and its drivers, the thresholds come from a DC deck of their own, and the maximum step is 100 ps. Before the split, the specification stage of ``signoff run`` took 218 s wall and about 700 CPU s on this machine. That run and the CI log of the run after the split are not recorded (the row came with commit 14ca860). Segments and the CMP42 deck stand under ``library:cell:CMP42_1``
    * - 21
      - A 30-minute CI rule does not survive a fourfold spread between machines.
-     - One commit took 154 s on one machine and 645 s on another, so 30 minutes on a fast machine is about 126 minutes on a slow one, past CI's limit.
+     - One commit took 154 s on one machine and 645 s on another, so 30 minutes on a fast machine is about 126 minutes on a slow one, past CI's limit. Which commit and command gave these times is not recorded.
      - low
      - CI is held to 20 minutes on 2 cores on the measuring machine, and a fixed reference run is timed at CI's start.
      - ``.ci/run`` prints the wall time of the reference run (FA_1's specification bench at the typical corner, ``make reference``) and each stage's wall and CPU time; a clean clone under ``taskset -c 0,1`` is the measuring run
@@ -213,7 +221,7 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - In the probe block, DRT-0073 on XNOR2_1/A for 11 of 11 instances, on the platform's tracks and on the kit's own, and on XOR2_1/A for 1 of 4. XNOR2_1's A is two Metal1 islands joined by an inner Metal2 strap that the LEF writes as OBS, so no Via1 from the pin clears it, and XOR2_1's A has about 0.2 um of clear room.
      - high
      - Every signal pin is one Metal1 shape that Metal2 tracks reach at two points or more in every orientation, with no inner Metal2 over it, and a pin-access run of our own checks every cell.
-     - ``make pin-access`` in CI (``pin_access/run.py``), which fails on a pin with fewer than two access points in any orientation. Before the fix it found XNOR2_1/A with none (DRT-0073 in all four orientations) and XOR2_1/A and XNOR2_1/B with one. ``library:pin_access`` keeps what row 24 leaves open
+     - ``make pin-access`` in CI (``pin_access/run.py``), which fails on a pin with fewer than two access points in any orientation. Before the fix of commit e5d8c51 it found XNOR2_1/A with none (DRT-0073 in all four orientations) and XOR2_1/A and XNOR2_1/B with one. That run is not recorded. ``library:pin_access`` keeps what row 24 leaves open
    * - 23
      - Our NWell stops 0.03 um short of the kit's.
      - The probe block's GDS fails NW.b once in the kit's KLayout DRC: a 0.48 x 0.03 um notch between two FA_1 with a sg13g2_fill_2 between them. Our NWell starts at y = 1.72 um and the kit's cells at 1.75 um. Signoff's abutment check did not see it, because its default partners are nand2_1, dfrbpq_1 and fill_1.
@@ -225,10 +233,66 @@ while fixing row 22, and row 25 in the first attempt at FAS10_1's layout.
      - The mirror adder cannot be drawn in one plane. In FA_1 the carry-bar and sum-bar nodes join their PMOS and NMOS drains across the channel where A, B and CI run, so con crosses pin A, and sn crosses A, B and CI, in Metal2. XOR2_1's nx crosses its pin Y the same way. The first pin fix let signal nets climb as well, which left FA_1's B, CI and COUT as two Metal1 pieces joined by Metal2. Holding signal nets to Metal1 then settled on none of twelve pad placements, until the pad levels and the output order changed (below).
      - medium
      - Signal nets never climb, so every pin is one Metal1 shape. A wide cell gives each of its longest gate nets its own channel level, including a level that only some columns reach, and keeps other pads off a level that a long net runs along at their column. FA_1's output inverters stand at the cell's two ends, with COUT and SUM on the sides and a Metal1 lane along each side. Every pin keeps two Via1 landings with clear Metal2, and inner Metal2 never covers them. The crossing Metal2 stays over FA_1's A, B and CI, XOR2_1's Y and FAS10_1's A, B and CI, because only poly jumpers, which the kit's cells use, would remove it, and they are not drawn yet.
-     - ``make pin-access`` (least 3 access points on every pin); the open part stands under ``library:pin_access``
+     - ``make pin-access``. On the committed LEF of the four cells, ``python3 pin_access/run.py lef/XOR2_1.lef lef/XNOR2_1.lef lef/FA_1.lef lef/FAS10_1.lef`` over commit 67abcda finds at least 3 access points on every pin in every orientation. The least is 3 on XNOR2_1 and FAS10_1, 4 on XOR2_1 and 6 on FA_1. The open part stands under ``library:pin_access``
    * - 25
      - The two-layer channel router did not route FAS10_1.
-     - First attempt: 26 devices in 22 sites, 14 columns, no split poly. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) run along the channel over overlapping spans, and every pad placement tried (eight at 30 negotiation passes, a 24-site order, 80 passes, Metal2 at three times Metal1, a Via1 at 8 tracks) left clashes. Once signal nets were held to Metal1 (row 24), CI or B could not be joined at all, because in the S10T the inputs reach sources and drains on both sides of the steering and mux nets. Second attempt, with split columns and a poly bar for x (below): three orders, 12 to 16 pad placements each at 30 passes. The order of one PMOS diffusion (x's inverter at the left, 21 sites) leaves x, cm and bb clashing over the XNOR's columns, or B unjoined. With x's inverter and the semi-inverter split at the right end of the mux run (23 sites), five placements settle, but then a pin (A, in the one traced) has no two Via1 landings left under the inner nets' Metal2. With x's inverter at either end (22 sites), COUT or SUM cannot be joined, or clashes stay. Metal2 at 3, 10 and 30 times Metal1, a Via1 at 10, 20 and 40 tracks, slower clash growth with more history, Metal2 columns every 0.24 um, routing the inner nets again around landings reserved for the pins, and routing each clashing net again with no clash allowed after three passes with the same clashes: none settles alone; the first was replaced by the way round the pins below, and the second is kept.
+     - The first attempt put the 26 devices in 22 sites and 14 columns, with no split poly. About ten nets (x, xb, A, B, CI, bb, an, sm, cm) ran along the channel over overlapping spans, and every pad placement tried left clashes. The tries were eight placements at 30 negotiation passes, a 24-site order, 80 passes, Metal2 at three times Metal1 and a Via1 at 8 tracks. Once signal nets were held to Metal1 (row 24), CI or B could not be joined at all, because in the S10T the inputs reach sources and drains on both sides of the steering and mux nets. The second attempt, with split columns and a poly bar for x (see the fix), tried three orders with 12 to 16 pad placements each at 30 passes. The order with one PMOS diffusion and x's inverter at the left (21 sites) left x, cm and bb clashing over the XNOR's columns, or B unjoined. With x's inverter and the semi-inverter split at the right end of the mux run (23 sites), five placements settled, but then a pin (A, in the one traced) had no two Via1 landings left under the inner nets' Metal2. With x's inverter at either end (22 sites), COUT or SUM could not be joined, or clashes stayed. None of these changes settled the routing alone: Metal2 at 3, 10 and 30 times Metal1, a Via1 at 10, 20 and 40 tracks, slower clash growth with more history, Metal2 columns every 0.24 um, routing the inner nets again around landings reserved for the pins, and routing each clashing net again with no clash allowed after three passes with the same clashes. The first of the last two was later replaced by the way round the pins given in the fix, and the second was kept. Commits 815e78c, 3cb8e16 and a72a8fe describe these attempts.
      - high
-     - Split-gate columns (the plan's) and a poly bar for x, then three router changes, all tried on the order with x's inverter and the semi-inverter split at the mux run's right end (23 sites): in a cell with split columns an inner net pays four times more to clash with an input or output net, which cannot climb; a clash that stays the same for three passes sends each clashing net to look for a way that clashes with nothing; and where a settled routing leaves a pin without two landings, the pins keep their Metal1, get landings above and below the diffusion rows first, and only the inner nets that then break a rule, or clash, are routed again. The first of twelve pad placements then routes. FAS10_1 is drawn in 23 sites, one over its goal, and is clean in the kit's DRC, LVS, abutment, LEF and pin access. The shipped cells are drawn as before, byte for byte.
+     - Split-gate columns, which the design gave this cell from the start, and a poly bar for x came first. Three router changes followed, all tried on the order with x's inverter and the semi-inverter split at the right end of the mux run (23 sites). In a cell with split columns, an inner net pays four times more to clash with an input or output net, which cannot climb. A clash that stays the same for three passes sends each clashing net to look for a way that clashes with nothing. Where a settled routing leaves a pin without two landings, the pins keep their Metal1 and get landings above and below the diffusion rows first, and only the inner nets that then break a rule, or clash, are routed again. The first of twelve pad placements then routes, and ``cells/routing.toml`` records it (commit a72a8fe). FAS10_1 is drawn in 23 sites, one over its goal, and is clean in the kit's DRC, LVS, abutment, LEF and pin access (``signoff run signoff/edder.toml`` and ``make pin-access`` at commit a72a8fe). The shipped cells are drawn as before, byte for byte.
      - ``tests/test_split.py``, signoff on FAS10_1, ``make pin-access``; the area stands under ``edder:goals:FAS10_1.area_um2``
+
+Repair of a new user's run and a seeded mutation run
+----------------------------------------------------
+
+Rows 26 to 31 come from a clean clone of commit 67abcda used as a new user
+would use it, with an empty HOME, and from a seeded draw of 60 mutants of our
+own measurement and check code (seed 20261220), of which 20 survived and 14
+were gaps in the tests. The score of that draw is a score, not a gate: no test
+draws mutants in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 26
+     - Two checks passed without judging anything.
+     - ``make pin-access`` printed PASS for 12 pins when only XOR2_1 was built, because a cell whose LEF is missing was not counted. ``python3 -m edder.rules`` printed "44 rules match the deck" and exited 0 with pSD.j, which the layout reads, removed from the table.
+     - high
+     - The pin-access run over the build requires a LEF for every row of the topology table. The rules that the generator reads are listed in ``edder/rules.py``, and both the command and every build stop on one that the table lacks, naming it.
+     - ``tests/test_pin_access.py::test_a_table_cell_without_a_lef_fails``, ``tests/test_rules.py::test_cli_fails_on_a_rule_the_generator_reads_and_the_table_lacks`` and ``test_used_rules_are_every_rule_the_generator_reads``, which holds the list equal to every rule the generator's source reads
+   * - 27
+     - Bad input ended in a traceback or a misleading line.
+     - ``python3 -m edder verilog NOSUCH`` gave a traceback and ``lib NOSUCH`` said "no extracted netlist". A TOML syntax error in the topology table did not name the file, ``w = "wide"`` gave "no W multiplier for group 'carry'", and a rule deleted from the rule table gave a bare KeyError, once from inside the process pool.
+     - medium
+     - Every command checks its cell names against the table first, the table and rule readers name the file with tomllib's line and column, each row key is checked for its type, and the rule table is checked for the generator's rules before the pool starts. Each of these stops with one line ``edder: FILE: ...`` and writes nothing.
+     - ``tests/test_topology.py`` (``test_bad_row_stops`` with ``w_text``, ``order_text`` and ``syntax_error``, ``test_cli_names_a_cell_without_a_row``, ``test_cli_stops_on_a_garbled_liberty``) and ``tests/test_rules.py::test_cells_stop_on_a_missing_rule_with_one_line``
+   * - 28
+     - Make targets and the install broke a new user's run.
+     - ``make lib`` on a fresh clone stopped with "there is no file build/gds/XNOR2_1.gds", and ``make test`` failed one test after ``make cells`` until ``make extract`` had run, with a message naming ``make lib``. ``make setup`` installed the package editable into the machine's Python, so CI's clone re-pointed the work tree's ``edder``.
+     - medium
+     - ``extract`` depends on ``cells`` and ``test`` on ``setup`` and ``extract``, through stamp files in ``build/`` so that nothing is built twice. ``make setup`` makes ``.venv/`` in the work tree, and the Makefile puts its bin first on PATH.
+     - The clean-clone run of ``.ci/run`` with an empty HOME
+   * - 29
+     - The README claimed more of signoff's ``arcs`` than it does, and energy, leakage and capacitance had no check of our own.
+     - ``arcs`` re-simulates each delay and slew table at one grid point and at sharp bends. It holds pin capacitance, three leakage states and rise plus fall energy only within 1.35 times, so a swapped rise and fall energy passes it.
+     - medium
+     - A hand-written deck on the extracted FAS10_1 holds the typical Liberty's rise and fall energy of one arc apart, one pin's capacitance and two leakage states. Internal energy is defined in the README and the Liberty's header as VDD's alone, with the share that FAS10_1's CI driver delivers at that point.
+     - ``tests/test_crosscheck.py``, including ``test_swapped_energy_tables_fail``
+   * - 30
+     - A block that used our cells was not checked for antenna breaks on their inputs.
+     - The block's sign-off noted that antenna was "not checked, for want of ANTENNAGATEAREA in the LEF" for every input of the four cells.
+     - high
+     - The LEF writer gives every input ``ANTENNAMODEL OXIDE1`` and ``ANTENNAGATEAREA``, and every output and every input that reaches a diffusion ``ANTENNADIFFAREA``, from the drawn Activ.
+     - ``tests/test_lef.py`` against hand sums, and the block's ``signoff run signoff/mult8.toml``
+   * - 31
+     - Fourteen mutants of our measurement and check code survived the tests.
+     - The bench mains reading the wrong argument, Table I's rows read in another order, the steering node read from the wrong letter, the leakage deck's ``alter`` dropped, a non-zero ngspice exit accepted, the integral's span swapped, the first data row skipped, the Liberty's leakage and internal power groups lost or misplaced, and a block statistic of zero area accepted.
+     - medium
+     - A short test for each, shown to fail on its mutant in a copy of the tree. A swap of the B and CI sources in the Table I deck was found by reasoning, since B and CI enter x, SUM and COUT alike, and has a test of the deck's text.
+     - ``tests/test_benches.py``, ``tests/test_table_one.py``, ``tests/test_characterise.py`` and ``tests/test_block.py``

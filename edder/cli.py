@@ -18,29 +18,31 @@ def cores() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def build_one(name: str, table: Path | None, folder: Path, recorded) -> tuple:
+def build_one(name: str, table: Path | None, folder: Path, recorded, rule_path: Path | None = None) -> tuple:
     """Draw one cell into its own folder; returns its summary and gate contact places, or the error."""
     start = time.monotonic()
     try:
-        rule_table = rules.load_table()
+        rule_table = rules.load_for_layout(rule_path)
         cell = topology.build_all(rule_table, table, [name])[name]
-        tech = layout.template(rule_table)
-        drawn, places = layout.generate(cell, tech, recorded)
-    except (topology.TopologyError, layout.LayoutError) as error:
+        template = layout.template(rule_table)
+        drawn, places = layout.generate(cell, template, recorded)
+        views.write_gds(drawn, folder / f"{name}.gds", template.rail_half_nm)
+        views.write_lef(cell, drawn, folder / f"{name}.lef", template.rail_half_nm)
+        views.write_cdl(cell, folder / f"{name}.cdl")
+    except (topology.TopologyError, rules.TableError) as error:
         return name, None, None, str(error)
-    views.write_gds(drawn, folder / f"{name}.gds", tech.rail_half_nm)
-    views.write_lef(cell, drawn, folder / f"{name}.lef", tech.rail_half_nm)
-    views.write_cdl(cell, folder / f"{name}.cdl")
-    summary = (f"{name}: {len(cell.devices)} devices, {drawn.width // tech.site_nm} sites, "
+    except (layout.LayoutError, views.LefError) as error:
+        return name, None, None, f"{topology.shown(table or topology.TABLE)}: {error}"
+    summary = (f"{name}: {len(cell.devices)} devices, {drawn.width // template.site_nm} sites, "
                f"{drawn.width / 1000:.2f} x {drawn.height / 1000:.2f} um, {time.monotonic() - start:.1f} s")
     return name, summary, places, None
 
 
 def build_cells(names, out: Path, table: Path | None = None, search=(), record_path: Path | None = None,
-                jobs: int | None = None) -> list[str]:
+                jobs: int | None = None, rule_path: Path | None = None) -> list[str]:
     """Build names in parallel, one process per cell; cells in search ignore their record and search again.
     Returns the error messages, empty when every cell was built."""
-    rule_table = rules.load_table()
+    rule_table = rules.load_for_layout(rule_path)
     topology.build_all(rule_table, table, names)     # every row is checked before any file is written
     records = record.load(record_path, set(topology.load(table)))
     work = {}
@@ -57,7 +59,7 @@ def build_cells(names, out: Path, table: Path | None = None, search=(), record_p
 
     jobs = max(1, min(jobs or cores(), len(work)))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(build_one, name, table, out / "cells" / name, recorded)
+        futures = [pool.submit(build_one, name, table, out / "cells" / name, recorded, rule_path)
                    for name, recorded in work.items()]
         results = [future.result() for future in futures]
 
@@ -84,7 +86,7 @@ def characterise_one(name: str, corner, netlist: Path, folder: Path):
     """One cell at one corner, in its own folder; returns the result or the error."""
     from . import characterise
     try:
-        cell = topology.build_all(rules.load_table(), None, [name])[name]
+        cell = topology.build_all(rules.load_for_layout(), None, [name])[name]
         return name, corner.name, characterise.run(cell, corner, netlist, folder), None
     except characterise.CharacteriseError as error:
         return name, corner.name, None, str(error)
@@ -107,7 +109,7 @@ def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
     netlists = {name: out / "extracted" / f"{name}.spice" for name in names}
     for name, path in netlists.items():
         if not path.is_file():
-            errors.append(f"{name}: no extracted netlist at {path}; run signoff extract signoff/edder.toml {name}")
+            errors.append(f"{name}: no extracted netlist at {path}; run make extract")
     if errors:
         return errors
     corner_list = characterise.corners()
@@ -144,6 +146,7 @@ def main(argv=None) -> int:
                        help="search the routing of the named cells (all without names) again and record it")
     cells.add_argument("--out", type=Path, default=ROOT / "build")
     cells.add_argument("--table", type=Path, default=None)
+    cells.add_argument("--rules", type=Path, default=None, help="rule table (default: rules/sg13g2.toml)")
     cells.add_argument("--record", type=Path, default=None)
     cells.add_argument("--jobs", type=int, default=None)
     lib = sub.add_parser("lib", help="Liberty at every corner from ngspice on the extracted netlists")
@@ -156,39 +159,45 @@ def main(argv=None) -> int:
     model.add_argument("--out", type=Path, default=ROOT / "build" / "verilog")
     args = parser.parse_args(argv)
 
-    if args.command == "lib":
-        start = time.monotonic()
-        names = args.names or list(topology.load())
-        errors = build_libraries(names, args.out, args.jobs)
-        for error in errors:
-            print(f"edder: {error}", file=sys.stderr)
-        if errors:
-            return 1
-        print(f"characterised {len(names)} cells in {time.monotonic() - start:.1f} s")
-        return 0
-    if args.command == "verilog":
-        from . import verilog
-        names = args.names or list(topology.load())
-        cells = topology.build_all(rules.load_table(), None, names)
-        try:
-            written = verilog.write_all(cells, args.lib, args.out)
-        except (OSError, ValueError, KeyError, AssertionError) as error:
-            print(f"edder: {error}", file=sys.stderr)
-            return 1
-        print(f"wrote {len(written)} Verilog models into {args.out}")
-        return 0
-
-    if args.command == "cells":
-        start = time.monotonic()
-        try:
-            names = args.names or list(topology.load(args.table))
-            search = set(names) if args.search else set()
-            errors = build_cells(names, args.out, args.table, search, args.record, args.jobs)
-        except (topology.TopologyError, record.RecordError) as error:
-            errors = [str(error)]
-        for error in errors:
-            print(f"edder: {error}", file=sys.stderr)
-        if errors:
-            return 1
-        print(f"built {len(names)} cells in {time.monotonic() - start:.1f} s")
+    start = time.monotonic()
+    try:
+        errors, done = COMMANDS[args.command](args)
+    except (topology.TopologyError, record.RecordError, rules.TableError) as error:
+        errors, done = [str(error)], ""
+    for error in errors:
+        print(f"edder: {error}", file=sys.stderr)
+    if errors:
+        return 1
+    print(f"{done} in {time.monotonic() - start:.1f} s")
     return 0
+
+
+def _cells(args) -> tuple[list[str], str]:
+    names = topology.known(args.names, args.table)
+    search = set(names) if args.search else set()
+    return build_cells(names, args.out, args.table, search, args.record, args.jobs, args.rules), \
+        f"built {len(names)} cells"
+
+
+def _lib(args) -> tuple[list[str], str]:
+    names = topology.known(args.names)
+    return build_libraries(names, args.out, args.jobs), f"characterised {len(names)} cells"
+
+
+def _verilog(args) -> tuple[list[str], str]:
+    from . import verilog
+    names = topology.known(args.names)
+    cells = topology.build_all(rules.load_for_layout(), None, names)
+    from liberty.parser import LibertyParserError
+    try:
+        written = verilog.write_all(cells, args.lib, args.out)
+    except OSError as error:
+        return [f"{topology.shown(args.lib)}: {error.strerror.lower()}"], ""
+    except LibertyParserError as error:
+        return [f"{topology.shown(args.lib)}: does not parse ({error})"], ""
+    except (ValueError, KeyError) as error:
+        return [f"{topology.shown(args.lib)}: {error}"], ""
+    return [], f"wrote {len(written)} Verilog models into {args.out}"
+
+
+COMMANDS = {"cells": _cells, "lib": _lib, "verilog": _verilog}

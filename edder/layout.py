@@ -113,10 +113,10 @@ def template(rules_um: dict[str, float]) -> Template:
     rules = {name: nm(value) for name, value in rules_um.items()}
     site, row = core_site()
     m1_pitch, m2_pitch = track_pitches()
-    tech = Template(rules, site, row, m1_pitch, m2_pitch, fill_nwell())
-    if tech.nwell[1] - tech.n_top < rules["NW.d"]:
-        raise LayoutError(f"the kit's NWell edge at {tech.nwell[1]} nm is nearer than NW.d to the NMOS row")
-    return tech
+    made = Template(rules, site, row, m1_pitch, m2_pitch, fill_nwell())
+    if made.nwell[1] - made.n_top < rules["NW.d"]:
+        raise LayoutError(f"the kit's NWell edge at {made.nwell[1]} nm is nearer than NW.d to the NMOS row")
+    return made
 
 
 @dataclass
@@ -175,11 +175,11 @@ def gate_pads(columns, bars=()) -> list[GatePad]:
     return [pad for pad in pads if pad.bar is None or pad.column in pad.bar[1:]]
 
 
-def _bar(tech: Template, pads, places, bar):
+def _bar(template: Template, pads, places, bar):
     """The bar's poly line as (left, right, centre): between the other net's contacts of its columns, Gat.b
     from each; None where they leave no room."""
-    half_gate = tech.rules["Gat.a"] // 2
-    keep = tech.pad_half + tech.rules["Gat.b"] + half_gate
+    half_gate = template.rules["Gat.a"] // 2
+    keep = template.pad_half + template.rules["Gat.b"] + half_gate
     low, high = -10 ** 9, 10 ** 9
     xs = []
     for pad, (_, level) in zip(pads, places):
@@ -260,7 +260,7 @@ def _parse_order(order, by_name):
     return columns, breaks
 
 
-def place(cell: Cell, tech: Template):
+def place(cell: Cell, template: Template):
     by_name = {device.name: device for device in cell.devices}
     p_devices, p_breaks = _parse_order(cell.p_order, by_name)
     n_devices, n_breaks = _parse_order(cell.n_order, by_name)
@@ -292,10 +292,10 @@ def place(cell: Cell, tech: Template):
         rows[row_name] = sides
 
     # column pitch: contacted gap, bare gap, or diffusion break, worst of both rows
-    rules = tech.rules
-    contacted = 2 * tech.gate_to_contact
-    bare = max(rules["Gat.a"] + rules["Gat.b"], 2 * tech.pad_half + rules["Gat.b"])
-    end = tech.gate_to_contact + rules["Cnt.a"] // 2 + rules["Cnt.c"]
+    rules = template.rules
+    contacted = 2 * template.gate_to_contact
+    bare = max(rules["Gat.a"] + rules["Gat.b"], 2 * template.pad_half + rules["Gat.b"])
+    end = template.gate_to_contact + rules["Cnt.a"] // 2 + rules["Cnt.c"]
     broken = 2 * end + rules["Act.b"]
 
     def row_pitch(devices, breaks, sides, index):
@@ -326,8 +326,8 @@ def place(cell: Cell, tech: Template):
         column.x = x
     margin = end + rules["Act.b"] // 2
     span = columns[-1].x + 2 * margin
-    sites = math.ceil(span / tech.site_nm)
-    width = sites * tech.site_nm
+    sites = math.ceil(span / template.site_nm)
+    width = sites * template.site_nm
     shift = (width - columns[-1].x) // 2
     shift -= shift % 5
     for column in columns:
@@ -363,24 +363,24 @@ class Terminal:
     kind: str          # strip, pad, rail
 
 
-def draw_devices(cell: Cell, tech: Template, columns, p_sides, n_sides, p_breaks, n_breaks, width):
-    rules = tech.rules
-    drawn = Drawn(cell.name, width, tech.row_nm)
+def draw_devices(cell: Cell, template: Template, columns, p_sides, n_sides, p_breaks, n_breaks, width):
+    rules = template.rules
+    drawn = Drawn(cell.name, width, template.row_nm)
     terminals: list[Terminal] = []
     half_gate = rules["Gat.a"] // 2
-    end = tech.gate_to_contact + rules["Cnt.a"] // 2 + rules["Cnt.c"]
+    end = template.gate_to_contact + rules["Cnt.a"] // 2 + rules["Cnt.c"]
 
     def device_span(row, device):
         # anchored at the rails, so that narrow devices leave the levels next to the channel free
         if row == "n":
-            top = tech.n_floor + device.width_nm
-            if top > tech.n_top:
+            top = template.n_floor + device.width_nm
+            if top > template.n_top:
                 raise LayoutError(f"{cell.name}: {device.name} at {device.width_nm} nm does not fit the NMOS row")
-            return tech.n_floor, top
-        bottom = tech.p_ceiling - device.width_nm
-        if bottom < tech.p_bottom:
+            return template.n_floor, top
+        bottom = template.p_ceiling - device.width_nm
+        if bottom < template.p_bottom:
             raise LayoutError(f"{cell.name}: {device.name} at {device.width_nm} nm does not fit the PMOS row")
-        return bottom, tech.p_ceiling
+        return bottom, template.p_ceiling
 
     for row, sides, breaks in (("p", p_sides, p_breaks), ("n", n_sides, n_breaks)):
         devices = [column.p_device if row == "p" else column.n_device for column in columns]
@@ -407,7 +407,7 @@ def draw_devices(cell: Cell, tech: Template, columns, p_sides, n_sides, p_breaks
             # contacts: left end, and the gap to the right
             gaps = []
             if not left_shared:
-                gaps.append((x - tech.gate_to_contact, sides[index][0], (y0, y1)))
+                gaps.append((x - template.gate_to_contact, sides[index][0], (y0, y1)))
             if right_shared:
                 other = devices[index + 1]
                 o0, o1 = device_span(row, other)
@@ -415,9 +415,9 @@ def draw_devices(cell: Cell, tech: Template, columns, p_sides, n_sides, p_breaks
                 if _needs_contact(net, cell, device, other):
                     gaps.append(((columns[index + 1].x + x) // 2, net, (max(y0, o0), min(y1, o1))))
             else:
-                gaps.append((x + tech.gate_to_contact, sides[index][1], (y0, y1)))
+                gaps.append((x + template.gate_to_contact, sides[index][1], (y0, y1)))
             for gx, net, span in gaps:
-                terminals.append(_contact_strip(drawn, tech, row, gx, net, span))
+                terminals.append(_contact_strip(drawn, template, row, gx, net, span))
 
     # poly: one line per column through the channel, or in a split column one line per half, each reaching
     # its own contact in the channel (drawn once the contacts are placed)
@@ -433,33 +433,33 @@ def draw_devices(cell: Cell, tech: Template, columns, p_sides, n_sides, p_breaks
         else:
             bottom = min(span[0] for span in spans.values()) - rules["Gat.c"]
             top = max(span[1] for span in spans.values()) + rules["Gat.c"]
-            bottom = min(bottom, tech.gate_level_nm - tech.pad_half)
-            top = max(top, tech.gate_level_nm + tech.pad_half)
+            bottom = min(bottom, template.gate_level_nm - template.pad_half)
+            top = max(top, template.gate_level_nm + template.pad_half)
             drawn.add("GatPoly", Rect(column.x - half_gate, bottom, column.x + half_gate, top))
         # a contact keeps Cnt.e, and its poly Gat.d, from every diffusion it could come near: its own column's
         # and a neighbour's wider one, wherever the contact sits across its poly line
-        guard = 2 * tech.pad_half - half_gate + rules["Gat.d"]
+        guard = 2 * template.pad_half - half_gate + rules["Gat.d"]
         near = [r for r in drawn.layers["Activ"] if r.x0 < column.x + guard and r.x1 > column.x - guard]
-        low = max([r.y1 for r in near if r.y1 <= tech.n_top] or [tech.n_top])
-        high = min([r.y0 for r in near if r.y0 >= tech.p_bottom] or [tech.p_bottom])
+        low = max([r.y1 for r in near if r.y1 <= template.n_top] or [template.n_top])
+        high = min([r.y0 for r in near if r.y0 >= template.p_bottom] or [template.p_bottom])
         reach = rules["Cnt.e"] + rules["Cnt.a"] // 2
         column.channel = (low + reach, high - reach)
     return drawn, terminals
 
 
-def _contact_strip(drawn, tech, row, x, net, span):
-    rules = tech.rules
+def _contact_strip(drawn, template, row, x, net, span):
+    rules = template.rules
     cont = rules["Cnt.a"]
     enclosure = rules["Cnt.c"]
     low, high = span[0] + enclosure + cont // 2, span[1] - enclosure - cont // 2
     if high < low:
         raise LayoutError(f"{drawn.name}: a {row} diffusion of {span[1] - span[0]} nm holds no contact")
     # contacts on the track levels that fit, else one in the middle
-    levels = [y for y in tech.levels() if low <= y <= high]
+    levels = [y for y in template.levels() if low <= y <= high]
     if row == "n":
-        levels = [y for y in levels if y <= tech.n_top]
+        levels = [y for y in levels if y <= template.n_top]
     else:
-        levels = [y for y in levels if y > tech.gate_level_nm + tech.track_nm]
+        levels = [y for y in levels if y > template.gate_level_nm + template.track_nm]
     centres = levels or [((low + high) // 2) // 5 * 5]
     for y in centres:
         drawn.add("Cont", box(x, y, cont // 2, cont // 2))
@@ -467,7 +467,7 @@ def _contact_strip(drawn, tech, row, x, net, span):
     strip = Rect(x - cont // 2, min(centres) - cont // 2 - endcap, x + cont // 2, max(centres) + cont // 2 + endcap)
     if net in RAILS:
         if net == "VDD":
-            strip = Rect(strip.x0, strip.y0, strip.x1, tech.row_nm)
+            strip = Rect(strip.x0, strip.y0, strip.x1, template.row_nm)
         else:
             strip = Rect(strip.x0, 0, strip.x1, strip.y1)
     return Terminal(net, strip, "rail" if net in RAILS else "strip")
@@ -478,8 +478,8 @@ def _contact_strip(drawn, tech, row, x, net, span):
 class Router:
     """Maze router on Metal1 and Metal2 over a grid of columns and levels; Metal2 and Via1 cost more."""
 
-    def __init__(self, tech: Template, width: int, fixed: list[tuple[str, Rect, str]], xs, ys):
-        self.tech = tech
+    def __init__(self, template: Template, width: int, fixed: list[tuple[str, Rect, str]], xs, ys):
+        self.template = template
         self.width = width
         self.shapes: list[tuple[str, Rect, str]] = []
         self.index: dict[tuple[str, int, int], list[tuple[Rect, str]]] = {}
@@ -487,7 +487,7 @@ class Router:
         self.memo: dict = {}
         self.xs = sorted(set(xs))
         self.ys = sorted(set(ys))
-        rules = tech.rules
+        rules = template.rules
         self.half = {"M1": rules["M1.a"] // 2, "M2": rules["M2.a"] // 2}
         self.space = {"M1": rules["M1.b"], "M2": rules["M2.b"], "V1": rules["V1.b"]}
         self.reach = max(self.space.values())
@@ -496,7 +496,7 @@ class Router:
         self.via_m2 = (self.via_half + rules["M2.c"], self.via_half + rules["M2.c1"])
         # Metal2 only where Metal1 cannot close a net: it blocks the block's own Metal2 tracks
         self.cost = {"M1": 1, "M2": 10}
-        self.via_cost = 20 * tech.track_nm
+        self.via_cost = 20 * template.track_nm
         for shape in fixed:
             self.add(*shape)
         # negotiation: routed nets' shapes are soft, a conflict with one costs, and a place that
@@ -694,7 +694,7 @@ class Router:
             if self.legal("M1", self.segment("M1", self.point(node), self.point(node)), net):
                 best[(node, None)] = 0
                 heappush(heap, (0, next(count), node, None, (node,)))
-        bend = 2 * self.tech.track_nm
+        bend = 2 * self.template.track_nm
         while heap:
             cost, _, node, direction, path = heappop(heap)
             if node in targets:
@@ -744,26 +744,26 @@ def _nodes_in(router: Router, rect: Rect) -> set:
     return nodes
 
 
-def _pad_options(tech: Template, pads):
+def _pad_options(template: Template, pads):
     """Each gate contact pad hangs left, sits centred, or hangs right of its poly line."""
-    shift = tech.pad_half - tech.rules["Gat.a"] // 2
+    shift = template.pad_half - template.rules["Gat.a"] // 2
     return [(-shift, 0, shift) for _ in pads]
 
 
-def _split_gap(tech: Template) -> int:
+def _split_gap(template: Template) -> int:
     """The least distance between the two contacts of a split column: their poly pads keep Gat.b."""
-    return 2 * tech.pad_half + tech.rules["Gat.b"]
+    return 2 * template.pad_half + template.rules["Gat.b"]
 
 
-def _pad_choices(tech: Template, pads, exhaustive: int = 729, samples: int = 400, seed: int = 1):
+def _pad_choices(template: Template, pads, exhaustive: int = 729, samples: int = 400, seed: int = 1):
     """Pad places as (offset, level) per gate pad. A small cell with no split column tries every offset on
     the gate level. A wide one, or one with a split column, first puts the pads of each of its longest gate
     nets on a level of their own, one net for each level that a channel holds, in every assignment of
     levels, the assignments that leave fewest pads on another net's run first; then, with no split column,
     a fixed sample of offsets drawn with a fixed seed on the gate level."""
     import random
-    options = _pad_options(tech, pads)
-    level = tech.gate_level_nm
+    options = _pad_options(template, pads)
+    level = template.gate_level_nm
     split = any(pad.part != "both" for pad in pads)
     if 3 ** len(pads) <= exhaustive and not split:
         for offsets in itertools.product(*options):
@@ -773,14 +773,14 @@ def _pad_choices(tech: Template, pads, exhaustive: int = 729, samples: int = 400
     for pad in pads:
         low, high = spans.get(pad.net, (pad.x, pad.x))
         spans[pad.net] = (min(low, pad.x), max(high, pad.x))
-    tracks = tech.levels()
-    levels = [max(y for y in tracks if y < level - tech.track_nm // 2), level,
-              min(y for y in tracks if y > level + tech.track_nm // 2)]
+    tracks = template.levels()
+    levels = [max(y for y in tracks if y < level - template.track_nm // 2), level,
+              min(y for y in tracks if y > level + template.track_nm // 2)]
     # a level that only some columns' channels reach serves a long net that runs over the others
     spare = [y for y in tracks if y not in levels and any(p.channel[0] <= y <= p.channel[1] for p in pads)]
     longest = sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net))[:len(levels + spare)]
-    shift = tech.pad_half - tech.rules["Gat.a"] // 2
-    gap = _split_gap(tech)
+    shift = template.pad_half - template.rules["Gat.a"] // 2
+    gap = _split_gap(template)
     first, last = pads[0].column, pads[-1].column
     bars = {pad.bar for pad in pads if pad.bar}
 
@@ -828,7 +828,7 @@ def _pad_choices(tech: Template, pads, exhaustive: int = 729, samples: int = 400
         clashes = sum(1 for pad, (_, place) in zip(pads, combo) if on_run(chosen, pad, place))
         combos.append((clashes, -kept, inward, tuple(combo)))
     for _, _, inward, combo in sorted(combos):
-        if _pads_legal(tech, pads, inward):
+        if _pads_legal(template, pads, inward):
             yield inward
         yield combo
     if split:
@@ -839,7 +839,8 @@ def _pad_choices(tech: Template, pads, exhaustive: int = 729, samples: int = 400
         chosen = []
         for index, option in enumerate(options):
             allowed = [o for o in option
-                       if not chosen or _pads_legal(tech, pads[index - 1:index + 1], ((chosen[-1], level), (o, level)))]
+                       if not chosen
+                       or _pads_legal(template, pads[index - 1:index + 1], ((chosen[-1], level), (o, level)))]
             if not allowed:
                 break
             chosen.append(draw.choice(allowed))
@@ -847,14 +848,14 @@ def _pad_choices(tech: Template, pads, exhaustive: int = 729, samples: int = 400
             yield tuple((offset, level) for offset in chosen)
 
 
-def _pads_legal(tech: Template, pads, places) -> bool:
+def _pads_legal(template: Template, pads, places) -> bool:
     """Gate pads keep Gat.b from each other and from a neighbour column's poly, and the two pads of a split
     column keep it between them and sit NMOS below PMOS, each inside its channel."""
-    space = tech.rules["Gat.b"]
-    half = tech.pad_half
-    half_gate = tech.rules["Gat.a"] // 2
-    gap = _split_gap(tech)
-    if any(_bar(tech, pads, places, bar) is None for bar in {pad.bar for pad in pads if pad.bar}):
+    space = template.rules["Gat.b"]
+    half = template.pad_half
+    half_gate = template.rules["Gat.a"] // 2
+    gap = _split_gap(template)
+    if any(_bar(template, pads, places, bar) is None for bar in {pad.bar for pad in pads if pad.bar}):
         return False
     placed = list(zip(pads, places))
     for index, (a, (oa, ya)) in enumerate(placed):
@@ -874,35 +875,36 @@ def _pads_legal(tech: Template, pads, places) -> bool:
     return True
 
 
-def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: int = 243, passes: int = 30,
+def route_cell(cell: Cell, template: Template, columns, terminals, width, combos: int = 243, passes: int = 30,
                enough: int = 10, choices=None):
     """Route every net by negotiation (nets first ignore each other, then each pass rips up and reroutes
     them all with clashes and lasting clash places dearer) for a series of gate pad placements, and keep
     the cheapest of the first few that settle; pins come last. choices replaces the search with the given
     placements."""
     gates = gate_pads(columns, cell.bars)
-    rules = tech.rules
-    cont_half = rules["Cnt.a"] // 2
-    pad_m1 = (cont_half, cont_half + rules["M1.c1"])
+    rules = template.rules
+    contact_half = rules["Cnt.a"] // 2
+    pad_m1 = (contact_half, contact_half + rules["M1.c1"])
     via_pad = (rules["V1.a"] // 2 + rules["V1.c1"], rules["V1.a"] // 2 + rules["V1.c"])
-    levels = tech.levels()
-    pin_xs = [x for x in range(tech.m2_pitch_nm, width, tech.m2_pitch_nm)]
+    levels = template.levels()
+    pin_xs = [x for x in range(template.m2_pitch_nm, width, template.m2_pitch_nm)]
     signal_ports = cell.inputs + cell.outputs
 
     nets = sorted({t.net for t in terminals} | {g.net for g in gates})
     nets = [net for net in nets if net not in RAILS]
-    rails = [("M1", Rect(0, -tech.rail_half_nm, width, tech.rail_half_nm), "VSS"),
-             ("M1", Rect(0, tech.row_nm - tech.rail_half_nm, width, tech.row_nm + tech.rail_half_nm), "VDD")]
+    rails = [("M1", Rect(0, -template.rail_half_nm, width, template.rail_half_nm), "VSS"),
+             ("M1", Rect(0, template.row_nm - template.rail_half_nm, width,
+                         template.row_nm + template.rail_half_nm), "VDD")]
     if choices is None and (3 ** len(gates) > 729 or any(g.part != "both" for g in gates)):
         # a wide cell: each negotiation takes seconds, so take the first three that settle
         combos, enough = min(combos, 12), 3
     tried = 0
     failures = {}
     settled = []
-    for places in _pad_choices(tech, gates) if choices is None else choices:
+    for places in _pad_choices(template, gates) if choices is None else choices:
         if tried >= combos or len(settled) >= enough:
             break
-        if not _pads_legal(tech, gates, places):
+        if not _pads_legal(template, gates, places):
             failures["gate pads closer than Gat.b"] = failures.get("gate pads closer than Gat.b", 0) + 1
             continue
         tried += 1
@@ -915,13 +917,14 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
         lane = rules["M1.b"] // 2 + rules["M1.a"] // 2
         xs = ([c.x for c in columns] + [g.pad_x for g in gates]
               + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs + [lane, width - lane])
-        ys = levels + [tech.gate_level_nm] + [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
+        ys = levels + [template.gate_level_nm]
+        ys += [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
         spans = {}
         for t in terminals + pads:
             low, high = spans.get(t.net, (t.shape.x0, t.shape.x1))
             spans[t.net] = (min(low, t.shape.x0), max(high, t.shape.x1))
         order = sorted(nets, key=lambda net: (spans[net][1] - spans[net][0], net))
-        router = Router(tech, width, fixed, xs, ys)
+        router = Router(template, width, fixed, xs, ys)
         router.ports = set(signal_ports)
         router.port_yield = PORT_YIELD if any(g.part != "both" for g in gates) else 1
         groups = {}
@@ -945,16 +948,16 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
             failures["unreachable terminal"] = failures.get("unreachable terminal", 0) + 1
             continue
 
-        trees = _negotiate(router, tech, order, groups, passes)
+        trees = _negotiate(router, template, order, groups, passes)
         if isinstance(trees, str):
             failures[trees] = failures.get(trees, 0) + 1
             continue
         ported = {net: set(trees[net]) for net in signal_ports}
         router.harden()
         router.pressure = 0
-        pins, missing = _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad)
+        pins, missing = _land_pins(router, template, width, signal_ports, trees, pin_xs, levels, via_pad)
         if missing is not None:
-            router, pins, missing = _make_way(tech, width, fixed, xs, ys, router, len(fixed), signal_ports, ported,
+            router, pins, missing = _make_way(template, width, fixed, xs, ys, router, len(fixed), signal_ports, ported,
                                               groups, order, pin_xs, levels, via_pad, passes)
         if missing is not None:
             failures[f"pin {missing}"] = failures.get(f"pin {missing}", 0) + 1
@@ -965,13 +968,13 @@ def route_cell(cell: Cell, tech: Template, columns, terminals, width, combos: in
     return [entry[2:] for entry in sorted(settled, key=lambda entry: entry[:2])]
 
 
-def _negotiate(router, tech, order, groups, passes):
+def _negotiate(router, template, order, groups, passes):
     """Route every net by negotiation; the trees of Metal1 nodes by net, or 'unsettled' or the net that
     could not be joined at all."""
     trees = {}
     last, frozen = None, 0
     for round_ in range(passes):
-        router.pressure = 0 if round_ == 0 else int(tech.track_nm * 2 * GROWTH ** round_)
+        router.pressure = 0 if round_ == 0 else int(template.track_nm * 2 * GROWTH ** round_)
         for net in order:
             router.rip_up(net)
             if len(groups[net]) < 2:
@@ -985,7 +988,7 @@ def _negotiate(router, tech, order, groups, passes):
         if not clashing:
             return trees
         for key in clashing:
-            router.history[key] = router.history.get(key, 0) + HISTORY * tech.track_nm
+            router.history[key] = router.history.get(key, 0) + HISTORY * template.track_nm
         frozen = frozen + 1 if clashing == last else 0
         last = clashing
         if frozen >= FROZEN:
@@ -1010,20 +1013,20 @@ def _negotiate(router, tech, order, groups, passes):
     return "unsettled"
 
 
-def _make_way(tech, width, fixed, xs, ys, settled, count, signal_ports, ported, groups, order, pin_xs, levels,
+def _make_way(template, width, fixed, xs, ys, settled, count, signal_ports, ported, groups, order, pin_xs, levels,
               via_pad, passes, widenings: int = 3):
     """Where the inner nets of a settled routing cover a pin's landings: keep the pins' Metal1 as it settled,
     land every pin among the cell's own shapes and the pins alone (stubs and the outer levels first), and
     route again only the inner nets that then break a rule, then those they come to clash with. Returns the
     router, the landings and the first pin left without them, or None."""
-    router = Router(tech, width, fixed, xs, ys)
+    router = Router(template, width, fixed, xs, ys)
     router.ports = set(signal_ports)
     router.port_yield = settled.port_yield
     routed = settled.shapes[count:]
     for layer, rect, owner in routed:
         if owner in signal_ports and layer == "M1":
             router.add(layer, rect, owner)
-    pins, missing = _land_pins(router, tech, width, signal_ports, {n: set(t) for n, t in ported.items()}, pin_xs,
+    pins, missing = _land_pins(router, template, width, signal_ports, {n: set(t) for n, t in ported.items()}, pin_xs,
                                levels, via_pad, short=True)
     if missing is not None:
         return router, pins, missing
@@ -1034,7 +1037,7 @@ def _make_way(tech, width, fixed, xs, ys, settled, count, signal_ports, ported, 
     moving = {owner for owner, shapes in router.soft.items()
               if any(not router.legal(layer, rect, owner) for layer, rect, _ in shapes)}
     for _ in range(widenings):
-        trees = _negotiate(router, tech, [net for net in inner if net in moving], groups, passes)
+        trees = _negotiate(router, template, [net for net in inner if net in moving], groups, passes)
         if not isinstance(trees, str):
             router.harden()
             return router, pins, None
@@ -1048,7 +1051,7 @@ def _make_way(tech, width, fixed, xs, ys, settled, count, signal_ports, ported, 
     return router, pins, "unsettled after making way for the pins"
 
 
-def _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad, short=False):
+def _land_pins(router, template, width, signal_ports, trees, pin_xs, levels, via_pad, short=False):
     """PIN_SPOTS Via1 landings for each pin, on distinct Metal2 tracks where the cell leaves room, each with
     a clear Metal2 column, so that the block's router reaches every pin at two places in any orientation.
     Returns the landings by pin and the first pin that has too few, or None."""
@@ -1056,7 +1059,7 @@ def _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad
     for net in signal_ports:
         taken = []
         while len(taken) < PIN_SPOTS:
-            spots = _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken, short)
+            spots = _pin_spots(router, net, template, width, pin_xs, levels, via_pad, taken, short)
             paths = router.route(net, [trees[net]], list(spots)) if spots and trees.get(net) else None
             if paths is None:
                 break
@@ -1073,18 +1076,18 @@ def _land_pins(router, tech, width, signal_ports, trees, pin_xs, levels, via_pad
     return pins, None
 
 
-def _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken, short=False):
+def _pin_spots(router, net, template, width, pin_xs, levels, via_pad, taken, short=False):
     """Free Via1 spots for net with the Metal2 column each would use, first on tracks that no spot of the pin
     has yet, else anywhere but the spots taken."""
     used = {router.xs[node[0]] for node, _ in taken}
     spots = {}
-    for node in _nodes_in(router, Rect(0, 0, width, tech.row_nm)):
+    for node in _nodes_in(router, Rect(0, 0, width, template.row_nm)):
         x, y = router.point(node)
         if x not in pin_xs or y not in levels or node in {spot for spot, _ in taken}:
             continue
         if not router.legal("M1", box(x, y, *via_pad), net):
             continue
-        column = next((c for c in _pin_columns(router, node, tech, short) if router.legal("M2", c, net)), None)
+        column = next((c for c in _pin_columns(router, node, template, short) if router.legal("M2", c, net)), None)
         if column is not None:
             spots[node] = column
     if short:
@@ -1096,15 +1099,15 @@ def _pin_spots(router, net, tech, width, pin_xs, levels, via_pad, taken, short=F
     return fresh or spots
 
 
-def _pin_columns(router, node, tech, short=False):
+def _pin_columns(router, node, template, short=False):
     """The Metal2 track above a pin to the cell's edge, then the one below, then a stub of one Metal1 pitch
     up or down: the block's router comes along the track to the pin's Via1, or climbs to Metal3 beside it.
     short puts the stubs first, where inner nets have to pass the pin in Metal2."""
     x, y = router.point(node)
-    half = tech.rules["M2.a"] // 2
-    columns = [Rect(x - half, y - half, x + half, tech.row_nm), Rect(x - half, 0, x + half, y + half)]
-    stubs = [Rect(x - half, y - half, x + half, y + tech.track_nm + half),
-             Rect(x - half, y - tech.track_nm - half, x + half, y + half)]
+    half = template.rules["M2.a"] // 2
+    columns = [Rect(x - half, y - half, x + half, template.row_nm), Rect(x - half, 0, x + half, y + half)]
+    stubs = [Rect(x - half, y - half, x + half, y + template.track_nm + half),
+             Rect(x - half, y - template.track_nm - half, x + half, y + half)]
     return stubs + columns if short else columns + stubs
 
 
@@ -1118,16 +1121,16 @@ def _score(router):
     return vias, length["M2"], length["M1"]
 
 
-def generate(cell: Cell, tech: Template, recorded=None) -> tuple[Drawn, list[tuple[int, int]]]:
+def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list[tuple[int, int]]]:
     """The drawn cell and its gate contact places. With recorded places the cell is routed once on them; a
     record that no longer routes is stale and stops the build."""
-    placed = place(cell, tech)
+    placed = place(cell, template)
     columns, p_sides, n_sides, p_breaks, n_breaks, width = placed
     choices = None
     if recorded is not None:
         search = f"search again: python3 -m edder cells --search {cell.name}"
         # the gate pads are known once the devices are drawn: a split column has two
-        draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
+        draw_devices(cell, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)
         count = len(gate_pads(columns, cell.bars))
         if len(recorded) != count:
             raise StaleRecord(f"{cell.name}: the routing record has {len(recorded)} gate pads and the cell "
@@ -1135,20 +1138,20 @@ def generate(cell: Cell, tech: Template, recorded=None) -> tuple[Drawn, list[tup
         choices = [tuple(tuple(place) for place in recorded)]
     complaints = []
     try:
-        routings = route_cell(cell, tech, columns, *draw_devices(
-            cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)[1:], width, choices=choices)
+        routings = route_cell(cell, template, columns, *draw_devices(
+            cell, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)[1:], width, choices=choices)
     except LayoutError as error:
         if choices is None:
             raise
         raise StaleRecord(f"{cell.name}: the recorded routing no longer routes ({error}); {search}") from None
     # the cheapest routing whose Metal1 can be finished (notches closed, every piece of M1.d) wins
     for router, pads, pins, places in routings:
-        drawn, _ = draw_devices(cell, tech, columns, p_sides, n_sides, p_breaks, n_breaks, width)
+        drawn, _ = draw_devices(cell, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)
         gates = gate_pads(columns, cell.bars)
         for gate, (offset, level) in zip(gates, places):
             gate.pad_x, gate.pad_y = gate.x + offset, level
         try:
-            _finish(drawn, cell, tech, columns, gates, router, pins, width)
+            _finish(drawn, cell, template, columns, gates, router, pins, width)
         except LayoutError as error:
             complaints.append(str(error))
             continue
@@ -1158,56 +1161,57 @@ def generate(cell: Cell, tech: Template, recorded=None) -> tuple[Drawn, list[tup
     raise LayoutError(f"{cell.name}: no routing could be finished: {complaints[:3]}")
 
 
-def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, gates, router, pins, width) -> None:
-    rules = tech.rules
+def _finish(drawn: Drawn, cell: Cell, template: Template, columns, gates, router, pins, width) -> None:
+    rules = template.rules
 
     # gate contacts and their poly pads, joined to the column's poly line or, in a split column, to the
     # half of it that ends at the NMOS or the PMOS device
     half_gate = rules["Gat.a"] // 2
     for gate in gates:
         drawn.add("Cont", box(gate.pad_x, gate.pad_y, rules["Cnt.a"] // 2, rules["Cnt.a"] // 2))
-        drawn.add("GatPoly", box(gate.pad_x, gate.pad_y, tech.pad_half, tech.pad_half))
+        drawn.add("GatPoly", box(gate.pad_x, gate.pad_y, template.pad_half, template.pad_half))
         column = columns[gate.column]
         if gate.part == "both":
-            low, high = min(gate.pad_y, tech.gate_level_nm), max(gate.pad_y, tech.gate_level_nm)
+            low, high = min(gate.pad_y, template.gate_level_nm), max(gate.pad_y, template.gate_level_nm)
         elif gate.part == "n":
-            low, high = tech.n_floor, gate.pad_y
+            low, high = template.n_floor, gate.pad_y
         else:
-            low, high = gate.pad_y, tech.p_ceiling
-        drawn.add("GatPoly", Rect(column.x - half_gate, low - tech.pad_half, column.x + half_gate,
-                                  high + tech.pad_half))
+            low, high = gate.pad_y, template.p_ceiling
+        drawn.add("GatPoly", Rect(column.x - half_gate, low - template.pad_half, column.x + half_gate,
+                                  high + template.pad_half))
         if gate.bar:
             # the half reaches on to its bar
-            y = _bar(tech, gates, [(g.pad_x - g.x, g.pad_y) for g in gates], gate.bar)[2]
+            y = _bar(template, gates, [(g.pad_x - g.x, g.pad_y) for g in gates], gate.bar)[2]
             drawn.add("GatPoly", Rect(column.x - half_gate, min(y, gate.pad_y) - half_gate, column.x + half_gate,
                                       max(y, gate.pad_y) + half_gate))
     for bar in sorted({gate.bar for gate in gates if gate.bar}):
-        left, right, y = _bar(tech, gates, [(g.pad_x - g.x, g.pad_y) for g in gates], bar)
+        left, right, y = _bar(template, gates, [(g.pad_x - g.x, g.pad_y) for g in gates], bar)
         drawn.add("GatPoly", Rect(left, y - half_gate, right, y + half_gate))
         # the halves between its ends reach it from their devices, with no contact of their own
         for column in columns[bar[1] + 1:bar[2]]:
             if column.n_device.gate == bar[0]:
-                drawn.add("GatPoly", Rect(column.x - half_gate, tech.n_floor, column.x + half_gate, y + half_gate))
+                drawn.add("GatPoly", Rect(column.x - half_gate, template.n_floor, column.x + half_gate, y + half_gate))
             else:
-                drawn.add("GatPoly", Rect(column.x - half_gate, y - half_gate, column.x + half_gate, tech.p_ceiling))
+                drawn.add("GatPoly",
+                          Rect(column.x - half_gate, y - half_gate, column.x + half_gate, template.p_ceiling))
 
     # wells, implants, taps and rails
-    tap = tech.tap_half
+    tap = template.tap_half
     drawn.add("Activ", Rect(0, -tap, width, tap))
-    drawn.add("Activ", Rect(0, tech.row_nm - tap, width, tech.row_nm + tap))
+    drawn.add("Activ", Rect(0, template.row_nm - tap, width, template.row_nm + tap))
     psd_tap = tap + rules["pSD.c1"]
     drawn.add("pSD", Rect(-rules["pSD.c1"], -psd_tap, width + rules["pSD.c1"], psd_tap))
-    p_actives = [r for r in drawn.layers["Activ"] if r.y0 >= tech.p_bottom and r.y1 <= tech.p_ceiling]
+    p_actives = [r for r in drawn.layers["Activ"] if r.y0 >= template.p_bottom and r.y1 <= template.p_ceiling]
     low = min(r.x0 for r in p_actives) - rules["pSD.c"]
     high = max(r.x1 for r in p_actives) + rules["pSD.c"]
-    drawn.add("pSD", Rect(min(0, low), tech.p_bottom - rules["pSD.i"], max(width, high),
-                          tech.row_nm - tap - rules["pSD.d1"]))
-    overhang, bottom, top = tech.nwell
+    drawn.add("pSD", Rect(min(0, low), template.p_bottom - rules["pSD.i"], max(width, high),
+                          template.row_nm - tap - rules["pSD.d1"]))
+    overhang, bottom, top = template.nwell
     drawn.add("NWell", Rect(-overhang, bottom, width + overhang, top))
     half = rules["Cnt.a"] // 2
-    for x in range(tech.site_nm // 2, width, tech.site_nm):
+    for x in range(template.site_nm // 2, width, template.site_nm):
         drawn.add("Cont", box(x, 0, half, half))
-        drawn.add("Cont", box(x, tech.row_nm, half, half))
+        drawn.add("Cont", box(x, template.row_nm, half, half))
     drawn.layers.pop("pSD_gate", None)
 
     for layer_name, shape, net in router.shapes:
@@ -1218,7 +1222,7 @@ def _finish(drawn: Drawn, cell: Cell, tech: Template, columns, gates, router, pi
     drawn.pins = pins
     for net, pads in pins.items():
         drawn.labels[net] = ((pads[0].x0 + pads[0].x1) // 2, (pads[0].y0 + pads[0].y1) // 2)
-    drawn.labels["VDD"] = (width // 2, tech.row_nm)
+    drawn.labels["VDD"] = (width // 2, template.row_nm)
     drawn.labels["VSS"] = (width // 2, 0)
     _fill_notches(drawn, rules)
     _min_area(drawn, rules)

@@ -3,7 +3,7 @@
 import tomllib
 from pathlib import Path
 
-from .topology import ROOT
+from .topology import ROOT, shown
 
 RECORD = ROOT / "cells" / "routing.toml"
 HEADER = """\
@@ -25,16 +25,16 @@ def load(path: Path | None = None, table_names=()) -> dict[str, list[tuple[int, 
         with open(path, "rb") as handle:
             raw = tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path.name}: {error}") from None
+        raise RecordError(f"{shown(path)}: {error}") from None
     records = {}
     for name, entry in raw.items():
         if table_names and name not in table_names:
-            raise RecordError(f"{path.name}: a record for {name}, which the topology table lacks; "
+            raise RecordError(f"{shown(path)}: a record for {name}, which the topology table lacks; "
                               f"remove it or add the row")
         pads = entry.get("pads") if isinstance(entry, dict) else None
         if (not isinstance(pads, list) or not pads
                 or not all(isinstance(p, list) and len(p) == 2 and all(isinstance(v, int) for v in p) for p in pads)):
-            raise RecordError(f"{path.name}: {name} has no list of [offset, level] pairs under pads")
+            raise RecordError(f"{shown(path)}: {name} has no list of [offset, level] pairs under pads")
         records[name] = [tuple(p) for p in pads]
     return records
 

@@ -6,9 +6,10 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 from typing import NamedTuple
+
+from .topology import read_toml, shown
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 DEFAULT_TABLE = REPOSITORY / "rules" / "sg13g2.toml"
@@ -27,6 +28,19 @@ NUMBER = re.compile(r"\d+(?:\.\d+)?|\.\d+")
 RULE_KEY = re.compile(r"(?P<family>[A-Za-z][A-Za-z0-9]*)_(?P<item>[a-z][0-9]*[A-Za-z]?)")
 
 
+# every rule that the sizing and the layout read; the table must hold each
+USED = frozenset("""
+    Act.a Act.b Act.c
+    Gat.a Gat.b Gat.c Gat.d
+    Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f
+    M1.a M1.b M1.c1 M1.d
+    V1.a V1.b V1.c V1.c1
+    M2.a M2.b M2.c M2.c1
+    pSD.c pSD.c1 pSD.d1 pSD.i pSD.j
+    NW.c NW.d
+""".split())
+
+
 class Statement(NamedTuple):
     rule: str
     value: float
@@ -37,27 +51,43 @@ class DeckError(ValueError):
     pass
 
 
+class TableError(ValueError):
+    pass
+
+
 # Rule table
 
 def load_table(path=None) -> dict[str, float]:
     path = Path(path) if path is not None else DEFAULT_TABLE
-    with open(path, "rb") as handle:
-        try:
-            document = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: {error}") from error
+    document = read_toml(path, TableError)
 
     rules = document.get("rules")
     if not isinstance(rules, dict) or not rules:
-        raise ValueError(f"{path}: no [rules] table")
+        raise TableError(f"{shown(path)}: no [rules] table")
 
     table = {}
     for name, value in rules.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ValueError(f"{name}: value {value!r} in {path} is not a number")
+            raise TableError(f"{shown(path)}: {name}: value {value!r} is not a number")
         if not math.isfinite(value) or value < 0:
-            raise ValueError(f"{name}: value {value!r} in {path} is not a finite non-negative number")
+            raise TableError(f"{shown(path)}: {name}: value {value!r} is not a finite non-negative number")
         table[name] = float(value)
+    return table
+
+
+def missing_used(table) -> list[str]:
+    """Rules that the generator reads and the table lacks."""
+    return sorted(USED - set(table))
+
+
+def load_for_layout(path=None) -> dict[str, float]:
+    """The rule table, stopping on the first rule that the generator reads and the table lacks."""
+    table = load_table(path)
+    gaps = missing_used(table)
+    if gaps:
+        where = shown(Path(path) if path is not None else DEFAULT_TABLE)
+        raise TableError(f"{where}: rule {gaps[0]} is missing; the generator draws by it"
+                         + (f" (and by {', '.join(gaps[1:])})" if gaps[1:] else ""))
     return table
 
 
@@ -246,6 +276,8 @@ def main(argv=None) -> int:
         return 2
 
     mismatches = compare(table, deck)
+    where = shown(arguments.table or DEFAULT_TABLE)
+    mismatches += [f"{rule}: missing from {where}; the generator draws by it" for rule in missing_used(table)]
     for mismatch in mismatches:
         print(mismatch)
     if mismatches:

@@ -208,15 +208,33 @@ def _round_up(value: float) -> int:
     return int(math.ceil(round(value / GRID_NM, 6)) * GRID_NM)
 
 
+def _names(name: str, row: dict, key: str) -> list[str]:
+    value = row.get(key, [])
+    if not isinstance(value, list) or not all(isinstance(entry, str) for entry in value):
+        raise TopologyError(f"{name}: '{key}' must be a list of names, not {value!r}")
+    return list(value)
+
+
+def _whole(name: str, row: dict, key: str) -> int:
+    value = row.get(key, 1)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise TopologyError(f"{name}: '{key}' must be a whole number of at least 1, not {value!r}")
+    return value
+
+
 def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
+    if not isinstance(row, dict):
+        raise TopologyError(f"{name}: the row is not a table of keys")
     for key in ("topology", "w", "p_order", "n_order", "restore"):
         if key not in row:
             raise TopologyError(f"{name}: the row has no '{key}'")
     topology = row["topology"]
-    if topology not in TOPOLOGIES:
+    if not isinstance(topology, str) or topology not in TOPOLOGIES:
         raise TopologyError(f"{name}: unknown topology '{topology}'")
     shape = TOPOLOGIES[topology]()
     multipliers = row["w"]
+    if not isinstance(multipliers, dict):
+        raise TopologyError(f"{name}: 'w' must be a table of W multipliers by device group, not {multipliers!r}")
     narrow = row.get("narrow", "floor")
     if narrow != "floor":
         raise TopologyError(f"{name}: narrow = '{narrow}' is not drawn; only 'floor' is")
@@ -228,7 +246,7 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
         if device.group not in multipliers:
             raise TopologyError(f"{name}: no W multiplier for group '{device.group}' ({device.name})")
         multiplier = multipliers[device.group]
-        if not isinstance(multiplier, (int, float)) or multiplier <= 0:
+        if isinstance(multiplier, bool) or not isinstance(multiplier, (int, float)) or multiplier <= 0:
             raise TopologyError(f"{name}: W multiplier of '{device.group}' must be a positive number")
         width = multiplier * device.stack * device.scale * base_width_nm(device.kind, rules)
         if width < least - 1e-6:
@@ -245,15 +263,15 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
     if unused:
         raise TopologyError(f"{name}: W groups {sorted(unused)} are used by no device")
 
-    restore = list(row["restore"])
+    restore = _names(name, row, "restore")
     if not restore:
         raise TopologyError(f"{name}: the restore-node list is empty; every cell names the nodes that feed a restoring stage")
     cell = Cell(name=name, topology=topology, inputs=shape.inputs, outputs=shape.outputs,
                 function=shape.function, devices=shape.devices, restore=restore,
-                p_order=list(row["p_order"]), n_order=list(row["n_order"]),
-                height=int(row.get("height", 1)), drive=int(row.get("drive", 1)),
+                p_order=_names(name, row, "p_order"), n_order=_names(name, row, "n_order"),
+                height=_whole(name, row, "height"), drive=_whole(name, row, "drive"),
                 length_nm=int(round(rules["Gat.a"] * 1000)), floored=floored,
-                bars=list(row.get("bars", [])))
+                bars=_names(name, row, "bars"))
     internal = cell.nets() - set(cell.ports)
     gates = {device.gate for device in cell.devices}
     for net in cell.bars:
@@ -285,23 +303,49 @@ def _check_order(cell: Cell) -> None:
         raise TopologyError(f"{cell.name}: a device is placed twice")
 
 
+def shown(path: Path) -> str:
+    """A path as messages give it: from the repository's root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def read_toml(path: Path, error_class) -> dict:
+    """A TOML file; a file that cannot be read or parsed raises error_class with one line that names it."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise error_class(f"{shown(path)}: {error}") from None
+    except OSError as error:
+        raise error_class(f"{shown(path)}: {error.strerror.lower()}") from None
+
+
 def load(path: Path | None = None) -> dict[str, dict]:
     path = Path(path) if path else TABLE
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
+    table = read_toml(path, TopologyError)
     if not table:
-        raise TopologyError(f"{path}: no cells")
+        raise TopologyError(f"{shown(path)}: no cells")
     return table
 
 
-def build_all(rules: dict[str, float], path: Path | None = None, names=None) -> dict[str, Cell]:
+def known(names, path: Path | None = None) -> list[str]:
+    """names, or every row when names is empty; a name that has no row stops."""
     table = load(path)
-    names = names or list(table)
-    cells = {}
     for name in names:
         if name not in table:
-            raise TopologyError(f"no row for {name} in the topology table")
-        cells[name] = build(name, table[name], rules)
+            raise TopologyError(f"{shown(Path(path) if path else TABLE)}: no row for {name}")
+    return list(names) or list(table)
+
+
+def build_all(rules: dict[str, float], path: Path | None = None, names=None) -> dict[str, Cell]:
+    path = Path(path) if path else TABLE
+    table = load(path)
+    cells = {}
+    for name in known(names or [], path):
+        try:
+            cells[name] = build(name, table[name], rules)
+        except TopologyError as error:
+            raise TopologyError(f"{shown(path)}: {error}") from None
     return cells
 
 

@@ -55,7 +55,7 @@ def write_all(cells: dict, lib_path: Path, out: Path) -> list[Path]:
     for name, cell in cells.items():
         groups = typical.get_groups("cell", name)
         if len(groups) != 1:
-            raise ValueError(f"{lib_path.name} has {len(groups)} cells named {name}")
+            raise ValueError(f"{len(groups)} cells named {name}, not one")
         path = out / f"{name}.v"
         path.write_text(model(cell, groups[0]))
         written.append(path)

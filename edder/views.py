@@ -1,6 +1,7 @@
 """GDS, LEF and CDL views of a generated cell."""
 
 import datetime
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import gdstk
@@ -18,6 +19,10 @@ DRAWING = {
 }
 UPPER = {"V1": "Via1.drawing", "M2": "Metal2.drawing"}
 LEF_LAYER = {"V1": "Via1", "M2": "Metal2"}
+
+
+class LefError(ValueError):
+    pass
 
 
 def _rect(cell: gdstk.Cell, rect: Rect, name: str) -> None:
@@ -62,7 +67,88 @@ def _um(value: int) -> str:
     return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
 
 
+def _area(nm2: int) -> str:
+    # um2 to four places as the kit writes them, halves rounded up
+    value = (Decimal(nm2) / 10 ** 6).quantize(Decimal("0.0001"), ROUND_HALF_UP)
+    return f"{value:f}".rstrip("0").rstrip(".")
+
+
+def gate_areas(cell: Cell) -> dict[str, int]:
+    """W times L of the gates on each net, in nm2."""
+    areas = {}
+    for device in cell.devices:
+        areas[device.gate] = areas.get(device.gate, 0) + device.width_nm * cell.length_nm
+    return areas
+
+
+def diffusion_areas(cell: Cell, drawn: Drawn, rail_half: int) -> dict[str, int]:
+    """Source and drain area of each net in nm2, measured on the drawn Activ less its gates. A region is
+    owned by the net whose Metal1 covers its contacts; an uncontacted region joins two series devices only."""
+    # We measure the drawn regions, as an abstract generator does, rather than W times a nominal length,
+    # because a wider device's step and a gap shared by two columns leave regions of uneven length.
+    import klayout.db as db
+
+    def region(rects):
+        found = db.Region()
+        for r in rects:
+            found.insert(db.Box(r.x0, r.y0, r.x1, r.y1))
+        return found
+
+    metal = {net: region(rects) for net, rects in drawn.metal.items()}
+    for net, rect in rails(drawn, rail_half).items():
+        metal.setdefault(net, db.Region()).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    islands = (region(drawn.layers.get("Activ", [])) - region(drawn.layers.get("GatPoly", []))).merged()
+    if islands.is_empty():
+        raise LefError(f"{cell.name}: the layout draws no source or drain")
+
+    areas = {}
+    for island in islands.each():
+        owners = set()
+        for contact in drawn.layers.get("Cont", []):
+            centre = db.Point((contact.x0 + contact.x1) // 2, (contact.y0 + contact.y1) // 2)
+            if not island.inside(centre):
+                continue
+            spot = db.Region(db.Box(centre.x - 1, centre.y - 1, centre.x + 1, centre.y + 1))
+            under = {net for net, shapes in metal.items() if not shapes.interacting(spot).is_empty()}
+            if not under:
+                raise LefError(f"{cell.name}: the diffusion contact at {centre} has no Metal1 on it")
+            owners |= under
+        if len(owners) > 1:
+            raise LefError(f"{cell.name}: one diffusion region is contacted by {sorted(owners)}")
+        if owners:
+            net = owners.pop()
+            areas[net] = areas.get(net, 0) + island.area()
+
+    # every port on a source or drain in the netlist has drawn diffusion, and no other port has any
+    terminals = {net for device in cell.devices for net in (device.drain, device.source)}
+    for port in cell.inputs + cell.outputs:
+        if (port in terminals) != (port in areas):
+            raise LefError(f"{cell.name}: {port} is {'' if port in terminals else 'not '}on a source or drain in "
+                           f"the netlist, but the layout draws {'none' if port in terminals else 'some'} for it")
+    return areas
+
+
+def _antenna(cell: Cell, drawn: Drawn, rail_half: int) -> dict[str, list[str]]:
+    """The antenna statements of each signal pin, in the kit's order."""
+    gates = gate_areas(cell)
+    diffusion = diffusion_areas(cell, drawn, rail_half)
+    statements = {}
+    for port in cell.inputs + cell.outputs:
+        if port in cell.inputs and not gates.get(port):
+            raise LefError(f"{cell.name}: input {port} drives no gate, so it has no gate area")
+        if port in cell.outputs and not diffusion.get(port):
+            raise LefError(f"{cell.name}: output {port} has no drawn diffusion")
+        lines = []
+        if diffusion.get(port):
+            lines.append(f"    ANTENNADIFFAREA {_area(diffusion[port])} LAYER Metal1 ;")
+        if gates.get(port):
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_area(gates[port])} LAYER Metal1 ;"]
+        statements[port] = lines
+    return statements
+
+
 def write_lef(cell: Cell, drawn: Drawn, path: Path, rail_half: int, site: str = "CoreSite") -> None:
+    antenna = _antenna(cell, drawn, rail_half)
     lines = [f"# {cell.name}: written by edder from its generated layout; do not edit",
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell.name}",
@@ -84,6 +170,8 @@ def write_lef(cell: Cell, drawn: Drawn, path: Path, rail_half: int, site: str = 
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if port in power:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += antenna[port]
         # a signal net's Via1 and Metal2 belong to its pin, so that no obstruction of its own covers it
         layers = [("Metal1", shapes)] + [(LEF_LAYER[name], [rect for rect, net in upper if net == port])
                                          for name, upper in sorted(drawn.upper.items())]

@@ -13,6 +13,9 @@ MACRO FAS10_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.36 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.66 0.5 5.82 0.735 ;
@@ -37,6 +40,9 @@ MACRO FAS10_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.102 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1456 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.85 0.5 3.01 0.735 ;
@@ -53,6 +59,9 @@ MACRO FAS10_1
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.426 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1066 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.2 0.5 4.36 0.735 ;
@@ -68,6 +77,7 @@ MACRO FAS10_1
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3349 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 10.58 0.53 10.74 0.945 ;
@@ -82,6 +92,7 @@ MACRO FAS10_1
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3349 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.3 0.53 0.46 0.945 ;

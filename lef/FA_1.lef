@@ -13,6 +13,8 @@ MACRO FA_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4797 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.485 1.13 1.645 1.18 ;
@@ -30,6 +32,8 @@ MACRO FA_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4797 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.005 1.97 1.165 2.02 ;
@@ -49,6 +53,8 @@ MACRO FA_1
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3731 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.215 1.55 2.375 1.6 ;
@@ -64,6 +70,7 @@ MACRO FA_1
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3349 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.24 0.53 8.4 0.79 ;
@@ -77,6 +84,7 @@ MACRO FA_1
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3349 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.24 0.53 0.4 0.58 ;

@@ -13,6 +13,8 @@ MACRO XNOR2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3634 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.48 1.55 0.64 1.995 ;
@@ -25,6 +27,8 @@ MACRO XNOR2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3634 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.16 1.55 1.32 1.575 ;
@@ -36,6 +40,7 @@ MACRO XNOR2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6213 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.37 0.71 3.53 0.97 ;

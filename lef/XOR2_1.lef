@@ -13,6 +13,8 @@ MACRO XOR2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3946 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.48 1.55 0.64 1.995 ;
@@ -25,6 +27,8 @@ MACRO XOR2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3946 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.99 1.55 1.15 1.575 ;
@@ -36,6 +40,7 @@ MACRO XOR2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6401 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.86 0.53 3.02 0.735 ;

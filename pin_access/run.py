@@ -13,12 +13,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from edder import topology  # noqa: E402
 from edder.kit import core_site, kit_root, track_pitches  # noqa: E402
 
 LEAST = 2
 FILL = "sg13g2_fill_2"
 # DEF names: N is R0, FN is MY, FS is MX and S is R180
-ORIENTS = {"N": "R0", "FN": "MY", "FS": "MX", "S": "R180"}
+ORIENTATIONS = {"N": "R0", "FN": "MY", "FS": "MX", "S": "R180"}
 STATISTIC = re.compile(r"#(\w[\w ]*?)\s*=\s*(\d+)")
 TIME_LIMIT_S = 600
 
@@ -58,25 +59,25 @@ def read_lef(path: Path) -> dict:
     return {name: (width, tuple(pins)) for name, (width, pins) in macros.items()}
 
 
-def placed_def(cell: str, width: int, orient: str, pin: str) -> str:
+def placed_def(cell: str, width: int, orientation: str, pin: str) -> str:
     """The cell in one orientation between two fill cells, with only pin on a net, so that OpenROAD's access
     point tally is that pin's."""
     site, row = core_site()
     m1_pitch, m2_pitch = track_pitches()
     fill = 2 * site
     die = width + 2 * fill
-    row_orient = "N" if orient in ("N", "FN") else "FS"
+    row_orientation = "N" if orientation in ("N", "FN") else "FS"
     lines = ["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN pin_access ;",
              "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {die} {row} ) ;",
-             f"ROW row0 CoreSite 0 0 {row_orient} DO {die // site} BY 1 STEP {site} 0 ;"]
+             f"ROW row0 CoreSite 0 0 {row_orientation} DO {die // site} BY 1 STEP {site} 0 ;"]
     # the block's tracks: Metal2's pitch across, Metal1's up, on every layer that pin access may use
     for layer in ("Metal1", "Metal2", "Metal3"):
         lines.append(f"TRACKS X 0 DO {die // m2_pitch + 1} STEP {m2_pitch} LAYER {layer} ;")
         lines.append(f"TRACKS Y 0 DO {row // m1_pitch + 1} STEP {m1_pitch} LAYER {layer} ;")
     lines += ["COMPONENTS 3 ;",
-              f"- fill_left {FILL} + PLACED ( 0 0 ) {orient} ;",
-              f"- cell {cell} + PLACED ( {fill} 0 ) {orient} ;",
-              f"- fill_right {FILL} + PLACED ( {fill + width} 0 ) {orient} ;",
+              f"- fill_left {FILL} + PLACED ( 0 0 ) {orientation} ;",
+              f"- cell {cell} + PLACED ( {fill} 0 ) {orientation} ;",
+              f"- fill_right {FILL} + PLACED ( {fill + width} 0 ) {orientation} ;",
               "END COMPONENTS", "NETS 1 ;", f"- probe ( cell {pin} ) ;", "END NETS", "END DESIGN", ""]
     return "\n".join(lines)
 
@@ -101,9 +102,9 @@ def judge(log: str) -> int:
     return figures["stdCellValidViaAp"] + figures["stdCellValidPlanarAp"]
 
 
-def access_points(cell: str, width: int, orient: str, pin: str, cell_lefs: list[Path], folder: Path) -> int:
+def access_points(cell: str, width: int, orientation: str, pin: str, cell_lefs: list[Path], folder: Path) -> int:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "placed.def").write_text(placed_def(cell, width, orient, pin))
+    (folder / "placed.def").write_text(placed_def(cell, width, orientation, pin))
     stdcell = kit_root() / "libs.ref/sg13g2_stdcell/lef"
     environment = dict(os.environ, TECH_LEF=str(stdcell / "sg13g2_tech.lef"), KIT_LEF=str(stdcell / "sg13g2_stdcell.lef"),
                        CELL_LEFS=" ".join(str(lef.resolve()) for lef in cell_lefs), PLACED_DEF="placed.def")
@@ -114,26 +115,32 @@ def access_points(cell: str, width: int, orient: str, pin: str, cell_lefs: list[
     except FileNotFoundError:
         raise AccessError("openroad is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise AccessError(f"OpenROAD did not finish {cell}/{pin} in {ORIENTS[orient]} within {TIME_LIMIT_S} s") from None
+        raise AccessError(f"OpenROAD did not finish {cell}/{pin} in {ORIENTATIONS[orientation]} "
+                          f"within {TIME_LIMIT_S} s") from None
     log = result.stdout + result.stderr
     (folder / "openroad.log").write_text(log)
     count = judge(log)
     if result.returncode and count:
-        raise AccessError(f"OpenROAD exited {result.returncode} on {cell}/{pin} in {ORIENTS[orient]}")
+        raise AccessError(f"OpenROAD exited {result.returncode} on {cell}/{pin} in {ORIENTATIONS[orientation]}")
     return count
 
 
-def run(lefs: list[Path], folder: Path, jobs: int) -> dict:
-    """Access points by (cell, orientation, pin), one OpenROAD run for each, in parallel."""
+def run(lefs: list[Path], folder: Path, jobs: int, expected=()) -> dict:
+    """Access points by (cell, orientation, pin), one OpenROAD run for each, in parallel; every cell in
+    expected must be among the LEFs' macros."""
     macros = {}
     for lef in lefs:
         macros.update(read_lef(lef))
-    work = [(cell, width, orient, pin) for cell, (width, pins) in macros.items()
-            for orient in ORIENTS for pin in pins]
+    missing = [name for name in expected if name not in macros]
+    if missing:
+        raise AccessError(f"{', '.join(missing)}: in the topology table, but in no LEF read")
+    work = [(cell, width, orientation, pin) for cell, (width, pins) in macros.items()
+            for orientation in ORIENTATIONS for pin in pins]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(access_points, *key, lefs, folder / f"{key[0]}_{ORIENTS[key[2]]}_{key[3]}")
+        futures = {key: pool.submit(access_points, *key, lefs, folder / f"{key[0]}_{ORIENTATIONS[key[2]]}_{key[3]}")
                    for key in work}
-        return {(cell, ORIENTS[orient], pin): future.result() for (cell, _, orient, pin), future in futures.items()}
+        return {(cell, ORIENTATIONS[orientation], pin): future.result()
+                for (cell, _, orientation, pin), future in futures.items()}
 
 
 def main(argv=None) -> int:
@@ -147,19 +154,24 @@ def main(argv=None) -> int:
         print("pin access: no LEF to read", file=sys.stderr)
         return 1
     try:
-        counts = run(lefs, args.out, args.jobs)
+        # a run over the build checks every cell of the table; named LEFs are checked alone
+        expected = [] if args.lefs else list(topology.load())
+        counts = run(lefs, args.out, args.jobs, expected)
+    except topology.TopologyError as error:
+        print(f"pin access: {error}", file=sys.stderr)
+        return 1
     except AccessError as error:
         print(f"pin access: {error}", file=sys.stderr)
         return 1
-    for (cell, orient, pin), count in counts.items():
-        print(f"{cell:10} {orient:5} {pin:5} {count}")
+    for (cell, orientation, pin), count in counts.items():
+        print(f"{cell:10} {orientation:5} {pin:5} {count}")
     least = {}
-    for (cell, orient, pin), count in counts.items():
+    for (cell, orientation, pin), count in counts.items():
         least[cell] = min(least.get(cell, count), count)
     for cell, count in least.items():
         print(f"{cell}: least {count} access points")
-    faults = [f"{cell}/{pin} in {orient} has {count} access points, fewer than {LEAST}"
-              for (cell, orient, pin), count in counts.items() if count < LEAST]
+    faults = [f"{cell}/{pin} in {orientation} has {count} access points, fewer than {LEAST}"
+              for (cell, orientation, pin), count in counts.items() if count < LEAST]
     for fault in faults:
         print(f"pin access: {fault}", file=sys.stderr)
     print("pin access: FAIL" if faults else f"pin access: PASS, {len(counts)} pins in four orientations")

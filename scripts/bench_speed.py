@@ -28,7 +28,7 @@ def main(names) -> int:
                 print(f"{name}: {summary[3]}", file=sys.stderr)
                 failed = True
                 continue
-            cell = topology.build_all(rules.load_table(), None, [name])[name]
+            cell = topology.build_all(rules.load_for_layout(), None, [name])[name]
             times = []
             for corner in corners:
                 netlist = ROOT / "build" / "extracted" / f"{name}.spice"

@@ -12,6 +12,7 @@ sys.path.insert(0, str(BENCHES))
 
 import restore  # noqa: E402
 import spec_bench  # noqa: E402
+import table_one_bench  # noqa: E402
 
 VDD = 1.2
 STEPS_PER_VECTOR = 100
@@ -380,6 +381,52 @@ def test_bench_outside_signoff_fails(tmp_path, monkeypatch, capsys, unset):
 def test_bench_of_an_unknown_cell_fails(capsys):
     assert spec_bench.main(["spec_bench.py", "NOCELL_1"]) != 0
     assert capsys.readouterr().out == ""
+
+
+def test_bench_in_signoff_prints_both_figures(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+
+    def simulated(folder, decks):
+        assert set(decks) == {"pattern", "threshold"}
+        write_pattern(folder, "XOR2_1")
+        write_threshold(folder, "XOR2_1", [0.60, 0.62, 0.64])
+
+    monkeypatch.setattr(spec_bench, "simulate", simulated)
+    assert spec_bench.main(["spec_bench.py", "XOR2_1"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["swing_frac"]) == pytest.approx(1.0)
+    assert float(figures["restore_margin_v"]) == pytest.approx(0.56, abs=1e-3)
+
+
+def test_table_one_bench_in_signoff_counts_the_rows(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    calls = []
+
+    def simulated(netlist, cell, steering, folder, vdd, header):
+        calls.append((cell, steering, vdd))
+        tableone = table_one_bench.tableone
+        rows = [tableone.Row(a, b, ci, {}, {}, "right") for ci, b, a in tableone.ROWS]
+        rows[5].verdict = "missing"
+        return rows
+
+    monkeypatch.setattr(table_one_bench.tableone, "run", simulated)
+    assert table_one_bench.main(["table_one_bench.py", "FAS10_1"]) == 0
+    assert calls == [("FAS10_1", "x", 1.08)]
+    out = capsys.readouterr().out.splitlines()
+    assert out[-2:] == ["table1_right_rows = 7", "table1_missing_rows = 1"]
+
+
+def test_table_one_bench_outside_signoff_fails(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert table_one_bench.main(["table_one_bench.py", "FAS10_1"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "SIGNOFF_DIR" in captured.err
 
 
 # Simulation failures

@@ -37,6 +37,7 @@ def test_counts_are_read_from_yosys_statistics():
 @pytest.mark.parametrize("case, says", [
     ("stat_garbled.json", "has no cell counts or area"),
     ("stat_no_area.json", "has no cell counts or area"),
+    ("stat_zero_area.json", "counts no cell or no area"),
     ("absent.json", "was not written"),
 ])
 def test_garbled_or_missing_statistics_fail(case, says):

@@ -1,5 +1,6 @@
 """The characteriser's own measurement code, on waveforms written here."""
 
+import os
 import re
 import shutil
 from pathlib import Path
@@ -84,6 +85,45 @@ def test_delays_and_slews_are_read_back(xor):
         assert edge.slew_ns == pytest.approx(0.06, abs=0.002)
 
 
+def triangle(t, start, base, charge):
+    """A triangular current (A) over start to start + base (ns) that carries charge (C)."""
+    if not start < t < start + base:
+        return 0.0
+    return 2 * charge / (base * 1e-9) * (1 - abs(2 * (t - start) / base - 1))
+
+
+def test_energy_and_input_charge_are_read_back(xor):
+    # each step draws 1 nA of leakage and 5 fC of crowbar charge from VDD, and the load's 28.08 fC
+    # (23.4 fF at 1.2 V) when Y rises, and the switching input carries 2.4 fC. With leakage and the
+    # load's C V^2 taken off, every step costs 1.2 V x 5 fC = 6 fJ
+    steps = ch.walk(xor.inputs)
+    point = ch.Point(0.0966, 0.0234)
+    columns = waveforms(xor, steps, point, {})
+    times = [t * 1e9 for t in columns["time"]]
+    truths = ch.functions(xor)
+    supply = [1e-9] * len(times)
+    for index, step in enumerate(steps):
+        start = index * point.period_ns
+        # XOR2_1 flips Y in every step, so Y rises exactly where it ends high
+        drawn = 5e-15 + ch.evaluate(truths["Y"], step.after) * point.load_pf * 1e-12 * VDD
+        sign = -1 if step.rise else 1
+        current = columns[f"i(v{step.pin.lower()})"]
+        for k, t in enumerate(times):
+            supply[k] += triangle(t, start + 0.1, 0.2, drawn)
+            current[k] += sign * triangle(t, start + ch.LEAD_NS, point.ramp_ns, 2.4e-15)
+    columns["i(vdd)"] = [-i for i in supply]
+    leakage = {state: 1e-9 * VDD for state in no_leakage(xor)}
+    measured = ch.measure_point(columns, xor, steps, point, VDD, leakage)
+    for m in measured:
+        assert m.energy_pj == pytest.approx(0.006, rel=1e-3)
+        assert m.charge_pc == pytest.approx(0.0024, rel=1e-3)
+
+
+def test_integral_takes_only_its_span():
+    assert ch.integral([0, 1, 2], [1, 1, 1], 0.5, 1.5) == pytest.approx(1.0)
+    assert ch.integral([0, 1, 2], [0, 2, 0], 0.5, 2.0) == pytest.approx(1.75)
+
+
 def test_an_output_that_does_not_switch_fails(xor):
     steps = ch.walk(xor.inputs)
     point = ch.Point(0.0966, 0.0234)
@@ -128,6 +168,46 @@ def test_garbled_truncated_and_missing_output_fail(tmp_path):
             ch.read_table(tmp_path / case, names)
     with pytest.raises(ch.CharacteriseError, match="was not written"):
         ch.read_table(tmp_path / "absent.txt", names)
+
+
+def test_every_row_is_read(tmp_path):
+    shutil.copy(CASES / "two_rows_point.txt", tmp_path / "point.txt")
+    columns = ch.read_table(tmp_path / "point.txt", ["time", "v(a)"])
+    assert columns["time"] == [0.0, 1e-10]
+    assert columns["v(a)"] == [0.0, 0.6]
+
+
+def test_each_operating_point_holds_its_input_state(xor):
+    # follow every input source through the alters and read its levels where each op runs
+    corner = ch.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    steps = ch.walk(xor.inputs)
+    text = ch.deck(xor, corner, Path("XOR2_1.spice"), steps, [ch.Point(0.0966, 0.0234), ch.Point(0.3294, 0.18)])
+    wave, held, seen = {}, None, {}
+    for line in text.splitlines():
+        if match := re.fullmatch(r"v(\w+) \1 0 pwl\((.*)\)", line):
+            wave[match.group(1)] = match.group(2).split()
+        elif match := re.fullmatch(r"alter @v(\w+)\[pwl\] = \[ (.*) \]", line):
+            wave[match.group(1)] = match.group(2).split()
+        elif line == "op":
+            held = {pin: {float(level) for level in words[1::2]} for pin, words in wave.items()}
+        elif match := re.match(r"wrdata leak(\d+)\.txt ", line):
+            seen[int(match.group(1))] = held
+    states = ch.states(xor.inputs)
+    assert sorted(seen) == list(range(len(states)))
+    for index, state in enumerate(states):
+        assert seen[index] == {pin.lower(): {state[pin] * VDD} for pin in xor.inputs}, f"leak{index:02d}"
+
+
+def test_ngspice_that_exits_non_zero_fails(tmp_path, monkeypatch, xor):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    stub = tools / "ngspice"
+    stub.write_text("#!/bin/sh\nexit 1\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    corner = ch.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    with pytest.raises(ch.CharacteriseError, match="ngspice failed on XOR2_1 at typ_1p20V_25C: exit 1"):
+        ch.run(xor, corner, tmp_path / "XOR2_1.spice", tmp_path / "run", [ch.Point(0.0966, 0.0234)])
 
 
 def synthetic_result(cell, slow_side):
@@ -217,6 +297,34 @@ def test_liberty_round_trip_and_verilog(tmp_path, xor):
     assert "assign Y = A ^ B;" in text
     assert "if (B) (A -=> Y) = (0.3000, 0.3000);" in text
     assert "if (!B" not in text and "if (~B) (A +=> Y) = (0.1000, 0.1000);" in text
+
+
+def round_trip(tmp_path, result):
+    path = tmp_path / f"edder_{result.corner.name}.lib"
+    libfile.write(path, libfile.library(result.corner, [libfile.cell_group(result, 14.5152)], "a test"))
+    return libfile.read(path).get_group("cell", result.cell.name)
+
+
+def test_liberty_holds_leakage_of_every_input_state(tmp_path, xor):
+    result = synthetic_result(xor, slow_side=1)
+    result.leakage_w = {state: (index + 1) * 1e-10 for index, state in enumerate(no_leakage(xor))}
+    group = round_trip(tmp_path, result)
+    leakage = {str(g["when"]).strip('"'): float(g["value"]) for g in group.get_groups("leakage_power")}
+    assert len(group.get_groups("leakage_power")) == 4
+    assert leakage == {"!A&!B": 100.0, "!A&B": 200.0, "A&!B": 300.0, "A&B": 400.0}
+    assert float(group["cell_leakage_power"]) == pytest.approx(250.0)
+
+
+def test_liberty_holds_the_internal_power_of_its_output(tmp_path, xor):
+    group = round_trip(tmp_path, synthetic_result(xor, slow_side=1))
+    powers = group.get_group("pin", "Y").get_groups("internal_power")
+    found = {(str(p["related_pin"]).strip('"'), str(p["when"]).strip('"')): p for p in powers}
+    assert sorted(found) == [("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+    for (_, when), power in found.items():
+        energy = 0.002 if when in ("A", "B") else 0.001
+        for table in ("rise_power", "fall_power"):
+            values = power.get_group(table).get_array("values")
+            assert values.shape == (len(ch.SLEWS_NS), len(ch.LOADS_PF)) and values == pytest.approx(energy)
 
 
 def test_function_with_an_unknown_sign_is_not_written():

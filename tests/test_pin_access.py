@@ -80,3 +80,14 @@ def test_hung_or_crashed_openroad_fails(tmp_path, monkeypatch, capsys, body, say
     monkeypatch.setattr(run, "TIME_LIMIT_S", 0.5)
     assert run.main([str(CASES / "two_points.lef"), "--out", str(tmp_path / "run"), "--jobs", "1"]) == 1
     assert says in capsys.readouterr().err
+
+
+def test_a_table_cell_without_a_lef_fails(tmp_path, monkeypatch, capsys):
+    lef = tmp_path / "build" / "lef" / "XOR2_1.lef"
+    lef.parent.mkdir(parents=True)
+    lef.write_text((CASES / "two_points.lef").read_text().replace("PA_TWO", "XOR2_1"))
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    assert run.main(["--out", str(tmp_path / "run"), "--jobs", "1"]) == 1
+    error = capsys.readouterr().err
+    assert "in the topology table, but in no LEF read" in error
+    assert "FA_1" in error and "XOR2_1" not in error

@@ -1,10 +1,14 @@
+import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from edder import rules
 
+REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "rules"
 SMALL_DECK = CASES / "deck"
 
@@ -119,8 +123,37 @@ def test_garbled_table_raises():
 
 
 def test_missing_table_raises(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(rules.TableError, match="sg13g2.toml: no such file"):
         rules.load_table(tmp_path / "sg13g2.toml")
+
+
+def test_used_rules_are_every_rule_the_generator_reads():
+    source = "".join(path.read_text() for path in (REPOSITORY / "edder").glob("*.py"))
+    read = set(re.findall(r"rules(?:_um)?\[\"([A-Za-z0-9.]+)\"\]", source))
+    assert read and read == set(rules.USED)
+
+
+@pytest.fixture
+def without_psd_j(tmp_path):
+    table = tmp_path / "sg13g2.toml"
+    lines = rules.DEFAULT_TABLE.read_text().splitlines()
+    table.write_text("\n".join(line for line in lines if not line.startswith('"pSD.j"')) + "\n")
+    return table
+
+
+def test_cli_fails_on_a_rule_the_generator_reads_and_the_table_lacks(without_psd_j, capsys):
+    assert rules.main(["--table", str(without_psd_j)]) == 1
+    output = capsys.readouterr().out
+    assert "pSD.j: missing from" in output and "rules match the deck" not in output
+
+
+def test_cells_stop_on_a_missing_rule_with_one_line(without_psd_j, tmp_path):
+    out = tmp_path / "build"
+    done = subprocess.run([sys.executable, "-m", "edder", "cells", "XOR2_1", "--rules", str(without_psd_j),
+                           "--out", str(out)], cwd=REPOSITORY, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr == f"edder: {without_psd_j}: rule pSD.j is missing; the generator draws by it\n"
+    assert not out.exists()
 
 
 # Small hand-written deck

@@ -24,11 +24,41 @@ def test_expected_rows_follow_table_one():
         assert row["SUM"] == a ^ b ^ c and row["COUT"] == int(a + b + c >= 2)
 
 
-def test_schematic_rows(tmp_path, fas10_cdl):
-    netlist = tmp_path / "FAS10_1.cdl"
+@pytest.fixture(scope="module")
+def schematic_rows(tmp_path_factory, fas10_cdl):
+    folder = tmp_path_factory.mktemp("schematic")
+    netlist = folder / "FAS10_1.cdl"
     netlist.write_text(fas10_cdl)
-    rows = tableone.run(netlist, "FAS10_1", "x", tmp_path / "run")
-    assert [row.verdict for row in rows] == ["right"] * 8, [(r.a, r.b, r.ci, r.seen) for r in rows]
+    return tableone.run(netlist, "FAS10_1", "x", folder / "run")
+
+
+def test_schematic_rows(schematic_rows):
+    assert [row.verdict for row in schematic_rows] == ["right"] * 8, [
+        (r.a, r.b, r.ci, r.seen) for r in schematic_rows]
+
+
+def test_schematic_rows_come_in_table_order(schematic_rows):
+    # row n drives CI B A = the bits of n, as the paper's table lists them
+    for index, row in enumerate(schematic_rows):
+        assert (row.ci, row.b, row.a) == ((index >> 2) & 1, (index >> 1) & 1, index & 1)
+    assert sorted((row.a, row.b, row.ci) for row in schematic_rows) == [
+        (a, b, ci) for a in (0, 1) for b in (0, 1) for ci in (0, 1)]
+
+
+def test_each_input_source_carries_its_own_bit_of_every_row(tmp_path):
+    # B and CI enter x, SUM and COUT symmetrically, so a swap of their sources shows only in the deck
+    text = tableone.deck(tmp_path / "FAS10_1.spice", "FAS10_1", "x", 1.2, "tt", 27, 10)
+    for pin, bit in (("A", 0), ("B", 1), ("CI", 2)):
+        source = next(line for line in text.splitlines() if line.startswith(f"v{pin.lower()} "))
+        levels = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[3::4]]
+        assert levels == [1.2 * ((index >> bit) & 1) for index in range(8)], pin
+
+
+def test_steering_node_on_a_subcircuit_line_is_found():
+    netlist = (".SUBCKT FAS10_1 A B CI COUT SUM VDD VSS\n"
+               "X3 x CI B VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+               ".ENDS\n")
+    assert "x" in tableone.subckt_nodes(netlist, "FAS10_1")
 
 
 def test_cut_steering_node_is_missing_not_a_crash(tmp_path, fas10_cdl):

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -41,6 +42,9 @@ def test_cdl_ports_and_widths(rule_table):
     ("empty_restore", "restore-node list is empty"),
     ("unknown_restore", "restore node 'Y' is not an internal net"),
     ("missing_device", "devices ['aoi_p_c'] are in no row"),
+    ("w_text", "XOR2_1: 'w' must be a table of W multipliers by device group, not 'wide'"),
+    ("order_text", "XOR2_1: 'p_order' must be a list of names"),
+    ("syntax_error", "syntax_error.toml: Expected ']' at the end of a table declaration (at line 9, column 8)"),
 ])
 def test_bad_row_stops(rule_table, case, message):
     with pytest.raises(topology.TopologyError, match=None) as caught:
@@ -60,14 +64,33 @@ def test_order_that_cannot_share_diffusion(rule_table):
         layout.place(cell, layout.template(rule_table))
 
 
-@pytest.mark.parametrize("case", ["unknown_topology", "too_narrow", "second_bad", "broken_chain"])
+@pytest.mark.parametrize("case", ["unknown_topology", "too_narrow", "second_bad", "broken_chain", "w_text",
+                                  "syntax_error"])
 def test_cli_writes_no_file_on_a_bad_row(tmp_path, case):
     out = tmp_path / "build"
     result = subprocess.run([sys.executable, "-m", "edder", "cells", "--table", str(CASES / f"{case}.toml"),
                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
-    assert result.stderr.startswith("edder: ")
+    assert re.match(r"edder: \S+\.toml: ", result.stderr) and result.stderr.count("\n") == 1
     assert not out.exists() or not any(out.rglob("*"))
+
+
+@pytest.mark.parametrize("command", ["cells", "lib", "verilog"])
+def test_cli_names_a_cell_without_a_row(tmp_path, command):
+    result = subprocess.run([sys.executable, "-m", "edder", command, "NOSUCH", "--out", str(tmp_path / "out")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr == "edder: cells/topologies.toml: no row for NOSUCH\n"
+    assert not (tmp_path / "out").exists()
+
+
+def test_cli_stops_on_a_garbled_liberty(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (edder) {\n  cell (XOR2_1 {\n")
+    result = subprocess.run([sys.executable, "-m", "edder", "verilog", "XOR2_1", "--lib", str(garbled), "--out",
+                             str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith(f"edder: {garbled}: does not parse") and result.stderr.count("\n") == 1
 
 
 def settle(cell, inputs: dict[str, int]) -> dict[str, int | None]:

@@ -3,7 +3,7 @@
 import itertools
 
 import fa_circuits as circuits
-from report import signed, vector_text, volts
+from report import run_stamp, signed, vector_text, volts
 
 COMMAND = "python3 study/fa/run.py"
 COLD = "ss_m40"
@@ -307,8 +307,8 @@ def paper_findings(main, walk):
         f"at sm), which the buffer still reads as a 0.",
         f"At {by_point[COLD].label} x stops at {volts(observed[name, COLD, 'ideal']['x'][0])} V and "
         f"{cold.wrong} of the 57 vectors are wrong, in the rows {listing(wrong_rows(cold, walk))}.",
-        "Section 1.2 of \"Edder architecture\" counted 4 and 29 wrong vectors at these two points with 2 fF "
-        "loads. This bench has 20 fF behind the buffers and a different step limit, and we have not traced "
+        "Finding 1 in the first round of the project's design review gives 4 and 29 wrong vectors at these two "
+        "points with 2 fF loads, from a run that is not recorded. This bench has 20 fF behind the buffers and a different step limit, and we have not traced "
         "the difference further.",
     ]
     return " ".join(text)
@@ -564,7 +564,8 @@ def render(walk, main, base, held, variants, sizing):
         "variant that holds is then sized for the least PDP. A fifth entry, s10t_tg_drawn, is the chosen "
         "sizing of s10t_tg at the widths the layout draws, and it is run like the candidates but not sized. "
         "Every figure in this report comes from one run of "
-        f"`{COMMAND}` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file.",
+        f"`{COMMAND}` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file. "
+        f"{run_stamp()}",
         "## Logic",
         "Table I of the paper gives COUT and SUM from the steering signal S = B xor CI: COUT = S ? A : CI and "
         "SUM = S ? not A : A. The S10T steers by x = B xnor CI (the paper's structure (a)), so the NMOS side "
@@ -578,13 +579,14 @@ def render(walk, main, base, held, variants, sizing):
         "function of each restore node over the eight rows, and it stops on any mismatch.",
         "## Candidates",
         candidate_table(),
-        "s10t_paper is the plan's rebuild of Section V.B. The 4T XNOR has N1 (gate B) passing CI to x, N2 "
+        "s10t_paper is our rebuild of the paper's Section V.B. The 4T XNOR has N1 (gate B) passing CI to x, N2 "
         "(gate CI) passing B to x, and two series PMOS (gates B and CI) from VDD. The semi-inverter of A has "
         "its NMOS source on x, so not-A is driven low only while x is 0, the one state in which the SUM mux "
         "uses it. The muxes are one NMOS and one PMOS each, both gated by x. Its restore nodes are the mux "
         "outputs sm and cm, which feed the buffers. x feeds only gates and the semi-inverter's source, and its "
         "levels are given in the findings.",
-        "s10t_restored is the variant of the plan's section 1.2. An inverter on x (the restorer, skewed low "
+        "s10t_restored is the first restored variant, after finding 1 in the first round of the project's design "
+        "review. An inverter on x (the restorer, skewed low "
         "at N 0.45 um, P 0.15 um, so that the NMOS-passed 1 trips it) drives xb, and a minimum-width PMOS "
         "keeper from VDD to x, gated by xb, lifts x to VDD once the restorer has switched. Both muxes are "
         "transmission gates driven by x and xb.",

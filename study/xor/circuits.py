@@ -107,8 +107,8 @@ CORE_4T = (
     Device("MP2", "p", "x", "b", "p1", 0.52),
 )
 
-# The pull-down NMOS has its gate on A and its source on VSS, as Section IV.B
-# of the paper describes (current from input A to ground at A=1, B=0).
+# The pull-down NMOS has its gate on A and its source on VSS, as Section IV.B of "Two New Low Power
+# High Performance Full Adders with Minimum Gates" describes (current from input A to ground at A=1, B=0).
 CORE_3T = (
     Device("MP1", "p", "x", "a", "b", 0.26),
     Device("MP2", "p", "x", "b", "a", 0.26),

@@ -21,6 +21,21 @@ STRUCTURE = {
 }
 
 
+def run_stamp():
+    """The commit this run was made at, as a sentence for a report's opening paragraph."""
+    import subprocess
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[2]
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "The commit of this run is not known (no git checkout)."
+    return f"The run was made at commit {commit}{' with uncommitted changes' if dirty else ''}."
+
+
 def volts(value):
     value = round(value, 3)
     return f"{value + 0.0:.3f}"
@@ -240,7 +255,7 @@ def render(walk, results, pins):
         "We want the smallest XOR2 and XNOR2 that give full swing at every corner, and we settle the topology "
         "on the schematic before any layout. Six candidates are simulated at five PVT points with two input "
         f"drives. Every figure in this report comes from one run of `{COMMAND}` (ngspice 45 with the PSP models "
-        "of the kit's cornerMOSlv.lib), which also writes this file.",
+        f"of the kit's cornerMOSlv.lib), which also writes this file. {run_stamp()}",
         "## Candidates",
         candidate_table(),
         "Every length is 0.13 um. The static candidates are a NOR2 or NAND2 feeding a complex gate, so every "

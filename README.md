@@ -13,13 +13,20 @@ On a fresh machine, from the repository's root:
     make check     # installs, rebuilds and characterises every cell, runs pytest, builds the multiplier,
                    # then `signoff run` on signoff/edder.toml and signoff/mult8.toml
 
+The tests alone are `make test`, which brings the cells and their extracted netlists up to date first (a few
+seconds once `make cells` has run). `make setup`, which every target that runs Python calls, makes a virtual
+environment in `.venv/` inside the work tree and installs the package there, editable, with its dependencies. The
+Makefile puts `.venv/bin` first on PATH, so the `python3` that signoff's benches and faults call is this tree's.
+The machine's own Python is left alone, and two clones on one machine (a work tree and CI's clone) never load
+each other's code.
+
 `make check` is what CI (`.ci/run`) runs: setup, cells, characterisation (`make lib`), the pin-access run, pytest,
 the multiplier's synthesis, placement and routing (`make block`, ORFS on two threads), the whole sign-off of
 the cells (whose `routed` check takes that block) and the whole sign-off of the multiplier (`make
 signoff-block`). Each stage prints its wall time and its CPU time (user plus system,
 with every process it started). Before the stages, CI times one fixed reference run, FA_1's specification bench
-at the typical corner on the schematic (`make reference`). Machines here differ in speed by about four times,
-so a stage time is read against that reference. `make views` copies the rebuilt CDL, LEF and Liberty over the
+at the typical corner on the schematic (`make reference`). Machines here differ in speed, by about four times
+in one comparison whose runs are not recorded, so a stage time is read against that reference. `make views` copies the rebuilt CDL, LEF and Liberty over the
 committed `cdl/`, `lef/` and `lib/` and writes `verilog/` from the committed typical Liberty; the sign-off's
 `rebuilt` check holds the committed CDL, LEF and Liberty to a fresh build (Liberty figures within 1%), and a
 pytest holds `verilog/` to the committed Liberty.
@@ -42,9 +49,10 @@ row, everything that is not met yet. The specification is locked: `signoff/edder
 
 | what | where it comes from |
 | --- | --- |
-| Python 3.11, `gdstk`, `klayout`, `liberty-parser` 0.0.29, `pytest` | PyPI, installed by `make setup` (part of both commands); `liberty-parser` writes and reads every Liberty file |
+| Python 3.11 with its `venv` module | the machine's `python3` |
+| `gdstk`, `klayout`, `liberty-parser` 0.0.29, `pytest` | PyPI, installed into `.venv/` by `make setup` (part of every command); `liberty-parser` writes and reads every Liberty file |
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
-| KLayout, Magic, Netgen, ngspice 45, OpenROAD, Yosys, Verilator, `signoff` | on the machine's PATH; CI stops with a message if one is missing |
+| KLayout, Magic, Netgen, ngspice 45, OpenROAD, Yosys, Verilator, `patch`, `signoff` | on the machine's PATH; CI stops with a message if one is missing (signoff applies the planted faults with `patch`) |
 
 No Debian package is installed: every tool the flow calls is already part of the machine image.
 
@@ -102,17 +110,39 @@ the locked specification and the kit's own PVT points. `python3 -m edder lib` (`
 - Each input, output and side state in which the input moves the output is one timing group and one
   internal-power group, with the side state as its `when` (review row 17), so a block sees FA_1's fast carry
   state as well as its slow one.
-- Internal energy is what VDD delivers in the step's window, less leakage and less the load's C V^2 where an
-  output rises; where two outputs switch in one step they share it. Input capacitance is the charge the input
+- Internal energy is what VDD alone delivers in the step's window, less leakage and less the load's C V^2 where
+  an output rises; where two outputs switch in one step they share it. What the input pins' drivers deliver is
+  not in it, and where an input feeds a pass gate that share is real (see the cross-check below). Input capacitance is the charge the input
   source delivers over the swing, at the grid's middle point, rise and fall apart. Leakage is an operating point
   in every input state, counting what every source delivers, the inputs held high too.
 - The largest time step is a twentieth of a rough output edge, 5 to 40 ps. Against 1 to 10 ps steps no delay
   or slew of FA_1 at the slow corner moved by more than 0.6%, nor of XOR2_1 at the typical corner by more than
-  0.4% or 1 ps, and the whole run took a third of the time.
-- Signoff's `arcs` check simulates every table again in ngspice, so the project keeps no test of its own that
-  does the same. One run made apart from the characteriser before that choice agreed: XOR2_1's A to Y with B
-  low at the grid's middle point, in a plain ngspice deck with `.meas`, gave 0.5342 ns rising and 0.4965 ns
-  falling, against 0.5352 and 0.4967 ns in the typical Liberty.
+  0.4% or 1 ps, and the whole run took a third of the time (commit be1fd46; the runs behind these figures are
+  not recorded).
+
+Signoff's `arcs` check re-simulates each delay and slew table at one grid point and at any sharp bend. Pin
+capacitance, three leakage states and each pin's rise plus fall energy it holds only within a factor of 1.35,
+and energy and leakage are left to the project. `tests/test_crosscheck.py` is our own check of those. It runs a
+hand-written deck (`tests/cases/crosscheck/fas10_typ.cir`, `.meas` on the extracted FAS10_1 at the typical corner)
+at the grid point of 0.3294 ns and 0.0648 pF, and holds the typical Liberty to it. FAS10_1 is the cell chosen
+because its inputs feed pass transistors. A copy of the Liberty with the arc's rise and fall energies swapped
+fails the check. The arc is CI to SUM with A and B low, where only SUM switches, so no energy is shared with
+COUT. On the typical Liberty committed at 67abcda the check gave:
+
+| figure | Liberty | own deck | ratio | held within |
+| --- | --- | --- | --- | --- |
+| rise_power, CI to SUM, `!A&!B` (pJ) | 0.031948 | 0.032132 | 1.006 | 10% |
+| fall_power (pJ) | 0.018971 | 0.018956 | 0.999 | 10% |
+| CI rise_capacitance (pF) | 0.010338 | 0.010325 | 0.999 | 5% |
+| CI fall_capacitance (pF) | 0.010049 | 0.009873 | 0.983 | 5% |
+| leakage, `!A&!B&!CI` (pW) | 235.108 | 235.108 | 1.000 | 2% |
+| leakage, `!A&!B&CI` (pW) | 264.933 | 264.932 | 1.000 | 2% |
+
+The energies are held to 10% because the internal rise energy is what is left of VDD's 0.125 pJ after the
+load's 0.093 pJ, so a 1% error in the supply's integral moves it by about 4%. In the same run the CI driver
+delivered 6.28 fJ over the rising step, 4.8% of all the energy taken in, and took back 2.35 fJ over the falling
+one. Its net 3.93 fJ is about 7.7% of the arc's internal rise plus fall energy, and the Liberty leaves it out.
+A and B, held low, deliver nothing. The delay and slew of every table are left to signoff's `arcs`.
 
 `python3 -m edder verilog` writes `verilog/CELL.v` from the cell's function, with a specify block whose delays
 are each arc's typical Liberty figures at the middle of its tables. `make bench-speed` prints each cell's build
@@ -143,7 +173,8 @@ slow and fast corners with our Liberty beside the kit's, and the SDC read again 
 signoff/mult8.toml` ends SIGNOFF PASS on it; its figures are recorded in `runs/signoff.csv`, which CI holds
 the block to within 2%. `make block-kit` (outside CI) puts the kit-only netlist through the same flow.
 `reports/mult8.md` compares the two: 4966.0 against 5660.9 um2 of cells, 0.340 against 0.371 mW on the
-bench's workload, and 3.18 against 4.18 ns of setup slack at the slow corner at 10 ns.
+bench's workload, and 3.18 against 4.18 ns of setup slack at the slow corner at 10 ns (ours from `signoff run
+signoff/mult8.toml --record` at commit a72a8fe, the kit's from `make block-kit` at e41ded4).
 
 ## How a cell is drawn
 
@@ -181,14 +212,22 @@ then break a rule, or clash, are routed again (review row 25).
 LEF), in each of the four orientations, connects one pin at a time and runs OpenROAD's pin access. The access
 points of a pin are OpenROAD's count of valid via and planar points for it, and a router error on the pin (no
 access point, DRT-0073, or no access pattern, DRT-0085) counts as none. A pin with fewer than two, a log without
-the statistics block, an unparsed statistics line, a crash or a run past 600 s fails.
+the statistics block, an unparsed statistics line, a crash or a run past 600 s fails, and so does a cell of the
+topology table that has no LEF in `build/lef/`.
 
-The NWell is drawn to the kit's fill cell, read from the kit's GDS: from y = 1.75 um to 4.17 um, 0.24 um past
-each side. Our cells therefore meet the kit's logic and fill cells flush, and the abutment check names
+The NWell is drawn to the kit's fill cell, read from the kit's GDS by `edder.kit.fill_nwell()`: from y = 1.75 um
+to 4.17 um, 0.24 um past each side (its value at commit 67abcda). Our cells therefore meet the kit's logic and fill cells flush, and the abutment check names
 `sg13g2_fill_1` and `sg13g2_fill_2` beside `sg13g2_nand2_1` and `sg13g2_dfrbpq_1`.
 
+The LEF abstract carries antenna data as the kit's does. Every input pin has `ANTENNAMODEL OXIDE1` and its
+`ANTENNAGATEAREA` (W times L of every gate on the pin's net, from the topology). Every output, and every input
+that reaches a source or drain (FAS10_1's A, B and CI), has its `ANTENNADIFFAREA`, taken from the drawn Activ.
+The Activ is cut at the gates and each piece goes to the net whose Metal1 covers its contacts.
+`tests/test_lef.py` holds one pin of each kind to a hand sum of its devices.
+
 Every spacing, width and enclosure comes from `rules/sg13g2.toml`, which `tests/test_rules.py` holds equal to
-the kit's KLayout deck. Layer numbers come from the kit's layer properties, the site from its LEF. A device
+the kit's KLayout deck. The rules that the generator reads are listed in `edder/rules.py`; a table that lacks
+one stops `python3 -m edder cells` and `python3 -m edder.rules` with a line that names the rule. Layer numbers come from the kit's layer properties, the site from its LEF. A device
 narrower than its contacts need is floored to the contact's width (`narrow = "floor"` in the table).
 
 ## Layout of the repository
@@ -208,4 +247,4 @@ narrower than its contacts need is floored to the contact's width (`narrow = "fl
 | `study/`, `reports/` | schematic studies and their short reports |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `doc/design_review.rst` | the review table of the plan |
+| `doc/design_review.rst` | the project's design review table: each finding, its fix and the test or run that covers it |

@@ -1,6 +1,6 @@
 # Full adder topology study
 
-We want a full adder for the library whose outputs reach their rails at every corner, and we settle its topology on the schematic before layout. Four candidates are compared: the S10T of "Two New Low Power High Performance Full Adders with Minimum Gates" (Section V.B) rebuilt exactly from the text, two restored versions of it, and the 28T mirror adder as the reference. Each is simulated at six PVT points with two input drives, power and delay are taken at the paper's point, and the restored variant that holds is then sized for the least PDP. A fifth entry, s10t_tg_drawn, is the chosen sizing of s10t_tg at the widths the layout draws, and it is run like the candidates but not sized. Every figure in this report comes from one run of `python3 study/fa/run.py` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file.
+We want a full adder for the library whose outputs reach their rails at every corner, and we settle its topology on the schematic before layout. Four candidates are compared: the S10T of "Two New Low Power High Performance Full Adders with Minimum Gates" (Section V.B) rebuilt exactly from the text, two restored versions of it, and the 28T mirror adder as the reference. Each is simulated at six PVT points with two input drives, power and delay are taken at the paper's point, and the restored variant that holds is then sized for the least PDP. A fifth entry, s10t_tg_drawn, is the chosen sizing of s10t_tg at the widths the layout draws, and it is run like the candidates but not sized. Every figure in this report comes from one run of `python3 study/fa/run.py` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file. The run is that of commit 18f96de, the last commit to change this file.
 
 ## Logic
 
@@ -29,9 +29,9 @@ Both columns equal A xor B xor CI and the majority of A, B and CI on all eight r
 | s10t_tg_drawn | s10t_tg at s20 with the layout's floored widths | 26 | 18 | x (x inverter), sm (buffer inverter), cm (buffer inverter) |
 | fa_mirror | 28T mirror adder | 28 | 28 | cb (COUT inverter, sum stage), sb (SUM inverter) |
 
-s10t_paper is the plan's rebuild of Section V.B. The 4T XNOR has N1 (gate B) passing CI to x, N2 (gate CI) passing B to x, and two series PMOS (gates B and CI) from VDD. The semi-inverter of A has its NMOS source on x, so not-A is driven low only while x is 0, the one state in which the SUM mux uses it. The muxes are one NMOS and one PMOS each, both gated by x. Its restore nodes are the mux outputs sm and cm, which feed the buffers. x feeds only gates and the semi-inverter's source, and its levels are given in the findings.
+s10t_paper is our rebuild of the paper's Section V.B. The 4T XNOR has N1 (gate B) passing CI to x, N2 (gate CI) passing B to x, and two series PMOS (gates B and CI) from VDD. The semi-inverter of A has its NMOS source on x, so not-A is driven low only while x is 0, the one state in which the SUM mux uses it. The muxes are one NMOS and one PMOS each, both gated by x. Its restore nodes are the mux outputs sm and cm, which feed the buffers. x feeds only gates and the semi-inverter's source, and its levels are given in the findings.
 
-s10t_restored is the variant of the plan's section 1.2. An inverter on x (the restorer, skewed low at N 0.45 um, P 0.15 um, so that the NMOS-passed 1 trips it) drives xb, and a minimum-width PMOS keeper from VDD to x, gated by xb, lifts x to VDD once the restorer has switched. Both muxes are transmission gates driven by x and xb.
+s10t_restored is the first restored variant, after finding 1 in the first round of the project's design review. An inverter on x (the restorer, skewed low at N 0.45 um, P 0.15 um, so that the NMOS-passed 1 trips it) drives xb, and a minimum-width PMOS keeper from VDD to x, gated by xb, lifts x to VDD once the restorer has switched. Both muxes are transmission gates driven by x and xb.
 
 s10t_tg follows finding 11 in the second round of the project's design review and drives x to a rail in every input state. Its XNOR is a transmission gate passing CI while B is 1, and an inverter of CI whose PMOS source is not-B and whose NMOS source is B, which gives not-CI while B is 0 and is off while B is 1. not-B comes from an in-cell inverter of B. An inverter on x makes xb for the transmission-gate muxes. Against the paper's ten devices it adds eight: the inverter of B, the inverter of x and four devices in the muxes, with the XNOR itself still four devices.
 
@@ -339,7 +339,7 @@ Made by `python3 study/fa/run.py` from the runs build/study/fa/<candidate>_tt_27
 
 s10t_tg, s10t_tg_drawn and fa_mirror hold every point with both drives. No vector settles outside 10 % of its rail, swing_frac is at least 1.000, and the least restore margin is 0.525 V.
 
-s10t_paper loses a threshold at both mux outputs and fails at every point with both drives. The ideal drive gives 7 wrong vectors at tt 25 C 1.20 V, 7 at ss 125 C 1.08 V, 6 at ff -40 C 1.32 V, 7 at tt -40 C 1.20 V, 27 at ss -40 C 1.08 V and 7 at tt 27 C 1.20 V. At tt 27 C 1.20 V the wrong vectors are in the rows 011 and 111 (ABC), which are 110 and 111 in the C B A order of Table I. At B=CI=1 only the pass NMOS drive x, which reaches 0.782 V, and the mux NMOS gated by x passes the 1 of A or CI with a second threshold loss, so sm settles at 0.500 V against the buffer inverter's 0.611 V. Above VDD - Vtn nothing drives x, so each entry into these rows keeps what the vector before left on x and the mux outputs, and only some of the 14 entries fail. None of the entries from B=CI=0, where the PMOS pair leaves x at VDD, fails. The PMOS side of each mux passes a 0 only down to about a PMOS threshold (0.470 V at sm), which the buffer still reads as a 0. At ss -40 C 1.08 V x stops at 0.544 V and 27 of the 57 vectors are wrong, in the rows 001, 010, 011, 100, 101, 110 and 111. Section 1.2 of "Edder architecture" counted 4 and 29 wrong vectors at these two points with 2 fF loads. This bench has 20 fF behind the buffers and a different step limit, and we have not traced the difference further.
+s10t_paper loses a threshold at both mux outputs and fails at every point with both drives. The ideal drive gives 7 wrong vectors at tt 25 C 1.20 V, 7 at ss 125 C 1.08 V, 6 at ff -40 C 1.32 V, 7 at tt -40 C 1.20 V, 27 at ss -40 C 1.08 V and 7 at tt 27 C 1.20 V. At tt 27 C 1.20 V the wrong vectors are in the rows 011 and 111 (ABC), which are 110 and 111 in the C B A order of Table I. At B=CI=1 only the pass NMOS drive x, which reaches 0.782 V, and the mux NMOS gated by x passes the 1 of A or CI with a second threshold loss, so sm settles at 0.500 V against the buffer inverter's 0.611 V. Above VDD - Vtn nothing drives x, so each entry into these rows keeps what the vector before left on x and the mux outputs, and only some of the 14 entries fail. None of the entries from B=CI=0, where the PMOS pair leaves x at VDD, fails. The PMOS side of each mux passes a 0 only down to about a PMOS threshold (0.470 V at sm), which the buffer still reads as a 0. At ss -40 C 1.08 V x stops at 0.544 V and 27 of the 57 vectors are wrong, in the rows 001, 010, 011, 100, 101, 110 and 111. Finding 1 in the first round of the project's design review gives 4 and 29 wrong vectors at these two points with 2 fF loads, from a run that is not recorded. This bench has 20 fF behind the buffers and a different step limit, and we have not traced the difference further.
 
 s10t_restored holds 5 of the six points and fails at ss -40 C 1.08 V with both drives. At ss -40 C 1.08 V its 8 wrong vectors are exactly the 8 entries into B=CI=1 from a vector with x at 0. There only the pass NMOS raise x, to 0.518 V, which is +0.009 V from the restorer's threshold of 0.508 V. The restorer's output xb then stops at 0.873 V instead of falling to ground, so the keeper hardly conducts and x never reaches VDD. With x and xb both near the middle the transmission-gate muxes pass nothing firmly, and sm and cm end with margins down to -0.545 V. Entered from B=CI=0, x keeps the full 1 of the PMOS pair and the keeper holds it. The restorer's threshold cannot go much lower, since an inverter does not switch below the NMOS threshold, and at this point that lies close to the NMOS-passed 1. This is the case of the second review's finding 11.
 

@@ -19,8 +19,8 @@ the parity as a reduction, and Yosys maps it onto the kit's gates alone.
 Both come from Yosys 0.69 with the same script (`flow/mult8/synth.ys.in`, run by `flow/mult8/synth.py`):
 `synth -flatten`, the kit's flip-flops by `dfflibmap`, and ABC on the kit's typical Liberty
 (`sg13g2_stdcell_typ_1p20V_25C.lib`); our cells enter as the typical Liberty of `lib/`. The figures are
-Yosys's `stat` with both Liberty files, from the runs `make block-synth` and `make block-kit` on the commit
-that adds FAS10_1 to the tree.
+Yosys's `stat` with both Liberty files, from the runs `make block-synth` and `make block-kit` at commit
+a72a8fe, which adds FAS10_1 to the tree.
 
 | design | cells | area (um2) | flip-flops | Edder cells |
 | --- | --- | --- | --- | --- |
@@ -40,9 +40,10 @@ core of 200 sites by 25 rows (96.0 by 94.5 um) whose origin lies on the 0.48 um 
 our own on Metal1 to Metal5, the kit's fill cells without decaps, the slow and fast corners with our Liberty
 beside the kit's, and the SDC read again after clock tree synthesis. `make block-kit` runs the kit-only
 netlist through the same floorplan and settings (`flow/mult8/config_kit.mk`). The figures are signoff's,
-from `signoff run signoff/mult8.toml --record` (whole, recorded in `runs/signoff.csv`) and `signoff run
-signoff/mult8_kit.toml --only timing,layout` (`make block-kit`, on the kit-only netlist, which FAS10_1 does
-not change); power is signoff's, on the bench's workload at 10 ns with parasitics extracted from the layout.
+from `signoff run signoff/mult8.toml --record` at commit a72a8fe (whole, recorded in `runs/signoff.csv`) and
+`signoff run signoff/mult8_kit.toml --only timing,layout` at commit e41ded4 (`make block-kit`, on the kit-only
+netlist, which FAS10_1 does not change); power is signoff's, on the bench's workload at 10 ns with parasitics
+extracted from the layout.
 
 | figure | with Edder cells | kit gates alone |
 | --- | --- | --- |
@@ -63,8 +64,8 @@ SIGNOFF PASS, and signoff/edder.toml's `routed` check takes its database and GDS
 
 ## Function
 
-`signoff run signoff/mult8.toml` on the same tree: the bench (`tb/mult8_tb.sv`) compares all 65,536 operand
-pairs, with a reset in the middle of the stream, against a cycle model of both register stages and ends BENCH
-PASS; lines and branches 100% (11 of 11, 2 of 2); mutants 30 of 30 and 20 of 20 in control logic caught; the
-synthesised and the final netlist pass the bench from three random starts and from all ones; 192 cells
-against the 450 allowed.
+`signoff run signoff/mult8.toml` at the same commit, a72a8fe: the bench (`tb/mult8_tb.sv`) compares all
+65,536 operand pairs, with a reset in the middle of the stream, against a cycle model of both register stages
+and ends BENCH PASS; lines and branches 100% (11 of 11, 2 of 2); mutants 30 of 30 and 20 of 20 in control
+logic caught; the synthesised and the final netlist pass the bench from three random starts and from all
+ones; 192 cells against the 450 allowed.

@@ -1,6 +1,6 @@
 # XOR2_1 and XNOR2_1 topology study
 
-We want the smallest XOR2 and XNOR2 that give full swing at every corner, and we settle the topology on the schematic before any layout. Six candidates are simulated at five PVT points with two input drives. Every figure in this report comes from one run of `python3 study/xor/run.py` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file.
+We want the smallest XOR2 and XNOR2 that give full swing at every corner, and we settle the topology on the schematic before any layout. Six candidates are simulated at five PVT points with two input drives. Every figure in this report comes from one run of `python3 study/xor/run.py` (ngspice 45 with the PSP models of the kit's cornerMOSlv.lib), which also writes this file. The run is that of commit 1122d65, which added this file, and the report has not changed since.
 
 ## Candidates
 
