@@ -296,3 +296,33 @@ draws mutants in CI.
      - medium
      - A short test for each, shown to fail on its mutant in a copy of the tree. A swap of the B and CI sources in the Table I deck was found by reasoning, since B and CI enter x, SUM and COUT alike, and has a test of the deck's text.
      - ``tests/test_benches.py``, ``tests/test_table_one.py``, ``tests/test_characterise.py`` and ``tests/test_block.py``
+
+Repair of characterisation's budget
+-----------------------------------
+
+Rows 32 and 33 come from the repair that split characterisation into small
+jobs (finding 20 of the design review's third round, and a budget of 687 CPU
+seconds for four cells against the five minutes the stage was given).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 32
+     - The characteriser took every source's leakage from VDD's energy.
+     - Internal energy is VDD's alone, yet the leakage taken from it over each window counted what the input sources deliver too. For FAS10_1's CI to SUM arc at the typical corner the term is 0.9 aJ, so no figure moved.
+     - low
+     - VDD's own leakage is taken from VDD's energy, and every source's still gives the Liberty's leakage.
+     - ``tests/test_characterise.py::test_energy_loses_only_the_leakage_of_vdd``
+   * - 33
+     - A largest step set by the slowest edge alone misses fast output edges.
+     - With the step at a twentieth of the input ramp or the output edge, whichever is slower, ngspice stepped over XOR2_1's output edge at a 2.5 ns slew and 1 fF (an 85 ps slew read as 92 to 93 ps, 24 of 400 figures outside 0.5% or 1 ps at the typical corner). The output edge is fast even under a slow ramp, and at 1 fF its whole charge is under ngspice's default CHGTOL, so the truncation error control does not see it. Runs of ``/tmp`` harnesses on the work tree of this repair, not kept.
+     - medium
+     - Only where the ramp is more than eight times the output edge does the ramp set the step (a fortieth of the ramp), and those points run with CHGTOL 1e-18 C and TRTOL 0.15 so that the error control places the steps on the edge. Every other point keeps the step of a twentieth of the output edge within 5 to 40 ps. Tighter control on every point, or a larger step at heavy loads, cost more or moved XOR2_1's delays by up to 0.7%.
+     - ``scripts/step_check.py`` against a 1 ps step on FA_1 at the slow corner and XOR2_1 at the typical corner (the README gives its tables), and ``tests/test_characterise.py`` for the switch just past eight edges

@@ -1,9 +1,10 @@
 """Liberty figures of one cell at one corner from ngspice, on the netlist that `signoff extract` writes.
 
-For each point of the slew and load grid one transient walks every single-input transition once (an Euler
-circuit of the input cube), with the inputs driven by straight ramps; the delays, output slews, supply energy
-and input charge of each transition are measured from the waveforms. Leakage comes from an operating point
-in each input state. One ngspice process (one thread) does all of it for a cell and corner, in its own folder.
+At each point of the slew and load grid one transient walks every single-input transition once (an Euler
+circuit of the input cube), with the inputs driven by straight ramps. The delays, output slews, supply energy
+and input charge of each transition are measured from its waveforms. The points of a cell and corner run in
+jobs of one point or a few, and one more job takes the leakage, an operating point in each input state. Every
+job is one ngspice process on one thread in its own folder, so a pool keeps every core busy.
 """
 
 import bisect
@@ -25,11 +26,21 @@ LOADS_PF = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 # thresholds as the kit's Liberty states them: delays at 50%, slews between 20% and 80%
 DELAY_PCT, SLEW_LOW_PCT, SLEW_HIGH_PCT = 50, 20, 80
 # a step's window: the input edge starts LEAD_NS after the window opens; the outputs then have
-# SETTLE_NS plus SETTLE_NS_PER_PF per pF of load after the ramp to reach within SETTLED of a rail. FA_1 at
-# the slow corner, the slowest case so far, came within 2% by 8.0 ns after a 31 ps ramp at 0.3 pF, where
-# the window leaves 10.0 ns; an output that has not settled at its window's end fails the run
+# SETTLE_NS plus SETTLE_NS_PER_PF per pF of load after the ramp to reach within SETTLED of a rail. An output
+# that has not settled at its window's end fails the run
 LEAD_NS, SETTLE_NS, SETTLE_NS_PER_PF = 0.05, 1.0, 30.0
 SETTLED = 0.02
+# largest time step: a twentieth of the slowest edge in the window, within these bounds
+STEP_SHARE, STEP_MIN_NS, STEP_MAX_NS = 1 / 20, 0.005, 0.040
+# Where the input ramp is more than RAMP_OVER_EDGE times the output edge, a share of the ramp sets the largest
+# step instead, and ngspice's own truncation error control, made tighter, places the steps on the output's
+# edge. At 1 fF the default CHGTOL (1e-14 C) is more than the output's whole charge, so the control would not
+# see the edge without the change.
+RAMP_OVER_EDGE, RAMP_SHARE, STEP_MAX_SLOW_NS = 8, 1 / 4, 0.5
+OPTIONS_FAST = "chgtol=1e-14 trtol=7"
+OPTIONS_SLOW = "chgtol=1e-18 trtol=0.15"
+# a job's share of work, in devices times transitions: grid points are grouped up to this much in one run
+JOB_COST = 2000
 TIMEOUT_S = 1800
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix", re.I | re.M)
 LIMITS = ROOT / "signoff" / "edder.limits.toml"
@@ -119,12 +130,23 @@ class Point:
         return LEAD_NS + self.ramp_ns + SETTLE_NS + SETTLE_NS_PER_PF * self.load_pf
 
     @property
+    def output_edge_ns(self) -> float:
+        # a rough 0-100% output edge into the load
+        return 0.02 + 8 * self.load_pf
+
+    @property
+    def slow(self) -> bool:
+        return self.ramp_ns > RAMP_OVER_EDGE * self.output_edge_ns
+
+    @property
     def max_step_ns(self) -> float:
-        # a twentieth of a rough output edge, within 5 to 40 ps; the input ramps' corners are breakpoints.
-        # Against steps of 1 to 10 ps (and 1 to 10 ps tied to the input ramp too) no delay or slew of FA_1
-        # at the slow corner moved by more than 0.6%, nor of XOR2_1 at the typical corner by more than
-        # 0.4% or 1 ps, and the grids ran in 85 s instead of 193 s and in 11 s instead of 37 s
-        return min(0.040, max(0.005, (0.02 + 8 * self.load_pf) / 20))
+        if self.slow:
+            return min(STEP_MAX_SLOW_NS, STEP_SHARE * RAMP_SHARE * self.ramp_ns)
+        return min(STEP_MAX_NS, max(STEP_MIN_NS, STEP_SHARE * self.output_edge_ns))
+
+    @property
+    def spice_options(self) -> str:
+        return OPTIONS_SLOW if self.slow else OPTIONS_FAST
 
 
 def grid() -> list[Point]:
@@ -144,43 +166,55 @@ def pwl_values(pin: str, steps: list[Step], point: Point, vdd: float) -> list[st
     return [f"{round(v, 4):.10g}{'n' if i % 2 == 0 and i else ''}" for i, v in enumerate(values)]
 
 
-def deck(cell, corner: Corner, netlist: Path, steps: list[Step], points: list[Point]) -> str:
-    """The one ngspice deck of a cell and corner: the cell, a ramp source on each input, the same load on
-    each output, and a control block that runs every grid point and then an operating point in every input
-    state."""
-    inputs, outputs = cell.inputs, cell.outputs
+def _header(cell, corner: Corner, netlist: Path, title: str) -> list[str]:
     models = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    lines = [f"* {cell.name} at {corner.name}: written by edder/characterise.py",
-             f'.lib "{models}" mos_{corner.process}',
-             f'.include "{netlist}"',
-             f".temp {corner.temp:g}",
-             f"vdd vdd 0 {corner.vdd:g}",
-             "vss vss 0 0"]
-    first = points[0]
+    return [f"* {cell.name} at {corner.name}, {title}: written by edder/characterise.py",
+            f'.lib "{models}" mos_{corner.process}',
+            f'.include "{netlist}"',
+            f".temp {corner.temp:g}",
+            f"vdd vdd 0 {corner.vdd:g}",
+            "vss vss 0 0"]
+
+
+def point_deck(cell, corner: Corner, netlist: Path, steps: list[Step], points: dict[int, Point]) -> str:
+    """The transients of some grid points, by index: the cell, a ramp source on each input and a load on each
+    output, set again for each point; point NN writes pointNN.txt."""
+    inputs, outputs = cell.inputs, cell.outputs
+    first = next(iter(points.values()))
+    lines = _header(cell, corner, netlist, f"grid points {', '.join(str(index) for index in points)}")
     for pin in inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(pwl_values(pin, steps, first, corner.vdd))})")
     for out in outputs:
         lines.append(f"cl{out.lower()} {out.lower()} 0 {first.load_pf:g}p")
-    ports = " ".join(p.lower() for p in inputs + outputs)
-    lines.append(f"xdut {ports} vdd vss {cell.name}")
+    lines.append(f"xdut {' '.join(p.lower() for p in inputs + outputs)} vdd vss {cell.name}")
     probes = [f"v({p.lower()})" for p in inputs + outputs] + ["i(vdd)"] + [f"i(v{p.lower()})" for p in inputs]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}"]
-    for index, point in enumerate(points):
-        if index:
+    for index, point in points.items():
+        if point is not first:
             for pin in inputs:
                 lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(pwl_values(pin, steps, point, corner.vdd))} ]")
             for out in outputs:
                 lines.append(f"alter cl{out.lower()} {point.load_pf:g}p")
         stop = len(steps) * point.period_ns
+        lines.append(f"option {point.spice_options}")
         lines.append(f"tran {point.max_step_ns / 10:.4g}n {stop:.6g}n 0 {point.max_step_ns:.4g}n")
         lines.append(f"wrdata point{index:02d}.txt {' '.join(probes)}")
         lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, corner: Corner, netlist: Path) -> str:
+    """An operating point in every input state, each input a DC source set to the state's level first."""
+    inputs = cell.inputs
+    lines = _header(cell, corner, netlist, "leakage")
+    for pin in inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 dc 0")
+    lines.append(f"xdut {' '.join(p.lower() for p in inputs + cell.outputs)} vdd vss {cell.name}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, state in enumerate(states(inputs)):
         for pin in inputs:
-            level = state[pin] * corner.vdd
-            length = len(pwl_values(pin, steps, first, corner.vdd)) // 2
-            pairs = " ".join(f"{k}n {level:g}" for k in range(length))
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ {pairs} ]")
+            lines.append(f"alter v{pin.lower()} dc = {state[pin] * corner.vdd:g}")
         lines.append("op")
         lines.append(f"wrdata leak{index:02d}.txt i(vdd) {' '.join(f'i(v{p.lower()})' for p in inputs)}")
         lines.append("destroy all")
@@ -273,13 +307,15 @@ class Edge:
 class Measured:
     step: Step
     edges: list[Edge]
-    energy_pj: float          # from VDD, less leakage and the loads' CV2 where they are charged
+    energy_pj: float          # from VDD, less VDD's leakage and the loads' CV2 where they are charged
     charge_pc: float          # drawn by the switching input, its magnitude
+    window_ns: float = 0.0
 
 
-def measure_point(columns, cell, steps, point: Point, vdd: float, leak_w: dict) -> list[Measured]:
-    """The measurements of every step of one grid point. An output that changes but does not cross a
-    threshold in its window, or ends its window away from its rail, fails."""
+def measure_point(columns, cell, steps, point: Point, vdd: float, leak_w: dict | None = None) -> list[Measured]:
+    """The measurements of every step of one grid point, with VDD's leakage in each state (W) taken from the
+    energy where leak_w is given. An output that changes but does not cross a threshold in its window, or ends
+    its window away from its rail, fails."""
     if "time" not in columns:
         raise CharacteriseError("the waveform has no time column")
     time = [t * 1e9 for t in columns["time"]]
@@ -333,12 +369,22 @@ def _measure_step(columns, time, cell, truths, step, index, start, end, point, v
     if not edges:
         raise CharacteriseError(f"step {index + 1} ({step.pin}) changes no output; hidden power is not "
                                 f"characterised")
-    leak = (leak_w[_key(step.before)] + leak_w[_key(step.after)]) / 2
-    energy = vdd * integral(time, supply, start, end) * 1e-9 - leak * (end - start) * 1e-9
+    energy = vdd * integral(time, supply, start, end) * 1e-9
     energy -= rising * point.load_pf * 1e-12 * vdd ** 2
     current = [-i for i in columns[f"i(v{step.pin.lower()})"]]
     charge = abs(integral(time, current, start, end) * 1e-9)
-    return Measured(step, edges, energy * 1e12, charge * 1e12)
+    measured = Measured(step, edges, energy * 1e12, charge * 1e12, end - start)
+    if leak_w is not None:
+        subtract_leakage([measured], leak_w)
+    return measured
+
+
+def subtract_leakage(measured: list[Measured], leak_w: dict) -> None:
+    """Take VDD's leakage (W, by input state) over each step's window from its energy; a step's leakage is the
+    mean of its two states'."""
+    for m in measured:
+        leak = (leak_w[_key(m.step.before)] + leak_w[_key(m.step.after)]) / 2
+        m.energy_pj -= leak * m.window_ns * 1e-9 * 1e12
 
 
 def _value_at(time, values, t):
@@ -353,17 +399,19 @@ def _key(state: dict[str, int]) -> tuple:
     return tuple(sorted(state.items()))
 
 
-def read_leakage(folder: Path, inputs: list[str], vdd: float) -> dict[tuple, float]:
-    """Leakage power (W) in every input state: what every source delivers, the inputs' too."""
-    found = {}
+def read_leakage(folder: Path, inputs: list[str], vdd: float) -> tuple[dict[tuple, float], dict[tuple, float]]:
+    """Leakage power (W) in every input state: what every source delivers, the inputs' too, and what VDD
+    alone delivers."""
+    total, supply = {}, {}
     for index, state in enumerate(states(inputs)):
         names = ["i(vdd)"] + [f"i(v{p.lower()})" for p in inputs]
         columns = read_table(folder / f"leak{index:02d}.txt", names)
-        power = -vdd * columns["i(vdd)"][0]
+        supply[_key(state)] = -vdd * columns["i(vdd)"][0]
+        power = supply[_key(state)]
         for pin in inputs:
             power -= state[pin] * vdd * columns[f"i(v{pin.lower()})"][0]
-        found[_key(state)] = power
-    return found
+        total[_key(state)] = power
+    return total, supply
 
 
 @dataclass
@@ -373,45 +421,96 @@ class Result:
     steps: list[Step]
     points: list[Point]
     measured: list[list[Measured]] = field(default_factory=list)    # per point, per step
-    leakage_w: dict = field(default_factory=dict)
-    seconds: float = 0.0
+    leakage_w: dict = field(default_factory=dict)                   # every source, by input state
+    cpu_s: float = 0.0
 
 
-def run(cell, corner: Corner, netlist: Path, folder: Path, points: list[Point] | None = None) -> Result:
-    """Characterise cell at corner in folder; every failure of ngspice or of a measurement raises."""
-    import time as clock
-    begun = clock.monotonic()
-    points = points or grid()
-    steps = walk(cell.inputs)
+def run_ngspice(deck_text: str, folder: Path, what: str) -> float:
+    """Run one deck in folder on one thread; returns the CPU seconds ngspice took. A missing ngspice, a
+    non-zero exit, an error line in its log and a run past TIMEOUT_S fail, naming what."""
+    import resource
     folder.mkdir(parents=True, exist_ok=True)
     for stale in list(folder.glob("point*.txt")) + list(folder.glob("leak*.txt")):
         stale.unlink()
     spiceinit = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
     (folder / ".spiceinit").write_text(spiceinit)
-    (folder / "char.cir").write_text(deck(cell, corner, Path(netlist).resolve(), steps, points))
+    (folder / "char.cir").write_text(deck_text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", "char.cir"], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=TIMEOUT_S)
     except FileNotFoundError:
         raise CharacteriseError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"ngspice ran past {TIMEOUT_S} s on {cell.name} at {corner.name}") from None
+        raise CharacteriseError(f"ngspice ran past {TIMEOUT_S} s on {what}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     bad = ERROR.search(log)
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit {done.returncode}"
-        raise CharacteriseError(f"ngspice failed on {cell.name} at {corner.name}: {reason} "
-                                f"(see {folder / 'ngspice.log'})")
-    result = Result(cell, corner, steps, points)
-    result.leakage_w = read_leakage(folder, cell.inputs, corner.vdd)
+        raise CharacteriseError(f"ngspice failed on {what}: {reason} (see {folder / 'ngspice.log'})")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def run_points(cell, corner: Corner, netlist: Path, folder: Path, points: dict[int, Point]) \
+        -> tuple[dict[int, list[Measured]], float]:
+    """Some grid points' transients in one ngspice run in folder: the measurements by point index, leakage
+    not yet taken off, and the CPU seconds."""
+    steps = walk(cell.inputs)
+    what = f"{cell.name} at {corner.name}"
+    cpu = run_ngspice(point_deck(cell, corner, Path(netlist).resolve(), steps, points), folder, what)
     names = ["time"] + [f"v({p.lower()})" for p in cell.inputs + cell.outputs] + ["i(vdd)"]
     names += [f"i(v{p.lower()})" for p in cell.inputs]
-    for index, point in enumerate(points):
-        columns = read_table(folder / f"point{index:02d}.txt", names)
-        result.measured.append(measure_point(columns, cell, steps, point, corner.vdd, result.leakage_w))
-    result.seconds = clock.monotonic() - begun
+    measured = {}
+    for index, point in points.items():
+        try:
+            columns = read_table(folder / f"point{index:02d}.txt", names)
+            measured[index] = measure_point(columns, cell, steps, point, corner.vdd)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"point {index} (slew {point.slew_ns:g} ns, load {point.load_pf:g} pF): "
+                                    f"{error}") from None
+    return measured, cpu
+
+
+def job_groups(cell, points: list[Point]) -> list[list[int]]:
+    """The grid points of a cell in jobs, in grid order: one point a job for a costly cell, up to a row of
+    the grid for a cheap one, since ngspice takes about 0.3 s to start."""
+    transitions = len(cell.inputs) * 2 ** len(cell.inputs)
+    size = max(1, min(len(SLEWS_NS), round(JOB_COST / (len(cell.devices) * transitions))))
+    indices = list(range(len(points)))
+    return [indices[start:start + size] for start in range(0, len(indices), size)]
+
+
+def run_leakage(cell, corner: Corner, netlist: Path, folder: Path) -> tuple[dict, dict, float]:
+    """Leakage in every input state, every source's and VDD's alone, and the CPU seconds."""
+    cpu = run_ngspice(leakage_deck(cell, corner, Path(netlist).resolve()), folder, f"{cell.name} at {corner.name}")
+    total, supply = read_leakage(folder, cell.inputs, corner.vdd)
+    return total, supply, cpu
+
+
+def assemble(cell, corner: Corner, points: list[Point], measured: list[list[Measured]], leakage) -> Result:
+    """A cell's Result at a corner from its point jobs, in grid order, and its leakage job."""
+    total, supply = leakage
+    for row in measured:
+        subtract_leakage(row, supply)
+    return Result(cell, corner, walk(cell.inputs), points, measured, total)
+
+
+def run(cell, corner: Corner, netlist: Path, folder: Path, points: list[Point] | None = None) -> Result:
+    """Characterise cell at corner in folder, one job after the other; every failure of ngspice or of a
+    measurement raises."""
+    points = points or grid()
+    total, supply, cpu = run_leakage(cell, corner, netlist, folder / "leakage")
+    measured = {}
+    for number, group in enumerate(job_groups(cell, points)):
+        found, seconds = run_points(cell, corner, netlist, folder / f"job{number:02d}",
+                                    {index: points[index] for index in group})
+        measured.update(found)
+        cpu += seconds
+    result = assemble(cell, corner, points, [measured[index] for index in range(len(points))], (total, supply))
+    result.cpu_s = cpu
     return result
 
 

@@ -82,14 +82,17 @@ def build_cells(names, out: Path, table: Path | None = None, search=(), record_p
     return errors
 
 
-def characterise_one(name: str, corner, netlist: Path, folder: Path):
-    """One cell at one corner, in its own folder; returns the result or the error."""
+def characterise_job(cell, corner, netlist: Path, folder: Path, group: list[int] | None):
+    """One job of a cell at a corner: some grid points by index, or its leakage where group is None. Returns
+    the job's outcome, or the error."""
     from . import characterise
     try:
-        cell = topology.build_all(rules.load_for_layout(), None, [name])[name]
-        return name, corner.name, characterise.run(cell, corner, netlist, folder), None
+        if group is None:
+            return characterise.run_leakage(cell, corner, netlist, folder), None
+        points = characterise.grid()
+        return characterise.run_points(cell, corner, netlist, folder, {index: points[index] for index in group}), None
     except characterise.CharacteriseError as error:
-        return name, corner.name, None, str(error)
+        return None, str(error)
 
 
 def lef_area(path: Path) -> float:
@@ -102,8 +105,9 @@ def lef_area(path: Path) -> float:
 
 
 def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
-    """Liberty at every corner of the specification for names, from build/extracted/NAME.spice; a pool of
-    one process per cell and corner. Returns the error messages, empty when every file was written."""
+    """Liberty at every corner of the specification for names, from build/extracted/NAME.spice. The grid
+    points of a cell and corner run in jobs of one or a few, and its leakage in one more, all in one pool with
+    the costliest first. Returns the error messages, empty when every file was written."""
     from . import characterise, libfile
     errors = []
     netlists = {name: out / "extracted" / f"{name}.spice" for name in names}
@@ -112,27 +116,56 @@ def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
             errors.append(f"{name}: no extracted netlist at {path}; run make extract")
     if errors:
         return errors
+    cells = topology.build_all(rules.load_for_layout(), None, names)
     corner_list = characterise.corners()
-    work = [(name, corner) for corner in corner_list for name in names]
+    points = characterise.grid()
+    groups = {name: characterise.job_groups(cells[name], points) for name in names}
+
+    def cost(work):
+        name, _, number = work
+        if number is None:
+            return 0
+        return len(cells[name].devices) * len(cells[name].inputs) * 2 ** len(cells[name].inputs) \
+            * len(groups[name][number])
+
+    work = [(name, corner, number) for corner in corner_list for name in names
+            for number in [None] + list(range(len(groups[name])))]
+    work.sort(key=cost, reverse=True)
     jobs = max(1, min(jobs or cores(), len(work)))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(characterise_one, name, corner, netlists[name],
-                               out / "char" / corner.name / name) for name, corner in work]
-        results = [future.result() for future in futures]
-    by_corner = {}
-    for name, corner_name, result, error in results:
-        if error:
-            errors.append(f"{name} at {corner_name}: {error}")
-            continue
-        print(f"characterised {name} at {corner_name} in {result.seconds:.1f} s")
-        by_corner.setdefault(corner_name, {})[name] = result
+        futures = {}
+        for name, corner, number in work:
+            folder = out / "char" / corner.name / name / ("leakage" if number is None else f"job{number:02d}")
+            group = None if number is None else groups[name][number]
+            futures[name, corner.name, number] = pool.submit(characterise_job, cells[name], corner, netlists[name],
+                                                             folder, group)
+        outcomes = {key: future.result() for key, future in futures.items()}
+
+    results = {}
+    for corner in corner_list:
+        for name in names:
+            found = [outcomes[name, corner.name, number] for number in [None] + list(range(len(groups[name])))]
+            failed = [error for _, error in found if error]
+            errors += [f"{name} at {corner.name}: {error}" for error in failed]
+            if failed:
+                continue
+            (total, supply, cpu), *point_jobs = [outcome for outcome, _ in found]
+            measured = {}
+            for by_index, seconds in point_jobs:
+                measured.update(by_index)
+                cpu += seconds
+            result = characterise.assemble(cells[name], corner, points,
+                                           [measured[index] for index in range(len(points))], (total, supply))
+            result.cpu_s = cpu
+            results[name, corner.name] = result
+            print(f"characterised {name} at {corner.name}: {len(found)} jobs, {cpu:.1f} s CPU")
     if errors:
         return errors
     for corner in corner_list:
-        cells = [libfile.cell_group(by_corner[corner.name][name], lef_area(out / "lef" / f"{name}.lef"))
-                 for name in names]
+        cell_groups = [libfile.cell_group(results[name, corner.name], lef_area(out / "lef" / f"{name}.lef"))
+                       for name in names]
         path = out / "lib" / f"{libfile.library_name(corner)}.lib"
-        libfile.write(path, libfile.library(corner, cells, "python3 -m edder lib (edder/characterise.py)"))
+        libfile.write(path, libfile.library(corner, cell_groups, "python3 -m edder lib (edder/characterise.py)"))
         print(f"wrote {path}")
     return errors
 

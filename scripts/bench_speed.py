@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""usage: scripts/bench_speed.py [NAMES]; the build and characterisation time of each cell, one run at a time
-(one core each), from the recorded routing and the extracted netlists in build/ (run `make lib` first)"""
+"""usage: scripts/bench_speed.py [NAMES]; the build time of each cell and its characterisation time at each
+corner, wall and CPU, one job at a time on one core, from the recorded routing and the extracted netlists in
+build/ (run `make extract` first)"""
 import sys
 import tempfile
 import time
@@ -16,7 +17,7 @@ def main(names) -> int:
     names = names or list(topology.load())
     corners = characterise.corners()
     records = record.load(None, set(topology.load()))
-    print(f"{'cell':10} {'build s':>8} " + " ".join(f"{c.name + ' s':>20}" for c in corners))
+    print(f"{'cell':10} {'build s':>8} " + " ".join(f"{c.name + ' wall/CPU s':>28}" for c in corners))
     failed = False
     with tempfile.TemporaryDirectory() as scratch:
         for name in names:
@@ -34,14 +35,14 @@ def main(names) -> int:
                 netlist = ROOT / "build" / "extracted" / f"{name}.spice"
                 start = time.monotonic()
                 try:
-                    characterise.run(cell, corner, netlist, Path(scratch) / "char" / corner.name / name)
+                    result = characterise.run(cell, corner, netlist, Path(scratch) / "char" / corner.name / name)
                 except characterise.CharacteriseError as error:
                     print(f"{name} at {corner.name}: {error}", file=sys.stderr)
                     failed = True
-                    times.append(float("nan"))
+                    times.append("failed")
                     continue
-                times.append(time.monotonic() - start)
-            print(f"{name:10} {built:8.1f} " + " ".join(f"{t:20.1f}" for t in times), flush=True)
+                times.append(f"{time.monotonic() - start:.1f} / {result.cpu_s:.1f}")
+            print(f"{name:10} {built:8.1f} " + " ".join(f"{t:>28}" for t in times), flush=True)
     return 1 if failed else 0
 
 

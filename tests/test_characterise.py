@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from edder import characterise as ch
-from edder import libfile, rules, topology, verilog
+from edder import characterise
+from edder import cli, libfile, rules, topology, verilog
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 VDD = 1.2
@@ -33,7 +33,7 @@ def waveforms(cell, steps, point, delays, slew_ns=0.06, stop_early=0.0):
     period = point.period_ns
     stop = len(steps) * period - stop_early
     times = [k * 0.002 for k in range(int(stop / 0.002) + 1)]
-    truths = ch.functions(cell)
+    truths = characterise.functions(cell)
     columns = {"time": [t * 1e-9 for t in times], "i(vdd)": [0.0] * len(times)}
     for pin in cell.inputs:
         columns[f"i(v{pin.lower()})"] = [0.0] * len(times)
@@ -41,7 +41,7 @@ def waveforms(cell, steps, point, delays, slew_ns=0.06, stop_early=0.0):
         for t in times:
             index = min(int(t // period), len(steps) - 1)
             step = steps[index]
-            start = index * period + ch.LEAD_NS
+            start = index * period + characterise.LEAD_NS
             level = step.before[pin] if pin != step.pin else None
             if level is None:
                 values.append(ramp(t, start, point.ramp_ns, step.before[pin] * VDD, step.after[pin] * VDD))
@@ -54,20 +54,20 @@ def waveforms(cell, steps, point, delays, slew_ns=0.06, stop_early=0.0):
         for t in times:
             index = min(int(t // period), len(steps) - 1)
             step = steps[index]
-            was, now = ch.evaluate(truths[out], step.before), ch.evaluate(truths[out], step.after)
-            middle = index * period + ch.LEAD_NS + point.ramp_ns / 2 + delays.get((index, out), 0.05)
+            was, now = characterise.evaluate(truths[out], step.before), characterise.evaluate(truths[out], step.after)
+            middle = index * period + characterise.LEAD_NS + point.ramp_ns / 2 + delays.get((index, out), 0.05)
             values.append(ramp(t, middle - full / 2, full, was * VDD, now * VDD))
         columns[f"v({out.lower()})"] = values
     return columns
 
 
 def no_leakage(cell):
-    return {ch._key(state): 0.0 for state in ch.states(cell.inputs)}
+    return {characterise._key(state): 0.0 for state in characterise.states(cell.inputs)}
 
 
 def test_walk_takes_every_single_input_transition_once():
     for inputs in (["A", "B"], ["A", "B", "CI"]):
-        steps = ch.walk(inputs)
+        steps = characterise.walk(inputs)
         seen = {(s.pin, s.rise, tuple(sorted(s.before.items()))) for s in steps}
         assert len(seen) == len(steps) == len(inputs) * 2 ** len(inputs)
         assert all(a.after == b.before for a, b in zip(steps, steps[1:]))
@@ -75,10 +75,10 @@ def test_walk_takes_every_single_input_transition_once():
 
 
 def test_delays_and_slews_are_read_back(xor):
-    steps = ch.walk(xor.inputs)
-    point = ch.Point(0.0966, 0.0234)
+    steps = characterise.walk(xor.inputs)
+    point = characterise.Point(0.0966, 0.0234)
     delays = {(index, "Y"): 0.03 + 0.01 * index for index in range(len(steps))}
-    measured = ch.measure_point(waveforms(xor, steps, point, delays), xor, steps, point, VDD, no_leakage(xor))
+    measured = characterise.measure_point(waveforms(xor, steps, point, delays), xor, steps, point, VDD, no_leakage(xor))
     for index, m in enumerate(measured):
         (edge,) = m.edges
         assert edge.delay_ns == pytest.approx(delays[(index, "Y")], abs=0.002)
@@ -96,67 +96,67 @@ def test_energy_and_input_charge_are_read_back(xor):
     # each step draws 1 nA of leakage and 5 fC of crowbar charge from VDD, and the load's 28.08 fC
     # (23.4 fF at 1.2 V) when Y rises, and the switching input carries 2.4 fC. With leakage and the
     # load's C V^2 taken off, every step costs 1.2 V x 5 fC = 6 fJ
-    steps = ch.walk(xor.inputs)
-    point = ch.Point(0.0966, 0.0234)
+    steps = characterise.walk(xor.inputs)
+    point = characterise.Point(0.0966, 0.0234)
     columns = waveforms(xor, steps, point, {})
     times = [t * 1e9 for t in columns["time"]]
-    truths = ch.functions(xor)
+    truths = characterise.functions(xor)
     supply = [1e-9] * len(times)
     for index, step in enumerate(steps):
         start = index * point.period_ns
         # XOR2_1 flips Y in every step, so Y rises exactly where it ends high
-        drawn = 5e-15 + ch.evaluate(truths["Y"], step.after) * point.load_pf * 1e-12 * VDD
+        drawn = 5e-15 + characterise.evaluate(truths["Y"], step.after) * point.load_pf * 1e-12 * VDD
         sign = -1 if step.rise else 1
         current = columns[f"i(v{step.pin.lower()})"]
         for k, t in enumerate(times):
             supply[k] += triangle(t, start + 0.1, 0.2, drawn)
-            current[k] += sign * triangle(t, start + ch.LEAD_NS, point.ramp_ns, 2.4e-15)
+            current[k] += sign * triangle(t, start + characterise.LEAD_NS, point.ramp_ns, 2.4e-15)
     columns["i(vdd)"] = [-i for i in supply]
     leakage = {state: 1e-9 * VDD for state in no_leakage(xor)}
-    measured = ch.measure_point(columns, xor, steps, point, VDD, leakage)
+    measured = characterise.measure_point(columns, xor, steps, point, VDD, leakage)
     for m in measured:
         assert m.energy_pj == pytest.approx(0.006, rel=1e-3)
         assert m.charge_pc == pytest.approx(0.0024, rel=1e-3)
 
 
 def test_integral_takes_only_its_span():
-    assert ch.integral([0, 1, 2], [1, 1, 1], 0.5, 1.5) == pytest.approx(1.0)
-    assert ch.integral([0, 1, 2], [0, 2, 0], 0.5, 2.0) == pytest.approx(1.75)
+    assert characterise.integral([0, 1, 2], [1, 1, 1], 0.5, 1.5) == pytest.approx(1.0)
+    assert characterise.integral([0, 1, 2], [0, 2, 0], 0.5, 2.0) == pytest.approx(1.75)
 
 
 def test_an_output_that_does_not_switch_fails(xor):
-    steps = ch.walk(xor.inputs)
-    point = ch.Point(0.0966, 0.0234)
+    steps = characterise.walk(xor.inputs)
+    point = characterise.Point(0.0966, 0.0234)
     columns = waveforms(xor, steps, point, {})
     columns["v(y)"] = [0.0] * len(columns["v(y)"])
-    with pytest.raises(ch.CharacteriseError, match="not within"):
-        ch.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
+    with pytest.raises(characterise.CharacteriseError, match="not within"):
+        characterise.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
 
 
 def test_an_output_stuck_between_the_rails_fails(xor):
-    steps = ch.walk(xor.inputs)
-    point = ch.Point(0.0966, 0.0234)
+    steps = characterise.walk(xor.inputs)
+    point = characterise.Point(0.0966, 0.0234)
     columns = waveforms(xor, steps, point, {})
     columns["v(y)"] = [min(v, 0.7) for v in columns["v(y)"]]
-    with pytest.raises(ch.CharacteriseError, match="not within"):
-        ch.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
+    with pytest.raises(characterise.CharacteriseError, match="not within"):
+        characterise.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
 
 
 def test_a_missing_input_edge_fails(xor):
-    steps = ch.walk(xor.inputs)
-    point = ch.Point(0.0966, 0.0234)
+    steps = characterise.walk(xor.inputs)
+    point = characterise.Point(0.0966, 0.0234)
     columns = waveforms(xor, steps, point, {})
     columns[f"v({steps[0].pin.lower()})"] = [0.0] * len(columns["time"])
-    with pytest.raises(ch.CharacteriseError, match="does not cross 50%"):
-        ch.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
+    with pytest.raises(characterise.CharacteriseError, match="does not cross 50%"):
+        characterise.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
 
 
 def test_a_transient_that_stops_early_fails(xor):
-    steps = ch.walk(xor.inputs)
-    point = ch.Point(0.0966, 0.0234)
+    steps = characterise.walk(xor.inputs)
+    point = characterise.Point(0.0966, 0.0234)
     columns = waveforms(xor, steps, point, {}, stop_early=0.5)
-    with pytest.raises(ch.CharacteriseError, match="stops at"):
-        ch.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
+    with pytest.raises(characterise.CharacteriseError, match="stops at"):
+        characterise.measure_point(columns, xor, steps, point, VDD, no_leakage(xor))
 
 
 def test_garbled_truncated_and_missing_output_fail(tmp_path):
@@ -164,72 +164,112 @@ def test_garbled_truncated_and_missing_output_fail(tmp_path):
     for case, says in (("garbled_point.txt", "does not parse"), ("short_row_point.txt", "has 2 values, not 3"),
                        ("no_column_point.txt", "has no column v(a)"), ("empty_point.txt", "is empty")):
         shutil.copy(CASES / case, tmp_path / case)
-        with pytest.raises(ch.CharacteriseError, match=re.escape(says)):
-            ch.read_table(tmp_path / case, names)
-    with pytest.raises(ch.CharacteriseError, match="was not written"):
-        ch.read_table(tmp_path / "absent.txt", names)
+        with pytest.raises(characterise.CharacteriseError, match=re.escape(says)):
+            characterise.read_table(tmp_path / case, names)
+    with pytest.raises(characterise.CharacteriseError, match="was not written"):
+        characterise.read_table(tmp_path / "absent.txt", names)
 
 
 def test_every_row_is_read(tmp_path):
     shutil.copy(CASES / "two_rows_point.txt", tmp_path / "point.txt")
-    columns = ch.read_table(tmp_path / "point.txt", ["time", "v(a)"])
+    columns = characterise.read_table(tmp_path / "point.txt", ["time", "v(a)"])
     assert columns["time"] == [0.0, 1e-10]
     assert columns["v(a)"] == [0.0, 0.6]
 
 
 def test_each_operating_point_holds_its_input_state(xor):
-    # follow every input source through the alters and read its levels where each op runs
-    corner = ch.Corner("typ_1p20V_25C", "tt", VDD, 25)
-    steps = ch.walk(xor.inputs)
-    text = ch.deck(xor, corner, Path("XOR2_1.spice"), steps, [ch.Point(0.0966, 0.0234), ch.Point(0.3294, 0.18)])
-    wave, held, seen = {}, None, {}
+    # follow every input source through the alters and read its level where each op runs
+    corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    text = characterise.leakage_deck(xor, corner, Path("XOR2_1.spice"))
+    level, held, seen = {}, None, {}
     for line in text.splitlines():
-        if match := re.fullmatch(r"v(\w+) \1 0 pwl\((.*)\)", line):
-            wave[match.group(1)] = match.group(2).split()
-        elif match := re.fullmatch(r"alter @v(\w+)\[pwl\] = \[ (.*) \]", line):
-            wave[match.group(1)] = match.group(2).split()
+        if match := re.fullmatch(r"v(\w+) \1 0 dc (\S+)", line):
+            level[match.group(1)] = float(match.group(2))
+        elif match := re.fullmatch(r"alter v(\w+) dc = (\S+)", line):
+            level[match.group(1)] = float(match.group(2))
         elif line == "op":
-            held = {pin: {float(level) for level in words[1::2]} for pin, words in wave.items()}
+            held = dict(level)
         elif match := re.match(r"wrdata leak(\d+)\.txt ", line):
             seen[int(match.group(1))] = held
-    states = ch.states(xor.inputs)
+    states = characterise.states(xor.inputs)
     assert sorted(seen) == list(range(len(states)))
     for index, state in enumerate(states):
-        assert seen[index] == {pin.lower(): {state[pin] * VDD} for pin in xor.inputs}, f"leak{index:02d}"
+        assert seen[index] == {pin.lower(): state[pin] * VDD for pin in xor.inputs}, f"leak{index:02d}"
 
 
-def test_ngspice_that_exits_non_zero_fails(tmp_path, monkeypatch, xor):
+def test_each_grid_point_of_a_job_sets_its_own_ramps_and_loads(xor):
+    corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    steps = characterise.walk(xor.inputs)
+    points = {3: characterise.Point(0.0966, 0.0234), 7: characterise.Point(0.3294, 0.18)}
+    text = characterise.point_deck(xor, corner, Path("XOR2_1.spice"), steps, points)
+    ramp, load, seen = {}, {}, {}
+    for line in text.splitlines():
+        if match := re.fullmatch(r"v(\w+) \1 0 pwl\((.*)\)", line):
+            ramp[match.group(1)] = match.group(2).split()
+        elif match := re.fullmatch(r"alter @v(\w+)\[pwl\] = \[ (.*) \]", line):
+            ramp[match.group(1)] = match.group(2).split()
+        elif match := re.fullmatch(r"(?:cl(\w+) \1 0|alter cl(\w+)) (\S+)p", line):
+            load[match.group(1) or match.group(2)] = float(match.group(3))
+        elif match := re.match(r"tran \S+ (\S+)n ", line):
+            stop = float(match.group(1))
+        elif match := re.match(r"wrdata point(\d+)\.txt ", line):
+            seen[int(match.group(1))] = (dict(ramp), dict(load), stop)
+    assert sorted(seen) == [3, 7]
+    for index, point in points.items():
+        ramps, loads, stop = seen[index]
+        assert ramps == {pin.lower(): characterise.pwl_values(pin, steps, point, VDD) for pin in xor.inputs}
+        assert loads == {"y": point.load_pf}
+        assert stop == pytest.approx(len(steps) * point.period_ns, rel=1e-5)
+
+
+def stub_ngspice(tmp_path, monkeypatch, status):
+    """An ngspice first on PATH that writes nothing and exits with status."""
     tools = tmp_path / "bin"
     tools.mkdir()
     stub = tools / "ngspice"
-    stub.write_text("#!/bin/sh\nexit 1\n")
+    stub.write_text(f"#!/bin/sh\nexit {status}\n")
     stub.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    corner = ch.Corner("typ_1p20V_25C", "tt", VDD, 25)
-    with pytest.raises(ch.CharacteriseError, match="ngspice failed on XOR2_1 at typ_1p20V_25C: exit 1"):
-        ch.run(xor, corner, tmp_path / "XOR2_1.spice", tmp_path / "run", [ch.Point(0.0966, 0.0234)])
+
+
+def test_ngspice_that_exits_non_zero_fails(tmp_path, monkeypatch, xor):
+    stub_ngspice(tmp_path, monkeypatch, 1)
+    corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    with pytest.raises(characterise.CharacteriseError, match="ngspice failed on XOR2_1 at typ_1p20V_25C: exit 1"):
+        characterise.run(xor, corner, tmp_path / "XOR2_1.spice", tmp_path / "run", [characterise.Point(0.0966, 0.0234)])
+
+
+def test_a_point_that_writes_no_waveform_is_named(tmp_path, monkeypatch, xor):
+    stub_ngspice(tmp_path, monkeypatch, 0)
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    (extracted / "XOR2_1.spice").write_text("* stands in for the netlist\n")
+    errors = cli.build_libraries(["XOR2_1"], tmp_path / "build", jobs=1)
+    assert errors and all(error.startswith("XOR2_1 at ") for error in errors)
+    assert any("point 0 (slew 0.0186 ns, load 0.001 pF): point00.txt was not written" in error for error in errors)
+    assert not (tmp_path / "build" / "lib").exists()
 
 
 def synthetic_result(cell, slow_side):
     """A Result whose every delay is 0.1 ns but those with the side input at slow_side, which are 0.3 ns."""
-    steps = ch.walk(cell.inputs)
-    points = ch.grid()
-    result = ch.Result(cell, ch.Corner("typ_1p20V_25C", "tt", VDD, 25), steps, points)
-    truths = ch.functions(cell)
+    steps = characterise.walk(cell.inputs)
+    points = characterise.grid()
+    result = characterise.Result(cell, characterise.Corner("typ_1p20V_25C", "tt", VDD, 25), steps, points)
+    truths = characterise.functions(cell)
     for point in points:
         row = []
         for step in steps:
             side = [v for p, v in step.before.items() if p != step.pin][0]
             delay = 0.3 if side == slow_side else 0.1
-            edge = ch.Edge("Y", bool(ch.evaluate(truths["Y"], step.after)), delay, delay / 2)
-            row.append(ch.Measured(step, [edge], 0.002 if side == slow_side else 0.001, 0.005 * VDD))
+            edge = characterise.Edge("Y", bool(characterise.evaluate(truths["Y"], step.after)), delay, delay / 2)
+            row.append(characterise.Measured(step, [edge], 0.002 if side == slow_side else 0.001, 0.005 * VDD))
         result.measured.append(row)
-    result.leakage_w = {ch._key(s): 1e-10 for s in ch.states(cell.inputs)}
+    result.leakage_w = {characterise._key(s): 1e-10 for s in characterise.states(cell.inputs)}
     return result
 
 
 def test_xor_arcs_have_one_when_for_each_side_state(xor):
-    found = ch.arcs(synthetic_result(xor, slow_side=1))
+    found = characterise.arcs(synthetic_result(xor, slow_side=1))
     summary = sorted((a.pin, a.sense, a.when()) for a in found)
     assert summary == [("A", "negative_unate", "B"), ("A", "positive_unate", "!B"),
                        ("B", "negative_unate", "A"), ("B", "positive_unate", "!A")]
@@ -242,19 +282,19 @@ def test_xor_arcs_have_one_when_for_each_side_state(xor):
 def carry_result(fast_state):
     """FA_1 with every delay 0.2 ns but A's with (B, CI) = fast_state, which is 0.1 ns."""
     cell = topology.build_all(rules.load_table(), None, ["FA_1"])["FA_1"]
-    steps = ch.walk(cell.inputs)
-    truths = ch.functions(cell)
-    result = ch.Result(cell, ch.Corner("typ_1p20V_25C", "tt", VDD, 25), steps, ch.grid())
+    steps = characterise.walk(cell.inputs)
+    truths = characterise.functions(cell)
+    result = characterise.Result(cell, characterise.Corner("typ_1p20V_25C", "tt", VDD, 25), steps, characterise.grid())
     for point in result.points:
         row = []
         for step in steps:
             edges = []
             for out in cell.outputs:
-                was, now = ch.evaluate(truths[out], step.before), ch.evaluate(truths[out], step.after)
+                was, now = characterise.evaluate(truths[out], step.before), characterise.evaluate(truths[out], step.after)
                 if was != now:
                     fast = step.pin == "A" and (step.before["B"], step.before["CI"]) == fast_state
-                    edges.append(ch.Edge(out, bool(now), 0.1 if fast else 0.2, 0.1))
-            row.append(ch.Measured(step, edges, 0.001, 0.005))
+                    edges.append(characterise.Edge(out, bool(now), 0.1 if fast else 0.2, 0.1))
+            row.append(characterise.Measured(step, edges, 0.001, 0.005))
         result.measured.append(row)
     return result
 
@@ -263,7 +303,7 @@ def carry_result(fast_state):
 def test_unate_carry_arc_keeps_both_side_states(fast_state, slow_state):
     # review row 17: A to COUT is positive unate in (B, CI) = (1, 0) and (0, 1), with unequal delays; each
     # state is written with its own when and its own figure, whichever of the two is the faster
-    carry = [a for a in ch.arcs(carry_result(fast_state)) if a.output == "COUT" and a.pin == "A"]
+    carry = [a for a in characterise.arcs(carry_result(fast_state)) if a.output == "COUT" and a.pin == "A"]
     when = {(a.side["B"], a.side["CI"]): a for a in carry}
     assert sorted(when) == [(0, 1), (1, 0)]
     assert all(a.sense == "positive_unate" for a in carry)
@@ -275,8 +315,8 @@ def test_unate_carry_arc_keeps_both_side_states(fast_state, slow_state):
 def test_a_side_state_measured_twice_fails(xor):
     result = synthetic_result(xor, slow_side=1)
     result.measured[0].append(result.measured[0][0])
-    with pytest.raises(ch.CharacteriseError, match="not one"):
-        ch.arcs(result)
+    with pytest.raises(characterise.CharacteriseError, match="not one"):
+        characterise.arcs(result)
 
 
 def test_liberty_round_trip_and_verilog(tmp_path, xor):
@@ -324,7 +364,7 @@ def test_liberty_holds_the_internal_power_of_its_output(tmp_path, xor):
         energy = 0.002 if when in ("A", "B") else 0.001
         for table in ("rise_power", "fall_power"):
             values = power.get_group(table).get_array("values")
-            assert values.shape == (len(ch.SLEWS_NS), len(ch.LOADS_PF)) and values == pytest.approx(energy)
+            assert values.shape == (len(characterise.SLEWS_NS), len(characterise.LOADS_PF)) and values == pytest.approx(energy)
 
 
 def test_function_with_an_unknown_sign_is_not_written():
@@ -340,3 +380,46 @@ def test_committed_verilog_is_written_from_the_committed_typical_liberty():
         committed = (root / "verilog" / f"{name}.v").read_text()
         assert committed == verilog.model(cell, typical.get_group("cell", name)), \
             f"verilog/{name}.v is stale: run make views"
+
+
+@pytest.mark.parametrize("factor, slow", [(1.01, True), (0.99, False)])
+def test_the_ramp_takes_over_the_step_just_past_eight_output_edges(factor, slow):
+    load = 0.01
+    edge = characterise.Point(0.1, load).output_edge_ns
+    slew = factor * characterise.RAMP_OVER_EDGE * edge * (characterise.SLEW_HIGH_PCT - characterise.SLEW_LOW_PCT) / 100
+    point = characterise.Point(slew, load)
+    assert point.slow is slow
+    if slow:
+        assert point.max_step_ns == pytest.approx(point.ramp_ns / 80)
+        assert point.spice_options == characterise.OPTIONS_SLOW
+    else:
+        assert point.max_step_ns == pytest.approx(max(0.005, edge / 20))
+        assert point.spice_options == characterise.OPTIONS_FAST
+
+
+def test_largest_steps_keep_their_bounds():
+    steps = {(p.slew_ns, p.load_pf): p.max_step_ns for p in characterise.grid()}
+    assert steps[0.0186, 0.001] == characterise.STEP_MIN_NS
+    assert steps[0.0186, 0.3] == characterise.STEP_MAX_NS
+    assert characterise.Point(100.0, 0.001).max_step_ns == characterise.STEP_MAX_SLOW_NS
+
+
+def test_grid_points_are_grouped_by_the_cell_cost(xor):
+    fa = topology.build_all(rules.load_table(), None, ["FA_1"])["FA_1"]
+    points = characterise.grid()
+    assert characterise.job_groups(xor, points) == [list(range(start, start + 5)) for start in range(0, 25, 5)]
+    groups = characterise.job_groups(fa, points)
+    assert [index for group in groups for index in group] == list(range(25))
+    assert max(len(group) for group in groups) == 3
+
+
+def test_energy_loses_only_the_leakage_of_vdd(xor):
+    steps = characterise.walk(xor.inputs)
+    measured = [[characterise.Measured(step, [], 0.010, 0.0, 2.0) for step in steps]]
+    total = {characterise._key(state): 5e-9 for state in characterise.states(xor.inputs)}
+    supply = {characterise._key(state): 1e-9 for state in characterise.states(xor.inputs)}
+    corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    result = characterise.assemble(xor, corner, [characterise.Point(0.1, 0.01)], measured, (total, supply))
+    # 1 nW of VDD's leakage over a 2 ns window is 2 aJ; every source's 5 nW stays the Liberty's leakage
+    assert [m.energy_pj for m in result.measured[0]] == pytest.approx([0.010 - 2e-6] * len(steps))
+    assert result.leakage_w == total

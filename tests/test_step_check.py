@@ -1,0 +1,76 @@
+"""The time step check's comparison of two runs."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import step_check  # noqa: E402
+
+KEY = ("A", True, (("B", 0),), "Y", True)
+
+
+@pytest.mark.parametrize("reference, figure, inside", [
+    (0.1, 0.1 + 0.00099, True),      # under 1 ps, though 1% of 100 ps
+    (0.1, 0.1 + 0.00101, False),     # just past 1 ps and past 0.5%
+    (1.0, 1.0 + 0.00499, True),      # under 0.5%, though 5 ps
+    (1.0, 1.0 - 0.00501, False),     # just past 0.5% the other way
+])
+def test_limits(reference, figure, inside):
+    assert step_check.within(reference, figure) is inside
+
+
+@pytest.mark.parametrize("first, second", [(0.2004, 0.2030), (0.2030, 0.2004)])
+def test_the_worst_figure_is_taken_in_either_order(first, second):
+    reference = {KEY + ("delay",): 0.2, KEY + ("slew",): 0.2}
+    candidate = {KEY + ("delay",): first, KEY + ("slew",): second}
+    change, share, key, every = step_check.compare(reference, candidate)
+    assert key[-1] == ("slew" if second > first else "delay")
+    assert change == pytest.approx(0.003) and share == pytest.approx(0.015) and not every
+
+
+def test_a_figure_outside_the_limits_is_worse_than_a_larger_share_inside():
+    reference = {KEY + ("delay",): 0.05, KEY + ("slew",): 2.0}
+    candidate = {KEY + ("delay",): 0.0509, KEY + ("slew",): 2.012}     # 1.8% but 0.9 ps; 0.6% and 12 ps
+    _, _, key, every = step_check.compare(reference, candidate)
+    assert key[-1] == "slew" and not every
+
+
+def test_an_edge_that_one_run_lacks_fails():
+    with pytest.raises(ValueError, match="different edges"):
+        step_check.compare({KEY + ("delay",): 0.2}, {KEY + ("slew",): 0.2})
+
+
+def test_unknown_cell_or_corner_stops(capsys):
+    assert step_check.main(["NOSUCH", "typ_1p20V_25C"]) == 2
+    assert step_check.main(["XOR2_1", "nokit_corner"]) == 2
+    error = capsys.readouterr().err
+    assert "no row for NOSUCH" in error and "no corner nokit_corner" in error
+
+
+def test_the_reference_runs_at_one_picosecond_with_default_control():
+    point = step_check.FinePoint(2.5074, 0.001)
+    assert point.max_step_ns == 0.001 and point.spice_options == step_check.characterise.OPTIONS_FAST
+
+
+def test_settling_is_read_from_the_last_sample_outside_the_band():
+    from edder import characterise, rules, topology
+    xor = topology.build_all(rules.load_table(), None, ["XOR2_1"])["XOR2_1"]
+    steps = characterise.walk(xor.inputs)
+    point = characterise.Point(0.0186, 0.001)
+    truths = characterise.functions(xor)
+    times, values = [], []
+    for index, step in enumerate(steps):
+        start = index * point.period_ns
+        ramp_end = start + characterise.LEAD_NS + point.ramp_ns
+        was = characterise.evaluate(truths["Y"], step.before) * 1.2
+        now = characterise.evaluate(truths["Y"], step.after) * 1.2
+        # outside the 2% band until 0.3 ns after the ramp in step 3, and 0.1 ns in every other step
+        late = ramp_end + (0.3 if index == 3 else 0.1)
+        for when, value in ((start, was), (late - 1e-4, (was + now) / 2 if was != now else now + 0.1), (late, now)):
+            times.append(when * 1e-9)
+            values.append(value)
+    needed = step_check.settle_needed({"time": times, "v(y)": values}, xor, steps, point, 1.2)
+    assert needed == pytest.approx(0.3, abs=1e-3)
