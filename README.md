@@ -96,8 +96,12 @@ eight rows with the node missing.
 `make lib` extracts every drawn cell with `signoff extract` (the netlist that signoff simulates) and writes
 `build/lib/edder_typ_1p20V_25C.lib`, `edder_slow_1p08V_125C.lib` and `edder_fast_1p32V_m40C.lib`, the corners of
 the locked specification and the kit's own PVT points. `python3 -m edder lib` (`edder/characterise.py`,
-`edder/libfile.py`) runs one ngspice process, one thread, for each cell and corner, each in its own folder under
-`build/char/`, in a pool over the cores. Nothing in it is random.
+`edder/libfile.py`) splits the work into small ngspice jobs, one thread each, in one pool over the cores with
+the costliest first. A job runs one grid point of a cell at a corner, or a few where the cell is cheap (a whole
+row of five for XOR2_1 and XNOR2_1, three for the full adders, by devices times transitions), and one more job
+per cell and corner takes its leakage. Each job has its own folder under `build/char/CORNER/CELL/`. The Liberty
+is assembled once every job of a cell is in, and a failed job fails the cell with a line that names the corner
+and the grid point. Nothing in it is random.
 
 - The grid is 5 x 5, five of the kit's seven index points each: input slew 0.0186 to 2.5074 ns, load 0.001 to
   0.3 pF. Thresholds and units are the kit's: delays at 50%, slews from 20 to 80%, ns, pF, pJ and pW.
@@ -115,10 +119,12 @@ the locked specification and the kit's own PVT points. `python3 -m edder lib` (`
   not in it, and where an input feeds a pass gate that share is real (see the cross-check below). Input capacitance is the charge the input
   source delivers over the swing, at the grid's middle point, rise and fall apart. Leakage is an operating point
   in every input state, counting what every source delivers, the inputs held high too.
-- The largest time step is a twentieth of a rough output edge, 5 to 40 ps. Against 1 to 10 ps steps no delay
-  or slew of FA_1 at the slow corner moved by more than 0.6%, nor of XOR2_1 at the typical corner by more than
-  0.4% or 1 ps, and the whole run took a third of the time (commit be1fd46; the runs behind these figures are
-  not recorded).
+- The largest time step is a twentieth of a rough output edge (20 ps plus 8 ns per pF), held to 5 to 40 ps.
+  Where the input ramp is more than eight times that edge (slews of 1.263 and 2.5074 ns at light loads, and
+  0.3294 ns at 1 fF), a fortieth of the ramp sets the step instead, and those points run with CHGTOL 1e-18 C and
+  TRTOL 0.15 so that ngspice's own error control puts its steps on the output's edge. Without the tighter
+  control the step skips the edge, because at 1 fF the output's whole charge is under the default CHGTOL of
+  1e-14 C (review row 33).
 
 Signoff's `arcs` check re-simulates each delay and slew table at one grid point and at any sharp bend. Pin
 capacitance, three leakage states and each pin's rise plus fall energy it holds only within a factor of 1.35,
@@ -145,14 +151,84 @@ one. Its net 3.93 fJ is about 7.7% of the arc's internal rise plus fall energy, 
 A and B, held low, deliver nothing. The delay and slew of every table are left to signoff's `arcs`.
 
 `python3 -m edder verilog` writes `verilog/CELL.v` from the cell's function, with a specify block whose delays
-are each arc's typical Liberty figures at the middle of its tables. `make bench-speed` prints each cell's build
-time and its characterisation time at each corner, one run at a time.
+are each arc's typical Liberty figures at the middle of its tables.
 
-In CI on two cores (a clean clone of commit a72a8fe, empty HOME, `taskset -c 0,1`), the characterise stage took
-257 s wall and 507 s CPU for the four cells at three corners: per cell and corner 8 to 12 s for XOR2_1, 8 to 9
-s for XNOR2_1, 74 to 81 s for FA_1 and 64 to 78 s for FAS10_1. The whole CI took 643 s: setup 6 s, cells 15 s,
-characterise 257 s, pin access 11 s, pytest 29 s, the block 95 s, the cells' sign-off 145 s and the block's 81
-s, after a 3 s reference run.
+`scripts/step_check.py CELL CORNER` runs a cell's whole grid twice, with the step rule and at a 1 ps largest
+step, and compares every delay and slew. A figure fails if it moves by more than 0.5% and more than 1 ps. It
+also reads from the 1 ps run how long the outputs take after the ramp to stay within 2% of their rail, against
+the time the window leaves them. On commit 18c0ad4, with `--jobs 8`, every figure of XOR2_1 at the typical
+corner (400) and of FA_1 at the slow corner (1,800) stayed within the limits. Each row gives the figure that
+moved most:
+
+| point | slew ns | load pF | largest step | XOR2_1, typical: worst change | FA_1, slow: worst change | FA_1, slow: settling after the ramp, of the window's |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0 | 0.0186 | 0.001 | 5 ps | 0.32 ps, 1.10% | 0.24 ps, 0.48% | 0.54 of 1.03 ns |
+| 1 | 0.0186 | 0.0234 | 10.4 ps | 0.57 ps, 0.43% | 0.66 ps, 0.18% | 1.09 of 1.70 ns |
+| 2 | 0.0186 | 0.0648 | 26.9 ps | 1.52 ps, 0.49% | 1.88 ps, 0.25% | 2.12 of 2.94 ns |
+| 3 | 0.0186 | 0.18 | 40 ps | 1.92 ps, 0.19% | 0.87 ps, 0.06% | 4.97 of 6.40 ns |
+| 4 | 0.0186 | 0.3 | 40 ps | 1.87 ps, 0.11% | 0.90 ps, 0.03% | 7.95 of 10.00 ns |
+| 5 | 0.0966 | 0.001 | 5 ps | 0.33 ps, 1.11% | 0.24 ps, 0.47% | 0.50 of 1.03 ns |
+| 6 | 0.0966 | 0.0234 | 10.4 ps | 0.15 ps, 0.10% | 0.11 ps, 0.04% | 1.05 of 1.70 ns |
+| 7 | 0.0966 | 0.0648 | 26.9 ps | 0.71 ps, 0.21% | 0.76 ps, 0.10% | 2.08 of 2.94 ns |
+| 8 | 0.0966 | 0.18 | 40 ps | 1.59 ps, 0.19% | 1.94 ps, 0.12% | 4.94 of 6.40 ns |
+| 9 | 0.0966 | 0.3 | 40 ps | 1.61 ps, 0.12% | 1.96 ps, 0.08% | 7.91 of 10.00 ns |
+| 10 | 0.3294 | 0.001 | 6.86 ps, ramp | 0.16 ps, 0.42% | 0.30 ps, 0.55% | 0.38 of 1.03 ns |
+| 11 | 0.3294 | 0.0234 | 10.4 ps | 0.24 ps, 0.14% | 0.10 ps, 0.04% | 0.93 of 1.70 ns |
+| 12 | 0.3294 | 0.0648 | 26.9 ps | 0.49 ps, 0.13% | 0.51 ps, 0.05% | 1.96 of 2.94 ns |
+| 13 | 0.3294 | 0.18 | 40 ps | 0.70 ps, 0.07% | 1.03 ps, 0.05% | 4.82 of 6.40 ns |
+| 14 | 0.3294 | 0.3 | 40 ps | 0.66 ps, 0.04% | 1.01 ps, 0.04% | 7.79 of 10.00 ns |
+| 15 | 1.263 | 0.001 | 26.3 ps, ramp | 0.31 ps, 0.46% | 0.64 ps, 0.78% | 0.00 of 1.03 ns |
+| 16 | 1.263 | 0.0234 | 26.3 ps, ramp | 0.71 ps, 0.20% | 0.61 ps, 0.20% | 0.42 of 1.70 ns |
+| 17 | 1.263 | 0.0648 | 26.9 ps | 0.68 ps, 0.13% | 0.29 ps, 0.04% | 1.45 of 2.94 ns |
+| 18 | 1.263 | 0.18 | 40 ps | 0.70 ps, 0.07% | 0.80 ps, 0.04% | 4.31 of 6.40 ns |
+| 19 | 1.263 | 0.3 | 40 ps | 0.45 ps, 0.02% | 0.76 ps, 0.02% | 7.29 of 10.00 ns |
+| 20 | 2.5074 | 0.001 | 52.2 ps, ramp | 0.36 ps, 0.39% | 0.71 ps, 0.72% | 0.00 of 1.03 ns |
+| 21 | 2.5074 | 0.0234 | 52.2 ps, ramp | 0.56 ps, 0.28% | 1.03 ps, 0.36% | 0.00 of 1.70 ns |
+| 22 | 2.5074 | 0.0648 | 26.9 ps | 0.41 ps, 0.09% | 0.32 ps, 0.04% | 0.63 of 2.94 ns |
+| 23 | 2.5074 | 0.18 | 40 ps | 0.64 ps, 0.05% | 0.57 ps, 0.02% | 3.49 of 6.40 ns |
+| 24 | 2.5074 | 0.3 | 40 ps | 0.27 ps, 0.02% | 0.60 ps, 0.02% | 6.47 of 10.00 ns |
+
+Each window leaves the outputs 1 ns plus 30 ns per pF after the ramp. FA_1 at the slow corner is the slowest
+case so far, and it used up to 79% of that time (7.95 of 10 ns at 0.3 pF). A trial with 0.6 ns in place of the
+1 ns moved FA_1's delays at 1 fF by up to 1.7 ps, because nodes inside the cell had not settled when the next
+step began. That trial was a run in a scratch harness, which is not kept. The windows were therefore left as
+they were.
+
+### Cost
+
+Characterisation costs about as much as before the split into jobs. Two clean clones were measured on two
+cores (empty HOME, `taskset -c 0,1`), with nothing else running on the machine, by `scripts/timed
+characterise make lib`:
+
+| commit | reference run | characterise stage, wall | CPU |
+| --- | --- | --- | --- |
+| 5364aef, one job a cell and corner | 7 s | 357 s | 701 s |
+| 18c0ad4, jobs of a few grid points | 6 s | 362 s | 721 s |
+
+ngspice's CPU for each cell and corner at 18c0ad4, as `make lib` prints it:
+
+| cell | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+| --- | --- | --- | --- |
+| XOR2_1 | 17.5 s | 15.5 s | 15.0 s |
+| XNOR2_1 | 17.9 s | 16.3 s | 14.2 s |
+| FA_1 | 101.9 s | 113.8 s | 97.4 s |
+| FAS10_1 | 102.4 s | 95.6 s | 92.9 s |
+
+Runs on this machine spread by about 10% from one to the next, so the two rows of the stage table are the
+same. The new step rule roughly halves the cost of the points where a slow ramp meets a light load (FA_1 at the
+slow corner, 2.5 ns and 1 fF, from 14 s to 6 s in the scratch harness). Those are 5 of the 25 points, and the
+other points were already set by the 5 to 40 ps step. `ngspice` with `rusage all` on FA_1's point of 0.0186 ns
+and 1 fF shows where the time goes: 5,483 time points, 2.5 Newton iterations each, and 91% of the time in
+loading the 28 PSP devices. The jobs also pay ngspice's start of about 0.3 s each. What the split does buy is
+wall time for large cells, since no cell and corner holds one core for its whole grid. `make bench-speed` prints
+each cell's build time and its characterisation's wall and CPU time at each corner, one job at a time.
+
+Scaled from those CPU figures by devices times transitions (0.15 s per unit for the full adders over three
+corners), the ten cells of the first release would need about 10,000 CPU s of characterisation. The two
+compressors alone (about 56 devices each, walking 160 transitions a point) take about 4,200 s each, against
+5,400 CPU s for the whole CI on the measuring machine. Characterisation at today's cost per time point does not
+fit, so the compressor's issue must cut the work itself, for example the transitions it walks or the grid it
+runs.
 
 ## The test block
 
@@ -243,7 +319,7 @@ narrower than its contacts need is floored to the contact's width (`narrow = "fl
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `rtl/`, `tb/`, `design.json` | the multiplier, its tree's generator and its bench |
 | `flow/mult8/` | the multiplier's synthesis script and runner |
-| `scripts/` | stage timing (`timed`) and `make bench-speed` |
+| `scripts/` | stage timing (`timed`), `make bench-speed` and the time step check (`step_check.py`) |
 | `study/`, `reports/` | schematic studies and their short reports |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
