@@ -65,15 +65,18 @@ No Debian package is installed: every tool the flow calls is already part of the
 | FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
 | FAS10_1 | the paper's S10T with a transmission-gate XNOR, inverters of B and x, transmission-gate muxes and its two-inverter buffers | 26 | 23 sites, 41.731 um2 (one over its goal) | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs; Table I's eight rows right on the extracted cell |
 
+The status is that of the whole sign-off and the pin-access run in CI on commit b9d1a48.
+
 The specification's swing and restore rows run on the extracted cells at -40 C at each corner, with every input
 driven through the kit's `sg13g2_inv_1`. `benches/spec_bench.py` is the bench, which signoff runs as a command.
 It writes two decks from the walk and the cell's restore nodes: a transient that carries only the cell and its
 drivers and saves only the probed nodes, and a DC deck whose copies of the cell, with each restore node forced
 from one sweep, give the switching threshold of every restoring stage. `benches/restore.py` turns the two into
-figures. The transient's largest step is 100 ps. In a sweep of that step on the cells as first drawn, 100 ps
-moved no figure by more than 0.8 mV from a 5 ps run at any of the three corners. In the `signoff run` of this
-tree (spec check, report.json) every drawn cell gives a swing_frac of 0.9997 or more, and the least restore
-margin is 0.517 V (XOR2_1, slow corner); FA_1's is 0.533 V.
+figures. The transient's largest step is 100 ps. In a sweep of that step on the cells as first drawn (commit
+e5d8c51; the run is not recorded), 100 ps moved no figure by more than 0.8 mV from a 5 ps run at any of the
+three corners. In the whole `signoff run signoff/edder.toml` of CI on commit b9d1a48 (spec check, report.json),
+every drawn cell gives a swing_frac of 0.9997 or more, and the least restore margin is 0.517 V (XOR2_1, slow
+corner). FA_1's is 0.533 V and FAS10_1's 0.530 V.
 
 The two-input cells were chosen by a schematic study of six candidates over all 12 input transitions at the
 corners and at -40 C (`reports/xor_study.md`, made by `python3 study/xor/run.py`). The paper's 4T and 3T cores
@@ -223,6 +226,23 @@ loading the 28 PSP devices. The jobs also pay ngspice's start of about 0.3 s eac
 wall time for large cells, since no cell and corner holds one core for its whole grid. `make bench-speed` prints
 each cell's build time and its characterisation's wall and CPU time at each corner, one job at a time.
 
+The whole CI of commit b9d1a48 on two cores (clean clone, empty HOME, `taskset -c 0,1`) took 1,028 s wall and
+1,775 s CPU, after a 6 s reference run:
+
+| stage | wall | CPU |
+| --- | --- | --- |
+| setup | 42 s | 41 s |
+| cells | 28 s | 34 s |
+| characterise | 367 s | 729 s |
+| pin access | 15 s | 29 s |
+| pytest | 75 s | 81 s |
+| the block | 153 s | 202 s |
+| the cells' sign-off | 240 s | 460 s |
+| the block's sign-off | 107 s | 198 s |
+
+That run's block sign-off failed its `record` check, since the new Liberty moved the block's wire length by 3%
+(5823 um against 5649 um). `runs/signoff.csv` was recorded again from that block.
+
 Scaled from those CPU figures by devices times transitions (0.15 s per unit for the full adders over three
 corners), the ten cells of the first release would need about 10,000 CPU s of characterisation. The two
 compressors alone (about 56 devices each, walking 160 transitions a point) take about 4,200 s each, against
@@ -249,8 +269,8 @@ slow and fast corners with our Liberty beside the kit's, and the SDC read again 
 signoff/mult8.toml` ends SIGNOFF PASS on it; its figures are recorded in `runs/signoff.csv`, which CI holds
 the block to within 2%. `make block-kit` (outside CI) puts the kit-only netlist through the same flow.
 `reports/mult8.md` compares the two: 4966.0 against 5660.9 um2 of cells, 0.340 against 0.371 mW on the
-bench's workload, and 3.18 against 4.18 ns of setup slack at the slow corner at 10 ns (ours from `signoff run
-signoff/mult8.toml --record` at commit a72a8fe, the kit's from `make block-kit` at e41ded4).
+bench's workload, and 3.14 against 4.18 ns of setup slack at the slow corner at 10 ns (ours from `signoff run
+signoff/mult8.toml --record` on the block of commit b9d1a48, the kit's from `make block-kit` at e41ded4).
 
 ## How a cell is drawn
 

@@ -40,7 +40,9 @@ core of 200 sites by 25 rows (96.0 by 94.5 um) whose origin lies on the 0.48 um 
 our own on Metal1 to Metal5, the kit's fill cells without decaps, the slow and fast corners with our Liberty
 beside the kit's, and the SDC read again after clock tree synthesis. `make block-kit` runs the kit-only
 netlist through the same floorplan and settings (`flow/mult8/config_kit.mk`). The figures are signoff's,
-from `signoff run signoff/mult8.toml --record` at commit a72a8fe (whole, recorded in `runs/signoff.csv`) and
+from `signoff run signoff/mult8.toml --record` on the block that CI placed and routed from commit b9d1a48
+(whole, recorded in `runs/signoff.csv`; that commit's Liberty, from the characteriser in jobs, moved the
+wire length by 3% from the run of a72a8fe) and
 `signoff run signoff/mult8_kit.toml --only timing,layout` at commit e41ded4 (`make block-kit`, on the kit-only
 netlist, which FAS10_1 does not change); power is signoff's, on the bench's workload at 10 ns with parasitics
 extracted from the layout.
@@ -49,16 +51,18 @@ extracted from the layout.
 | --- | --- | --- |
 | core area (um2) | 9072 | 9072 |
 | cell area after placement and routing (um2) | 4966.0 | 5660.9 |
-| wire length (um) | 5649 | 7479 |
-| worst setup slack at slow_1p08V_125C, 10 ns clock (ns) | 3.179 | 4.176 |
-| worst hold slack over the three corners (ns) | 0.085 | 0.078 |
+| wire length (um) | 5823 | 7479 |
+| worst setup slack at slow_1p08V_125C, 10 ns clock (ns) | 3.140 | 4.176 |
+| worst hold slack over the three corners (ns) | 0.086 | 0.078 |
 | power on the bench's workload (mW) | 0.340 | 0.371 |
 | of which combinational (mW) | 0.054 | 0.081 |
 
-With Edder cells the block takes 12.3% less cell area, 24% less wire and 8.4% less power, and has 1.00 ns
-less setup slack at the slow corner. Its worst path there (signoff's setup report of that corner) runs from
+With Edder cells the block takes 12.3% less cell area, 22% less wire and 8.3% less power, and has 1.04 ns
+less setup slack at the slow corner. At commit a72a8fe its worst path there (signoff's setup report of that
+corner) ran from
 b_q[4] through an AND, a FAS10_1 and two FA_1 of the carry-save tree, six FA_1 of the ripple adder, the top
-bit's XOR2_1 and four XNOR2_1 of the parity tree into the parity register: 6.43 ns of the period. The
+bit's XOR2_1 and four XNOR2_1 of the parity tree into the parity register: 6.43 ns of the period; the path
+of b9d1a48 was not read. The
 kit-only block's paths were not read. Both sign off at every corner; for the Edder block the whole run ends
 SIGNOFF PASS, and signoff/edder.toml's `routed` check takes its database and GDS.
 

@@ -1,8 +1,8 @@
 # Recorded sign-off figures
 
 `signoff.csv` holds the main figures of the multiplier's sign-off, one row per figure, in the columns `name`,
-`figure` and `value`. The rows in it now come from `signoff run signoff/mult8.toml --record` at commit
-a72a8fe, and `reports/mult8.md` quotes them.
+`figure` and `value`. The rows in it now come from `signoff run signoff/mult8.toml --record` on the block
+that CI placed and routed from commit b9d1a48, and `reports/mult8.md` quotes them.
 
 Signoff both writes and reads the file. A run with `--record` rewrites it whole, sorted, with the header line
 `name,figure,value`. Every other run of `signoff/mult8.toml`, CI's included, reads it in its `record` check
