@@ -82,7 +82,7 @@ block-kit: setup
 	$(SIGNOFF) run signoff/mult8_kit.toml --only timing,layout
 
 # the block's whole sign-off
-signoff-block:
+signoff-block: setup
 	$(SIGNOFF) run signoff/mult8.toml
 
 # build and characterisation time of each cell, one at a time on one core each
@@ -97,7 +97,8 @@ pin-access: cells
 test: setup extract
 	$(PYTHON) -m pytest -q
 
-signoff:
+# signoff runs our benches and faults with the python3 on PATH, which must be this tree's
+signoff: setup
 	$(SIGNOFF) run signoff/edder.toml
 
 # a fixed run whose wall time scales CI times between machines: FA_1's specification bench, typical corner
