@@ -223,7 +223,10 @@ slow corner, 2.5 ns and 1 fF, from 14 s to 6 s in the scratch harness). Those ar
 other points were already set by the 5 to 40 ps step. `ngspice` with `rusage all` on FA_1's point of 0.0186 ns
 and 1 fF shows where the time goes: 5,483 time points, 2.5 Newton iterations each, and 91% of the time in
 loading the 28 PSP devices. The jobs also pay ngspice's start of about 0.3 s each. What the split does buy is
-wall time for large cells, since no cell and corner holds one core for its whole grid. `make bench-speed` prints
+wall time where there are more cores than cells, since no cell and corner holds one core for its whole grid.
+On eight cores, with the machine otherwise idle, the stage took 142 s wall and 818 s CPU at commit 5364aef
+(`scripts/timed characterise make lib` in a clean clone) and 108 s wall and 821 s CPU in the clean-clone CI of
+commit 5645a4c. `make bench-speed` prints
 each cell's build time and its characterisation's wall and CPU time at each corner, one job at a time.
 
 The whole CI of commit b9d1a48 on two cores (clean clone, empty HOME, `taskset -c 0,1`) took 1,028 s wall and
