@@ -96,12 +96,17 @@ def characterise_job(cell, corner, netlist: Path, folder: Path, group: list[int]
 
 
 def lef_area(path: Path) -> float:
-    """The cell's area from its LEF abstract's SIZE line."""
+    """The cell's area from its LEF abstract's SIZE line; a missing file or SIZE line raises ValueError."""
+    if not path.is_file():
+        raise ValueError(f"{path}: no LEF; run make cells")
     for line in path.read_text().splitlines():
         words = line.split()
         if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
-            return float(words[1]) * float(words[3])
-    raise ValueError(f"{path.name} has no SIZE line")
+            try:
+                return float(words[1]) * float(words[3])
+            except ValueError:
+                break
+    raise ValueError(f"{path}: no SIZE line that parses")
 
 
 def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
@@ -114,6 +119,12 @@ def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
     for name, path in netlists.items():
         if not path.is_file():
             errors.append(f"{name}: no extracted netlist at {path}; run make extract")
+    areas = {}
+    for name in names:
+        try:
+            areas[name] = lef_area(out / "lef" / f"{name}.lef")
+        except ValueError as error:
+            errors.append(f"{name}: {error}")
     if errors:
         return errors
     cells = topology.build_all(rules.load_for_layout(), None, names)
@@ -162,8 +173,7 @@ def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
     if errors:
         return errors
     for corner in corner_list:
-        cell_groups = [libfile.cell_group(results[name, corner.name], lef_area(out / "lef" / f"{name}.lef"))
-                       for name in names]
+        cell_groups = [libfile.cell_group(results[name, corner.name], areas[name]) for name in names]
         path = out / "lib" / f"{libfile.library_name(corner)}.lib"
         libfile.write(path, libfile.library(corner, cell_groups, "python3 -m edder lib (edder/characterise.py)"))
         print(f"wrote {path}")

@@ -244,6 +244,8 @@ def test_a_point_that_writes_no_waveform_is_named(tmp_path, monkeypatch, xor):
     extracted = tmp_path / "build" / "extracted"
     extracted.mkdir(parents=True)
     (extracted / "XOR2_1.spice").write_text("* stands in for the netlist\n")
+    (tmp_path / "build" / "lef").mkdir()
+    (tmp_path / "build" / "lef" / "XOR2_1.lef").write_text("MACRO XOR2_1\n  SIZE 3.84 BY 3.78 ;\nEND XOR2_1\n")
     errors = cli.build_libraries(["XOR2_1"], tmp_path / "build", jobs=1)
     assert errors and all(error.startswith("XOR2_1 at ") for error in errors)
     assert any("point 0 (slew 0.0186 ns, load 0.001 pF): point00.txt was not written" in error for error in errors)
@@ -423,3 +425,16 @@ def test_energy_loses_only_the_leakage_of_vdd(xor):
     # 1 nW of VDD's leakage over a 2 ns window is 2 aJ; every source's 5 nW stays the Liberty's leakage
     assert [m.energy_pj for m in result.measured[0]] == pytest.approx([0.010 - 2e-6] * len(steps))
     assert result.leakage_w == total
+
+
+@pytest.mark.parametrize("lef, says", [(None, "no LEF; run make cells"), ("MACRO XOR2_1\n  SIZE 3.84 BY x ;\n",
+                                                                         "no SIZE line that parses")])
+def test_a_missing_or_garbled_lef_stops_characterisation_first(tmp_path, lef, says):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "XOR2_1.spice").write_text("* stands in for the netlist\n")
+    if lef is not None:
+        (tmp_path / "lef").mkdir()
+        (tmp_path / "lef" / "XOR2_1.lef").write_text(lef)
+    errors = cli.build_libraries(["XOR2_1"], tmp_path, jobs=1)
+    assert len(errors) == 1 and errors[0].startswith("XOR2_1: ") and says in errors[0]
+    assert not (tmp_path / "char").exists()
