@@ -1,18 +1,29 @@
 # Edder: make cells, make check; make test runs the tests alone
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+# the project draws for SG13G2 alone, so an inherited PDK (another kit's) is overridden, never kept
+export PDK := ihp-sg13g2
 FLOW_HOME ?= /opt/orfs/flow
 ORFS_THREADS ?= 2
 
-# Our packages live in a virtual environment inside the work tree. Its bin comes first on PATH, so the
-# `python3` that signoff's benches and faults call is this tree's, and two clones on one machine never
-# re-point each other's edder.
+# Our packages live in a virtual environment inside the work tree, so two clones on one machine never
+# re-point each other's edder. signoff's benches and faults name .venv/bin/python3 themselves; its bin also
+# comes first on PATH here.
 VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python3
 SETUP := $(VENV)/.installed
 export PATH := $(VENV)/bin:$(PATH)
 CELLS ?= $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('cells/topologies.toml', 'rb'))))")
+# A stamp stands for its files only while they are all there: where one is gone, the stamp goes too, so
+# make rebuilds it rather than saying there is nothing to be done.
+CELL_VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/cdl/$(cell).cdl)
+EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+ifneq ($(words $(wildcard $(CELL_VIEWS))),$(words $(CELL_VIEWS)))
+$(shell rm -f build/.cells)
+endif
+ifneq ($(words $(wildcard $(EXTRACTED))),$(words $(EXTRACTED)))
+$(shell rm -f build/.extracted)
+endif
 # what a cell's GDS, LEF and CDL are made from
 CELL_SOURCES := $(addprefix edder/,cli.py kit.py layers.py layout.py record.py rules.py topology.py views.py) \
 	cells/topologies.toml cells/routing.toml rules/sg13g2.toml
@@ -97,7 +108,7 @@ pin-access: cells
 test: setup extract
 	$(PYTHON) -m pytest -q
 
-# signoff runs our benches and faults with the python3 on PATH, which must be this tree's
+# signoff runs our benches and faults with .venv/bin/python3, which setup makes
 signoff: setup
 	$(SIGNOFF) run signoff/edder.toml
 

@@ -100,7 +100,7 @@ def simulate(folder: Path, decks: dict[str, str]) -> None:
         log = open(folder / f"{name}.log", "w")
         try:
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT)
+                                       stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
         except OSError as error:
             log.close()
             raise BenchError(f"ngspice does not start: {error}") from None

@@ -44,20 +44,20 @@ and the settling times of row 6 are not recorded.
      - Characterisation ran outside CI, and its run count did not fit.
      - One ``when`` per side state on 7 x 7 grids needs about 52,000 transients (22 core-hours).
      - medium
-     - One ngspice process per cell and corner in CI, a 5 x 5 grid, one transient per point walking every single-input transition, and ``rebuilt`` on lib/.
+     - Characterisation in CI on a 5 x 5 grid, one transient per grid point walking every single-input transition, and ``rebuilt`` on lib/. The grid points of each cell and corner run in jobs of one point or a few, one ngspice process and one thread each, in one pool over the cores, with the leakage of each cell and corner as a job of its own.
      - Built (``edder/characterise.py``, ``make lib``, CI's characterise stage). Signoff ``arcs`` and ``rebuilt``; the stage times and ``make bench-speed`` are in the README
    * - 4
      - CI went over its 60-minute budget on 2 cores.
      - Bench at 8 loads, spec rows, arcs and two block flows tally about 215 core-minutes against 120.
      - low
      - CI runs the bench at 20 fF only. The load and PVT sweeps and the kit-only block run outside CI.
-     - Stage times from ``.ci/run``. The README gives those of a clean clone of commit a72a8fe on two cores, 643 s in all. The ``mult8:*`` rows left pending with commit e41ded4, when the block was placed, routed and signed off whole in CI, and the ``edder:spec`` rows of the cells not drawn yet remain
+     - Stage times from ``.ci/run``. The README gives those of the whole CI of commit b9d1a48 on a clean clone on two cores, 1,028 s wall and 1,775 s CPU in all. The ``mult8:*`` rows left pending with commit e41ded4, when the block was placed, routed and signed off whole in CI, and the ``edder:spec`` rows of the cells not drawn yet remain
    * - 5
      - FA_1's locked restore figure had no nodes to measure.
      - The mirror adder has no pass-transistor node, so ``fa_1.restore_margin_v`` crashes or passes vacuously.
      - medium
      - Restore nodes per cell in the topology table (carry-bar and sum-bar for FA_1). An empty list is an error.
-     - ``tests/test_topology.py`` for the table, where an empty list fails. FA_1 is built (commit 7a08b32), and its specification bench measures the carry-bar and sum-bar nodes (con and sn). Signoff ``spec`` met FA_1_restore_m40C at every corner at commit 8aa46e2, and no pending row has stood for it since. The README gives FA_1's least margin as 0.533 V, from ``signoff run signoff/edder.toml`` at commit e5d8c51, before FA_1 was redrawn in commit cc71b73. No later figure is recorded.
+     - ``tests/test_topology.py`` for the table, where an empty list fails. FA_1 is built (commit 7a08b32), and its specification bench measures the carry-bar and sum-bar nodes (con and sn). Signoff ``spec`` met FA_1_restore_m40C at every corner at commit 8aa46e2, and no pending row has stood for it since. FA_1's least margin is 0.533 V in the whole ``signoff run signoff/edder.toml`` of CI on commit b9d1a48 (its report.json, as the README gives it).
    * - 6
      - Heavy loads do not settle within a 2.5 ns vector.
      - A paper-sized buffer into 500 fF takes about 6 ns (tt) to 9 ns (ss) to reach 50%.
@@ -247,7 +247,8 @@ Repair of a new user's run and a seeded mutation run
 Rows 26 to 31 come from a clean clone of commit 67abcda used as a new user
 would use it, with an empty HOME, and from a seeded draw of 60 mutants of our
 own measurement and check code (seed 20261220), of which 20 survived and 14
-were gaps in the tests. The score of that draw is a score, not a gate: no test
+were gaps in the tests. The draw was made by a mutation harness outside the
+repository on a clean clone of commit 67abcda, and the harness is not kept. The score of that draw is a score, not a gate: no test
 draws mutants in CI.
 
 .. list-table::
@@ -301,8 +302,10 @@ Repair of characterisation's budget
 -----------------------------------
 
 Rows 32 and 33 come from the repair that split characterisation into small
-jobs (finding 20 of the design review's third round, and a budget of 687 CPU
-seconds for four cells against the five minutes the stage was given).
+jobs. The plan's design review ("Design review of the first plan", section
+"Review of the changed plan (turn 3)", its row 20) had found 687 CPU seconds
+of characterisation for four cells against the five minutes the stage was
+given.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +319,7 @@ seconds for four cells against the five minutes the stage was given).
      - Covered by
    * - 32
      - The characteriser took every source's leakage from VDD's energy.
-     - Internal energy is VDD's alone, yet the leakage taken from it over each window counted what the input sources deliver too. For FAS10_1's CI to SUM arc at the typical corner the term is 0.9 aJ, so no figure moved.
+     - Internal energy is VDD's alone, yet the leakage taken from it over each window counted what the input sources deliver too. For FAS10_1's CI to SUM arc at the typical corner the term is 0.9 aJ, so no figure moved (a run of a scratch harness on the work tree of commit 18c0ad4, not kept).
      - low
      - VDD's own leakage is taken from VDD's energy, and every source's still gives the Liberty's leakage.
      - ``tests/test_characterise.py::test_energy_loses_only_the_leakage_of_vdd``
@@ -324,5 +327,68 @@ seconds for four cells against the five minutes the stage was given).
      - A largest step set by the slowest edge alone misses fast output edges.
      - With the step at a twentieth of the input ramp or the output edge, whichever is slower, ngspice stepped over XOR2_1's output edge at a 2.5 ns slew and 1 fF (an 85 ps slew read as 92 to 93 ps, 24 of 400 figures outside 0.5% or 1 ps at the typical corner). The output edge is fast even under a slow ramp, and at 1 fF its whole charge is under ngspice's default CHGTOL, so the truncation error control does not see it. Runs of ``/tmp`` harnesses on the work tree of this repair, not kept.
      - medium
-     - Only where the ramp is more than eight times the output edge does the ramp set the step (a fortieth of the ramp), and those points run with CHGTOL 1e-18 C and TRTOL 0.15 so that the error control places the steps on the edge. Every other point keeps the step of a twentieth of the output edge within 5 to 40 ps. Tighter control on every point, or a larger step at heavy loads, cost more or moved XOR2_1's delays by up to 0.7%.
+     - Only where the ramp is more than eight times the output edge does the ramp set the step (a fortieth of the ramp), and those points run with CHGTOL 1e-18 C and TRTOL 0.15 so that the error control places the steps on the edge. Every other point keeps the step of a twentieth of the output edge within 5 to 40 ps. Tighter control on every point, or a larger step at heavy loads, cost more or moved XOR2_1's delays by up to 0.7% (runs of scratch harnesses on the work tree of commit 18c0ad4, not kept).
      - ``scripts/step_check.py`` against a 1 ps step on FA_1 at the slow corner and XOR2_1 at the typical corner (the README gives its tables), and ``tests/test_characterise.py`` for the switch just past eight edges
+
+Repair of a second new user's run and a second mutation run
+-----------------------------------------------------------
+
+Rows 34 to 40 come from clean clones of commit cb0356a used as a new user
+would use them, and from a second seeded draw of 60 mutants of our own
+measurement and check code (seed 20261222), of which 46 were killed, 10 were
+real gaps, 2 changed only a boundary and 2 were equivalent. The draw was made
+by a mutation harness outside the repository, which is not kept. Each case
+below is a test that failed on cb0356a and passes on the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 34
+     - The pin-access run passed a LEF that had lost a pin.
+     - With PIN B removed from XOR2_1's LEF, ``make pin-access`` printed "PASS, 60 pins in four orientations".
+     - high
+     - Every port of the cell's topology row must be a PIN of the LEF the run reads, with USE SIGNAL, POWER or GROUND as the row gives it, and the LEF may hold no other pin. The check runs before OpenROAD, and a miss stops the run with one line that names the LEF, the cell and the pin.
+     - ``tests/test_pin_access.py::test_pins_other_than_the_rows_ports_fail`` (seven cases)
+   * - 35
+     - Row keys that the generator does not draw were ignored.
+     - ``height = 2``, ``drive = 4`` and ``narow = "dogbone"`` on XNOR2_1's row built the normal cell and exited 0.
+     - medium
+     - An unknown key stops with one line that names the table, the row and the key. Each topology lists the heights and drives it draws (one each today), and any other stops the same way.
+     - ``tests/test_topology.py::test_bad_row_stops`` (``height_two``, ``drive_four``, ``misspelt_key``) and ``test_cli_writes_no_file_on_a_bad_row``
+   * - 36
+     - The README's commands and signoff's benches and faults failed outside the virtual environment.
+     - After ``make setup``, ``python3 -m edder cells XOR2_1`` ended in a traceback and ``signoff run signoff/edder.toml --only faults`` failed on "No module named pytest". The Makefile kept an inherited ``PDK=sky130A``.
+     - medium
+     - signoff's benches, faults and builds name ``.venv/bin/python3``, and the README writes its Python commands with it. The Makefile sets PDK to ``ihp-sg13g2``, and the specification bench sets it for ngspice.
+     - ``tests/test_cli.py::test_readme_command_runs_as_written_in_a_plain_shell`` (PATH without ``.venv/bin``, ``PDK=sky130A``), ``tests/test_make.py::test_an_inherited_pdk_is_overridden``, and ``signoff run signoff/edder.toml --only faults`` in a plain shell with ``PDK=sky130A``, which passed 3 of 3 faults on the repair's work tree
+   * - 37
+     - Bad input ended in tracebacks, or in messages that named the wrong file or printed Python objects.
+     - ``PDK_ROOT`` without the kit (49, 49 and 36 lines from ``edder cells``, ``make cells`` and the pin-access run), ``--out`` naming a file (41 lines), ``pin_access/run.py nosuch.lef`` (20 lines), ``edder verilog --out afile`` blaming the Liberty, "a device is placed twice" without the device, and a stale record's message naming the cell twice and printing a dict.
+     - low
+     - Missing kit files raise ``KitError``, which every command turns into one line. Output folders are checked before any work. The duplicate and stale-record messages name the row, the device and each reason with its count. The Verilog writer makes every model before it writes one file.
+     - ``tests/test_cli.py``, ``tests/test_pin_access.py`` (``test_missing_kit_fails_with_one_line``, ``test_unreadable_lef_fails_with_one_line``), ``tests/test_kit.py``, ``tests/test_topology.py`` (``placed_twice``) and ``tests/test_record.py::test_stale_record_stops_the_build``
+   * - 38
+     - A search of an unchanged row no longer found its recorded routing.
+     - ``edder cells --search XNOR2_1`` gave ``[-85, 0, -85, 0, 0]`` (4 vias, 6.78 um of Metal2) where the record holds ``[-85, 85, 0, 0, 0]`` (2 vias, 2.54 um). Since commit a72a8fe a placement whose pins landed only after inner nets made way counted towards the search's quota at once, so ten such placements ended the series before placement 68, whose pins land directly.
+     - medium
+     - Placements that need to make way are held back and tried only once the series is over and too few others settled. The search of each of the four rows gives its record again, and a rebuild from the record draws the same GDS, CDL and LEF as before. FA_1's search now tries all 12 placements, as it did when its record was written.
+     - ``tests/test_record.py::test_search_of_an_unchanged_row_gives_the_record`` (XOR2_1 and XNOR2_1)
+   * - 39
+     - A build stamp stood for files that were gone.
+     - With ``build/lef/XOR2_1.lef`` deleted, ``make lib`` said "no LEF; run make cells" and ``make cells`` said "Nothing to be done".
+     - low
+     - The Makefile drops a stamp when any view or extracted netlist that it stands for is missing.
+     - ``tests/test_make.py`` (a missing LEF, GDS, CDL or netlist)
+   * - 40
+     - Ten behaviour changes in our own checks went unseen by the tests.
+     - Survivors in restore's supply check, tableone's default temperature, the characteriser's input ramps, the Liberty's units, the rule reader's line number, step_check's failure exit and the GDS writer's coordinates, labels and boundary.
+     - medium
+     - A short test for each, shown to fail on its mutant in a copy of the tree. step_check also stops with one line on kit and table errors and on runs that measured different edges.
+     - ``tests/test_benches.py::test_supply_that_moves_or_is_not_positive_fails``, ``tests/test_table_one.py::test_run_without_a_header_simulates_at_27_c``, ``tests/test_characterise.py::test_each_input_ramps_once_at_each_of_its_own_steps`` and ``test_liberty_states_the_kit_units``, ``tests/test_rules.py::test_unparsed_output_call_raises``, ``tests/test_step_check.py::test_a_failed_ngspice_stops_the_check_and_names_the_cell_and_corner``, ``tests/test_views.py::test_gds_holds_every_drawn_shape_and_label_in_nm``

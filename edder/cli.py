@@ -9,6 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import layout, record, rules, topology, views
+from .layers import KitError
 from .topology import ROOT
 
 VIEWS = (("gds", "gds"), ("lef", "lef"), ("cdl", "cdl"))
@@ -33,6 +34,8 @@ def build_one(name: str, table: Path | None, folder: Path, recorded, rule_path: 
         return name, None, None, str(error)
     except (layout.LayoutError, views.LefError) as error:
         return name, None, None, f"{topology.shown(table or topology.TABLE)}: {error}"
+    except KitError as error:
+        return name, None, None, str(error)
     summary = (f"{name}: {len(cell.devices)} devices, {drawn.width // template.site_nm} sites, "
                f"{drawn.width / 1000:.2f} x {drawn.height / 1000:.2f} um, {time.monotonic() - start:.1f} s")
     return name, summary, places, None
@@ -53,7 +56,7 @@ def build_cells(names, out: Path, table: Path | None = None, search=(), record_p
         elif name in records:
             work[name] = records[name]
         else:
-            errors.append(f"{name}: no routing record; search for one: python3 -m edder cells --search {name}")
+            errors.append(f"{name}: no routing record; search for one: .venv/bin/python3 -m edder cells --search {name}")
     if errors:
         return errors
 
@@ -205,7 +208,7 @@ def main(argv=None) -> int:
     start = time.monotonic()
     try:
         errors, done = COMMANDS[args.command](args)
-    except (topology.TopologyError, record.RecordError, rules.TableError) as error:
+    except (topology.TopologyError, record.RecordError, rules.TableError, KitError, OutputError) as error:
         errors, done = [str(error)], ""
     for error in errors:
         print(f"edder: {error}", file=sys.stderr)
@@ -215,8 +218,36 @@ def main(argv=None) -> int:
     return 0
 
 
+class OutputError(ValueError):
+    pass
+
+
+def writable_folder(path: Path) -> None:
+    """An output folder that exists or can be made; a file in its place stops with one line naming it."""
+    for part in [path, *path.parents]:
+        if part.exists():
+            if not part.is_dir() and part == path:
+                raise OutputError(f"{topology.shown(path)}: a file, not a folder to write into")
+            if not part.is_dir():
+                raise OutputError(f"{topology.shown(part)}: a file, so {topology.shown(path)} cannot be made")
+            if not os.access(part, os.W_OK):
+                raise OutputError(f"{topology.shown(part)}: not writable")
+            return
+
+
+def _kit_readable() -> None:
+    """The kit facts every cell needs, read once here so that a missing kit stops before any work."""
+    from . import kit
+    from .layers import layer_map
+    layer_map()
+    kit.core_site()
+    kit.track_pitches()
+
+
 def _cells(args) -> tuple[list[str], str]:
     names = topology.known(args.names, args.table)
+    writable_folder(args.out)
+    _kit_readable()
     search = set(names) if args.search else set()
     return build_cells(names, args.out, args.table, search, args.record, args.jobs, args.rules), \
         f"built {len(names)} cells"
@@ -224,6 +255,7 @@ def _cells(args) -> tuple[list[str], str]:
 
 def _lib(args) -> tuple[list[str], str]:
     names = topology.known(args.names)
+    writable_folder(args.out)
     return build_libraries(names, args.out, args.jobs), f"characterised {len(names)} cells"
 
 
@@ -231,6 +263,7 @@ def _verilog(args) -> tuple[list[str], str]:
     from . import verilog
     names = topology.known(args.names)
     cells = topology.build_all(rules.load_for_layout(), None, names)
+    writable_folder(args.out)
     from liberty.parser import LibertyParserError
     try:
         written = verilog.write_all(cells, args.lib, args.out)

@@ -4,36 +4,41 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from .layers import kit_root
+from .layers import KitError, kit_root
 
 
-def _stdcell_lef(name: str):
-    return kit_root() / "libs.ref/sg13g2_stdcell/lef" / name
+def stdcell_lef(name: str) -> Path:
+    path = kit_root() / "libs.ref/sg13g2_stdcell/lef" / name
+    if not path.is_file():
+        raise KitError(f"the kit has no {path}")
+    return path
 
 
 @lru_cache(maxsize=None)
 def core_site() -> tuple[int, int]:
     """Width and height of CoreSite in nm."""
-    text = _stdcell_lef("sg13g2_stdcell.lef").read_text()
+    path = stdcell_lef("sg13g2_stdcell.lef")
+    text = path.read_text()
     match = re.search(r"^SITE\s+CoreSite\b(.*?)^END\s+CoreSite", text, re.S | re.M)
     if not match:
-        raise RuntimeError("the kit's LEF has no SITE CoreSite")
+        raise KitError(f"{path}: no SITE CoreSite")
     size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
     if not size:
-        raise RuntimeError("CoreSite has no SIZE")
+        raise KitError(f"{path}: CoreSite has no SIZE")
     return round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)
 
 
 @lru_cache(maxsize=None)
 def track_pitches() -> tuple[int, int]:
     """Metal1 and Metal2 pitches of the kit's technology LEF, in nm."""
-    text = _stdcell_lef("sg13g2_tech.lef").read_text()
+    path = stdcell_lef("sg13g2_tech.lef")
+    text = path.read_text()
     pitches = []
     for layer in ("Metal1", "Metal2"):
         match = re.search(rf"^LAYER\s+{layer}\b(.*?)^END\s+{layer}", text, re.S | re.M)
         pitch = re.search(r"PITCH\s+([\d.]+)", match.group(1)) if match else None
         if not pitch:
-            raise RuntimeError(f"the kit's technology LEF has no pitch for {layer}")
+            raise KitError(f"{path}: no pitch for {layer}")
         pitches.append(round(float(pitch.group(1)) * 1000))
     return pitches[0], pitches[1]
 
@@ -46,19 +51,22 @@ def fill_nwell(fill: str = "sg13g2_fill_1", gds=None) -> tuple[int, int, int]:
     from .layers import layer
     gds = Path(gds) if gds else kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
     if not gds.is_file():
-        raise RuntimeError(f"the kit has no {gds.name}")
+        raise KitError(f"the kit has no {gds}")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise KitError(f"{gds}: does not read as GDS ({str(error).splitlines()[0]})") from None
     cell = layout.cell(fill)
     if cell is None:
-        raise RuntimeError(f"the kit's GDS has no {fill}")
+        raise KitError(f"the kit's GDS has no {fill}")
     boundary = cell.bbox_per_layer(layout.find_layer(*layer("prBoundary.boundary")))
     index = layout.find_layer(*layer("NWell.drawing"))
     wells = list(db.Region(cell.begin_shapes_rec(index)).merged().each()) if index is not None else []
     if len(wells) != 1 or not wells[0].is_box():
-        raise RuntimeError(f"{fill}: expected one NWell rectangle, found {len(wells)} shapes")
+        raise KitError(f"{fill}: expected one NWell rectangle, found {len(wells)} shapes")
     well = wells[0].bbox()
     overhang = boundary.left - well.left
     if overhang != well.right - boundary.right:
-        raise RuntimeError(f"{fill}: its NWell overhangs the two sides unequally")
+        raise KitError(f"{fill}: its NWell overhangs the two sides unequally")
     return overhang, well.bottom, well.top

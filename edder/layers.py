@@ -6,21 +6,31 @@ from functools import lru_cache
 from pathlib import Path
 
 
+class KitError(RuntimeError):
+    pass
+
+
 def kit_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set")
     kit = Path(root) / "ihp-sg13g2"
     if not kit.is_dir():
-        raise RuntimeError(f"no ihp-sg13g2 kit under {root}")
+        raise KitError(f"PDK_ROOT={root}: no ihp-sg13g2 kit there")
     return kit
 
 
 @lru_cache(maxsize=None)
 def layer_map(path: str | None = None) -> dict[str, tuple[int, int]]:
     lyp = Path(path) if path else kit_root() / "libs.tech/klayout/tech/sg13g2.lyp"
+    try:
+        tree = ElementTree.parse(lyp)
+    except OSError as error:
+        raise KitError(f"{lyp}: {error.strerror.lower()}") from None
+    except ElementTree.ParseError as error:
+        raise KitError(f"{lyp}: does not parse ({error})") from None
     table = {}
-    for prop in ElementTree.parse(lyp).getroot().iter("properties"):
+    for prop in tree.getroot().iter("properties"):
         name = prop.findtext("name")
         source = prop.findtext("source")
         if not name or not source or "/" not in source:

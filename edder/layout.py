@@ -879,8 +879,9 @@ def route_cell(cell: Cell, template: Template, columns, terminals, width, combos
                enough: int = 10, choices=None):
     """Route every net by negotiation (nets first ignore each other, then each pass rips up and reroutes
     them all with clashes and lasting clash places dearer) for a series of gate pad placements, and keep
-    the cheapest of the first few that settle; pins come last. choices replaces the search with the given
-    placements."""
+    the cheapest of the first few that settle; pins come last. Placements whose pins land only after
+    making way are held back and tried once the series is over, if too few others settled. choices
+    replaces the search with the given placements."""
     gates = gate_pads(columns, cell.bars)
     rules = template.rules
     contact_half = rules["Cnt.a"] // 2
@@ -901,6 +902,7 @@ def route_cell(cell: Cell, template: Template, columns, terminals, width, combos
     tried = 0
     failures = {}
     settled = []
+    stranded = []
     for places in _pad_choices(template, gates) if choices is None else choices:
         if tried >= combos or len(settled) >= enough:
             break
@@ -950,21 +952,32 @@ def route_cell(cell: Cell, template: Template, columns, terminals, width, combos
 
         trees = _negotiate(router, template, order, groups, passes)
         if isinstance(trees, str):
-            failures[trees] = failures.get(trees, 0) + 1
+            failures[f"nets {trees}"] = failures.get(f"nets {trees}", 0) + 1
             continue
         ported = {net: set(trees[net]) for net in signal_ports}
         router.harden()
         router.pressure = 0
         pins, missing = _land_pins(router, template, width, signal_ports, trees, pin_xs, levels, via_pad)
         if missing is not None:
-            router, pins, missing = _make_way(template, width, fixed, xs, ys, router, len(fixed), signal_ports, ported,
-                                              groups, order, pin_xs, levels, via_pad, passes)
-        if missing is not None:
-            failures[f"pin {missing}"] = failures.get(f"pin {missing}", 0) + 1
+            stranded.append((tried, router, fixed, xs, ys, ported, groups, order, pads, places))
             continue
         settled.append((_score(router), tried, router, pads, pins, places))
+
+    # placements held back for making way
+    # We try these last because a routing that lands its pins only by making way has more vias and Metal2.
+    # Counted as they come, they would fill the quota and end the series before cheaper placements further on.
+    for index, settled_router, fixed, xs, ys, ported, groups, order, pads, places in stranded:
+        if len(settled) >= enough:
+            break
+        router, pins, missing = _make_way(template, width, fixed, xs, ys, settled_router, len(fixed), signal_ports,
+                                          ported, groups, order, pin_xs, levels, via_pad, passes)
+        if missing is not None:
+            failures[f"pin {missing} unlanded"] = failures.get(f"pin {missing} unlanded", 0) + 1
+            continue
+        settled.append((_score(router), index, router, pads, pins, places))
     if not settled:
-        raise LayoutError(f"{cell.name}: no routing found over {tried} pad placements ({failures})")
+        considered = tried + failures.get("gate pads closer than Gat.b", 0)
+        raise LayoutError(f"{cell.name}: no routing found over {considered} pad placements ({_tally(failures)})")
     return [entry[2:] for entry in sorted(settled, key=lambda entry: entry[:2])]
 
 
@@ -1111,6 +1124,11 @@ def _pin_columns(router, node, template, short=False):
     return stubs + columns if short else columns + stubs
 
 
+def _tally(failures: dict[str, int]) -> str:
+    """Why placements failed, as "3 with pin A unlanded, 1 with nets unsettled" and the like."""
+    return ", ".join(f"{count} with {reason}" for reason, count in sorted(failures.items(), key=lambda item: -item[1]))
+
+
 def _score(router):
     """Fewest vias, then least Metal2, then least Metal1."""
     vias = sum(1 for layer, _, _ in router.shapes if layer == "V1")
@@ -1128,7 +1146,7 @@ def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list
     columns, p_sides, n_sides, p_breaks, n_breaks, width = placed
     choices = None
     if recorded is not None:
-        search = f"search again: python3 -m edder cells --search {cell.name}"
+        search = f"search again: .venv/bin/python3 -m edder cells --search {cell.name}"
         # the gate pads are known once the devices are drawn: a split column has two
         draw_devices(cell, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)
         count = len(gate_pads(columns, cell.bars))
@@ -1143,7 +1161,8 @@ def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list
     except LayoutError as error:
         if choices is None:
             raise
-        raise StaleRecord(f"{cell.name}: the recorded routing no longer routes ({error}); {search}") from None
+        reason = str(error).removeprefix(f"{cell.name}: ")
+        raise StaleRecord(f"{cell.name}: the recorded routing no longer routes: {reason}; {search}") from None
     # the cheapest routing whose Metal1 can be finished (notches closed, every piece of M1.d) wins
     for router, pads, pins, places in routings:
         drawn, _ = draw_devices(cell, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)

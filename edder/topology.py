@@ -42,6 +42,8 @@ class Topology:
     outputs: list[str]
     function: dict[str, str]
     devices: list[Device]
+    heights: tuple[int, ...] = (1,)      # row heights the generator draws for it
+    drives: tuple[int, ...] = (1,)
 
 
 @dataclass
@@ -222,9 +224,15 @@ def _whole(name: str, row: dict, key: str) -> int:
     return value
 
 
+KEYS = {"topology", "w", "p_order", "n_order", "restore", "narrow", "height", "drive", "bars"}
+
+
 def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
     if not isinstance(row, dict):
         raise TopologyError(f"{name}: the row is not a table of keys")
+    unknown = sorted(set(row) - KEYS)
+    if unknown:
+        raise TopologyError(f"{name}: unknown key '{unknown[0]}'; a row takes {', '.join(sorted(KEYS))}")
     for key in ("topology", "w", "p_order", "n_order", "restore"):
         if key not in row:
             raise TopologyError(f"{name}: the row has no '{key}'")
@@ -232,6 +240,13 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
     if not isinstance(topology, str) or topology not in TOPOLOGIES:
         raise TopologyError(f"{name}: unknown topology '{topology}'")
     shape = TOPOLOGIES[topology]()
+    height, drive = _whole(name, row, "height"), _whole(name, row, "drive")
+    if height not in shape.heights:
+        raise TopologyError(f"{name}: height = {height} is not drawn for {topology}; it draws "
+                            f"{' or '.join(map(str, shape.heights))}")
+    if drive not in shape.drives:
+        raise TopologyError(f"{name}: drive = {drive} is not drawn for {topology}; it draws "
+                            f"{' or '.join(map(str, shape.drives))}")
     multipliers = row["w"]
     if not isinstance(multipliers, dict):
         raise TopologyError(f"{name}: 'w' must be a table of W multipliers by device group, not {multipliers!r}")
@@ -269,7 +284,7 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
     cell = Cell(name=name, topology=topology, inputs=shape.inputs, outputs=shape.outputs,
                 function=shape.function, devices=shape.devices, restore=restore,
                 p_order=_names(name, row, "p_order"), n_order=_names(name, row, "n_order"),
-                height=_whole(name, row, "height"), drive=_whole(name, row, "drive"),
+                height=height, drive=drive,
                 length_nm=int(round(rules["Gat.a"] * 1000)), floored=floored,
                 bars=_names(name, row, "bars"))
     internal = cell.nets() - set(cell.ports)
@@ -286,7 +301,7 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
 
 def _check_order(cell: Cell) -> None:
     by_name = {device.name: device for device in cell.devices}
-    placed = []
+    placed = set()
     for row_name, order, kind in (("p_order", cell.p_order, "pmos"), ("n_order", cell.n_order, "nmos")):
         for entry in order:
             if entry in ("|", "-"):
@@ -295,12 +310,12 @@ def _check_order(cell: Cell) -> None:
                 raise TopologyError(f"{cell.name}: {row_name} names an unknown device '{entry}'")
             if by_name[entry].kind != kind:
                 raise TopologyError(f"{cell.name}: {entry} is not a {kind} and cannot sit in {row_name}")
-            placed.append(entry)
-    missing = set(by_name) - set(placed)
+            if entry in placed:
+                raise TopologyError(f"{cell.name}: {row_name} places {entry} twice")
+            placed.add(entry)
+    missing = set(by_name) - placed
     if missing:
         raise TopologyError(f"{cell.name}: devices {sorted(missing)} are in no row")
-    if len(placed) != len(set(placed)):
-        raise TopologyError(f"{cell.name}: a device is placed twice")
 
 
 def shown(path: Path) -> str:

@@ -49,14 +49,15 @@ def model(cell, typical) -> str:
 
 
 def write_all(cells: dict, lib_path: Path, out: Path) -> list[Path]:
+    """Every model is made before the first file is written, so a bad Liberty leaves out untouched."""
     typical = libfile.read(lib_path)
-    written = []
-    out.mkdir(parents=True, exist_ok=True)
+    models = {}
     for name, cell in cells.items():
         groups = typical.get_groups("cell", name)
         if len(groups) != 1:
             raise ValueError(f"{len(groups)} cells named {name}, not one")
-        path = out / f"{name}.v"
-        path.write_text(model(cell, groups[0]))
-        written.append(path)
-    return written
+        models[out / f"{name}.v"] = model(cell, groups[0])
+    out.mkdir(parents=True, exist_ok=True)
+    for path, text in models.items():
+        path.write_text(text)
+    return list(models)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pin-access run: every pin of every cell of ours, in R0, MY, MX and R180 between kit fill cells on the block's
-tracks, through OpenROAD's pin access; every signal pin must have two access points or more in every orientation."""
+tracks, through OpenROAD's pin access; every signal pin must have two access points or more in every orientation,
+and a cell's pins must be exactly the ports of its topology row."""
 
 import argparse
 import os
@@ -13,8 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from edder import topology  # noqa: E402
-from edder.kit import core_site, kit_root, track_pitches  # noqa: E402
+from edder import rules, topology  # noqa: E402
+from edder.kit import KitError, core_site, stdcell_lef, track_pitches  # noqa: E402
 
 LEAST = 2
 FILL = "sg13g2_fill_2"
@@ -22,6 +23,7 @@ FILL = "sg13g2_fill_2"
 ORIENTATIONS = {"N": "R0", "FN": "MY", "FS": "MX", "S": "R180"}
 STATISTIC = re.compile(r"#(\w[\w ]*?)\s*=\s*(\d+)")
 TIME_LIMIT_S = 600
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 class AccessError(Exception):
@@ -29,34 +31,53 @@ class AccessError(Exception):
 
 
 def read_lef(path: Path) -> dict:
-    """Macros of one of our LEFs: name to (width in nm, signal pins in order)."""
+    """Macros of one of our LEFs: name to (width in nm, signal pins in order, USE of every pin)."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AccessError(f"{topology.shown(path)}: {error.strerror.lower()}") from None
+    except UnicodeDecodeError:
+        raise AccessError(f"{topology.shown(path)}: not a text LEF") from None
     macros, name, pin, use = {}, None, None, None
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
+    for number, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#")[0].replace(";", " ").split()
         if not words:
             continue
         if words[0] == "MACRO" and len(words) == 2:
             name = words[1]
-            macros[name] = [None, []]
+            macros[name] = [None, {}]
         elif words[0] == "SIZE" and name:
             try:
                 macros[name][0] = round(float(words[1]) * 1000)
             except (IndexError, ValueError):
-                raise AccessError(f"{path.name}:{number}: unparsed SIZE") from None
+                raise AccessError(f"{topology.shown(path)}:{number}: unparsed SIZE") from None
         elif words[0] == "PIN" and name and len(words) == 2:
             pin, use = words[1], "SIGNAL"
         elif words[0] == "USE" and pin:
             use = words[1]
         elif words[0] == "END" and pin and len(words) == 2 and words[1] == pin:
-            if use == "SIGNAL":
-                macros[name][1].append(pin)
+            macros[name][1][pin] = use
             pin = None
     if not macros:
-        raise AccessError(f"{path.name}: no MACRO")
-    for name, (width, pins) in macros.items():
-        if width is None or not pins:
-            raise AccessError(f"{path.name}: {name} has no SIZE or no signal pin")
-    return {name: (width, tuple(pins)) for name, (width, pins) in macros.items()}
+        raise AccessError(f"{topology.shown(path)}: no MACRO")
+    result = {}
+    for name, (width, uses) in macros.items():
+        signals = tuple(pin for pin, use in uses.items() if use == "SIGNAL")
+        if width is None or not signals:
+            raise AccessError(f"{topology.shown(path)}: {name} has no SIZE or no signal pin")
+        result[name] = (width, signals, uses)
+    return result
+
+
+def port_faults(ports, uses: dict) -> list[str]:
+    """How a macro's pins differ from its topology row's ports: VDD must be USE POWER, VSS USE GROUND and
+    every other port USE SIGNAL."""
+    wanted = {port: SUPPLIES.get(port, "SIGNAL") for port in ports}
+    faults = [f"has no pin {port} of its topology row" for port in wanted if port not in uses]
+    faults += [f"has pin {pin}, which its topology row lacks" for pin in uses if pin not in wanted]
+    faults += [f"has {pin} as USE {uses[pin]}, not {use}" for pin, use in wanted.items()
+               if pin in uses and uses[pin] != use]
+    return faults
 
 
 def placed_def(cell: str, width: int, orientation: str, pin: str) -> str:
@@ -105,8 +126,8 @@ def judge(log: str) -> int:
 def access_points(cell: str, width: int, orientation: str, pin: str, cell_lefs: list[Path], folder: Path) -> int:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "placed.def").write_text(placed_def(cell, width, orientation, pin))
-    stdcell = kit_root() / "libs.ref/sg13g2_stdcell/lef"
-    environment = dict(os.environ, TECH_LEF=str(stdcell / "sg13g2_tech.lef"), KIT_LEF=str(stdcell / "sg13g2_stdcell.lef"),
+    environment = dict(os.environ, TECH_LEF=str(stdcell_lef("sg13g2_tech.lef")),
+                       KIT_LEF=str(stdcell_lef("sg13g2_stdcell.lef")),
                        CELL_LEFS=" ".join(str(lef.resolve()) for lef in cell_lefs), PLACED_DEF="placed.def")
     try:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
@@ -127,14 +148,30 @@ def access_points(cell: str, width: int, orientation: str, pin: str, cell_lefs: 
 
 def run(lefs: list[Path], folder: Path, jobs: int, expected=()) -> dict:
     """Access points by (cell, orientation, pin), one OpenROAD run for each, in parallel; every cell in
-    expected must be among the LEFs' macros."""
-    macros = {}
+    expected must be among the LEFs' macros, and a macro with a row in the topology table must have exactly
+    that row's ports as pins."""
+    macros, sources = {}, {}
     for lef in lefs:
-        macros.update(read_lef(lef))
+        for name, macro in read_lef(lef).items():
+            macros[name], sources[name] = macro, lef
     missing = [name for name in expected if name not in macros]
     if missing:
         raise AccessError(f"{', '.join(missing)}: in the topology table, but in no LEF read")
-    work = [(cell, width, orientation, pin) for cell, (width, pins) in macros.items()
+
+    # pins against the table
+    table = topology.load()
+    rows = [name for name in macros if name in table]
+    cells = topology.build_all(rules.load_for_layout(), None, rows) if rows else {}
+    for name, cell in cells.items():
+        faults = port_faults(cell.ports, macros[name][2])
+        if faults:
+            raise AccessError(f"{topology.shown(sources[name])}: {name} {', '.join(faults)}")
+
+    # the kit, read once before any run
+    core_site()
+    track_pitches()
+
+    work = [(cell, width, orientation, pin) for cell, (width, pins, _) in macros.items()
             for orientation in ORIENTATIONS for pin in pins]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(access_points, *key, lefs, folder / f"{key[0]}_{ORIENTATIONS[key[2]]}_{key[3]}")
@@ -154,13 +191,10 @@ def main(argv=None) -> int:
         print("pin access: no LEF to read", file=sys.stderr)
         return 1
     try:
-        # a run over the build checks every cell of the table; named LEFs are checked alone
+        # a run over the build needs every cell of the table; named LEFs need only their own macros
         expected = [] if args.lefs else list(topology.load())
         counts = run(lefs, args.out, args.jobs, expected)
-    except topology.TopologyError as error:
-        print(f"pin access: {error}", file=sys.stderr)
-        return 1
-    except AccessError as error:
+    except (topology.TopologyError, rules.TableError, KitError, AccessError) as error:
         print(f"pin access: {error}", file=sys.stderr)
         return 1
     for (cell, orientation, pin), count in counts.items():

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from edder import characterise, rules, topology  # noqa: E402
+from edder.layers import KitError  # noqa: E402
 
 FINE_STEP_NS = 0.001
 RELATIVE, ABSOLUTE_NS = 0.005, 0.001
@@ -128,9 +129,17 @@ def main(argv=None) -> int:
                 runs[index, fine] = found
                 cpu[fine] += seconds
                 settle[index, fine] = needed
-    except characterise.CharacteriseError as error:
+    except (characterise.CharacteriseError, KitError, rules.TableError, topology.TopologyError) as error:
         print(f"step check: {args.cell} at {args.corner}: {error}", file=sys.stderr)
         return 1
+
+    compared = {}
+    for index in range(len(points)):
+        try:
+            compared[index] = compare(runs[index, True], runs[index, False])
+        except ValueError as error:
+            print(f"step check: {args.cell} at {args.corner}, grid point {index}: {error}", file=sys.stderr)
+            return 1
 
     print(f"{args.cell} at {args.corner}: the step rule against a {FINE_STEP_NS * 1000:g} ps largest step")
     print("| point | slew ns | load pF | step rule | figures | worst change | within 0.5% or 1 ps "
@@ -138,7 +147,7 @@ def main(argv=None) -> int:
     print("| --- | --- | --- | --- | --- | --- | --- | --- |")
     failed = 0
     for index, point in enumerate(points):
-        change, share, key, every = compare(runs[index, True], runs[index, False])
+        change, share, key, every = compared[index]
         rule = f"{point.max_step_ns * 1000:.3g} ps" + (", ramp" if point.slow else "")
         where = f"{key[0]}{'r' if key[1] else 'f'} to {key[3]}{'r' if key[4] else 'f'} {key[5]}" if key else ""
         allowed = characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * point.load_pf

@@ -347,6 +347,16 @@ def test_full_adder_carry_stimulus_off_the_walk_fails(tmp_path, monkeypatch, cap
     assert code != 0 and not figures and "v(cin)" in error
 
 
+@pytest.mark.parametrize("values", [[1.2, 1.25, 1.2], [0.0, 0.0], [-1.2, -1.2], [1.2, 1.2 * (1 + 1.1e-6)]])
+def test_supply_that_moves_or_is_not_positive_fails(values):
+    with pytest.raises(restore.MeasureError, match="not a constant positive supply"):
+        restore.supply(values)
+
+
+def test_supply_within_a_millionth_is_taken():
+    assert restore.supply([1.2, 1.2 * (1 + 0.9e-6), 1.2]) == 1.2
+
+
 def test_sweep_that_does_not_invert_fails():
     data = restore.read_columns(CASES / "flat_threshold.txt", ["v(xside00.nx)", "v(y00)"])
     with pytest.raises(restore.MeasureError, match="does not invert"):

@@ -222,6 +222,25 @@ def test_each_grid_point_of_a_job_sets_its_own_ramps_and_loads(xor):
         assert stop == pytest.approx(len(steps) * point.period_ns, rel=1e-5)
 
 
+@pytest.mark.parametrize("name", ["XOR2_1", "FA_1"])
+@pytest.mark.parametrize("slew_ns, load_pf", [(0.0186, 0.001), (1.263, 0.18)])
+def test_each_input_ramps_once_at_each_of_its_own_steps(name, slew_ns, load_pf):
+    cell = topology.build_all(rules.load_table(), None, [name])[name]
+    steps = characterise.walk(cell.inputs)
+    point = characterise.Point(slew_ns, load_pf)
+    for pin in cell.inputs:
+        words = characterise.pwl_values(pin, steps, point, VDD)
+        pairs = [(float(time.removesuffix("n")), float(level)) for time, level in zip(words[::2], words[1::2])]
+        own = [(index, step) for index, step in enumerate(steps) if step.pin == pin]
+        assert len(own) == 2 ** len(cell.inputs)
+        assert pairs[0] == (0.0, 0.0) and len(pairs) == 1 + 2 * len(own), pin
+        for (index, step), start, end in zip(own, pairs[1::2], pairs[2::2]):
+            begin = index * point.period_ns + characterise.LEAD_NS
+            assert start[0] == pytest.approx(begin, abs=1e-4), (pin, index)
+            assert end[0] == pytest.approx(begin + point.ramp_ns, abs=1e-4), (pin, index)
+            assert (start[1], end[1]) == (step.before[pin] * VDD, step.after[pin] * VDD), (pin, index)
+
+
 def stub_ngspice(tmp_path, monkeypatch, status):
     """An ngspice first on PATH that writes nothing and exits with status."""
     tools = tmp_path / "bin"
@@ -345,6 +364,18 @@ def round_trip(tmp_path, result):
     path = tmp_path / f"edder_{result.corner.name}.lib"
     libfile.write(path, libfile.library(result.corner, [libfile.cell_group(result, 14.5152)], "a test"))
     return libfile.read(path).get_group("cell", result.cell.name)
+
+
+def test_liberty_states_the_kit_units(tmp_path, xor):
+    result = synthetic_result(xor, slow_side=1)
+    path = tmp_path / "edder_typ_1p20V_25C.lib"
+    libfile.write(path, libfile.library(result.corner, [libfile.cell_group(result, 14.5152)], "a test"))
+    back = libfile.read(path)
+    units = {attribute.name: attribute.value for attribute in back.attributes if attribute.name.endswith("_unit")}
+    assert units.pop("capacitive_load_unit") == [1, "pf"]
+    assert {name: str(value).strip('"') for name, value in units.items()} == {
+        "current_unit": "1uA", "leakage_power_unit": "1pW", "pulling_resistance_unit": "1kohm",
+        "time_unit": "1ns", "voltage_unit": "1V"}
 
 
 def test_liberty_holds_leakage_of_every_input_state(tmp_path, xor):

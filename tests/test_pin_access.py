@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -91,3 +92,102 @@ def test_a_table_cell_without_a_lef_fails(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     assert "in the topology table, but in no LEF read" in error
     assert "FA_1" in error and "XOR2_1" not in error
+
+
+# pins against the topology table, and inputs that cannot be read, all stopped before OpenROAD runs
+
+XOR2 = (CASES / "xor2_pins.lef").read_text()
+
+
+def without(text, pin):
+    start = text.index(f"  PIN {pin}\n")
+    end = text.index(f"  END {pin}\n") + len(f"  END {pin}\n")
+    return text[:start] + text[end:]
+
+
+def with_use(text, pin, use):
+    start = text.index(f"  PIN {pin}\n")
+    return text[:start] + re.sub(r"USE \w+ ;", f"USE {use} ;", text[start:], count=1)
+
+
+@pytest.fixture
+def runs(monkeypatch):
+    """OpenROAD replaced by two access points per pin; the list holds every run asked for."""
+    asked = []
+
+    def two_points(*key):
+        asked.append(key)
+        return 2
+    monkeypatch.setattr(run, "access_points", two_points)
+    return asked
+
+
+@pytest.fixture
+def fresh_kit():
+    run.core_site.cache_clear()
+    run.track_pitches.cache_clear()
+    yield
+    run.core_site.cache_clear()
+    run.track_pitches.cache_clear()
+
+
+def test_lef_with_the_rows_ports_runs(tmp_path, capsys, runs):
+    assert run.main([str(CASES / "xor2_pins.lef"), "--out", str(tmp_path)]) == 0
+    assert "pin access: PASS, 12 pins in four orientations" in capsys.readouterr().out
+    assert sorted({key[3] for key in runs}) == ["A", "B", "Y"]
+
+
+@pytest.mark.parametrize("text, says", [
+    (without(XOR2, "B"), "XOR2_1 has no pin B of its topology row"),
+    (without(XOR2, "Y"), "XOR2_1 has no pin Y of its topology row"),
+    (without(XOR2, "VSS"), "XOR2_1 has no pin VSS of its topology row"),
+    (XOR2.replace("END LIBRARY", "").replace("END XOR2_1", "  PIN C\n    USE SIGNAL ;\n  END C\nEND XOR2_1"),
+     "XOR2_1 has pin C, which its topology row lacks"),
+    (with_use(XOR2, "VDD", "SIGNAL"), "XOR2_1 has VDD as USE SIGNAL, not POWER"),
+    (with_use(with_use(XOR2, "VDD", "GROUND"), "VSS", "POWER"),
+     "XOR2_1 has VDD as USE GROUND, not POWER, has VSS as USE POWER, not GROUND"),
+    (with_use(XOR2, "A", "POWER"), "XOR2_1 has A as USE POWER, not SIGNAL"),
+])
+def test_pins_other_than_the_rows_ports_fail(tmp_path, capsys, runs, text, says):
+    lef = tmp_path / "xor2.lef"
+    lef.write_text(text)
+    assert run.main([str(lef), "--out", str(tmp_path / "run")]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.splitlines() == [f"pin access: {lef}: {says}"]
+    assert "PASS" not in captured.out
+    assert runs == []
+
+
+@pytest.mark.parametrize("kit, says", [
+    ("nokit", "nokit"),
+    ("nokit/ihp-sg13g2", "sg13g2_stdcell.lef"),
+])
+def test_missing_kit_fails_with_one_line(tmp_path, monkeypatch, capsys, runs, fresh_kit, kit, says):
+    (tmp_path / kit).mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert run.main([str(CASES / "xor2_pins.lef"), "--out", str(tmp_path / "run")]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and says in lines[0] and "ihp-sg13g2" in lines[0]
+    assert runs == []
+
+
+def test_unset_pdk_root_fails_with_one_line(tmp_path, monkeypatch, capsys, runs, fresh_kit):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert run.main([str(CASES / "xor2_pins.lef"), "--out", str(tmp_path / "run")]) == 1
+    assert capsys.readouterr().err.splitlines() == ["pin access: PDK_ROOT is not set"]
+
+
+@pytest.mark.parametrize("name, content, says", [
+    ("nosuch.lef", None, "no such file or directory"),
+    ("folder.lef", "folder", "is a directory"),
+    ("binary.lef", b"\xff\xfe\x00MACRO", "not a text LEF"),
+])
+def test_unreadable_lef_fails_with_one_line(tmp_path, capsys, runs, name, content, says):
+    lef = tmp_path / name
+    if content == "folder":
+        lef.mkdir()
+    elif content is not None:
+        lef.write_bytes(content)
+    assert run.main([str(lef), "--out", str(tmp_path / "run")]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"pin access: {lef}: {says}"]
+    assert runs == []

@@ -219,7 +219,7 @@ def test_message_without_value_raises(tmp_path):
 def test_unparsed_output_call_raises(tmp_path):
     deck = copy_deck(SMALL_DECK, tmp_path)
     edit(deck / "rule_decks" / "sg13g2_maximal.drc", '"Cont must be covered with Metal1"', "message")
-    with pytest.raises(ValueError, match=r"sg13g2_maximal\.drc line \d+"):
+    with pytest.raises(ValueError, match=r"sg13g2_maximal\.drc line 6: cannot parse the output call"):
         rules.deck_values(deck)
 
 

@@ -1,5 +1,6 @@
 """The time step check's comparison of two runs."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -74,3 +75,40 @@ def test_settling_is_read_from_the_last_sample_outside_the_band():
             values.append(value)
     needed = step_check.settle_needed({"time": times, "v(y)": values}, xor, steps, point, 1.2)
     assert needed == pytest.approx(0.3, abs=1e-3)
+
+
+def test_a_failed_ngspice_stops_the_check_and_names_the_cell_and_corner(tmp_path, monkeypatch, capsys):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\nexit 1\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    # the pool's workers are forked, so they see the one grid point and the run folder under tmp_path
+    monkeypatch.setattr(step_check, "ROOT", tmp_path)
+    monkeypatch.setattr(step_check.characterise, "grid", lambda: [step_check.characterise.Point(0.0966, 0.0234)])
+    assert step_check.main(["XOR2_1", "typ_1p20V_25C", "--jobs", "1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("step check: XOR2_1 at typ_1p20V_25C: ngspice failed on XOR2_1")
+    runs = tmp_path / "build" / "step_check" / "XOR2_1_typ_1p20V_25C"
+    assert sorted(folder.relative_to(runs).as_posix() for folder in runs.glob("*/*")) == ["fine/p00", "rule/p00"]
+
+
+def _job_of_unequal_edges(args):
+    name, corner, index, fine = args
+    figures = {("A", True, 0, "Y", True, "delay"): 0.1}
+    if not fine:
+        figures[("B", True, 0, "Y", True, "delay")] = 0.1
+    return index, fine, figures, 0.0, 0.0
+
+
+def test_runs_that_measured_different_edges_stop_with_one_line(monkeypatch, capsys):
+    # the pool's workers are forked, so they see the patched job and grid
+    monkeypatch.setattr(step_check, "_job", _job_of_unequal_edges)
+    monkeypatch.setattr(step_check.characterise, "grid", lambda: [step_check.characterise.Point(0.0966, 0.0234)])
+    assert step_check.main(["XOR2_1", "typ_1p20V_25C", "--jobs", "1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("step check: XOR2_1 at typ_1p20V_25C, grid point 0: the two runs measured "
+                                   "different edges") and captured.err.count("\n") == 1

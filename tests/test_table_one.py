@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -52,6 +53,17 @@ def test_each_input_source_carries_its_own_bit_of_every_row(tmp_path):
         source = next(line for line in text.splitlines() if line.startswith(f"v{pin.lower()} "))
         levels = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[3::4]]
         assert levels == [1.2 * ((index >> bit) & 1) for index in range(8)], pin
+
+
+def test_run_without_a_header_simulates_at_27_c(tmp_path, monkeypatch, fas10_cdl):
+    netlist = tmp_path / "FAS10_1.cdl"
+    netlist.write_text(fas10_cdl)
+    monkeypatch.setattr(tableone.subprocess, "run",
+                        lambda command, **options: subprocess.CompletedProcess(command, 1, "", ""))
+    with pytest.raises(tableone.TableOneError, match="ngspice failed"):
+        tableone.run(netlist, "FAS10_1", "x", tmp_path / "run")
+    lines = (tmp_path / "run" / "rows.cir").read_text().splitlines()
+    assert [line for line in lines if line.startswith(".temp")] == [".temp 27"]
 
 
 def test_steering_node_on_a_subcircuit_line_is_found():

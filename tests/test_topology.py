@@ -45,6 +45,10 @@ def test_cdl_ports_and_widths(rule_table):
     ("w_text", "XOR2_1: 'w' must be a table of W multipliers by device group, not 'wide'"),
     ("order_text", "XOR2_1: 'p_order' must be a list of names"),
     ("syntax_error", "syntax_error.toml: Expected ']' at the end of a table declaration (at line 9, column 8)"),
+    ("height_two", "XNOR2_1: height = 2 is not drawn for xnor2_static; it draws 1"),
+    ("drive_four", "XNOR2_1: drive = 4 is not drawn for xnor2_static; it draws 1"),
+    ("misspelt_key", "XNOR2_1: unknown key 'narow'"),
+    ("placed_twice", "XNOR2_1: n_order places oai_n_a twice"),
 ])
 def test_bad_row_stops(rule_table, case, message):
     with pytest.raises(topology.TopologyError, match=None) as caught:
@@ -65,7 +69,7 @@ def test_order_that_cannot_share_diffusion(rule_table):
 
 
 @pytest.mark.parametrize("case", ["unknown_topology", "too_narrow", "second_bad", "broken_chain", "w_text",
-                                  "syntax_error"])
+                                  "syntax_error", "height_two", "drive_four", "misspelt_key"])
 def test_cli_writes_no_file_on_a_bad_row(tmp_path, case):
     out = tmp_path / "build"
     result = subprocess.run([sys.executable, "-m", "edder", "cells", "--table", str(CASES / f"{case}.toml"),

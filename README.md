@@ -15,10 +15,13 @@ On a fresh machine, from the repository's root:
 
 The tests alone are `make test`, which brings the cells and their extracted netlists up to date first (a few
 seconds once `make cells` has run). `make setup`, which every target that runs Python calls, makes a virtual
-environment in `.venv/` inside the work tree and installs the package there, editable, with its dependencies. The
-Makefile puts `.venv/bin` first on PATH, so the `python3` that signoff's benches and faults call is this tree's.
+environment in `.venv/` inside the work tree and installs the package there, editable, with its dependencies.
 The machine's own Python is left alone, and two clones on one machine (a work tree and CI's clone) never load
-each other's code.
+each other's code. The Python commands in this README are written with the tree's interpreter,
+`.venv/bin/python3`, so they work as written from the root in a plain shell once `make setup` has run, and so do
+signoff's benches and faults, which name it too. Entering the environment first (`. .venv/bin/activate`) lets
+you drop the prefix. The Makefile sets PDK to `ihp-sg13g2` whatever the shell holds, because the project draws
+for SG13G2 alone.
 
 `make check` is what CI (`.ci/run`) runs: setup, cells, characterisation (`make lib`), the pin-access run, pytest,
 the multiplier's synthesis, placement and routing (`make block`, ORFS on two threads), the whole sign-off of
@@ -33,8 +36,9 @@ pytest holds `verilog/` to the committed Liberty.
 
 Cells are built in parallel, one process per cell, each into its own folder under `build/cells/`. Routing is
 searched once and recorded: `cells/routing.toml` holds each cell's winning gate contact places, and a rebuild
-routes that choice once and draws the same shapes. After a change to a cell's row, `python3 -m edder cells
---search NAME` (or `make search` for all) searches again and rewrites the record. A record that no longer routes
+routes that choice once and draws the same shapes. After a change to a cell's row,
+`.venv/bin/python3 -m edder cells --search NAME` (or `make search` for all) searches again and rewrites the
+record. A record that no longer routes
 stops the build with a message that names the cell, and a cell with no record is not built.
 
 ## Sign-off
@@ -79,15 +83,15 @@ every drawn cell gives a swing_frac of 0.9997 or more, and the least restore mar
 corner). FA_1's is 0.533 V and FAS10_1's 0.530 V.
 
 The two-input cells were chosen by a schematic study of six candidates over all 12 input transitions at the
-corners and at -40 C (`reports/xor_study.md`, made by `python3 study/xor/run.py`). The paper's 4T and 3T cores
+corners and at -40 C (`reports/xor_study.md`, made by `.venv/bin/python3 study/xor/run.py`). The paper's 4T and 3T cores
 lose a threshold and fail at slow or cold points, while the static pair holds every point with full swing.
 
-The full adders follow the same route (`reports/fa_study.md`, made by `python3 study/fa/run.py`). Over the
+The full adders follow the same route (`reports/fa_study.md`, made by `.venv/bin/python3 study/fa/run.py`). Over the
 56-transition walk at six points, the paper's S10T fails everywhere, the restored S10T fails at ss -40 C 1.08 V,
 and the transmission-gate S10T and the 28-transistor mirror adder hold every point. FAS10_1 takes the
 transmission-gate S10T. As `signoff extract` writes it, it has no wrong vector at tt 27 C 1.2 V or at ss -40 C
-1.08 V, where the paper-exact S10T has 7 and 27 on the schematic (`reports/fa_extracted.md`, made by `python3
-study/fa/extracted.py`). The function `edder.tableone.run` checks Table I's eight rows on a netlist, and
+1.08 V, where the paper-exact S10T has 7 and 27 on the schematic (`reports/fa_extracted.md`, made by
+`.venv/bin/python3 study/fa/extracted.py`). The function `edder.tableone.run` checks Table I's eight rows on a netlist, and
 reports a missing steering node apart from a wrong row; `tests/test_table_one.py` runs it on the extracted
 FAS10_1, where all eight rows are right, and signoff runs it as the command bench `fas10_1_table1`
 (`benches/table_one_bench.py`) for our own spec row `FAS10_1_table1`. Two planted faults cut FAS10_1's XNOR
@@ -98,7 +102,7 @@ eight rows with the node missing.
 
 `make lib` extracts every drawn cell with `signoff extract` (the netlist that signoff simulates) and writes
 `build/lib/edder_typ_1p20V_25C.lib`, `edder_slow_1p08V_125C.lib` and `edder_fast_1p32V_m40C.lib`, the corners of
-the locked specification and the kit's own PVT points. `python3 -m edder lib` (`edder/characterise.py`,
+the locked specification and the kit's own PVT points. `.venv/bin/python3 -m edder lib` (`edder/characterise.py`,
 `edder/libfile.py`) splits the work into small ngspice jobs, one thread each, in one pool over the cores with
 the costliest first. A job runs one grid point of a cell at a corner, or a few where the cell is cheap (a whole
 row of five for XOR2_1 and XNOR2_1, three for the full adders, by devices times transitions), and one more job
@@ -153,10 +157,10 @@ delivered 6.28 fJ over the rising step, 4.8% of all the energy taken in, and too
 one. Its net 3.93 fJ is about 7.7% of the arc's internal rise plus fall energy, and the Liberty leaves it out.
 A and B, held low, deliver nothing. The delay and slew of every table are left to signoff's `arcs`.
 
-`python3 -m edder verilog` writes `verilog/CELL.v` from the cell's function, with a specify block whose delays
+`.venv/bin/python3 -m edder verilog` writes `verilog/CELL.v` from the cell's function, with a specify block whose delays
 are each arc's typical Liberty figures at the middle of its tables.
 
-`scripts/step_check.py CELL CORNER` runs a cell's whole grid twice, with the step rule and at a 1 ps largest
+`.venv/bin/python3 scripts/step_check.py CELL CORNER` runs a cell's whole grid twice, with the step rule and at a 1 ps largest
 step, and compares every delay and slew. A figure fails if it moves by more than 0.5% and more than 1 ps. It
 also reads from the 1 ps run how long the outputs take after the ramp to stay within 2% of their rail, against
 the time the window leaves them. On commit 18c0ad4, with `--jobs 8`, every figure of XOR2_1 at the typical
@@ -221,7 +225,7 @@ Runs on this machine spread by about 10% from one to the next, so the two rows o
 same. The new step rule roughly halves the cost of the points where a slow ramp meets a light load (FA_1 at the
 slow corner, 2.5 ns and 1 fF, from 14 s to 6 s in the scratch harness). Those are 5 of the 25 points, and the
 other points were already set by the 5 to 40 ps step. `ngspice` with `rusage all` on FA_1's point of 0.0186 ns
-and 1 fF shows where the time goes: 5,483 time points, 2.5 Newton iterations each, and 91% of the time in
+and 1 fF (a run in a scratch folder on the work tree of 18c0ad4, not kept) shows where the time goes: 5,483 time points, 2.5 Newton iterations each, and 91% of the time in
 loading the 28 PSP devices. The jobs also pay ngspice's start of about 0.3 s each. What the split does buy is
 wall time where there are more cores than cells, since no cell and corner holds one core for its whole grid.
 On eight cores, with the machine otherwise idle, the stage took 142 s wall and 818 s CPU at commit 5364aef
@@ -249,7 +253,7 @@ That run's block sign-off failed its `record` check, since the new Liberty moved
 Scaled from those CPU figures by devices times transitions (0.15 s per unit for the full adders over three
 corners), the ten cells of the first release would need about 10,000 CPU s of characterisation. The two
 compressors alone (about 56 devices each, walking 160 transitions a point) take about 4,200 s each, against
-5,400 CPU s for the whole CI on the measuring machine. Characterisation at today's cost per time point does not
+the plan's budget of 5,400 CPU s for the whole CI on the measuring machine. Characterisation at today's cost per time point does not
 fit, so the compressor's issue must cut the work itself, for example the transitions it walks or the grid it
 runs.
 
@@ -326,7 +330,7 @@ The Activ is cut at the gates and each piece goes to the net whose Metal1 covers
 
 Every spacing, width and enclosure comes from `rules/sg13g2.toml`, which `tests/test_rules.py` holds equal to
 the kit's KLayout deck. The rules that the generator reads are listed in `edder/rules.py`; a table that lacks
-one stops `python3 -m edder cells` and `python3 -m edder.rules` with a line that names the rule. Layer numbers come from the kit's layer properties, the site from its LEF. A device
+one stops `.venv/bin/python3 -m edder cells` and `.venv/bin/python3 -m edder.rules` with a line that names the rule. Layer numbers come from the kit's layer properties, the site from its LEF. A device
 narrower than its contacts need is floored to the contact's width (`narrow = "floor"` in the table).
 
 ## Layout of the repository
@@ -338,7 +342,7 @@ narrower than its contacts need is floored to the contact's width (`narrow = "fl
 | `benches/` | the specification bench and its measurement code |
 | `pin_access/` | the pin-access run (OpenROAD) |
 | `rules/sg13g2.toml` | kit rule values the layout uses |
-| `edder/` | the generator (`python3 -m edder cells`), the characteriser (`lib`) and the Verilog writer (`verilog`) |
+| `edder/` | the generator (`.venv/bin/python3 -m edder cells`), the characteriser (`lib`) and the Verilog writer (`verilog`) |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `rtl/`, `tb/`, `design.json` | the multiplier, its tree's generator and its bench |
 | `flow/mult8/` | the multiplier's synthesis script and runner |
