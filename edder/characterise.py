@@ -17,6 +17,7 @@ from pathlib import Path
 
 from liberty.boolean_functions import parse_boolean_function
 
+from . import classes
 from .layers import kit_root
 from .topology import ROOT
 
@@ -70,12 +71,13 @@ def corners(path: Path = LIMITS) -> list[Corner]:
 
 @dataclass
 class Step:
-    """One single-input transition of the walk."""
+    """One single-input transition of the walk; one that is not measured only joins two parts of the walk."""
 
     pin: str
     rise: bool
     before: dict[str, int]
     after: dict[str, int]
+    measured: bool = True
 
 
 def functions(cell) -> dict[str, object]:
@@ -89,11 +91,93 @@ def evaluate(function, state: dict[str, int]) -> int:
     return int(bool(value))
 
 
-def walk(inputs: list[str]) -> list[Step]:
-    """Every single-input transition once, as one closed walk from all inputs low (Hierholzer's algorithm on
-    the directed input cube; each state has as many edges in as out)."""
+def _representatives(inputs: list[str], partition) -> list[tuple[int, int]]:
+    """The input states of each class's transition pair, low side first. Where a member of a class touches
+    what is already joined to all inputs low, that member stands for the class, so that the walk needs no
+    move that measures nothing."""
     n = len(inputs)
-    unused = {state: [state ^ (1 << bit) for bit in range(n)] for state in range(2 ** n)}
+
+    def code(side, pin, value):
+        full = dict(side, **{pin: value})
+        return sum(full[name] << (n - 1 - index) for index, name in enumerate(inputs))
+
+    waiting = [(pin, group) for pin in inputs for group in partition[pin]]
+    joined, chosen = {0}, []
+    while waiting:
+        for position, (pin, group) in enumerate(waiting):
+            pairs = [(code(side, pin, 0), code(side, pin, 1)) for side in group]
+            touching = [pair for pair in pairs if pair[0] in joined or pair[1] in joined]
+            if touching:
+                break
+        else:
+            position, (pin, group) = 0, waiting[0]
+            touching = [(code(group[0], pin, 0), code(group[0], pin, 1))]
+        chosen.append(touching[0])
+        joined.update(touching[0])
+        waiting.pop(position)
+    return chosen
+
+
+def walk(inputs: list[str], partition=None) -> list[Step]:
+    """A closed walk over the input cube from all inputs low. Without a partition it takes every
+    single-input transition once (an Euler circuit: Hierholzer's algorithm on the directed input cube, each
+    state having as many edges in as out). With one it takes a rise and a fall of each side-state class of
+    each input, from one member of the class, and joins parts that do not meet by the shortest way there and
+    back, whose moves are not measured."""
+    n = len(inputs)
+    required = {}
+    if partition is None:
+        for state in range(2 ** n):
+            for bit in range(n):
+                required[state, state ^ (1 << bit)] = 1
+    else:
+        missing = [pin for pin in inputs if not partition.get(pin)]
+        if missing:
+            raise CharacteriseError(f"input {missing[0]} has no side-state class")
+        for low, high in _representatives(inputs, partition):
+            for edge in ((low, high), (high, low)):
+                required[edge] = required.get(edge, 0) + 1
+    edges = dict(required)
+
+    def component(start):
+        seen, frontier = {start}, [start]
+        while frontier:
+            state = frontier.pop()
+            for (a, b), count in edges.items():
+                if count and a == state and b not in seen:
+                    seen.add(b)
+                    frontier.append(b)
+        return seen
+
+    # join every part to the one that holds all inputs low, by the shortest path over the cube
+    while True:
+        reached = component(0)
+        apart = {a for (a, b), count in edges.items() if count} - reached
+        if not apart:
+            break
+        previous, frontier = {state: None for state in reached}, sorted(reached)
+        target = None
+        while frontier and target is None:
+            following = []
+            for state in frontier:
+                for bit in range(n):
+                    near = state ^ (1 << bit)
+                    if near not in previous:
+                        previous[near] = state
+                        following.append(near)
+                        if near in apart and target is None:
+                            target = near
+            frontier = following
+        while previous[target] is not None:
+            a, b = previous[target], target
+            for edge in ((a, b), (b, a)):
+                edges[edge] = edges.get(edge, 0) + 1
+            target = a
+
+    unused = {state: [] for state in range(2 ** n)}
+    for state in range(2 ** n):
+        for bit in range(n):
+            unused[state] += [state ^ (1 << bit)] * edges.get((state, state ^ (1 << bit)), 0)
     stack, circuit = [0], []
     while stack:
         state = stack[-1]
@@ -106,13 +190,17 @@ def walk(inputs: list[str]) -> list[Step]:
     def bits(state):
         return {pin: (state >> (n - 1 - index)) & 1 for index, pin in enumerate(inputs)}
 
-    steps = []
+    steps, left = [], dict(required)
     for a, b in zip(circuit, circuit[1:]):
         before, after = bits(a), bits(b)
         pin = next(p for p in inputs if before[p] != after[p])
-        steps.append(Step(pin, after[pin] == 1, before, after))
-    if len(steps) != n * 2 ** n:
-        raise CharacteriseError(f"the walk has {len(steps)} steps, not {n * 2 ** n}")
+        measured = left.get((a, b), 0) > 0
+        if measured:
+            left[a, b] -= 1
+        steps.append(Step(pin, after[pin] == 1, before, after, measured))
+    if len(steps) != sum(edges.values()) or any(left.values()):
+        raise CharacteriseError(f"the walk over {', '.join(inputs)} holds {len(steps)} of its "
+                                f"{sum(edges.values())} moves; it cannot be built")
     return steps
 
 
@@ -200,25 +288,35 @@ def point_deck(cell, corner: Corner, netlist: Path, steps: list[Step], points: d
         lines.append(f"tran {point.max_step_ns / 10:.4g}n {stop:.6g}n 0 {point.max_step_ns:.4g}n")
         lines.append(f"wrdata point{index:02d}.txt {' '.join(probes)}")
         lines.append("destroy all")
-    lines += [".endc", ".end"]
+    lines += ["rusage totiter", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def leakage_deck(cell, corner: Corner, netlist: Path) -> str:
-    """An operating point in every input state, each input a DC source set to the state's level first."""
+def node_vectors(cell, nets) -> dict[str, str]:
+    """The ngspice vector of each net of the cell: a port by its deck net, an inner net inside the instance."""
+    ports = set(cell.inputs + cell.outputs)
+    return {net: f"v({net.lower()})" if net in ports else f"v(xdut.{net})" for net in nets}
+
+
+def leakage_deck(cell, corner: Corner, netlist: Path, nets=()) -> str:
+    """An operating point in every input state, each input a DC source set to the state's level first; the
+    level of each of nets is written beside the currents."""
     inputs = cell.inputs
     lines = _header(cell, corner, netlist, "leakage")
     for pin in inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 dc 0")
     lines.append(f"xdut {' '.join(p.lower() for p in inputs + cell.outputs)} vdd vss {cell.name}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    vectors = list(node_vectors(cell, nets).values())
     for index, state in enumerate(states(inputs)):
         for pin in inputs:
             lines.append(f"alter v{pin.lower()} dc = {state[pin] * corner.vdd:g}")
         lines.append("op")
         lines.append(f"wrdata leak{index:02d}.txt i(vdd) {' '.join(f'i(v{p.lower()})' for p in inputs)}")
+        if vectors:
+            lines.append(f"wrdata nodes{index:02d}.txt {' '.join(vectors)}")
         lines.append("destroy all")
-    lines += [".endc", ".end"]
+    lines += ["rusage totiter", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -366,7 +464,7 @@ def _measure_step(columns, time, cell, truths, step, index, start, end, point, v
                                     f"step {index + 1} ({step.pin})")
         edges.append(Edge(out, bool(now), t_out - t_in, t_b - t_a))
         rising += now
-    if not edges:
+    if not edges and step.measured:
         raise CharacteriseError(f"step {index + 1} ({step.pin}) changes no output; hidden power is not "
                                 f"characterised")
     energy = vdd * integral(time, supply, start, end) * 1e-9
@@ -423,14 +521,46 @@ class Result:
     measured: list[list[Measured]] = field(default_factory=list)    # per point, per step
     leakage_w: dict = field(default_factory=dict)                   # every source, by input state
     cpu_s: float = 0.0
+    partition: dict | None = None                                   # side-state classes by input
+    evaluations: int = 0
 
 
-def run_ngspice(deck_text: str, folder: Path, what: str) -> float:
-    """Run one deck in folder on one thread; returns the CPU seconds ngspice took. A missing ngspice, a
-    non-zero exit, an error line in its log and a run past TIMEOUT_S fail, naming what."""
+@dataclass
+class Cost:
+    """What a job cost: CPU seconds, which vary between machines and runs, and ngspice's Newton iterations
+    and device evaluations (iterations times the devices each one loads), which do not."""
+
+    cpu_s: float = 0.0
+    iterations: int = 0
+    evaluations: int = 0
+
+    def of_devices(self, devices: int) -> "Cost":
+        self.evaluations = self.iterations * devices
+        return self
+
+    def __add__(self, other: "Cost") -> "Cost":
+        return Cost(self.cpu_s + other.cpu_s, self.iterations + other.iterations,
+                    self.evaluations + other.evaluations)
+
+
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.M)
+
+
+def iterations(log: str, what: str) -> int:
+    """ngspice's own count of Newton iterations over the whole run, from the last tally its log holds."""
+    found = ITERATIONS.findall(log)
+    if not found:
+        raise CharacteriseError(f"ngspice's log of {what} holds no iteration count")
+    return int(found[-1])
+
+
+def run_ngspice(deck_text: str, folder: Path, what: str) -> Cost:
+    """Run one deck in folder on one thread; returns the CPU seconds ngspice took and its Newton iterations.
+    A missing ngspice, a non-zero exit, an error line in its log, a log without the iteration count and a run
+    past TIMEOUT_S fail, naming what."""
     import resource
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in list(folder.glob("point*.txt")) + list(folder.glob("leak*.txt")):
+    for stale in list(folder.glob("point*.txt")) + list(folder.glob("leak*.txt")) + list(folder.glob("nodes*.txt")):
         stale.unlink()
     spiceinit = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
     (folder / ".spiceinit").write_text(spiceinit)
@@ -451,16 +581,17 @@ def run_ngspice(deck_text: str, folder: Path, what: str) -> float:
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit {done.returncode}"
         raise CharacteriseError(f"ngspice failed on {what}: {reason} (see {folder / 'ngspice.log'})")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return Cost((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), iterations(log, what))
 
 
-def run_points(cell, corner: Corner, netlist: Path, folder: Path, points: dict[int, Point]) \
-        -> tuple[dict[int, list[Measured]], float]:
-    """Some grid points' transients in one ngspice run in folder: the measurements by point index, leakage
-    not yet taken off, and the CPU seconds."""
-    steps = walk(cell.inputs)
+def run_points(cell, corner: Corner, netlist: Path, folder: Path, points: dict[int, Point], steps=None) \
+        -> tuple[dict[int, list[Measured]], Cost]:
+    """Some grid points' transients in one ngspice run in folder, over steps (every single-input transition
+    where none are given): the measurements by point index, leakage not yet taken off, and the cost."""
+    steps = steps or walk(cell.inputs)
     what = f"{cell.name} at {corner.name}"
-    cpu = run_ngspice(point_deck(cell, corner, Path(netlist).resolve(), steps, points), folder, what)
+    cost = run_ngspice(point_deck(cell, corner, Path(netlist).resolve(), steps, points), folder, what)
+    cost.of_devices(device_count(cell, netlist))
     names = ["time"] + [f"v({p.lower()})" for p in cell.inputs + cell.outputs] + ["i(vdd)"]
     names += [f"i(v{p.lower()})" for p in cell.inputs]
     measured = {}
@@ -471,46 +602,93 @@ def run_points(cell, corner: Corner, netlist: Path, folder: Path, points: dict[i
         except CharacteriseError as error:
             raise CharacteriseError(f"point {index} (slew {point.slew_ns:g} ns, load {point.load_pf:g} pF): "
                                     f"{error}") from None
-    return measured, cpu
+    return measured, cost
 
 
-def job_groups(cell, points: list[Point]) -> list[list[int]]:
+def device_count(cell, netlist: Path) -> int:
+    """The MOS devices that ngspice loads for the cell."""
+    try:
+        return len(classes.read_devices(Path(netlist), cell.name))
+    except classes.ClassError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def job_groups(cell, points: list[Point], steps=None) -> list[list[int]]:
     """The grid points of a cell in jobs, in grid order: one point a job for a costly cell, up to a row of
     the grid for a cheap one, since ngspice takes about 0.3 s to start."""
-    transitions = len(cell.inputs) * 2 ** len(cell.inputs)
+    transitions = len(steps) if steps else len(cell.inputs) * 2 ** len(cell.inputs)
     size = max(1, min(len(SLEWS_NS), round(JOB_COST / (len(cell.devices) * transitions))))
     indices = list(range(len(points)))
     return [indices[start:start + size] for start in range(0, len(indices), size)]
 
 
-def run_leakage(cell, corner: Corner, netlist: Path, folder: Path) -> tuple[dict, dict, float]:
-    """Leakage in every input state, every source's and VDD's alone, and the CPU seconds."""
-    cpu = run_ngspice(leakage_deck(cell, corner, Path(netlist).resolve()), folder, f"{cell.name} at {corner.name}")
+@dataclass
+class Leakage:
+    total_w: dict          # every source, by input state
+    supply_w: dict         # VDD alone
+    levels: dict           # by input state as a tuple of bits, each net's voltage
+    cost: Cost
+
+
+def run_leakage(cell, corner: Corner, netlist: Path, folder: Path) -> Leakage:
+    """Leakage in every input state, every source's and VDD's alone, the level of every net of the netlist
+    in each state, and the cost."""
+    try:
+        devices = classes.read_devices(Path(netlist), cell.name)
+    except classes.ClassError as error:
+        raise CharacteriseError(str(error)) from None
+    nets = classes.nets(devices)
+    cost = run_ngspice(leakage_deck(cell, corner, Path(netlist).resolve(), nets), folder,
+                       f"{cell.name} at {corner.name}")
+    cost.of_devices(len(devices))
     total, supply = read_leakage(folder, cell.inputs, corner.vdd)
-    return total, supply, cpu
+    return Leakage(total, supply, read_levels(folder, cell, nets), cost)
 
 
-def assemble(cell, corner: Corner, points: list[Point], measured: list[list[Measured]], leakage) -> Result:
+def read_levels(folder: Path, cell, nets) -> dict[tuple, dict[str, float]]:
+    vectors = node_vectors(cell, nets)
+    levels = {}
+    for index, state in enumerate(states(cell.inputs)):
+        columns = read_table(folder / f"nodes{index:02d}.txt", list(vectors.values()))
+        levels[tuple(state[pin] for pin in cell.inputs)] = {net: columns[vector][0] for net, vector in vectors.items()}
+    return levels
+
+
+def partition(cell, netlist: Path, leakages: list[Leakage], vdd: list[float]) -> dict:
+    """The side-state classes of the cell's inputs that hold at every corner given."""
+    try:
+        devices = classes.read_devices(Path(netlist), cell.name)
+        return classes.refine([classes.classes(cell.inputs, devices, leakage.levels, volts)
+                               for leakage, volts in zip(leakages, vdd)])
+    except classes.ClassError as error:
+        raise CharacteriseError(f"{cell.name}: {error}") from None
+
+
+def assemble(cell, corner: Corner, points: list[Point], measured: list[list[Measured]], leakage, steps=None,
+             classes_found=None) -> Result:
     """A cell's Result at a corner from its point jobs, in grid order, and its leakage job."""
     total, supply = leakage
     for row in measured:
         subtract_leakage(row, supply)
-    return Result(cell, corner, walk(cell.inputs), points, measured, total)
+    return Result(cell, corner, steps or walk(cell.inputs), points, measured, total, partition=classes_found)
 
 
 def run(cell, corner: Corner, netlist: Path, folder: Path, points: list[Point] | None = None) -> Result:
-    """Characterise cell at corner in folder, one job after the other; every failure of ngspice or of a
-    measurement raises."""
+    """Characterise cell at corner in folder, one job after the other, by its side-state classes at that
+    corner; every failure of ngspice or of a measurement raises."""
     points = points or grid()
-    total, supply, cpu = run_leakage(cell, corner, netlist, folder / "leakage")
-    measured = {}
-    for number, group in enumerate(job_groups(cell, points)):
-        found, seconds = run_points(cell, corner, netlist, folder / f"job{number:02d}",
-                                    {index: points[index] for index in group})
+    leakage = run_leakage(cell, corner, netlist, folder / "leakage")
+    found_classes = partition(cell, netlist, [leakage], [corner.vdd])
+    steps = walk(cell.inputs, found_classes)
+    measured, cost = {}, leakage.cost
+    for number, group in enumerate(job_groups(cell, points, steps)):
+        found, spent = run_points(cell, corner, netlist, folder / f"job{number:02d}",
+                                  {index: points[index] for index in group}, steps)
         measured.update(found)
-        cpu += seconds
-    result = assemble(cell, corner, points, [measured[index] for index in range(len(points))], (total, supply))
-    result.cpu_s = cpu
+        cost = cost + spent
+    result = assemble(cell, corner, points, [measured[index] for index in range(len(points))],
+                      (leakage.total_w, leakage.supply_w), steps, found_classes)
+    result.cpu_s, result.evaluations = cost.cpu_s, cost.evaluations
     return result
 
 
@@ -520,8 +698,8 @@ def state_when(state: dict[str, int], pins) -> str:
 
 @dataclass
 class Arc:
-    """One timing group: an output, its related input, the side state of the other inputs (its `when`) and
-    the sense in that state."""
+    """One timing group: an output, its related input, the side states of the other inputs that it stands
+    for (one class, its `when`) and the sense in them."""
 
     output: str
     pin: str
@@ -530,34 +708,47 @@ class Arc:
     delay: dict[bool, list[list[float]]] = field(default_factory=dict)      # output rise -> [slew][load]
     slew: dict[bool, list[list[float]]] = field(default_factory=dict)
     energy: dict[bool, list[list[float]]] = field(default_factory=dict)
+    members: list[dict[str, int]] = field(default_factory=list)
 
     def when(self) -> str:
-        return state_when(self.side, list(self.side))
+        return classes.when(self.members or [self.side])
+
+
+def class_of(partition, pin: str, side: dict[str, int]) -> list[dict[str, int]]:
+    """The members of side's class for pin; without a partition every side state is its own class."""
+    if partition is None:
+        return [side]
+    found = [group for group in partition[pin] if side in group]
+    if len(found) != 1:
+        raise CharacteriseError(f"side state {side} of {pin} is in {len(found)} classes, not one")
+    return found[0]
 
 
 def arcs(result: Result) -> list[Arc]:
-    """Timing groups of the cell: one for each output, input and side state in which the input moves the
-    output, with that state as its `when` (review row 17: hold analysis then sees the fast state as well as
-    the slow one). The energy of a step is shared among the outputs that switch in it."""
+    """Timing groups of the cell: one for each output, input and side-state class in which the input moves
+    the output, with the class as its `when`, so that hold analysis sees the fast states as well as the slow
+    ones. The energy of a step is shared among the outputs that switch in it."""
     cell = result.cell
     truths = functions(cell)
     found = []
     for out in cell.outputs:
         for pin in cell.inputs:
             for step in result.steps:
-                if step.pin != pin or not step.rise:
+                if step.pin != pin or not step.rise or not step.measured:
                     continue
                 was, now = evaluate(truths[out], step.before), evaluate(truths[out], step.after)
                 if was == now:
                     continue
                 side = {p: v for p, v in step.before.items() if p != pin}
-                arc = Arc(out, pin, "positive_unate" if now else "negative_unate", side)
+                members = class_of(result.partition, pin, side)
+                arc = Arc(out, pin, "positive_unate" if now else "negative_unate", side, members=members)
                 for rise_out in (True, False):
                     tables = ([], [], [])
                     for s in range(len(SLEWS_NS)):
                         rows = ([], [], [])
                         for l in range(len(LOADS_PF)):
-                            edge, energy = _edge(result.measured[s * len(LOADS_PF) + l], pin, side, out, rise_out)
+                            edge, energy = _edge(result.measured[s * len(LOADS_PF) + l], pin, members, out,
+                                                 rise_out)
                             rows[0].append(edge.delay_ns)
                             rows[1].append(edge.slew_ns)
                             rows[2].append(energy)
@@ -568,19 +759,21 @@ def arcs(result: Result) -> list[Arc]:
     return found
 
 
-def _edge(measured: list[Measured], pin, side, out, rise_out):
-    """The edge of out in the one step of a grid point where pin moves with the other inputs at side, and
-    that step's energy share."""
+def _edge(measured: list[Measured], pin, members, out, rise_out):
+    """The edge of out in the one measured step of a grid point where pin moves with the other inputs in one
+    of members, and that step's energy share."""
     found = []
     for m in measured:
-        if m.step.pin != pin or {p: v for p, v in m.step.before.items() if p != pin} != side:
+        if not m.step.measured or m.step.pin != pin:
+            continue
+        if {p: v for p, v in m.step.before.items() if p != pin} not in members:
             continue
         for edge in m.edges:
             if edge.output == out and edge.rise == rise_out:
                 found.append((edge, m.energy_pj / len(m.edges)))
     if len(found) != 1:
         raise CharacteriseError(f"{len(found)} edges of {out} ({'rise' if rise_out else 'fall'}) for {pin} "
-                                f"with {side}, not one")
+                                f"with {members[0] if len(members) == 1 else members}, not one")
     return found[0]
 
 
@@ -588,8 +781,9 @@ def pin_capacitance(result: Result, pin: str, point_index: int | None = None) ->
     """Input capacitance of pin in pF, as charge over swing, at the middle grid point: rise, fall and their
     mean over every side state."""
     index = point_index if point_index is not None else len(result.points) // 2
-    rise = [m.charge_pc / result.corner.vdd for m in result.measured[index] if m.step.pin == pin and m.step.rise]
-    fall = [m.charge_pc / result.corner.vdd for m in result.measured[index] if m.step.pin == pin and not m.step.rise]
+    steps = [m for m in result.measured[index] if m.step.pin == pin and m.step.measured]
+    rise = [m.charge_pc / result.corner.vdd for m in steps if m.step.rise]
+    fall = [m.charge_pc / result.corner.vdd for m in steps if not m.step.rise]
     if not rise or not fall:
         raise CharacteriseError(f"pin {pin} has no measured edge")
     mean = lambda values: sum(values) / len(values)
@@ -601,3 +795,69 @@ def leakage_pw(result: Result) -> list[tuple[str, float]]:
     return [(state_when(dict(key), result.cell.inputs), value * 1e12)
             for key, value in sorted(result.leakage_w.items(), key=lambda item: [v for _, v in item[0]])]
 
+
+
+@dataclass
+class Spread:
+    """A member transition of a class against the class's measured one, for one output edge and figure."""
+
+    pin: str
+    rise: bool
+    side: dict[str, int]
+    output: str
+    figure: str              # delay or slew
+    member_ns: float
+    class_ns: float
+
+    @property
+    def change_ns(self) -> float:
+        return abs(self.member_ns - self.class_ns)
+
+
+# a member may stand apart from its class's figure by this share or this much, whichever is more
+CLASS_SHARE, CLASS_NS = 0.02, 0.003
+
+
+def class_spread(partition, class_steps: list[Step], full: list[Measured]) -> list[Spread]:
+    """Every transition of a full walk's run against the transition of the same run that its class's walk
+    measures: same input, edge and class. A member that moves other outputs gives a row of its own that
+    stands outside any limit; a member that the run lacks fails."""
+    measured = {}
+    for m in full:
+        side = {p: v for p, v in m.step.before.items() if p != m.step.pin}
+        measured[m.step.pin, m.step.rise, tuple(sorted(side.items()))] = m
+    rows = []
+    for step in class_steps:
+        if not step.measured:
+            continue
+        side = {p: v for p, v in step.before.items() if p != step.pin}
+        standing = measured.get((step.pin, step.rise, tuple(sorted(side.items()))))
+        if standing is None:
+            raise CharacteriseError(f"the run has no transition of {step.pin} with {side}")
+        for member in class_of(partition, step.pin, side):
+            other = measured.get((step.pin, step.rise, tuple(sorted(member.items()))))
+            if other is None:
+                raise CharacteriseError(f"the run has no transition of {step.pin} with {member}")
+            edges = {(edge.output, edge.rise): edge for edge in other.edges}
+            if set(edges) != {(edge.output, edge.rise) for edge in standing.edges}:
+                # a member that moves other outputs than its class does is as far off as can be
+                rows.append(Spread(step.pin, step.rise, member, "outputs", "edges", float("inf"), 0.0))
+                continue
+            for edge in standing.edges:
+                twin = edges[edge.output, edge.rise]
+                rows.append(Spread(step.pin, step.rise, member, edge.output, "delay", twin.delay_ns, edge.delay_ns))
+                rows.append(Spread(step.pin, step.rise, member, edge.output, "slew", twin.slew_ns, edge.slew_ns))
+    return rows
+
+
+def spread_outside(rows: list[Spread]) -> list[Spread]:
+    """The rows whose member stands further from its class's figure than CLASS_SHARE and CLASS_NS both."""
+    return [row for row in rows
+            if row.change_ns > CLASS_NS and row.change_ns > CLASS_SHARE * abs(row.class_ns)]
+
+
+def widest(rows: list[Spread]) -> Spread:
+    """The row furthest from its class's figure, by its share of that figure."""
+    if not rows:
+        raise CharacteriseError("no member to compare")
+    return max(rows, key=lambda row: row.change_ns / abs(row.class_ns) if row.class_ns else float("inf"))

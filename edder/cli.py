@@ -85,15 +85,16 @@ def build_cells(names, out: Path, table: Path | None = None, search=(), record_p
     return errors
 
 
-def characterise_job(cell, corner, netlist: Path, folder: Path, group: list[int] | None):
-    """One job of a cell at a corner: some grid points by index, or its leakage where group is None. Returns
-    the job's outcome, or the error."""
+def characterise_job(cell, corner, netlist: Path, folder: Path, group: list[int] | None, steps=None):
+    """One job of a cell at a corner: some grid points by index over steps, or its leakage and node levels
+    where group is None. Returns the job's outcome, or the error."""
     from . import characterise
     try:
         if group is None:
             return characterise.run_leakage(cell, corner, netlist, folder), None
         points = characterise.grid()
-        return characterise.run_points(cell, corner, netlist, folder, {index: points[index] for index in group}), None
+        return characterise.run_points(cell, corner, netlist, folder, {index: points[index] for index in group},
+                                       steps), None
     except characterise.CharacteriseError as error:
         return None, str(error)
 
@@ -113,9 +114,10 @@ def lef_area(path: Path) -> float:
 
 
 def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
-    """Liberty at every corner of the specification for names, from build/extracted/NAME.spice. The grid
-    points of a cell and corner run in jobs of one or a few, and its leakage in one more, all in one pool with
-    the costliest first. Returns the error messages, empty when every file was written."""
+    """Liberty at every corner of the specification for names, from build/extracted/NAME.spice. The leakage
+    jobs come first, since their operating points give each cell's side-state classes and so its walk. The
+    grid points of a cell and corner then run in jobs of one or a few, all in one pool with the costliest
+    first. Returns the error messages, empty when every file was written."""
     from . import characterise, libfile
     errors = []
     netlists = {name: out / "extracted" / f"{name}.spice" for name in names}
@@ -133,48 +135,73 @@ def build_libraries(names, out: Path, jobs: int | None = None) -> list[str]:
     cells = topology.build_all(rules.load_for_layout(), None, names)
     corner_list = characterise.corners()
     points = characterise.grid()
-    groups = {name: characterise.job_groups(cells[name], points) for name in names}
+    jobs = max(1, jobs or cores())
+
+    # leakage and node levels, then each cell's classes over every corner
+    with ProcessPoolExecutor(max_workers=min(jobs, len(names) * len(corner_list))) as pool:
+        futures = {(name, corner.name): pool.submit(characterise_job, cells[name], corner, netlists[name],
+                                                    out / "char" / corner.name / name / "leakage", None)
+                   for corner in corner_list for name in names}
+        leakages = {key: future.result() for key, future in futures.items()}
+    errors = [f"{name} at {corner}: {error}" for (name, corner), (_, error) in leakages.items() if error]
+    if errors:
+        return errors
+    partitions, walks = {}, {}
+    for name in names:
+        try:
+            partitions[name] = characterise.partition(cells[name], netlists[name],
+                                                      [leakages[name, corner.name][0] for corner in corner_list],
+                                                      [corner.vdd for corner in corner_list])
+            walks[name] = characterise.walk(cells[name].inputs, partitions[name])
+        except characterise.CharacteriseError as error:
+            errors.append(f"{name}: {error}")
+    if errors:
+        return errors
+    groups = {name: characterise.job_groups(cells[name], points, walks[name]) for name in names}
 
     def cost(work):
         name, _, number = work
-        if number is None:
-            return 0
-        return len(cells[name].devices) * len(cells[name].inputs) * 2 ** len(cells[name].inputs) \
-            * len(groups[name][number])
+        return len(cells[name].devices) * len(walks[name]) * len(groups[name][number])
 
     work = [(name, corner, number) for corner in corner_list for name in names
-            for number in [None] + list(range(len(groups[name])))]
+            for number in range(len(groups[name]))]
     work.sort(key=cost, reverse=True)
-    jobs = max(1, min(jobs or cores(), len(work)))
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
         futures = {}
         for name, corner, number in work:
-            folder = out / "char" / corner.name / name / ("leakage" if number is None else f"job{number:02d}")
-            group = None if number is None else groups[name][number]
+            folder = out / "char" / corner.name / name / f"job{number:02d}"
             futures[name, corner.name, number] = pool.submit(characterise_job, cells[name], corner, netlists[name],
-                                                             folder, group)
+                                                             folder, groups[name][number], walks[name])
         outcomes = {key: future.result() for key, future in futures.items()}
 
     results = {}
     for corner in corner_list:
         for name in names:
-            found = [outcomes[name, corner.name, number] for number in [None] + list(range(len(groups[name])))]
+            found = [outcomes[name, corner.name, number] for number in range(len(groups[name]))]
             failed = [error for _, error in found if error]
             errors += [f"{name} at {corner.name}: {error}" for error in failed]
             if failed:
                 continue
-            (total, supply, cpu), *point_jobs = [outcome for outcome, _ in found]
+            leakage = leakages[name, corner.name][0]
+            spent = leakage.cost
             measured = {}
-            for by_index, seconds in point_jobs:
+            for by_index, job_cost in (outcome for outcome, _ in found):
                 measured.update(by_index)
-                cpu += seconds
+                spent = spent + job_cost
             result = characterise.assemble(cells[name], corner, points,
-                                           [measured[index] for index in range(len(points))], (total, supply))
-            result.cpu_s = cpu
+                                           [measured[index] for index in range(len(points))],
+                                           (leakage.total_w, leakage.supply_w), walks[name], partitions[name])
+            result.cpu_s, result.evaluations = spent.cpu_s, spent.evaluations
             results[name, corner.name] = result
-            print(f"characterised {name} at {corner.name}: {len(found)} jobs, {cpu:.1f} s CPU")
+            measured_steps = sum(step.measured for step in walks[name])
+            print(f"characterised {name} at {corner.name}: {len(found) + 1} jobs, {len(walks[name])} steps a point "
+                  f"({measured_steps} measured), {spent.iterations:,} Newton iterations, "
+                  f"{spent.evaluations:,} device evaluations, {spent.cpu_s:.1f} s CPU")
     if errors:
         return errors
+    total = sum(result.evaluations for result in results.values())
+    print(f"characterisation: {total:,} device evaluations, "
+          f"{sum(result.cpu_s for result in results.values()):.1f} s CPU of ngspice")
     for corner in corner_list:
         cell_groups = [libfile.cell_group(results[name, corner.name], areas[name]) for name in names]
         path = out / "lib" / f"{libfile.library_name(corner)}.lib"

@@ -56,11 +56,12 @@ def cell_group(result: characterise.Result, area_um2: float) -> Group:
             Attribute("max_capacitance", MAX_LOAD_PF),
         ])
         for arc in (a for a in found if a.output == out):
+            condition = [Attribute("when", _text(arc.when()))] if arc.when() else []
             timing = Group("timing", [], [
                 Attribute("related_pin", _text(arc.pin)),
                 Attribute("timing_sense", arc.sense),
                 Attribute("timing_type", "combinational"),
-                Attribute("when", _text(arc.when())),
+                *condition,
             ], [
                 _table("cell_rise", DELAY_TEMPLATE, arc.delay[True]),
                 _table("rise_transition", DELAY_TEMPLATE, arc.slew[True]),
@@ -69,9 +70,10 @@ def cell_group(result: characterise.Result, area_um2: float) -> Group:
             ])
             pin.groups.append(timing)
         for arc in (a for a in found if a.output == out):
+            condition = [Attribute("when", _text(arc.when()))] if arc.when() else []
             power = Group("internal_power", [], [
                 Attribute("related_pin", _text(arc.pin)),
-                Attribute("when", _text(arc.when())),
+                *condition,
             ], [
                 _table("rise_power", ENERGY_TEMPLATE, arc.energy[True]),
                 _table("fall_power", ENERGY_TEMPLATE, arc.energy[False]),

@@ -40,10 +40,11 @@ def model(cell, typical) -> str:
         pin = typical.get_group("pin", out)
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
-            when = str(timing["when"]).strip('"')
+            when = str(timing["when"]).strip('"') if timing["when"] is not None else ""
             polarity = {"positive_unate": "+", "negative_unate": "-"}[str(timing["timing_sense"])]
             rise, fall = _table_middle(timing, "cell_rise"), _table_middle(timing, "cell_fall")
-            lines.append(f"    if ({verilog_expression(when)}) ({related} {polarity}=> {out}) = ({rise:.4f}, {fall:.4f});")
+            condition = f"if ({verilog_expression(when)}) " if when else ""
+            lines.append(f"    {condition}({related} {polarity}=> {out}) = ({rise:.4f}, {fall:.4f});")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""usage: scripts/bench_speed.py [NAMES]; the build time of each cell and its characterisation time at each
-corner, wall and CPU, one job at a time on one core, from the recorded routing and the extracted netlists in
-build/ (run `make extract` first)"""
+"""usage: scripts/bench_speed.py [NAMES]; the build time of each cell and its characterisation's cost at each
+corner (wall and CPU seconds, and device evaluations, Newton iterations times devices), one job at a time on
+one core, from the recorded routing and the extracted netlists in build/ (run `make extract` first)"""
 import sys
 import tempfile
 import time
@@ -17,7 +17,7 @@ def main(names) -> int:
     names = names or list(topology.load())
     corners = characterise.corners()
     records = record.load(None, set(topology.load()))
-    print(f"{'cell':10} {'build s':>8} " + " ".join(f"{c.name + ' wall/CPU s':>28}" for c in corners))
+    print(f"{'cell':10} {'build s':>8} " + " ".join(f"{c.name + ' wall s/CPU s/evaluations':>40}" for c in corners))
     failed = False
     with tempfile.TemporaryDirectory() as scratch:
         for name in names:
@@ -41,8 +41,8 @@ def main(names) -> int:
                     failed = True
                     times.append("failed")
                     continue
-                times.append(f"{time.monotonic() - start:.1f} / {result.cpu_s:.1f}")
-            print(f"{name:10} {built:8.1f} " + " ".join(f"{t:>28}" for t in times), flush=True)
+                times.append(f"{time.monotonic() - start:.1f} / {result.cpu_s:.1f} / {result.evaluations:,}")
+            print(f"{name:10} {built:8.1f} " + " ".join(f"{t:>40}" for t in times), flush=True)
     return 1 if failed else 0
 
 

@@ -91,19 +91,32 @@ def settle_needed(columns, cell, steps, point, vdd) -> float:
 
 
 def _job(args):
-    name, corner_name, index, fine = args
+    name, corner_name, index, fine, steps = args
     cell = topology.build_all(rules.load_for_layout(), None, [name])[name]
     corner = next(c for c in characterise.corners() if c.name == corner_name)
     point = characterise.grid()[index]
     if fine:
         point = FinePoint(point.slew_ns, point.load_pf)
     folder = ROOT / "build" / "step_check" / f"{name}_{corner_name}" / ("fine" if fine else "rule") / f"p{index:02d}"
-    found, cpu = characterise.run_points(cell, corner, ROOT / "build" / "extracted" / f"{name}.spice", folder,
-                                         {index: point})
+    found, cost = characterise.run_points(cell, corner, ROOT / "build" / "extracted" / f"{name}.spice", folder,
+                                          {index: point}, steps)
     names = ["time"] + [f"v({out.lower()})" for out in cell.outputs]
     columns = characterise.read_table(folder / f"point{index:02d}.txt", names)
-    settle = settle_needed(columns, cell, characterise.walk(cell.inputs), point, corner.vdd)
-    return index, fine, figures(found[index]), cpu, settle
+    settle = settle_needed(columns, cell, steps, point, corner.vdd)
+    return index, fine, figures(found[index]), cost, settle
+
+
+def class_walk(name: str) -> list:
+    """The walk that make lib runs for the cell: one transition of each side-state class, the classes taken
+    over every corner from the leakage jobs' operating points."""
+    cell = topology.build_all(rules.load_for_layout(), None, [name])[name]
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    corners = characterise.corners()
+    leakages = [characterise.run_leakage(cell, corner, netlist,
+                                         ROOT / "build" / "step_check" / f"{name}_classes" / corner.name)
+                for corner in corners]
+    return characterise.walk(cell.inputs, characterise.partition(cell, netlist, leakages,
+                                                                 [corner.vdd for corner in corners]))
 
 
 def main(argv=None) -> int:
@@ -121,13 +134,14 @@ def main(argv=None) -> int:
         print(f"step check: {error}", file=sys.stderr)
         return 2
     points = characterise.grid()
-    work = [(args.cell, args.corner, index, fine) for fine in (True, False) for index in range(len(points))]
-    runs, cpu, settle = {}, {True: 0.0, False: 0.0}, {}
+    runs, cost, settle = {}, {True: characterise.Cost(), False: characterise.Cost()}, {}
     try:
+        steps = class_walk(args.cell)
+        work = [(args.cell, args.corner, index, fine, steps) for fine in (True, False) for index in range(len(points))]
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            for index, fine, found, seconds, needed in pool.map(_job, work):
+            for index, fine, found, spent, needed in pool.map(_job, work):
                 runs[index, fine] = found
-                cpu[fine] += seconds
+                cost[fine] = cost[fine] + spent
                 settle[index, fine] = needed
     except (characterise.CharacteriseError, KitError, rules.TableError, topology.TopologyError) as error:
         print(f"step check: {args.cell} at {args.corner}: {error}", file=sys.stderr)
@@ -155,7 +169,8 @@ def main(argv=None) -> int:
               f"{change * 1000:.2f} ps, {share:.2%} ({where}) | {'yes' if every else 'NO'} | "
               f"{settle[index, True]:.2f} of {allowed:.2f} ns |")
         failed += not every
-    print(f"CPU: {cpu[False]:.1f} s with the step rule, {cpu[True]:.1f} s at {FINE_STEP_NS * 1000:g} ps")
+    print(f"cost: {cost[False].evaluations:,} device evaluations and {cost[False].cpu_s:.1f} s CPU with the step "
+          f"rule, {cost[True].evaluations:,} and {cost[True].cpu_s:.1f} s at {FINE_STEP_NS * 1000:g} ps")
     print(f"step check: {'FAIL' if failed else 'PASS'}, {failed} of {len(points)} grid points outside")
     return 1 if failed else 0
 

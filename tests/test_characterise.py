@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from edder import characterise
+from edder import characterise, classes
 from edder import cli, libfile, rules, topology, verilog
 
 CASES = Path(__file__).parent / "cases" / "characterise"
+EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted"
 VDD = 1.2
 
 
@@ -242,11 +243,11 @@ def test_each_input_ramps_once_at_each_of_its_own_steps(name, slew_ns, load_pf):
 
 
 def stub_ngspice(tmp_path, monkeypatch, status):
-    """An ngspice first on PATH that writes nothing and exits with status."""
+    """An ngspice first on PATH that writes no waveform, counts one iteration and exits with status."""
     tools = tmp_path / "bin"
     tools.mkdir()
     stub = tools / "ngspice"
-    stub.write_text(f"#!/bin/sh\nexit {status}\n")
+    stub.write_text(f"#!/bin/sh\necho 'Total iterations = 1'\nexit {status}\n")
     stub.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
 
@@ -255,16 +256,22 @@ def test_ngspice_that_exits_non_zero_fails(tmp_path, monkeypatch, xor):
     stub_ngspice(tmp_path, monkeypatch, 1)
     corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
     with pytest.raises(characterise.CharacteriseError, match="ngspice failed on XOR2_1 at typ_1p20V_25C: exit 1"):
-        characterise.run(xor, corner, tmp_path / "XOR2_1.spice", tmp_path / "run", [characterise.Point(0.0966, 0.0234)])
+        characterise.run(xor, corner, EXTRACTED / "XOR2_1.spice", tmp_path / "run",
+                         [characterise.Point(0.0966, 0.0234)])
 
 
 def test_a_point_that_writes_no_waveform_is_named(tmp_path, monkeypatch, xor):
     stub_ngspice(tmp_path, monkeypatch, 0)
     extracted = tmp_path / "build" / "extracted"
     extracted.mkdir(parents=True)
-    (extracted / "XOR2_1.spice").write_text("* stands in for the netlist\n")
+    shutil.copyfile(EXTRACTED / "XOR2_1.spice", extracted / "XOR2_1.spice")
     (tmp_path / "build" / "lef").mkdir()
     (tmp_path / "build" / "lef" / "XOR2_1.lef").write_text("MACRO XOR2_1\n  SIZE 3.84 BY 3.78 ;\nEND XOR2_1\n")
+    # the leakage job and the classes stand aside, so that the first point job meets the stub; the pool's
+    # workers are forked and see the patches
+    leakage = characterise.Leakage({}, {}, {}, characterise.Cost())
+    monkeypatch.setattr(characterise, "run_leakage", lambda *args: leakage)
+    monkeypatch.setattr(characterise, "partition", lambda *args: None)
     errors = cli.build_libraries(["XOR2_1"], tmp_path / "build", jobs=1)
     assert errors and all(error.startswith("XOR2_1 at ") for error in errors)
     assert any("point 0 (slew 0.0186 ns, load 0.001 pF): point00.txt was not written" in error for error in errors)
@@ -469,3 +476,57 @@ def test_a_missing_or_garbled_lef_stops_characterisation_first(tmp_path, lef, sa
     errors = cli.build_libraries(["XOR2_1"], tmp_path, jobs=1)
     assert len(errors) == 1 and errors[0].startswith("XOR2_1: ") and says in errors[0]
     assert not (tmp_path / "char").exists()
+
+
+def test_iterations_are_the_last_tally_of_the_log():
+    log = "Total iterations = 87\nnoise\n  Total iterations = 1231  \n"
+    assert characterise.iterations(log, "a run") == 1231
+
+
+@pytest.mark.parametrize("log", ["", "Total iterations = many\n", "Transient iterations = 368\n"])
+def test_a_log_without_an_iteration_tally_fails(log):
+    with pytest.raises(characterise.CharacteriseError, match="ngspice's log of a run holds no iteration count"):
+        characterise.iterations(log, "a run")
+
+
+def test_costs_add_their_evaluations_not_their_products():
+    xor = characterise.Cost(1.0, 100).of_devices(10)
+    fa = characterise.Cost(2.0, 100).of_devices(28)
+    total = xor + fa
+    assert (total.cpu_s, total.iterations, total.evaluations) == (3.0, 200, 3800)
+
+
+def test_a_run_counts_its_iterations_and_devices(tmp_path, monkeypatch, xor):
+    stub_ngspice(tmp_path, monkeypatch, 0)
+    corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    leakage = None
+    with pytest.raises(characterise.CharacteriseError, match="leak00.txt was not written"):
+        leakage = characterise.run_leakage(xor, corner, EXTRACTED / "XOR2_1.spice", tmp_path / "leak")
+    assert leakage is None
+    assert characterise.device_count(xor, EXTRACTED / "XOR2_1.spice") == 10
+
+
+def test_an_arc_of_a_class_holds_every_member_in_its_when(tmp_path):
+    cell = topology.build_all(rules.load_table(), None, ["FA_1"])["FA_1"]
+    singles = {pin: [[side] for side in classes.side_states(cell.inputs, pin)] for pin in ("B", "CI")}
+    partition = dict(singles, A=[[{"B": 0, "CI": 0}, {"B": 1, "CI": 1}], [{"B": 0, "CI": 1}], [{"B": 1, "CI": 0}]])
+    steps = characterise.walk(cell.inputs, partition)
+    assert len(steps) == 2 * (3 + 4 + 4) and all(step.measured for step in steps)
+    truths = characterise.functions(cell)
+    result = characterise.Result(cell, characterise.Corner("typ_1p20V_25C", "tt", VDD, 25), steps,
+                                 characterise.grid(), partition=partition)
+    for point in result.points:
+        row = []
+        for step in steps:
+            edges = [characterise.Edge(out, bool(characterise.evaluate(truths[out], step.after)), 0.1, 0.05)
+                     for out in cell.outputs
+                     if characterise.evaluate(truths[out], step.before) != characterise.evaluate(truths[out], step.after)]
+            row.append(characterise.Measured(step, edges, 0.001, 0.005 * VDD))
+        result.measured.append(row)
+    result.leakage_w = {characterise._key(s): 1e-10 for s in characterise.states(cell.inputs)}
+    whens = sorted((arc.output, arc.when()) for arc in characterise.arcs(result) if arc.pin == "A")
+    assert whens == sorted([("COUT", "!B&CI"), ("COUT", "B&!CI"), ("SUM", "!B&CI"), ("SUM", "B&!CI"),
+                            ("SUM", "(!B&!CI)|(B&CI)")])
+    group = round_trip(tmp_path, result)
+    model = verilog.model(cell, group)
+    assert "    if ((~B&~CI)|(B&CI)) (A +=> SUM) = (0.1000, 0.1000);" in model.splitlines()

@@ -1,6 +1,7 @@
 """The time step check's comparison of two runs."""
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -86,6 +87,7 @@ def test_a_failed_ngspice_stops_the_check_and_names_the_cell_and_corner(tmp_path
     # the pool's workers are forked, so they see the one grid point and the run folder under tmp_path
     monkeypatch.setattr(step_check, "ROOT", tmp_path)
     monkeypatch.setattr(step_check.characterise, "grid", lambda: [step_check.characterise.Point(0.0966, 0.0234)])
+    monkeypatch.setattr(step_check, "class_walk", lambda name: step_check.characterise.walk(["A", "B"]))
     assert step_check.main(["XOR2_1", "typ_1p20V_25C", "--jobs", "1"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -95,17 +97,35 @@ def test_a_failed_ngspice_stops_the_check_and_names_the_cell_and_corner(tmp_path
     assert sorted(folder.relative_to(runs).as_posix() for folder in runs.glob("*/*")) == ["fine/p00", "rule/p00"]
 
 
+def test_a_failed_leakage_job_stops_the_check_before_any_point(tmp_path, monkeypatch, capsys):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\nexit 1\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    shutil.copyfile(step_check.ROOT / "build" / "extracted" / "XOR2_1.spice", extracted / "XOR2_1.spice")
+    monkeypatch.setattr(step_check, "ROOT", tmp_path)
+    assert step_check.main(["XOR2_1", "slow_1p08V_125C", "--jobs", "1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.count("\n") == 1
+    assert captured.err.startswith("step check: XOR2_1 at slow_1p08V_125C: ngspice failed on XOR2_1 at typ_1p20V_25C")
+    assert not (tmp_path / "build" / "step_check" / "XOR2_1_slow_1p08V_125C").exists()
+
+
 def _job_of_unequal_edges(args):
-    name, corner, index, fine = args
+    name, corner, index, fine, steps = args
     figures = {("A", True, 0, "Y", True, "delay"): 0.1}
     if not fine:
         figures[("B", True, 0, "Y", True, "delay")] = 0.1
-    return index, fine, figures, 0.0, 0.0
+    return index, fine, figures, step_check.characterise.Cost(), 0.0
 
 
 def test_runs_that_measured_different_edges_stop_with_one_line(monkeypatch, capsys):
     # the pool's workers are forked, so they see the patched job and grid
     monkeypatch.setattr(step_check, "_job", _job_of_unequal_edges)
+    monkeypatch.setattr(step_check, "class_walk", lambda name: [])
     monkeypatch.setattr(step_check.characterise, "grid", lambda: [step_check.characterise.Point(0.0966, 0.0234)])
     assert step_check.main(["XOR2_1", "typ_1p20V_25C", "--jobs", "1"]) == 1
     captured = capsys.readouterr()

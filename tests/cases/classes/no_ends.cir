@@ -1,0 +1,3 @@
+* a subcircuit that is never closed
+.subckt TOP A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
