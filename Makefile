@@ -113,7 +113,7 @@ signoff: setup
 	$(SIGNOFF) run signoff/edder.toml
 
 # a fixed run whose wall time scales CI times between machines: FA_1's specification bench, typical corner
-reference:
+reference: setup
 	$(SIGNOFF) sim signoff/edder.toml fa_1 --corner typ_1p20V_25C --schematic
 
 # the whole sign-off: what CI runs
