@@ -392,3 +392,58 @@ below is a test that failed on cb0356a and passes on the repair.
      - medium
      - A short test for each, shown to fail on its mutant in a copy of the tree. step_check also stops with one line on kit and table errors and on runs that measured different edges.
      - ``tests/test_benches.py::test_supply_that_moves_or_is_not_positive_fails``, ``tests/test_table_one.py::test_run_without_a_header_simulates_at_27_c``, ``tests/test_characterise.py::test_each_input_ramps_once_at_each_of_its_own_steps`` and ``test_liberty_states_the_kit_units``, ``tests/test_rules.py::test_unparsed_output_call_raises``, ``tests/test_step_check.py::test_a_failed_ngspice_stops_the_check_and_names_the_cell_and_corner``, ``tests/test_views.py::test_gds_holds_every_drawn_shape_and_label_in_nm``
+
+Characterisation by side-state class
+------------------------------------
+
+Rows 41 to 46 come from the repair that characterises by side-state class so
+that the compressors can be characterised at all, and from the measurements
+it made of what is left. The figures name their runs, and the README gives
+the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 41
+     - Walking every single-input transition makes a compressor ten times dearer than it needs to be.
+     - A 4:2 compressor walks 160 transitions a grid point, though X4 and CI reach the first adder only through S1, so many of their side states are the same transition.
+     - low
+     - Side states are grouped into classes from the circuit: the operating points of the leakage jobs and the devices of the extracted netlist, refined over the corners. A closed walk holds one rise and one fall of each class, and each class is one arc whose ``when`` covers all of its states. The four drawn cells keep one state a class, and their Liberty came out byte for byte the same.
+     - ``tests/test_classes.py``: the compressor proxy's 112 transitions with no unmeasured move, every member of each class within 2% or 3 ps of its class in a full 160-transition run (widest 3.19 ps, 0.56%), and a copy with X4's classes merged across S1 failing; signoff ``arcs``, ``liberty``, ``logic`` and ``rebuilt`` in the CI of commit 9723834
+   * - 42
+     - CPU seconds cannot compare the cost of two runs.
+     - Two runs with the same Newton iterations took 2.80 and 4.46 s, and the same window-cut grid of FA_1 spread by 13% in CPU between two runs.
+     - low
+     - Each job reads ngspice's iteration tally, and ``make lib``, ``make bench-speed`` and the scripts print device evaluations (iterations times devices) beside CPU. A log without the tally fails the job.
+     - ``tests/test_characterise.py`` (``test_iterations_are_the_last_tally_of_the_log``, ``test_a_log_without_an_iteration_tally_fails``); 65,408,172 evaluations in both a run on eight cores of the work tree and the two-core CI of commit 9723834
+   * - 43
+     - A transition's figures depend on the transition before it.
+     - Another predecessor moves FA_1's delays at the middle grid point by up to 5.67 ps (0.94%) at the typical corner and 9.90 ps at the slow, and FAS10_1's by 12.63 ps (1.65%), past the step check's own 0.5% and 1 ps. A 1 ps step gives the same differences.
+     - medium
+     - None yet. The Liberty carries these figures until the characteriser settles the stack nodes before each measured transition, or keeps the worst of two walks.
+     - ``scripts/walk_order.py`` and ``tests/test_walk_order.py``; ``library:view:liberty`` in ``signoff/pending``
+   * - 44
+     - Today's windows are too short for a two-stage cell at the slow corner.
+     - In the compressor proxy at 0.0966 ns and 1 fF, SUM ends the 25th step at 1.041 V, outside 2% of 1.08 V, because the second adder needs 1.04 to 1.08 ns after the ramp against 1.03 ns.
+     - medium
+     - None here, since no compressor is drawn yet. The compressor's issue must lengthen the slow corner's window. Windows sized by each cell's settling were measured, and they save 0 to 16% where they hold (none at the slow corner), so they were not built.
+     - ``scripts/window_cut.py --proxy slow_1p08V_125C``, which fails on today's windows; ``library:cell:CMP42_1`` in ``signoff/pending``
+   * - 45
+     - The characteriser wrote the transient's stop to six digits.
+     - A walk past 1000 ns (the proxy's 112 steps of 10.2 ns, 1143.632 ns) stopped up to 5 ps early, and the run failed as cut short.
+     - medium
+     - The stop is written in full.
+     - ``tests/test_characterise.py::test_a_long_walk_stops_at_its_end_written_in_full``
+   * - 46
+     - The ten cells do not fit the CI budget even with classes.
+     - Projected from the two-core CI of commit 9723834 and the proxy's counts, the ten cells need about 12,800 CPU s against 5,400, characterisation 9,100 s of it, 80% of that in the two compressors.
+     - low
+     - None yet. No tolerance, side state or grid point was given up. The README names what could close the gap, each needing its own accuracy check: characterising a compressor from its two restored cores, fewer slews at heavy loads, or characterising only cells whose netlist changed.
+     - The README's projection table

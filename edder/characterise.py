@@ -264,9 +264,10 @@ def _header(cell, corner: Corner, netlist: Path, title: str) -> list[str]:
             "vss vss 0 0"]
 
 
-def point_deck(cell, corner: Corner, netlist: Path, steps: list[Step], points: dict[int, Point]) -> str:
+def point_deck(cell, corner: Corner, netlist: Path, steps: list[Step], points: dict[int, Point], nets=()) -> str:
     """The transients of some grid points, by index: the cell, a ramp source on each input and a load on each
-    output, set again for each point; point NN writes pointNN.txt."""
+    output, set again for each point; point NN writes pointNN.txt, with the level of each of nets beside the
+    probes."""
     inputs, outputs = cell.inputs, cell.outputs
     first = next(iter(points.values()))
     lines = _header(cell, corner, netlist, f"grid points {', '.join(str(index) for index in points)}")
@@ -276,6 +277,7 @@ def point_deck(cell, corner: Corner, netlist: Path, steps: list[Step], points: d
         lines.append(f"cl{out.lower()} {out.lower()} 0 {first.load_pf:g}p")
     lines.append(f"xdut {' '.join(p.lower() for p in inputs + outputs)} vdd vss {cell.name}")
     probes = [f"v({p.lower()})" for p in inputs + outputs] + ["i(vdd)"] + [f"i(v{p.lower()})" for p in inputs]
+    probes += [vector for vector in node_vectors(cell, nets).values() if vector not in probes]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}"]
     for index, point in points.items():
         if point is not first:
@@ -285,7 +287,8 @@ def point_deck(cell, corner: Corner, netlist: Path, steps: list[Step], points: d
                 lines.append(f"alter cl{out.lower()} {point.load_pf:g}p")
         stop = len(steps) * point.period_ns
         lines.append(f"option {point.spice_options}")
-        lines.append(f"tran {point.max_step_ns / 10:.4g}n {stop:.6g}n 0 {point.max_step_ns:.4g}n")
+        # the stop in full: six digits would end a walk past 1000 ns short of its last window
+        lines.append(f"tran {point.max_step_ns / 10:.4g}n {stop:.10g}n 0 {point.max_step_ns:.4g}n")
         lines.append(f"wrdata point{index:02d}.txt {' '.join(probes)}")
         lines.append("destroy all")
     lines += ["rusage totiter", ".endc", ".end"]

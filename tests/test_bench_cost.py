@@ -1,7 +1,6 @@
 """The bench-cost script's walk, deck, output check and failures."""
 
 import itertools
-import os
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -167,28 +166,24 @@ def test_a_log_without_time_points_fails():
 
 # the whole run
 
-def stub_ngspice(tmp_path, monkeypatch, script: str):
+def stub_ngspice(tmp_path, monkeypatch, ngspice_stub, script: str):
     if not (EXTRACTED / "FA_1.spice").is_file():
         pytest.fail("build/extracted/FA_1.spice is missing; run make extract")
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    ngspice_stub(script)
     monkeypatch.setattr(bench_cost, "ROOT", tmp_path)
 
 
-def test_a_failed_ngspice_stops_with_one_line(tmp_path, monkeypatch, capsys):
-    stub_ngspice(tmp_path, monkeypatch, "exit 1\n")
+def test_a_failed_ngspice_stops_with_one_line(tmp_path, monkeypatch, capsys, ngspice_stub):
+    stub_ngspice(tmp_path, monkeypatch, ngspice_stub, "exit 1\n")
     assert bench_cost.main(["--segments", "2", "--jobs", "2"]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and captured.err.count("\n") == 1
     assert captured.err.startswith("bench cost: CMP42P at typ_1p20V_25C: segment 1 of 2: ngspice failed: exit 1")
 
 
-def test_a_wrong_output_stops_with_one_line(tmp_path, monkeypatch, capsys):
+def test_a_wrong_output_stops_with_one_line(tmp_path, monkeypatch, capsys, ngspice_stub):
     # every pin held low over the whole walk, which is right only while the inputs are all low
-    stub_ngspice(tmp_path, monkeypatch,
+    stub_ngspice(tmp_path, monkeypatch, ngspice_stub,
                  "printf ' time v(x1) v(x2) v(x3) v(x4) v(ci) v(sum) v(carry) v(cout)\\n' > pattern.txt\n"
                  "printf ' 0 0 0 0 0 0 0 0 0\\n 2.4825e-06 0 0 0 0 0 0 0 0\\n' >> pattern.txt\n"
                  "printf 'Total iterations = 10\\nAccepted timepoints = 2\\nRejected timepoints = 0\\n'\n")

@@ -1,6 +1,5 @@
 """The characteriser's own measurement code, on waveforms written here."""
 
-import os
 import re
 import shutil
 from pathlib import Path
@@ -242,26 +241,21 @@ def test_each_input_ramps_once_at_each_of_its_own_steps(name, slew_ns, load_pf):
             assert (start[1], end[1]) == (step.before[pin] * VDD, step.after[pin] * VDD), (pin, index)
 
 
-def stub_ngspice(tmp_path, monkeypatch, status):
-    """An ngspice first on PATH that writes no waveform, counts one iteration and exits with status."""
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    stub = tools / "ngspice"
-    stub.write_text(f"#!/bin/sh\necho 'Total iterations = 1'\nexit {status}\n")
-    stub.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+def counting_only(status: int) -> str:
+    """An ngspice run that writes no waveform, counts one iteration and exits with status."""
+    return f"echo 'Total iterations = 1'\nexit {status}\n"
 
 
-def test_ngspice_that_exits_non_zero_fails(tmp_path, monkeypatch, xor):
-    stub_ngspice(tmp_path, monkeypatch, 1)
+def test_ngspice_that_exits_non_zero_fails(tmp_path, xor, ngspice_stub):
+    ngspice_stub(counting_only(1))
     corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
     with pytest.raises(characterise.CharacteriseError, match="ngspice failed on XOR2_1 at typ_1p20V_25C: exit 1"):
         characterise.run(xor, corner, EXTRACTED / "XOR2_1.spice", tmp_path / "run",
                          [characterise.Point(0.0966, 0.0234)])
 
 
-def test_a_point_that_writes_no_waveform_is_named(tmp_path, monkeypatch, xor):
-    stub_ngspice(tmp_path, monkeypatch, 0)
+def test_a_point_that_writes_no_waveform_is_named(tmp_path, monkeypatch, xor, ngspice_stub):
+    ngspice_stub(counting_only(0))
     extracted = tmp_path / "build" / "extracted"
     extracted.mkdir(parents=True)
     shutil.copyfile(EXTRACTED / "XOR2_1.spice", extracted / "XOR2_1.spice")
@@ -496,8 +490,8 @@ def test_costs_add_their_evaluations_not_their_products():
     assert (total.cpu_s, total.iterations, total.evaluations) == (3.0, 200, 3800)
 
 
-def test_a_run_counts_its_iterations_and_devices(tmp_path, monkeypatch, xor):
-    stub_ngspice(tmp_path, monkeypatch, 0)
+def test_a_run_counts_its_iterations_and_devices(tmp_path, xor, ngspice_stub):
+    ngspice_stub(counting_only(0))
     corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
     leakage = None
     with pytest.raises(characterise.CharacteriseError, match="leak00.txt was not written"):
@@ -530,3 +524,23 @@ def test_an_arc_of_a_class_holds_every_member_in_its_when(tmp_path):
     group = round_trip(tmp_path, result)
     model = verilog.model(cell, group)
     assert "    if ((~B&~CI)|(B&CI)) (A +=> SUM) = (0.1000, 0.1000);" in model.splitlines()
+
+
+def test_a_long_walk_stops_at_its_end_written_in_full(xor):
+    point = characterise.Point(0.0966, 0.0234)
+    steps = characterise.walk(xor.inputs) * 140
+    deck = characterise.point_deck(xor, characterise.Corner("typ_1p20V_25C", "tt", VDD, 25), Path("x.spice"),
+                                   steps, {7: point})
+    stop = [line.split()[2] for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(steps) * point.period_ns > 1000
+    assert stop == [f"{len(steps) * point.period_ns:.10g}n"] and float(stop[0][:-1]) == pytest.approx(
+        len(steps) * point.period_ns, abs=1e-9)
+
+
+def test_inner_nets_are_saved_and_written_beside_the_probes(xor):
+    deck = characterise.point_deck(xor, characterise.Corner("typ_1p20V_25C", "tt", VDD, 25), Path("x.spice"),
+                                   characterise.walk(xor.inputs), {0: characterise.Point(0.0966, 0.0234)},
+                                   ["nx", "Y"])
+    saves = [line for line in deck.splitlines() if line.startswith(("save ", "wrdata point"))]
+    assert len(saves) == 2 and all(line.endswith("v(xdut.nx)") for line in saves)
+    assert all(line.count("v(y)") == 1 for line in saves)

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from edder import layout, record, rules, topology, views
+from edder import rules, topology, views
 from edder.cli import build_cells
 from edder.layout import Rect
 
@@ -18,15 +18,6 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("cells")
     assert build_cells(CELLS, out, jobs=2) == []
     return {name: (out / "lef" / f"{name}.lef").read_text() for name in CELLS}
-
-
-@pytest.fixture(scope="module")
-def xor():
-    table = rules.load_table()
-    cell = topology.build_all(table, None, ["XOR2_1"])["XOR2_1"]
-    template = layout.template(table)
-    drawn, _ = layout.generate(cell, template, record.load(None, set(topology.load()))["XOR2_1"])
-    return cell, drawn, template.rail_half_nm
 
 
 def pins(text):
@@ -86,9 +77,9 @@ def test_rounding(nm2, written):
     assert views._area(nm2) == written
 
 
-def test_input_without_gate_fails(tmp_path, xor):
+def test_input_without_gate_fails(tmp_path, drawn_xor):
     # no row of the table can take a gate off an input, so B's gates are moved to A here
-    cell, drawn, rail_half = xor
+    cell, drawn, rail_half = drawn_xor
     moved = dataclasses.replace(cell, devices=[dataclasses.replace(d, gate="A" if d.gate == "B" else d.gate)
                                                for d in cell.devices])
     with pytest.raises(views.LefError, match="input B drives no gate"):
@@ -104,8 +95,8 @@ def with_layer(drawn, name, rects):
     return dataclasses.replace(drawn, layers={**drawn.layers, name: rects})
 
 
-def test_garbled_layout_fails(tmp_path, xor):
-    cell, drawn, rail_half = xor
+def test_garbled_layout_fails(tmp_path, drawn_xor):
+    cell, drawn, rail_half = drawn_xor
     y_contacts = [c for c in drawn.layers["Cont"]
                   if any(r.x0 <= c.x0 and c.x1 <= r.x1 and r.y0 <= c.y0 and c.y1 <= r.y1 for r in drawn.metal["Y"])]
     assert y_contacts
@@ -124,9 +115,9 @@ def test_garbled_layout_fails(tmp_path, xor):
     assert not (tmp_path / "XOR2_1.lef").exists()
 
 
-def test_diffusion_on_a_gate_only_input_fails(tmp_path, xor):
+def test_diffusion_on_a_gate_only_input_fails(tmp_path, drawn_xor):
     # a contacted diffusion under A's Metal1: XOR2_1's inputs drive gates only
-    cell, drawn, rail_half = xor
+    cell, drawn, rail_half = drawn_xor
     poly = drawn.layers["GatPoly"]
     x, y = next(((r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2) for r in drawn.metal["A"]
                 if all(Rect(r.x0 - 10, r.y0 - 10, r.x1 + 10, r.y1 + 10).gap(g) > 0 for g in poly))

@@ -1,6 +1,5 @@
 """The time step check's comparison of two runs."""
 
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -78,12 +77,8 @@ def test_settling_is_read_from_the_last_sample_outside_the_band():
     assert needed == pytest.approx(0.3, abs=1e-3)
 
 
-def test_a_failed_ngspice_stops_the_check_and_names_the_cell_and_corner(tmp_path, monkeypatch, capsys):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\nexit 1\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+def test_a_failed_ngspice_stops_the_check_and_names_the_cell_and_corner(tmp_path, monkeypatch, capsys, ngspice_stub):
+    ngspice_stub()
     # the pool's workers are forked, so they see the one grid point and the run folder under tmp_path
     monkeypatch.setattr(step_check, "ROOT", tmp_path)
     monkeypatch.setattr(step_check.characterise, "grid", lambda: [step_check.characterise.Point(0.0966, 0.0234)])
@@ -97,12 +92,8 @@ def test_a_failed_ngspice_stops_the_check_and_names_the_cell_and_corner(tmp_path
     assert sorted(folder.relative_to(runs).as_posix() for folder in runs.glob("*/*")) == ["fine/p00", "rule/p00"]
 
 
-def test_a_failed_leakage_job_stops_the_check_before_any_point(tmp_path, monkeypatch, capsys):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\nexit 1\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+def test_a_failed_leakage_job_stops_the_check_before_any_point(tmp_path, monkeypatch, capsys, ngspice_stub):
+    ngspice_stub()
     extracted = tmp_path / "build" / "extracted"
     extracted.mkdir(parents=True)
     shutil.copyfile(step_check.ROOT / "build" / "extracted" / "XOR2_1.spice", extracted / "XOR2_1.spice")

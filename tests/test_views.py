@@ -1,17 +1,8 @@
 import klayout.db as db
 import pytest
 
-from edder import layout, record, rules, topology, views
+from edder import layout, views
 from edder.layers import layer
-
-
-@pytest.fixture(scope="module")
-def xor():
-    table = rules.load_table()
-    cell = topology.build_all(table, None, ["XOR2_1"])["XOR2_1"]
-    template = layout.template(table)
-    drawn, _ = layout.generate(cell, template, record.load(None, set(topology.load()))["XOR2_1"])
-    return drawn, template.rail_half_nm
 
 
 def drawn_shapes(drawn, rail_half):
@@ -62,8 +53,8 @@ def read_back(path):
     return top.name, sorted(rectangles), labels
 
 
-def test_gds_holds_every_drawn_shape_and_label_in_nm(tmp_path, xor):
-    drawn, rail_half = xor
+def test_gds_holds_every_drawn_shape_and_label_in_nm(tmp_path, drawn_xor):
+    _, drawn, rail_half = drawn_xor
     path = tmp_path / "XOR2_1.gds"
     views.write_gds(drawn, path, rail_half)
     name, rectangles, labels = read_back(path)

@@ -1,6 +1,5 @@
 """The walk-order script: its second walk and its comparison of two runs."""
 
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -173,16 +172,8 @@ def test_runs_without_an_edge_fail():
 
 # the script
 
-def _stub_ngspice(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\nexit 1\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-
-
-def test_a_failed_ngspice_stops_with_one_line_naming_cell_and_corner(tmp_path, monkeypatch, capsys):
-    _stub_ngspice(tmp_path, monkeypatch)
+def test_a_failed_ngspice_stops_with_one_line_naming_cell_and_corner(tmp_path, monkeypatch, capsys, ngspice_stub):
+    ngspice_stub()
     extracted = tmp_path / "build" / "extracted"
     extracted.mkdir(parents=True)
     shutil.copyfile(walk_order.ROOT / "build" / "extracted" / "FA_1.spice", extracted / "FA_1.spice")

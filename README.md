@@ -103,24 +103,37 @@ eight rows with the node missing.
 `make lib` extracts every drawn cell with `signoff extract` (the netlist that signoff simulates) and writes
 `build/lib/edder_typ_1p20V_25C.lib`, `edder_slow_1p08V_125C.lib` and `edder_fast_1p32V_m40C.lib`, the corners of
 the locked specification and the kit's own PVT points. `.venv/bin/python3 -m edder lib` (`edder/characterise.py`,
-`edder/libfile.py`) splits the work into small ngspice jobs, one thread each, in one pool over the cores with
-the costliest first. A job runs one grid point of a cell at a corner, or a few where the cell is cheap (a whole
-row of five for XOR2_1 and XNOR2_1, three for the full adders, by devices times transitions), and one more job
-per cell and corner takes its leakage. Each job has its own folder under `build/char/CORNER/CELL/`. The Liberty
-is assembled once every job of a cell is in, and a failed job fails the cell with a line that names the corner
-and the grid point. Nothing in it is random.
+`edder/classes.py`, `edder/libfile.py`) splits the work into small ngspice jobs, one thread each, in one pool over
+the cores. The leakage jobs run first, one per cell and corner, because their operating points also give each
+cell's side-state classes and so the walk its grid points run. The grid points then run in jobs of one point of a
+cell at a corner, or a few where the cell is cheap (a whole row of five for XOR2_1 and XNOR2_1, three for the
+full adders, by devices times transitions), costliest first. Each job has its own folder under
+`build/char/CORNER/CELL/`. The Liberty is assembled once every job of a cell is in, and a failed job fails the
+cell with a line that names the corner and the grid point. Nothing in it is random.
 
 - The grid is 5 x 5, five of the kit's seven index points each: input slew 0.0186 to 2.5074 ns, load 0.001 to
   0.3 pF. Thresholds and units are the kit's: delays at 50%, slews from 20 to 80%, ns, pF, pJ and pW.
-- At each grid point one transient walks every single-input transition once (an Euler circuit of the input
-  cube: 8 steps for two inputs, 24 for three). Each input is a straight ramp from rail to rail whose 20 to 80%
-  time is the index slew, each output carries the index load, and a step's window grows with the slew and
-  the load (30 ns per pF). An output that has not come within 2% of its rail by the end of its window, an
-  input or output edge that is missing, an ngspice error line, a short or garbled waveform file and a run past
-  30 minutes each fail the run.
-- Each input, output and side state in which the input moves the output is one timing group and one
-  internal-power group, with the side state as its `when` (review row 17), so a block sees FA_1's fast carry
-  state as well as its slow one.
+- Side-state classes. Two side states of an input are one class when every net that shares a device (gate,
+  source or drain) with a net that the toggle moves sits at the same level in both, before and after the
+  toggle. The levels are those of the leakage job's operating points, compared within 2% of VDD, and the
+  devices are those of the extracted netlist. Two states share a class only where they do at all three corners.
+  No class is ever formed from delays that happen to look alike. In each of the four drawn cells every class
+  holds one state. In a 4:2 compressor, X4 and CI reach the first adder only through the restored S1, so each has
+  four classes instead of sixteen (see the compressor case below).
+- At each grid point one transient walks a closed walk from all inputs low that holds a rise and a fall of
+  every class of every input, from one member of the class. For the four drawn cells that is every
+  single-input transition once, the same Euler circuit of the input cube as before classes (8 steps for two
+  inputs, 24 for three), so their Liberty came out byte for byte the same. Where the classes' transitions do
+  not meet, the walk joins them by the shortest way there and back, and those moves are simulated but not
+  measured. A walk that cannot be built stops with one line.
+- Each input is a straight ramp from rail to rail whose 20 to 80% time is the index slew, each output carries
+  the index load, and a step's window grows with the slew and the load (30 ns per pF). An output that has not
+  come within 2% of its rail by the end of its window, an input or output edge that is missing, an ngspice error
+  line, a log without ngspice's iteration count, a short or garbled waveform file and a run past 30 minutes each
+  fail the run.
+- Each input, output and class in which the input moves the output is one timing group and one internal-power
+  group, with a `when` that holds in every side state of the class (the state itself where the class has one,
+  otherwise the least sum of products), so a block sees FA_1's fast carry state as well as its slow one.
 - Internal energy is what VDD alone delivers in the step's window, less leakage and less the load's C V^2 where
   an output rises; where two outputs switch in one step they share it. What the input pins' drivers deliver is
   not in it, and where an input feeds a pass gate that share is real (see the cross-check below). Input capacitance is the charge the input
@@ -201,61 +214,162 @@ case so far, and it used up to 79% of that time (7.95 of 10 ns at 0.3 pF). A tri
 step began. That trial was a run in a scratch harness, which is not kept. The windows were therefore left as
 they were.
 
+### The walk's order
+
+A floating stack node keeps the charge that the transition before left on it, so one transition measured after
+two different predecessors gives two figures. `.venv/bin/python3 scripts/walk_order.py CELL CORNER` runs the
+middle grid point (0.3294 ns, 0.0648 pF) twice, over today's walk and over another closed walk of the same
+transitions in which every transition follows another one (found by a seeded search of at most 5,000 tries;
+for two inputs no such walk exists, and at most 4 of the 8 transitions can change their predecessor). It
+prints the largest change of each arc. On the work tree of this repair the largest changes were:
+
+| cell and corner | largest delay change | arc | arcs past 0.5% and 1 ps | largest slew change |
+| --- | --- | --- | --- | --- |
+| FA_1, typical | 5.67 ps, 0.94% | A to COUT, B&!CI | 4 of 18 | 1.03 ps |
+| FA_1, slow | 9.90 ps, 0.94% | A to SUM, B&!CI | 4 of 18 | 1.39 ps |
+| FA_1, fast | 3.52 ps, 0.96% | B to SUM, A&CI | 4 of 18 | 1.05 ps |
+| FAS10_1, typical | 12.63 ps, 1.65% | B to SUM, A&!CI | 5 of 18 | 0.21 ps |
+| XOR2_1, typical (4 of 8 predecessors changed) | 0.66 ps, 0.14% | B to Y, A | 0 of 4 | |
+
+Run at a 1 ps largest step, both walks of FA_1 and FAS10_1 gave the same differences within 0.1 ps, so these
+are charge, not the step. They are larger than the step check's own limits, and `make lib` measures each arc
+after one predecessor only, so the Liberty carries them. `library:view:liberty` in `signoff/pending` holds the
+figures until the characteriser settles the stack nodes before each measured transition or keeps the worst
+of two walks.
+
+### Classes on a compressor
+
+The four drawn cells give one state a class, so the class rule is tested on a 4:2 compressor made of two
+extracted FA_1 (`tests/cases/classes/cmp42_proxy.cir`, 56 devices): X1, X2 and X3 into the first adder, its SUM as
+S1 into the second with X4 and CI. From the operating points at the typical corner the rule finds 16 classes
+for each of X1 to X3 and 4 for each of X4 and CI (one for each value of S1 and the other of the two), so a grid
+point walks 112 transitions instead of 160, with no move that measures nothing. `tests/test_classes.py` runs
+the full 160-transition walk at the middle point and holds every member of each class to the transition that
+its class measures, in the same run, within 2% or 3 ps. In a run of `pytest -s tests/test_classes.py` on the
+work tree of this repair, the widest spread was 3.19 ps of 572.0 ps (0.56%), SUM's
+delay for a rising CI with X1 X2 X3 X4 = 0110. A copy of the classes with X4's two classes at CI low merged
+across S1 fails the test.
+
 ### Cost
 
-Characterisation costs about as much as before the split into jobs. Two clean clones were measured on two
-cores (empty HOME, `taskset -c 0,1`), with nothing else running on the machine, by `scripts/timed
-characterise make lib`:
+Characterisation is costed by count as well as by time, because CPU seconds on these machines spread by up to
+1.6 times between two runs with the same Newton iterations. Each job reads ngspice's own iteration tally, and
+`make lib` prints, for every cell and corner, the Newton iterations and the device evaluations (iterations
+times the MOS devices of the netlist), beside ngspice's CPU seconds. `make bench-speed` prints the same count
+for each cell and corner, one job at a time. The counts are the same from run to run and machine to machine.
+In the clean-clone CI of commit 9723834 on two cores (below) they were:
 
-| commit | reference run | characterise stage, wall | CPU |
-| --- | --- | --- | --- |
-| 5364aef, one job a cell and corner | 7 s | 357 s | 701 s |
-| 18c0ad4, jobs of a few grid points | 6 s | 362 s | 721 s |
+| cell | devices | steps a point | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | ngspice CPU, three corners |
+| --- | --- | --- | --- | --- | --- | --- |
+| XOR2_1 | 10 | 8 | 1,154,470 | 1,168,600 | 1,154,970 | 43.5 s |
+| XNOR2_1 | 10 | 8 | 1,141,600 | 1,156,970 | 1,139,750 | 38.1 s |
+| FA_1 | 28 | 24 | 9,968,672 | 9,971,836 | 10,075,324 | 336.8 s |
+| FAS10_1 | 26 | 24 | 9,486,022 | 9,507,264 | 9,482,694 | 314.2 s |
 
-ngspice's CPU for each cell and corner at 18c0ad4, as `make lib` prints it:
+That is 65,408,172 device evaluations in all, the same count as a run on eight cores of the work tree, and
+the stage took 757 CPU s, or 11.6 us an evaluation. About 91% of ngspice's time goes to loading the PSP
+devices, so the count follows the cost closely. The jobs also pay ngspice's start of about 0.3 s each.
 
-| cell | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
-| --- | --- | --- | --- |
-| XOR2_1 | 17.5 s | 15.5 s | 15.0 s |
-| XNOR2_1 | 17.9 s | 16.3 s | 14.2 s |
-| FA_1 | 101.9 s | 113.8 s | 97.4 s |
-| FAS10_1 | 102.4 s | 95.6 s | 92.9 s |
+The compressor proxy at the same points of the typical corner, over its 112-transition class walk, costs 10.2,
+9.8 and 9.5 times FA_1 at the grid's first, middle and last points (3,699,752 against 361,200 device
+evaluations at 0.0186 ns and 1 fF). Its whole grid at the typical corner took 104,252,008 device evaluations,
+and 104,888,280 at the fast corner (`scripts/window_cut.py --proxy CORNER` on the work tree of e0f7b54). At the
+slow corner today's windows are too short for it: at 0.0966 ns and 1 fF, SUM ends the 25th step (X2 rising) at
+1.041 V, outside 2% of its rail, because the second adder needs 1.04 to 1.08 ns after the ramp against the
+1.03 ns the window leaves. The compressor's issue must lengthen that window.
 
-Runs on this machine spread by about 10% from one to the next, so the two rows of the stage table are the
-same. The new step rule roughly halves the cost of the points where a slow ramp meets a light load (FA_1 at the
-slow corner, 2.5 ns and 1 fF, from 14 s to 6 s in the scratch harness). Those are 5 of the 25 points, and the
-other points were already set by the 5 to 40 ps step. `ngspice` with `rusage all` on FA_1's point of 0.0186 ns
-and 1 fF (a run in a scratch folder on the work tree of 18c0ad4, not kept) shows where the time goes: 5,483 time points, 2.5 Newton iterations each, and 91% of the time in
-loading the 28 PSP devices. The jobs also pay ngspice's start of about 0.3 s each. What the split does buy is
-wall time where there are more cores than cells, since no cell and corner holds one core for its whole grid.
-On eight cores, with the machine otherwise idle, the stage took 142 s wall and 818 s CPU at commit 5364aef
-(`scripts/timed characterise make lib` in a clean clone) and 108 s wall and 821 s CPU in the clean-clone CI of
-commit 5645a4c. `make bench-speed` prints
-each cell's build time and its characterisation's wall and CPU time at each corner, one job at a time.
+### Windows sized by the settling each cell needs
 
-The whole CI of commit b9d1a48 on two cores (clean clone, empty HOME, `taskset -c 0,1`) took 1,028 s wall and
-1,775 s CPU, after a 6 s reference run:
+`.venv/bin/python3 scripts/window_cut.py CELL CORNER` (or `--proxy CORNER`) measures the next cut without
+building it. It runs the grid over the class walk with today's windows, and again with each load's window sized
+by the longest settling seen at that load over the five slews, of the outputs (within 2% of their rail) and of
+every inner net (within 2% of VDD of its final level), times 1.5 and rounded up to 10 ps, at least 0.2 ns and
+never longer than today's. The cut holds only where every delay and slew stays within the step check's limits
+of today's run, and the walk-order spread at the middle point, over three input orders, does not grow past the
+same limits. On the work tree of e0f7b54:
+
+| cell and corner | device evaluations, today | cut | saving | worst figure change | walk-order spread, today and cut | holds |
+| --- | --- | --- | --- | --- | --- | --- |
+| FA_1, typical | 9,948,484 | 9,088,352 | 8.6% | 2.41 ps, 0.16% | 5.80 and 5.74 ps | yes |
+| FA_1, slow | 9,952,320 | 9,952,320 | none | none | 10.62 and 10.62 ps | yes, nothing cut |
+| FA_1, fast | 10,058,580 | 8,461,376 | 15.9% | 0.65 ps, 0.20% | 3.55 and 3.52 ps | yes |
+| proxy, typical | 104,252,008 | 98,978,656 | 5.1% | 1.70 ps, 0.11% | 12.21 and 12.34 ps | yes |
+| proxy, slow | | | | | | no run: today's window fails |
+| proxy, fast | 104,888,280 | 93,026,024 | 11.3% | 0.64 ps, 0.15% | 7.26 and 7.26 ps | yes |
+
+A margin of 1.25 in place of 1.5 saved 21.7% at FA_1's fast corner but moved a delay at the typical corner by
+10.74 ps (0.69%), and a margin of 1 left SUM at 1.175 V at the end of a step, so 1.5 is about the least margin
+that holds. The saving is small for three reasons. At 1 fF the stack nodes need 0.58 to 0.84 ns, so 1.5 times
+that reaches today's window. At the slow corner every load needs its whole window. Where a window is cut by
+about a third (FA_1 at the fast corner, heavy loads), the tail it removes ran at the largest step, so the
+evaluations fall by a sixth. The cut was therefore not built: it would save about 6% of the ten cells'
+characterisation, none at the slow corner, where the compressor needs a longer window instead. The walk-order
+spread is not a window effect either. At 125 C floating stack nodes were still drifting by more than 2% of VDD
+3.9 ns into a 6 ns window.
+
+### The specification bench on a compressor
+
+`.venv/bin/python3 scripts/bench_cost.py` builds the specification's pattern transient (every ordered pair of
+input vectors, 2.5 ns each, inputs through `sg13g2_inv_1`, 20 fF loads, 100 ps largest step, -40 C) for a cell
+given by its netlist, runs it whole or cut into segments side by side, and checks every output at each
+vector's end. On the work tree of e0f7b54 at the typical corner:
+
+| run | vectors | Newton iterations | device evaluations | CPU | wall |
+| --- | --- | --- | --- | --- | --- |
+| FA_1, 56 pairs | 57 | 6,283 | 175,924 | 2.5 s | 2.5 s |
+| proxy, 992 pairs, whole | 993 | 117,094 | 6,557,264 | 70.5 s | 70.6 s |
+| proxy, 992 pairs in four segments | 996 | 118,078 | 6,612,368 | 74.3 s | 27.7 s |
+
+So a compressor's bench costs about 75 CPU s a corner, 225 s over the three, far less than the 990 s a corner
+that the plan's review feared. Four segments cost 0.8% more and cut the wall time by 2.7 times.
+
+### The whole CI and the ten cells
+
+The whole CI of commit 9723834 on two cores (clean clone, empty HOME, `taskset -c 0,1`; other jobs ran on the
+machine's other cores) took 1,037 s and passed, after an 8 s reference run:
 
 | stage | wall | CPU |
 | --- | --- | --- |
-| setup | 42 s | 41 s |
-| cells | 28 s | 34 s |
-| characterise | 367 s | 729 s |
-| pin access | 15 s | 29 s |
-| pytest | 75 s | 81 s |
-| the block | 153 s | 202 s |
-| the cells' sign-off | 240 s | 460 s |
-| the block's sign-off | 107 s | 198 s |
+| setup | 43 s | 42 s |
+| cells | 26 s | 30 s |
+| characterise | 382 s | 757 s |
+| pin access | 21 s | 40 s |
+| pytest (548 tests) | 136 s | 142 s |
+| the block | 130 s | 169 s |
+| the cells' sign-off | 175 s | 327 s |
+| the block's sign-off | 117 s | 218 s |
+| all stages | 986 s | 1,683 s |
 
-That run's block sign-off failed its `record` check, since the new Liberty moved the block's wire length by 3%
-(5823 um against 5649 um). `runs/signoff.csv` was recorded again from that block.
+The ten cells of the first release, projected stage by stage against the plan's budget of 5,400 CPU s for the
+whole CI on the measuring machine. Characterisation is projected in device evaluations at this run's 11.6 us
+each. Cells not drawn yet are taken as the nearest drawn cell (FA9_1 and FAMB_1 as FAS10_1, FA_2 as FA_1, HA_1
+as 1.6 times XOR2_1 for its two outputs and about 16 devices, each compressor as the proxy, its slow corner as
+its typical one):
 
-Scaled from those CPU figures by devices times transitions (0.15 s per unit for the full adders over three
-corners), the ten cells of the first release would need about 10,000 CPU s of characterisation. The two
-compressors alone (about 56 devices each, walking 160 transitions a point) take about 4,200 s each, against
-the plan's budget of 5,400 CPU s for the whole CI on the measuring machine. Characterisation at today's cost per time point does not
-fit, so the compressor's issue must cut the work itself, for example the transitions it walks or the grid it
-runs.
+| stage | four cells, measured | ten cells, projected | how |
+| --- | --- | --- | --- |
+| setup and reference | 52 s | 52 s | the same |
+| cells | 30 s | 115 s | by devices, 74 to about 284 |
+| characterise | 757 s (65.4 million evaluations) | 9,100 s (785 million) | by evaluations; the two compressors are 627 million |
+| characterise with the window cut | | 8,560 s | the savings above at the typical and fast corners |
+| pin access | 40 s | 128 s | by signal pins, 16 to 51 |
+| pytest | 142 s | 170 s | the tests grow little with the cells |
+| the block | 169 s | 200 s | a few more cells placed |
+| the cells' sign-off, without the compressors' benches | 327 s | 2,380 s | by timing groups, 44 to 320 (108 for each compressor) |
+| the compressors' specification benches | | 450 s | 75 s a corner, measured on the proxy |
+| the block's sign-off | 218 s | 250 s | a few more cells |
+| whole CI | 1,683 s | about 12,800 s | |
+
+With side-state classes the ten cells still need about 12,800 CPU s, 2.4 times the plan's 5,400. On two
+cores that is at least 107 minutes, well past the 60 minutes CI is held to and close to CI's 120-minute limit.
+Classes cut the compressor's characterisation to 0.7 of its full walk, and the window cut would take off about
+6% more, but a compressor still costs ten times FA_1 at each point (twice the
+devices and 4.7 times the transitions), and the two compressors alone are 80% of all the device evaluations.
+About 7,400 CPU s are left over. Neither a tolerance, a side state nor a grid point has been given up to fit.
+What could close the gap is for the compressor's issue and the plan: characterising a compressor from its two
+restored cores (which the classes show are joined only through S1), fewer slews at the heavy loads where the
+tables are nearly linear, or a CI that characterises only cells whose netlist changed and checks the rest
+against the committed Liberty. Each needs its own accuracy check before it is built.
 
 ## The test block
 
@@ -342,11 +456,11 @@ narrower than its contacts need is floored to the contact's width (`narrow = "fl
 | `benches/` | the specification bench and its measurement code |
 | `pin_access/` | the pin-access run (OpenROAD) |
 | `rules/sg13g2.toml` | kit rule values the layout uses |
-| `edder/` | the generator (`.venv/bin/python3 -m edder cells`), the characteriser (`lib`) and the Verilog writer (`verilog`) |
+| `edder/` | the generator (`.venv/bin/python3 -m edder cells`), the characteriser (`lib`, with its side-state classes in `classes.py`) and the Verilog writer (`verilog`) |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `rtl/`, `tb/`, `design.json` | the multiplier, its tree's generator and its bench |
 | `flow/mult8/` | the multiplier's synthesis script and runner |
-| `scripts/` | stage timing (`timed`), `make bench-speed` and the time step check (`step_check.py`) |
+| `scripts/` | stage timing (`timed`), `make bench-speed`, the time step check (`step_check.py`), the walk-order spread (`walk_order.py`), the window cut (`window_cut.py`), the specification bench's cost (`bench_cost.py`) and the compressor proxy's loader (`proxy_cell.py`) |
 | `study/`, `reports/` | schematic studies and their short reports |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
