@@ -69,7 +69,8 @@ No Debian package is installed: every tool the flow calls is already part of the
 | FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
 | FAS10_1 | the paper's S10T with a transmission-gate XNOR, inverters of B and x, transmission-gate muxes and its two-inverter buffers | 26 | 23 sites, 41.731 um2 (one over its goal) | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs; Table I's eight rows right on the extracted cell |
 
-The status is that of the whole sign-off and the pin-access run in CI on commit b9d1a48.
+The status is that of the whole sign-off and the pin-access run in CI on commit ff64c94 (a clean clone with an
+empty HOME on eight cores, green in 585 s).
 
 The specification's swing and restore rows run on the extracted cells at -40 C at each corner, with every input
 driven through the kit's `sg13g2_inv_1`. `benches/spec_bench.py` is the bench, which signoff runs as a command.
@@ -123,7 +124,8 @@ cell with a line that names the corner and the grid point. Nothing in it is rand
 - At each grid point one transient walks a closed walk from all inputs low that holds a rise and a fall of
   every class of every input, from one member of the class. For the four drawn cells that is every
   single-input transition once, the same Euler circuit of the input cube as before classes (8 steps for two
-  inputs, 24 for three), so their Liberty came out byte for byte the same. Where the classes' transitions do
+  inputs, 24 for three), so their Liberty came out byte for byte the same (`make lib` on the work trees of
+  e0f7b54 and ff64c94, each compared by `cmp` with the committed `lib/`). Where the classes' transitions do
   not meet, the walk joins them by the shortest way there and back, and those moves are simulated but not
   measured. A walk that cannot be built stops with one line.
 - Each input is a straight ramp from rail to rail whose 20 to 80% time is the index slew, each output carries
