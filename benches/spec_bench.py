@@ -49,6 +49,15 @@ def wrapped(head: str, words: list[str], width: int = 110) -> list[str]:
     return lines + [line]
 
 
+def driven_inputs(inputs: list[str], vectors) -> list[str]:
+    """Each input net driven through the kit's weakest inverter from an inverted ramp over the vectors."""
+    lines = []
+    for position, net in enumerate(inputs):
+        lines += wrapped(f"V{net.upper()}N {net}n 0", pwl([vector[position] for vector in vectors]).split(" "))
+        lines.append(f"XDRIVE{net.upper()} {net} {net}n vdd vss sg13g2_inv_1")
+    return lines
+
+
 def pattern_deck(cell_name: str, header: str, netlist: str, max_step: str = MAX_STEP) -> str:
     cell = restore.CELLS[cell_name]
     inputs, outputs = list(cell.inputs), list(cell.outputs)
@@ -58,9 +67,7 @@ def pattern_deck(cell_name: str, header: str, netlist: str, max_step: str = MAX_
              f".include {header}", f".include {netlist}", "",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "",
              "* inputs: inverted ramps through the kit's weakest inverter"]
-    for position, net in enumerate(inputs):
-        lines += wrapped(f"V{net.upper()}N {net}n 0", pwl([vector[position] for vector in cell.walk]).split(" "))
-        lines.append(f"XDRIVE{net.upper()} {net} {net}n vdd vss sg13g2_inv_1")
+    lines += driven_inputs(inputs, cell.walk)
     lines += ["", f"XDUT {' '.join(inputs + outputs)} vdd vss {cell_name}"]
     lines += [f"C{net.upper()} {net} vss {LOAD}" for net in outputs]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

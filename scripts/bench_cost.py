@@ -93,10 +93,7 @@ def pattern_deck(cell, ports: list[str], header_path: Path, netlist: Path, vecto
              f'.include "{header_path}"', f'.include "{netlist}"', "",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "",
              "* inputs through the kit's inverter"]
-    for position, net in enumerate(inputs):
-        wave = spec_bench.pwl([vector[position] for vector in vectors])
-        lines += spec_bench.wrapped(f"V{net.upper()}N {net}n 0", wave.split(" "))
-        lines.append(f"XDRIVE{net.upper()} {net} {net}n vdd vss sg13g2_inv_1")
+    lines += spec_bench.driven_inputs(inputs, vectors)
     lines += ["", f"XDUT {' '.join(port.lower() for port in ports)} {cell.name}"]
     lines += [f"C{net.upper()} {net} vss {spec_bench.LOAD}" for net in outputs]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
