@@ -5,6 +5,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import walks
+
 TWO_INPUT_WALK = ((0, 0), (0, 1), (0, 0), (1, 1), (0, 0), (1, 0), (0, 1), (1, 1), (0, 1), (1, 0), (1, 1), (1, 0), (0, 0))
 THREE_INPUT_WALK = tuple(tuple(int(bit) for bit in word) for word in """
     000 001 000 010 000 011 000 100 000 101 000 110 000 111 001 010 001 011 001 100 001 101 001 110 001 111
@@ -15,6 +17,7 @@ PERIOD = 2.5e-9
 SETTLE_SHARE = 0.05
 STIMULUS_TOLERANCE = 0.01
 TIME_TOLERANCE = 1e-15
+COMPRESSOR_SEGMENTS = 4
 
 
 class MeasureError(Exception):
@@ -45,6 +48,19 @@ class Cell:
     restores: dict
     copies: tuple
     stages: dict
+    segments: int = 1
+
+
+def pattern_runs(cell):
+    """(run folder, index of its first vector, its vectors) for each pattern transient; a cell whose walk is
+    not cut runs in the bench's own folder."""
+    if cell.segments == 1:
+        return [("", 0, list(cell.walk))]
+    try:
+        cuts = walks.segments(cell.walk, cell.segments)
+    except walks.WalkError as error:
+        raise MeasureError(str(error)) from None
+    return [(f"segment{number}", first, vectors) for number, (first, vectors) in enumerate(cuts, 1)]
 
 
 def copy_probe(label, net, outputs):
@@ -52,9 +68,9 @@ def copy_probe(label, net, outputs):
     return f"v({net}_{label})" if net in outputs else f"v(x{label}.{net})"
 
 
-def side_copies(node, states, watched, outputs):
+def side_copies(node, states, watched, outputs, prefix="side"):
     """Copies that force node in each side state, and the stage pair of each."""
-    copies = tuple(Copy(f"side{state_name(state)}", state, (node,)) for state in states)
+    copies = tuple(Copy(f"{prefix}{state_name(state)}", state, (node,)) for state in states)
     pairs = tuple((f"v(x{copy.label}.{node})", copy_probe(copy.label, watched, outputs)) for copy in copies)
     return copies, pairs
 
@@ -69,14 +85,16 @@ def two_input_cell(output, function, node, node_function, states):
     return Cell(("a", "b"), TWO_INPUT_WALK, outputs, {node: node_function}, copies, {node: pairs})
 
 
+MIRROR_SIDES = ((0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0))
+
+
 def full_adder():
     # con feeds the COUT inverter and the sum-bar stage, which inverts con in
     # every side state but 000 and 111; at 111 both are low, so the copy that
     # forces con and sn together sees only the two output inverters
     outputs = {"sum": lambda a, b, ci: a ^ b ^ ci, "cout": majority}
     inverters = Copy("inv", (1, 1, 1), ("con", "sn"))
-    sides, pairs = side_copies(
-        "con", ((0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0)), "sn", outputs)
+    sides, pairs = side_copies("con", MIRROR_SIDES, "sn", outputs)
     return Cell(
         inputs=("a", "b", "ci"),
         walk=THREE_INPUT_WALK,
@@ -117,12 +135,52 @@ def s10t():
     )
 
 
+def compressor():
+    # Each core is FA_1's mirror adder and gets FA_1's copies: con forced in the six side states where the
+    # sum-bar stage inverts it, and one copy at 11111, where all four nodes are low, that forces them together
+    # so that only the inverters see them. S1's inverter is the restoring stage of sn1. X4 and CI never reach
+    # the lower core, so its copies hold them low; the upper core's copies set S1 through X1 alone.
+    def parity(x1, x2, x3, x4, ci):
+        return x1 ^ x2 ^ x3
+
+    outputs = {
+        "sum": lambda x1, x2, x3, x4, ci: x1 ^ x2 ^ x3 ^ x4 ^ ci,
+        "carry": lambda *vector: majority(parity(*vector), vector[3], vector[4]),
+        "cout": lambda x1, x2, x3, x4, ci: majority(x1, x2, x3),
+    }
+    inverters = Copy("inv", (1, 1, 1, 1, 1), ("con1", "sn1", "con2", "sn2"))
+    lower, lower_pairs = side_copies(
+        "con1", tuple(state + (0, 0) for state in MIRROR_SIDES), "sn1", outputs, "lower")
+    upper, upper_pairs = side_copies(
+        "con2", tuple((s1, 0, 0, x4, ci) for s1, x4, ci in MIRROR_SIDES), "sn2", outputs, "upper")
+    return Cell(
+        inputs=("x1", "x2", "x3", "x4", "ci"),
+        walk=tuple(walks.pair_walk(5)),
+        outputs=outputs,
+        restores={
+            "con1": lambda x1, x2, x3, x4, ci: 1 - majority(x1, x2, x3),
+            "sn1": lambda *vector: 1 - parity(*vector),
+            "con2": lambda *vector: 1 - majority(parity(*vector), vector[3], vector[4]),
+            "sn2": lambda *vector: 1 - (parity(*vector) ^ vector[3] ^ vector[4]),
+        },
+        copies=(inverters,) + lower + upper,
+        stages={
+            "con1": (("v(xinv.con1)", copy_probe("inv", "cout", outputs)),) + lower_pairs,
+            "sn1": (("v(xinv.sn1)", copy_probe("inv", "s1", outputs)),),
+            "con2": (("v(xinv.con2)", copy_probe("inv", "carry", outputs)),) + upper_pairs,
+            "sn2": (("v(xinv.sn2)", copy_probe("inv", "sum", outputs)),),
+        },
+        segments=COMPRESSOR_SEGMENTS,
+    )
+
+
 CELLS = {
     "XOR2_1": two_input_cell("y", lambda a, b: a ^ b, "nx", lambda a, b: 1 - (a | b), ((0, 0), (0, 1), (1, 0))),
     "XNOR2_1": two_input_cell("y", lambda a, b: 1 - (a ^ b), "nd", lambda a, b: 1 - (a & b),
                               ((0, 1), (1, 0), (1, 1))),
     "FA_1": full_adder(),
     "FAS10_1": s10t(),
+    "CMP42_1": compressor(),
 }
 
 
@@ -176,49 +234,58 @@ def supply(values):
 
 # Settled levels
 
-def windows(time, values, walk, period=PERIOD):
-    """(lowest, highest) sample over the last 5% of every vector."""
+def windows(time, values, walk, period=PERIOD, first=0):
+    """(lowest, highest) sample over the last 5% of every vector; first numbers the vectors in messages."""
     if time[-1] < len(walk) * period - TIME_TOLERANCE:
         raise MeasureError(f"the run ends at {time[-1]:g} s, before the pattern does")
     spans = []
     for index in range(len(walk)):
         end = (index + 1) * period
         start = end - SETTLE_SHARE * period
-        first = bisect.bisect_left(time, start - TIME_TOLERANCE)
-        last = bisect.bisect_right(time, end + TIME_TOLERANCE)
-        samples = values[first:last]
+        lower = bisect.bisect_left(time, start - TIME_TOLERANCE)
+        upper = bisect.bisect_right(time, end + TIME_TOLERANCE)
+        samples = values[lower:upper]
         if len(samples) < 2:
-            raise MeasureError(f"fewer than two samples in the window of vector {index}")
+            raise MeasureError(f"fewer than two samples in the window of vector {first + index}")
         spans.append((min(samples), max(samples)))
     return spans
 
 
-def settled(spans, vdd, node, walk):
+def settled(spans, vdd, node, walk, first=0):
     """Fails on any window where the node moves by more than 5% of vdd."""
     for index, (low, high) in enumerate(spans):
         if high - low > SETTLE_SHARE * vdd:
             raise MeasureError(
-                f"{node} moves {high - low:.4f} V in the window of vector {index} "
+                f"{node} moves {high - low:.4f} V in the window of vector {first + index} "
                 f"(inputs {state_name(walk[index])}), so it has not settled"
             )
     return spans
 
 
-def check_stimulus(spans, bits, vdd, source):
+def check_stimulus(spans, bits, vdd, source, first=0):
     """The ideal sources sit at the inverse of the walk's bits."""
     for index, ((low, high), bit) in enumerate(zip(spans, bits)):
         level = (1 - bit) * vdd
         if max(abs(low - level), abs(high - level)) > STIMULUS_TOLERANCE * vdd:
-            raise MeasureError(f"{source} is not at {level:g} V in vector {index}, as the walk has it")
+            raise MeasureError(f"{source} is not at {level:g} V in vector {first + index}, as the walk has it")
+
+
+def split_levels(spans, function, walk):
+    """Lowest settled values where the node should be 1, highest where it should be 0."""
+    ones = [low for (low, _), vector in zip(spans, walk) if function(*vector)]
+    zeros = [high for (_, high), vector in zip(spans, walk) if not function(*vector)]
+    return ones, zeros
+
+
+def worst(ones, zeros):
+    if not ones or not zeros:
+        raise MeasureError("the walk does not hold both levels of the node")
+    return min(ones), max(zeros)
 
 
 def worst_levels(spans, function, walk):
     """Least settled value where the node should be 1, greatest where it should be 0."""
-    ones = [low for (low, _), vector in zip(spans, walk) if function(*vector)]
-    zeros = [high for (_, high), vector in zip(spans, walk) if not function(*vector)]
-    if not ones or not zeros:
-        raise MeasureError("the walk does not hold both levels of the node")
-    return min(ones), max(zeros)
+    return worst(*split_levels(spans, function, walk))
 
 
 # Restoring stage
@@ -250,42 +317,69 @@ def swing_frac(worst_one, worst_zero, vdd):
 
 # Bench
 
-def measure(folder, cell_name):
-    if cell_name not in CELLS:
-        raise MeasureError(f"no pattern is defined for cell {cell_name}")
-    cell = CELLS[cell_name]
-    walk = cell.walk
-    folder = Path(folder)
+def read_run(path, cell, walk, first):
+    """One pattern transient: its supply and the settled levels of every output and restore node, each as
+    (ones, zeros) over the run's vectors."""
     sources = [f"v({net}n)" for net in cell.inputs]
     outputs = {f"v({net})": function for net, function in cell.outputs.items()}
-    restores = [f"v(xdut.{node})" for node in cell.restores]
+    restores = {f"v(xdut.{node})": function for node, function in cell.restores.items()}
 
-    pattern = read_columns(folder / "pattern.txt", ["v(vdd)", *sources, *outputs, *restores])
+    pattern = read_columns(path, ["v(vdd)", *sources, *outputs, *restores])
     time = pattern["scale"]
     vdd = supply(pattern["v(vdd)"])
     for position, source in enumerate(sources):
         bits = [vector[position] for vector in walk]
-        check_stimulus(windows(time, pattern[source], walk), bits, vdd, source)
+        check_stimulus(windows(time, pattern[source], walk, first=first), bits, vdd, source, first)
+
+    levels = {}
+    for probe, function in {**outputs, **restores}.items():
+        spans = settled(windows(time, pattern[probe], walk, first=first), vdd, probe, walk, first)
+        levels[probe] = split_levels(spans, function, walk)
+    return vdd, levels
+
+
+def joined_runs(folder, cell):
+    """Every pattern run of the cell, its levels joined so that each worst is taken over all runs."""
+    runs = pattern_runs(cell)
+    supplies, levels = [], {}
+    for number, (place, first, vectors) in enumerate(runs, 1):
+        path = Path(folder) / place / "pattern.txt"
+        try:
+            vdd, found = read_run(path, cell, vectors, first)
+        except MeasureError as error:
+            if len(runs) == 1:
+                raise
+            raise MeasureError(f"segment {number} of {len(runs)} ({place}): {error}") from None
+        supplies.append(vdd)
+        for probe, (ones, zeros) in found.items():
+            joined = levels.setdefault(probe, ([], []))
+            joined[0].extend(ones)
+            joined[1].extend(zeros)
+    if max(supplies) - min(supplies) > 1e-6 * max(supplies):
+        raise MeasureError("the segments do not share one supply")
+    return supplies[0], levels
+
+
+def measure(folder, cell_name):
+    if cell_name not in CELLS:
+        raise MeasureError(f"no pattern is defined for cell {cell_name}")
+    cell = CELLS[cell_name]
+    folder = Path(folder)
+    vdd, levels = joined_runs(folder, cell)
 
     # swing over every output together
     ones, zeros = [], []
-    for probe, function in outputs.items():
-        spans = settled(windows(time, pattern[probe], walk), vdd, probe, walk)
-        one, zero = worst_levels(spans, function, walk)
+    for net in cell.outputs:
+        one, zero = worst(*levels[f"v({net})"])
         ones.append(one)
         zeros.append(zero)
-
-    levels = {}
-    for (node, function), probe in zip(cell.restores.items(), restores):
-        spans = settled(windows(time, pattern[probe], walk), vdd, probe, walk)
-        levels[node] = worst_levels(spans, function, walk)
 
     # every restore node against each stage it feeds
     pairs = [pair for node in cell.restores for pair in cell.stages[node]]
     sweep = read_columns(folder / "threshold.txt", [name for pair in pairs for name in pair])
     margins = []
     for node in cell.restores:
-        one, zero = levels[node]
+        one, zero = worst(*levels[f"v(xdut.{node})"])
         thresholds = [switching_threshold(sweep[forced], sweep[output]) for forced, output in cell.stages[node]]
         margins.append(restore_margin(one, zero, thresholds))
 

@@ -25,7 +25,9 @@ class BenchError(Exception):
 
 
 def nano(seconds: float) -> str:
-    return f"{round(seconds * 1e12) / 1000:g}n"
+    # whole picoseconds, written out in full: a five-input walk runs past 1000 ns, where :g would round away
+    # the last digits of an edge
+    return f"{round(seconds * 1e12) / 1000:.3f}".rstrip("0").rstrip(".") + "n"
 
 
 def pwl(bits) -> str:
@@ -58,21 +60,29 @@ def driven_inputs(inputs: list[str], vectors) -> list[str]:
     return lines
 
 
-def pattern_deck(cell_name: str, header: str, netlist: str, max_step: str = MAX_STEP) -> str:
+def pattern_deck(cell_name: str, header: str, netlist: str, max_step: str = MAX_STEP, vectors=None,
+                 first: int = 0) -> str:
+    """The transient over the cell's whole walk, or over one segment of it, whose vectors start at number first
+    of the walk. A segment starts from the operating point of its first vector, the state in which the segment
+    before it ends."""
     cell = restore.CELLS[cell_name]
     inputs, outputs = list(cell.inputs), list(cell.outputs)
     probes = ["vdd"] + [f"{net}n" for net in inputs] + outputs + [f"xdut.{node}" for node in cell.restores]
-    lines = [f"* {cell_name} pattern bench, written by benches/spec_bench.py: every ordered pair of input "
-             f"vectors, {restore.PERIOD * 1e9:g} ns each",
+    if vectors is None:
+        vectors, span = cell.walk, "every ordered pair of input vectors"
+    else:
+        span = f"vectors {first} to {first + len(vectors) - 1} of the walk over every ordered pair of input vectors"
+    lines = [f"* {cell_name} pattern bench, written by benches/spec_bench.py: {span}, "
+             f"{restore.PERIOD * 1e9:g} ns each",
              f".include {header}", f".include {netlist}", "",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "",
              "* inputs: inverted ramps through the kit's weakest inverter"]
-    lines += driven_inputs(inputs, cell.walk)
+    lines += driven_inputs(inputs, vectors)
     lines += ["", f"XDUT {' '.join(inputs + outputs)} vdd vss {cell_name}"]
     lines += [f"C{net.upper()} {net} vss {LOAD}" for net in outputs]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes),
-              f"tran 1p {nano(len(cell.walk) * restore.PERIOD)} 0 {max_step}",
+              f"tran 1p {nano(len(vectors) * restore.PERIOD)} 0 {max_step}",
               "wrdata pattern.txt " + " ".join(f"v({probe})" for probe in probes),
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -99,19 +109,42 @@ def threshold_deck(cell_name: str, header: str, netlist: str) -> str:
     return "\n".join(lines)
 
 
+def pattern_decks(cell_name: str, header: str, netlist: str) -> dict[str, str]:
+    """The pattern transient of each run, keyed by its deck's place in the bench folder."""
+    decks = {}
+    for place, first, vectors in restore.pattern_runs(restore.CELLS[cell_name]):
+        if place:
+            decks[f"{place}/pattern"] = pattern_deck(cell_name, header, netlist, vectors=vectors, first=first)
+        else:
+            decks["pattern"] = pattern_deck(cell_name, header, netlist)
+    return decks
+
+
 def simulate(folder: Path, decks: dict[str, str]) -> None:
-    """Both decks at once, one ngspice process and one thread each; any error fails the bench."""
+    """Every deck at once, one ngspice process and one thread each, in the deck's own folder; any error fails
+    the bench."""
     runs = {}
-    for name, text in decks.items():
-        (folder / f"{name}.sp").write_text(text)
-        log = open(folder / f"{name}.log", "w")
-        try:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-        except OSError as error:
+    try:
+        for name, text in decks.items():
+            deck = folder / f"{name}.sp"
+            deck.parent.mkdir(parents=True, exist_ok=True)
+            deck.with_suffix(".txt").unlink(missing_ok=True)
+            deck.write_text(text)
+            log = open(deck.with_suffix(".log"), "w")
+            try:
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                           stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+            except OSError as error:
+                log.close()
+                raise BenchError(f"ngspice does not start: {error}") from None
+            runs[name] = (process, log)
+    except BaseException:
+        # a run that could not start leaves none of the others behind
+        for process, log in runs.values():
+            process.kill()
+            process.wait()
             log.close()
-            raise BenchError(f"ngspice does not start: {error}") from None
-        runs[name] = (process, log)
+        raise
     failures = []
     for name, (process, log) in runs.items():
         code = process.wait()
@@ -145,12 +178,15 @@ def main(argv) -> int:
     if missing:
         print(f"spec_bench.py: {', '.join(missing)} not set; signoff runs this as a command bench", file=sys.stderr)
         return 2
-    folder, header, netlist = (os.environ[name] for name in names)
+    folder = os.environ["SIGNOFF_DIR"]
+    # segment decks sit one folder down, so the includes must not be relative to the bench folder
+    header, netlist = (str(Path(os.environ[name]).resolve()) for name in names[1:])
     cell_name = argv[1]
     try:
-        simulate(Path(folder), {"pattern": pattern_deck(cell_name, header, netlist),
-                                "threshold": threshold_deck(cell_name, header, netlist)})
-    except BenchError as error:
+        decks = pattern_decks(cell_name, header, netlist)
+        decks["threshold"] = threshold_deck(cell_name, header, netlist)
+        simulate(Path(folder), decks)
+    except (BenchError, restore.MeasureError) as error:
         print(f"spec_bench.py {cell_name}: {error}", file=sys.stderr)
         return 1
     return report(Path(folder), cell_name)

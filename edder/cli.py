@@ -28,7 +28,11 @@ def build_one(name: str, table: Path | None, folder: Path, recorded, rule_path: 
         template = layout.template(rule_table)
         drawn, places = layout.generate(cell, template, recorded)
         views.write_gds(drawn, folder / f"{name}.gds", template.rail_half_nm)
-        views.write_lef(cell, drawn, folder / f"{name}.lef", template.rail_half_nm)
+        if cell.height == 1:
+            views.write_lef(cell, drawn, folder / f"{name}.lef", template.rail_half_nm)
+        else:
+            views.write_lef(cell, drawn, folder / f"{name}.lef", template.rail_half_nm, layout.DOUBLE_SITE,
+                            template.site_nm)
         views.write_cdl(cell, folder / f"{name}.cdl")
     except (topology.TopologyError, rules.TableError) as error:
         return name, None, None, str(error)

@@ -1,11 +1,11 @@
-"""Placement, routing and drawing of one single-height cell."""
+"""Placement, routing and drawing of a cell: one row, or two rows with the upper one mirrored."""
 
 import itertools
 import math
 from dataclasses import dataclass, field
 from heapq import heappop, heappush
 
-from .topology import Cell
+from .topology import CROSS, Cell
 
 RAILS = ("VDD", "VSS")
 # negotiation: the clash price grows by GROWTH each pass, and a place in conflict after a pass costs HISTORY
@@ -18,6 +18,11 @@ FROZEN = 3
 # in a cell with split columns, whose inputs reach diffusion in both rows and so stand as Metal1 walls across
 # the channel, an inner net pays this many times more to clash with an input or output net
 PORT_YIELD = 4
+# the PDN drops a via stack with a Metal2 pad on each followpin, which the detailed placer does not see, so no
+# signal Metal2 of a cell comes this near a rail centre
+RAIL_KEEP_M2_NM = 430
+# the site that double-height cells declare in their own LEF
+DOUBLE_SITE = "DoubleHeightSite"
 
 
 class LayoutError(RuntimeError):
@@ -102,6 +107,11 @@ class Template:
     def pad_half(self) -> int:
         return self.rules["Cnt.a"] // 2 + self.rules["Cnt.d"]
 
+    @property
+    def crossing_lane(self) -> int:
+        """From a crossing's contact to the Metal1 lane beside it."""
+        return self.rules["Cnt.a"] // 2 + self.rules["M1.b"] + self.rules["M1.a"] // 2
+
     def levels(self) -> list[int]:
         low = self.rail_half_nm + self.rules["M1.b"] + self.rules["M1.a"] // 2
         high = self.row_nm - low
@@ -126,6 +136,7 @@ class Column:
     p_device: object = None
     n_device: object = None
     channel: tuple[int, int] = (0, 0)   # lowest and highest gate contact centre that keeps Cnt.e
+    cross: bool = False                 # no device: gate's poly leaves the row over its top rail
 
     @property
     def split(self) -> bool:
@@ -138,7 +149,7 @@ class GatePad:
 
     column: int
     net: str
-    part: str                           # both, n or p
+    part: str                           # both, n, p, or cross for a crossing's contact
     x: int
     channel: tuple[int, int]
     pad_x: int = 0
@@ -152,7 +163,9 @@ def gate_pads(columns, bars=()) -> list[GatePad]:
     other net's contacts below and above it."""
     pads = []
     for index, column in enumerate(columns):
-        if column.split:
+        if column.cross:
+            pads.append(GatePad(index, column.gate, "cross", column.x, column.channel))
+        elif column.split:
             pads.append(GatePad(index, column.n_device.gate, "n", column.x, column.channel))
             pads.append(GatePad(index, column.p_device.gate, "p", column.x, column.channel))
         else:
@@ -204,6 +217,7 @@ class Drawn:
     width: int
     height: int
     layers: dict[str, list[Rect]] = field(default_factory=dict)
+    row: int = 0                        # one row's height; rails lie on every multiple of it
     metal: dict[str, list[Rect]] = field(default_factory=dict)      # Metal1 by net
     upper: dict[str, list[tuple[Rect, str]]] = field(default_factory=dict)   # Via1 and Metal2
     pins: dict[str, list[Rect]] = field(default_factory=dict)       # access pads of each signal port
@@ -211,6 +225,12 @@ class Drawn:
 
     def add(self, layer: str, rect: Rect) -> None:
         self.layers.setdefault(layer, []).append(rect)
+
+    def rails(self, rail_half: int) -> list[tuple[str, Rect]]:
+        """The Metal1 rails bottom up: VSS, VDD, and on a double-height cell VSS again."""
+        row = self.row or self.height
+        return [("VSS" if index % 2 == 0 else "VDD", Rect(0, y - rail_half, self.width, y + rail_half))
+                for index, y in enumerate(range(0, self.height + 1, row))]
 
 
 # placement
@@ -248,27 +268,38 @@ def _orient(devices, row_name, cell_name):
 
 
 def _parse_order(order, by_name):
-    columns, breaks = [], []
+    """Devices by column, with None for an empty place or a crossing; breaks before each column; and the
+    net crossing in each column or None."""
+    columns, breaks, crossings = [], [], []
     pending_break = False
     for entry in order:
         if entry == "|":
             pending_break = True
             continue
-        columns.append(None if entry == "-" else by_name[entry])
+        crossing = entry[1:] if entry.startswith(CROSS) else None
+        columns.append(None if entry == "-" or crossing else by_name[entry])
+        crossings.append(crossing)
         breaks.append(pending_break)
         pending_break = False
-    return columns, breaks
+    return columns, breaks, crossings
 
 
-def place(cell: Cell, template: Template):
+def place(cell: Cell, template: Template, width: int | None = None, anchor: int | None = None):
+    """Columns, diffusion sides and breaks of each row, and the cell's width. width and anchor, for a row of a
+    double-height cell, give the width and the x of the row's first crossing."""
     by_name = {device.name: device for device in cell.devices}
-    p_devices, p_breaks = _parse_order(cell.p_order, by_name)
-    n_devices, n_breaks = _parse_order(cell.n_order, by_name)
+    p_devices, p_breaks, p_cross = _parse_order(cell.p_order, by_name)
+    n_devices, n_breaks, n_cross = _parse_order(cell.n_order, by_name)
     if len(p_devices) != len(n_devices):
         raise LayoutError(f"{cell.name}: p_order has {len(p_devices)} columns and n_order {len(n_devices)}")
+    if p_cross != n_cross:
+        raise LayoutError(f"{cell.name}: p_order and n_order put their crossings in different columns")
 
     columns = []
-    for p_device, n_device in zip(p_devices, n_devices):
+    for p_device, n_device, crossing in zip(p_devices, n_devices, p_cross):
+        if crossing:
+            columns.append(Column(gate=crossing, cross=True))
+            continue
         gates = {device.gate for device in (p_device, n_device) if device is not None}
         if not gates:
             raise LayoutError(f"{cell.name}: a column holds no device")
@@ -312,11 +343,21 @@ def place(cell: Cell, template: Template):
     # where one net has a contact in both rows of a shared gap it climbs through the channel there, so that
     # gap leaves room for the climb beside a Via1 on either gate contact
     climb = 2 * (rules["M1.a"] // 2 + rules["M1.b"] + rules["V1.a"] // 2 + rules["V1.c"])
+    # a crossing's poly keeps Gat.d from its neighbours' diffusion and its contact's poly Gat.b from a
+    # neighbour's contact that hangs toward it; between its contact and a neighbour's centred gate contact a
+    # Metal1 wire passes, since the neighbour's diffusion net (an output at a row's end) climbs across the
+    # channel there
+    half_gate = rules["Gat.a"] // 2
+    crossing_pitch = max(end + rules["Gat.d"] + half_gate,
+                         2 * template.pad_half + rules["Gat.b"] + template.pad_half - half_gate,
+                         template.crossing_lane + rules["M1.a"] // 2 + rules["M1.b"] + rules["Cnt.a"] // 2)
     x = 0
     for index, column in enumerate(columns):
         if index:
             pitch = max(row_pitch(p_devices, p_breaks, p_sides, index),
                         row_pitch(n_devices, n_breaks, n_sides, index), bare)
+            if column.cross or columns[index - 1].cross:
+                pitch = max(pitch, crossing_pitch)
             shared = [sides[index][0] for devices, breaks, sides in ((p_devices, p_breaks, p_sides),
                                                                     (n_devices, n_breaks, n_sides))
                       if devices[index - 1] is not None and devices[index] is not None and not breaks[index]]
@@ -324,15 +365,63 @@ def place(cell: Cell, template: Template):
                 pitch = max(pitch, climb)
             x += pitch
         column.x = x
-    margin = end + rules["Act.b"] // 2
-    span = columns[-1].x + 2 * margin
-    sites = math.ceil(span / template.site_nm)
-    width = sites * template.site_nm
-    shift = (width - columns[-1].x) // 2
-    shift -= shift % 5
+    margins = _margins(template, columns)
+    if anchor is None:
+        span = columns[-1].x + sum(margins)
+        width = width or math.ceil(span / template.site_nm) * template.site_nm
+        shift = margins[0] + (width - span) // 2
+        shift -= shift % 5
+    else:
+        shift = anchor - next(column.x for column in columns if column.cross)
+        if shift < margins[0] or columns[-1].x + shift + margins[1] > width:
+            raise LayoutError(f"{cell.name}: the row does not fit {width} nm with its crossing at {anchor} nm")
     for column in columns:
         column.x += shift
     return columns, p_sides, n_sides, p_breaks, n_breaks, width
+
+
+def _margins(template: Template, columns) -> list[int]:
+    """Room between each end column and the cell's side: an end column's diffusion keeps half of Act.b from
+    the side, a crossing's contact half of Gat.b."""
+    rules = template.rules
+    end = template.gate_to_contact + rules["Cnt.a"] // 2 + rules["Cnt.c"]
+    return [template.pad_half + rules["Gat.b"] // 2 if column.cross else end + rules["Act.b"] // 2
+            for column in (columns[0], columns[-1])]
+
+
+def row_cells(cell: Cell) -> list[Cell]:
+    """A double-height cell's rows as cells of their own, bottom first. Each row's ports are the cell's ports
+    that its devices use; a crossing net is inner to both."""
+    from dataclasses import replace
+    rows = []
+    for label, (p_order, n_order) in zip(("lower", "upper"), cell.rows):
+        names = set(p_order + n_order)
+        devices = [device for device in cell.devices if device.name in names]
+        gates = {device.gate for device in devices}
+        terminals = {net for device in devices for net in (device.drain, device.source)}
+        rows.append(replace(cell, name=f"{cell.name} {label} row", devices=devices, p_order=p_order,
+                            n_order=n_order, inputs=[pin for pin in cell.inputs if pin in gates],
+                            outputs=[pin for pin in cell.outputs if pin in terminals], height=1,
+                            upper_p_order=[], upper_n_order=[],
+                            restore=[node for node in cell.restore if node in gates | terminals]))
+    return rows
+
+
+def place_rows(rows: list[Cell], template: Template) -> list[tuple]:
+    """Both rows of a double-height cell on one width, with their crossing columns on one x."""
+    left, right = 0, 0
+    for row in rows:
+        columns = place(row, template)[0]
+        crossing = next((column.x for column in columns if column.cross), None)
+        if crossing is None:
+            raise LayoutError(f"{row.name}: no crossing column, so nothing joins it to the other row")
+        margins = _margins(template, columns)
+        left = max(left, crossing - columns[0].x + margins[0])
+        right = max(right, columns[-1].x - crossing + margins[1])
+    width = math.ceil((left + right) / template.site_nm) * template.site_nm
+    anchor = left + (width - left - right) // 2
+    anchor -= anchor % 5
+    return [place(row, template, width, anchor) for row in rows]
 
 
 def _column_sides(devices, sides):
@@ -426,7 +515,9 @@ def draw_devices(cell: Cell, template: Template, columns, p_sides, n_sides, p_br
         for row, device in (("p", column.p_device), ("n", column.n_device)):
             if device is not None:
                 spans[row] = device_span(row, device)
-        if column.split:
+        if column.cross:
+            pass      # its poly runs from its contact to the rail, drawn once the contact is placed
+        elif column.split:
             for low, high in spans.values():
                 drawn.add("GatPoly", Rect(column.x - half_gate, low - rules["Gat.c"], column.x + half_gate,
                                           high + rules["Gat.c"]))
@@ -747,7 +838,8 @@ def _nodes_in(router: Router, rect: Rect) -> set:
 def _pad_options(template: Template, pads):
     """Each gate contact pad hangs left, sits centred, or hangs right of its poly line."""
     shift = template.pad_half - template.rules["Gat.a"] // 2
-    return [(-shift, 0, shift) for _ in pads]
+    # a crossing's contact stays on its poly line, whose pitch to its neighbours allows for nothing more
+    return [(0,) if pad.part == "cross" else (-shift, 0, shift) for pad in pads]
 
 
 def _split_gap(template: Template) -> int:
@@ -764,7 +856,7 @@ def _pad_choices(template: Template, pads, exhaustive: int = 729, samples: int =
     import random
     options = _pad_options(template, pads)
     level = template.gate_level_nm
-    split = any(pad.part != "both" for pad in pads)
+    split = any(pad.part in ("n", "p") for pad in pads)
     if 3 ** len(pads) <= exhaustive and not split:
         for offsets in itertools.product(*options):
             yield tuple((offset, level) for offset in offsets)
@@ -781,7 +873,11 @@ def _pad_choices(template: Template, pads, exhaustive: int = 729, samples: int =
     longest = sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net))[:len(levels + spare)]
     shift = template.pad_half - template.rules["Gat.a"] // 2
     gap = _split_gap(template)
-    first, last = pads[0].column, pads[-1].column
+    # a column beside a crossing is an end column too: its pad hangs away from the crossing's contact
+    crossing = {pad.column for pad in pads if pad.part == "cross"}
+    devices = [pad.column for pad in pads if pad.part != "cross"]
+    first = {devices[0]} | {column + 1 for column in crossing}
+    last = {devices[-1]} | {column - 1 for column in crossing}
     bars = {pad.bar for pad in pads if pad.bar}
 
     def on_run(chosen, pad, y):
@@ -823,8 +919,8 @@ def _pad_choices(template: Template, pads, exhaustive: int = 729, samples: int =
             kept += place == chosen.get(pad.net)
             combo.append((0, place))
         # the pads of the end columns hang inward, away from the cell's sides
-        inward = tuple((shift if pad.column == first else -shift if pad.column == last else 0, place)
-                       for pad, (_, place) in zip(pads, combo))
+        inward = tuple((0 if pad.part == "cross" else shift if pad.column in first else -shift if pad.column in last
+                        else 0, place) for pad, (_, place) in zip(pads, combo))
         clashes = sum(1 for pad, (_, place) in zip(pads, combo) if on_run(chosen, pad, place))
         combos.append((clashes, -kept, inward, tuple(combo)))
     for _, _, inward, combo in sorted(combos):
@@ -896,7 +992,8 @@ def route_cell(cell: Cell, template: Template, columns, terminals, width, combos
     rails = [("M1", Rect(0, -template.rail_half_nm, width, template.rail_half_nm), "VSS"),
              ("M1", Rect(0, template.row_nm - template.rail_half_nm, width,
                          template.row_nm + template.rail_half_nm), "VDD")]
-    if choices is None and (3 ** len(gates) > 729 or any(g.part != "both" for g in gates)):
+    split = any(g.part in ("n", "p") for g in gates)
+    if choices is None and (3 ** len(gates) > 729 or split):
         # a wide cell: each negotiation takes seconds, so take the first three that settle
         combos, enough = min(combos, 12), 3
     tried = 0
@@ -919,6 +1016,7 @@ def route_cell(cell: Cell, template: Template, columns, terminals, width, combos
         lane = rules["M1.b"] // 2 + rules["M1.a"] // 2
         xs = ([c.x for c in columns] + [g.pad_x for g in gates]
               + [(t.shape.x0 + t.shape.x1) // 2 for t in terminals] + pin_xs + [lane, width - lane])
+        xs += [c.x + side * template.crossing_lane for c in columns if c.cross for side in (-1, 1)]
         ys = levels + [template.gate_level_nm]
         ys += [(t.shape.y0 + t.shape.y1) // 2 for t in terminals if t.kind == "strip"]
         spans = {}
@@ -928,7 +1026,7 @@ def route_cell(cell: Cell, template: Template, columns, terminals, width, combos
         order = sorted(nets, key=lambda net: (spans[net][1] - spans[net][0], net))
         router = Router(template, width, fixed, xs, ys)
         router.ports = set(signal_ports)
-        router.port_yield = PORT_YIELD if any(g.part != "both" for g in gates) else 1
+        router.port_yield = PORT_YIELD if split else 1
         groups = {}
         # the halves that a poly bar joins are one group
         bars = [None] * len(terminals) + [gate.bar for gate in gates]
@@ -1140,20 +1238,38 @@ def _score(router):
 
 
 def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list[tuple[int, int]]]:
-    """The drawn cell and its gate contact places. With recorded places the cell is routed once on them; a
-    record that no longer routes is stale and stops the build."""
-    placed = place(cell, template)
-    columns, p_sides, n_sides, p_breaks, n_breaks, width = placed
-    choices = None
+    """The drawn cell and its gate contact places, bottom row first. With recorded places the cell is routed
+    once on them; a record that no longer routes is stale and stops the build."""
+    search = f"search again: .venv/bin/python3 -m edder cells --search {cell.name}"
+    if cell.height == 1:
+        rows, placed = [cell], [place(cell, template)]
+    else:
+        rows = row_cells(cell)
+        placed = place_rows(rows, template)
+    parts = [None] * len(rows)
     if recorded is not None:
-        search = f"search again: .venv/bin/python3 -m edder cells --search {cell.name}"
         # the gate pads are known once the devices are drawn: a split column has two
-        draw_devices(cell, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)
-        count = len(gate_pads(columns, cell.bars))
-        if len(recorded) != count:
+        counts = []
+        for row, (columns, p_sides, n_sides, p_breaks, n_breaks, width) in zip(rows, placed):
+            draw_devices(row, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)
+            counts.append(len(gate_pads(columns, row.bars)))
+        if len(recorded) != sum(counts):
             raise StaleRecord(f"{cell.name}: the routing record has {len(recorded)} gate pads and the cell "
-                              f"{count}; {search}")
-        choices = [tuple(tuple(place) for place in recorded)]
+                              f"{sum(counts)}; {search}")
+        parts = [recorded[sum(counts[:index]):sum(counts[:index + 1])] for index in range(len(rows))]
+    drawn_rows, places = [], []
+    for row, row_placed, part in zip(rows, placed, parts):
+        drawn, row_places = _generate_row(row, template, part, row_placed, cell.name, search)
+        drawn_rows.append(drawn)
+        places += row_places
+    drawn = drawn_rows[0] if cell.height == 1 else _stack(cell.name, template, *drawn_rows)
+    check_rails(drawn, template)
+    return drawn, places
+
+
+def _generate_row(cell: Cell, template: Template, recorded, placed, name: str, search: str):
+    columns, p_sides, n_sides, p_breaks, n_breaks, width = placed
+    choices = None if recorded is None else [tuple(tuple(place) for place in recorded)]
     complaints = []
     try:
         routings = route_cell(cell, template, columns, *draw_devices(
@@ -1162,7 +1278,7 @@ def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list
         if choices is None:
             raise
         reason = str(error).removeprefix(f"{cell.name}: ")
-        raise StaleRecord(f"{cell.name}: the recorded routing no longer routes: {reason}; {search}") from None
+        raise StaleRecord(f"{name}: the recorded routing no longer routes: {reason}; {search}") from None
     # the cheapest routing whose Metal1 can be finished (notches closed, every piece of M1.d) wins
     for router, pads, pins, places in routings:
         drawn, _ = draw_devices(cell, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)
@@ -1176,8 +1292,48 @@ def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list
             continue
         return drawn, [tuple(place) for place in places]
     if choices is not None:
-        raise StaleRecord(f"{cell.name}: the recorded routing can no longer be finished ({complaints[0]}); {search}")
+        raise StaleRecord(f"{name}: the recorded routing can no longer be finished ({complaints[0]}); {search}")
     raise LayoutError(f"{cell.name}: no routing could be finished: {complaints[:3]}")
+
+
+def _stack(name: str, template: Template, lower: Drawn, upper: Drawn) -> Drawn:
+    """One double-height cell: the lower row as drawn and the upper one mirrored onto it, so that the rails run
+    VSS, VDD, VSS and the two rows share the middle n-tap strip and one NWell across it."""
+    top = 2 * template.row_nm
+    flip = lambda r: Rect(r.x0, top - r.y1, r.x1, top - r.y0)
+    drawn = Drawn(name, lower.width, top, row=template.row_nm)
+    for layer in sorted(set(lower.layers) | set(upper.layers)):
+        # both rows draw the middle tap strip and its contacts: keep one of each
+        shapes = lower.layers.get(layer, []) + [flip(r) for r in upper.layers.get(layer, [])]
+        drawn.layers[layer] = list(dict.fromkeys(shapes))
+    for net in sorted(set(lower.metal) | set(upper.metal)):
+        drawn.metal[net] = lower.metal.get(net, []) + [flip(r) for r in upper.metal.get(net, [])]
+    for layer in sorted(set(lower.upper) | set(upper.upper)):
+        drawn.upper[layer] = lower.upper.get(layer, []) + [(flip(r), net) for r, net in upper.upper.get(layer, [])]
+    drawn.pins = dict(lower.pins)
+    drawn.pins.update({net: [flip(r) for r in pads] for net, pads in upper.pins.items()})
+    drawn.labels = {net: spot for net, spot in lower.labels.items() if net not in ("VDD", "VSS")}
+    drawn.labels.update({net: (x, top - y) for net, (x, y) in upper.labels.items() if net not in ("VDD", "VSS")})
+    drawn.labels["VDD"] = (drawn.width // 2, template.row_nm)
+    drawn.labels["VSS"] = (drawn.width // 2, 0)
+    _fill_notches(drawn, template.rules)
+    return drawn
+
+
+def check_rails(drawn: Drawn, template: Template) -> None:
+    """No Metal1 of another net inside a rail's band, and no signal Metal2 within RAIL_KEEP_M2_NM of a rail's
+    centre: in a block the followpin covers the band and the PDN's via stacks land on the Metal2 around it."""
+    for net, rail in drawn.rails(template.rail_half_nm):
+        for other, shapes in sorted(drawn.metal.items()):
+            for shape in shapes:
+                if other != net and shape.y0 < rail.y1 and shape.y1 > rail.y0:
+                    raise LayoutError(f"{drawn.name}: Metal1 of {other} at ({shape.x0 / 1000:g}, "
+                                      f"{shape.y0 / 1000:g}) um lies in the band of the {net} rail")
+        centre = (rail.y0 + rail.y1) // 2
+        for shape, owner in drawn.upper.get("M2", []):
+            if shape.y0 < centre + RAIL_KEEP_M2_NM and shape.y1 > centre - RAIL_KEEP_M2_NM:
+                raise LayoutError(f"{drawn.name}: Metal2 of {owner} at ({shape.x0 / 1000:g}, {shape.y0 / 1000:g}) um "
+                                  f"comes within {RAIL_KEEP_M2_NM / 1000:g} um of the {net} rail's centre")
 
 
 def _finish(drawn: Drawn, cell: Cell, template: Template, columns, gates, router, pins, width) -> None:
@@ -1192,6 +1348,9 @@ def _finish(drawn: Drawn, cell: Cell, template: Template, columns, gates, router
         column = columns[gate.column]
         if gate.part == "both":
             low, high = min(gate.pad_y, template.gate_level_nm), max(gate.pad_y, template.gate_level_nm)
+        elif gate.part == "cross":
+            # on to the top rail's centre, where the other row's half of the crossing meets it
+            low, high = gate.pad_y, template.row_nm + half_gate - template.pad_half
         elif gate.part == "n":
             low, high = template.n_floor, gate.pad_y
         else:
@@ -1217,7 +1376,18 @@ def _finish(drawn: Drawn, cell: Cell, template: Template, columns, gates, router
     # wells, implants, taps and rails
     tap = template.tap_half
     drawn.add("Activ", Rect(0, -tap, width, tap))
-    drawn.add("Activ", Rect(0, template.row_nm - tap, width, template.row_nm + tap))
+    # the n-tap strip is cut where a crossing's poly passes under the rail, Gat.d clear of it; a piece too
+    # short to hold a contact of its own would be an untied island, so it goes
+    cuts = [(column.x - half_gate - rules["Gat.d"], column.x + half_gate + rules["Gat.d"])
+            for column in columns if column.cross]
+    half = rules["Cnt.a"] // 2
+    ties = [x for x in range(template.site_nm // 2, width, template.site_nm)
+            if all(x + half + rules["Cnt.c"] <= low or x - half - rules["Cnt.c"] >= high for low, high in cuts)]
+    left = 0
+    for low, high in cuts + [(width, width)]:
+        if any(left <= x - half - rules["Cnt.c"] and x + half + rules["Cnt.c"] <= low for x in ties):
+            drawn.add("Activ", Rect(left, template.row_nm - tap, low, template.row_nm + tap))
+        left = high
     psd_tap = tap + rules["pSD.c1"]
     drawn.add("pSD", Rect(-rules["pSD.c1"], -psd_tap, width + rules["pSD.c1"], psd_tap))
     p_actives = [r for r in drawn.layers["Activ"] if r.y0 >= template.p_bottom and r.y1 <= template.p_ceiling]
@@ -1227,10 +1397,10 @@ def _finish(drawn: Drawn, cell: Cell, template: Template, columns, gates, router
                           template.row_nm - tap - rules["pSD.d1"]))
     overhang, bottom, top = template.nwell
     drawn.add("NWell", Rect(-overhang, bottom, width + overhang, top))
-    half = rules["Cnt.a"] // 2
     for x in range(template.site_nm // 2, width, template.site_nm):
         drawn.add("Cont", box(x, 0, half, half))
-        drawn.add("Cont", box(x, template.row_nm, half, half))
+        if x in ties:
+            drawn.add("Cont", box(x, template.row_nm, half, half))
     drawn.layers.pop("pSD_gate", None)
 
     for layer_name, shape, net in router.shapes:

@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "cells" / "topologies.toml"
 GRID_NM = 5
+# an order entry '^S1' is a column where net S1 crosses the middle rail to the other row in poly
+CROSS = "^"
 
 
 class TopologyError(ValueError):
@@ -44,6 +46,7 @@ class Topology:
     devices: list[Device]
     heights: tuple[int, ...] = (1,)      # row heights the generator draws for it
     drives: tuple[int, ...] = (1,)
+    depth: int = 1                       # adder cores in series from the first input to the last output
 
 
 @dataclass
@@ -63,10 +66,25 @@ class Cell:
     length_nm: int = 130
     floored: list[str] = field(default_factory=list)
     bars: list[str] = field(default_factory=list)      # gate nets joined by a poly bar across split columns
+    depth: int = 1
+    upper_p_order: list[str] = field(default_factory=list)     # the upper row of a double-height cell
+    upper_n_order: list[str] = field(default_factory=list)
 
     @property
     def ports(self) -> list[str]:
         return self.inputs + self.outputs + ["VDD", "VSS"]
+
+    @property
+    def rows(self) -> list[tuple[list[str], list[str]]]:
+        """The P and N orders of each row, bottom row first."""
+        rows = [(self.p_order, self.n_order)]
+        if self.height == 2:
+            rows.append((self.upper_p_order, self.upper_n_order))
+        return rows
+
+    def crossings(self) -> list[str]:
+        """Nets that cross from one row to the other, from the '^NET' columns of the orders."""
+        return sorted({entry[1:] for entry in self.p_order + self.upper_p_order if entry.startswith(CROSS)})
 
     def nets(self) -> set[str]:
         found = set()
@@ -190,11 +208,35 @@ def fa_s10t_tg() -> Topology:
                     devices)
 
 
+def _renamed(devices, prefix, nets):
+    """Copies of devices under prefix, with their nets renamed: nets maps ports, and every other net gets
+    the prefix's digit appended."""
+    digit = prefix[-2]
+    rename = lambda net: nets.get(net, net if net in ("VDD", "VSS") else f"{net}{digit}")
+    return [_mos(f"{prefix}{d.name}", d.kind, rename(d.drain), rename(d.gate), rename(d.source), d.group, d.stack,
+                 d.scale) for d in devices]
+
+
+def cmp42_mirror() -> Topology:
+    # two mirror adders, one a row: the lower adds X1 X2 X3 into COUT and S1, the upper adds S1 X4 CI into
+    # CARRY and SUM. S1 arrives last, so it takes the upper core's A, whose devices sit next to the
+    # carry-bar and sum-bar nodes.
+    core = fa_mirror().devices
+    devices = _renamed(core, "f1_", {"A": "X1", "B": "X2", "CI": "X3", "SUM": "S1", "COUT": "COUT"})
+    devices += _renamed(core, "f2_", {"A": "S1", "B": "X4", "CI": "CI", "SUM": "SUM", "COUT": "CARRY"})
+    parity = "(X1 ^ X2 ^ X3)"
+    return Topology(["X1", "X2", "X3", "X4", "CI"], ["SUM", "CARRY", "COUT"],
+                    {"SUM": f"{parity} ^ X4 ^ CI", "CARRY": f"({parity} & X4) | (CI & ({parity} | X4))",
+                     "COUT": "(X1 & X2) | (X3 & (X1 | X2))"},
+                    devices, heights=(2,), depth=2)
+
+
 TOPOLOGIES = {
     "xor2_static": xor2_static,
     "xnor2_static": xnor2_static,
     "fa_mirror": fa_mirror,
     "fa_s10t_tg": fa_s10t_tg,
+    "cmp42_mirror": cmp42_mirror,
 }
 
 
@@ -224,7 +266,9 @@ def _whole(name: str, row: dict, key: str) -> int:
     return value
 
 
-KEYS = {"topology", "w", "p_order", "n_order", "restore", "narrow", "height", "drive", "bars"}
+KEYS = {"topology", "w", "p_order", "n_order", "restore", "narrow", "height", "drive", "bars", "upper_p_order",
+        "upper_n_order"}
+UPPER = ("upper_p_order", "upper_n_order")
 
 
 def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
@@ -247,6 +291,11 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
     if drive not in shape.drives:
         raise TopologyError(f"{name}: drive = {drive} is not drawn for {topology}; it draws "
                             f"{' or '.join(map(str, shape.drives))}")
+    for key in UPPER:
+        if height == 2 and key not in row:
+            raise TopologyError(f"{name}: a double-height row needs '{key}' for its upper row")
+        if height == 1 and key in row:
+            raise TopologyError(f"{name}: '{key}' is for the upper row of a double-height cell, and height = 1")
     multipliers = row["w"]
     if not isinstance(multipliers, dict):
         raise TopologyError(f"{name}: 'w' must be a table of W multipliers by device group, not {multipliers!r}")
@@ -286,7 +335,8 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
                 p_order=_names(name, row, "p_order"), n_order=_names(name, row, "n_order"),
                 height=height, drive=drive,
                 length_nm=int(round(rules["Gat.a"] * 1000)), floored=floored,
-                bars=_names(name, row, "bars"))
+                bars=_names(name, row, "bars"), depth=shape.depth, upper_p_order=_names(name, row, "upper_p_order"),
+                upper_n_order=_names(name, row, "upper_n_order"))
     internal = cell.nets() - set(cell.ports)
     gates = {device.gate for device in cell.devices}
     for net in cell.bars:
@@ -302,9 +352,37 @@ def build(name: str, row: dict, rules: dict[str, float]) -> Cell:
 def _check_order(cell: Cell) -> None:
     by_name = {device.name: device for device in cell.devices}
     placed = set()
-    for row_name, order, kind in (("p_order", cell.p_order, "pmos"), ("n_order", cell.n_order, "nmos")):
+    orders = [("p_order", cell.p_order, "pmos"), ("n_order", cell.n_order, "nmos")]
+    if cell.height == 2:
+        orders += [("upper_p_order", cell.upper_p_order, "pmos"), ("upper_n_order", cell.upper_n_order, "nmos")]
+    internal = cell.nets() - set(cell.ports)
+    for (p_name, p_order, _), (n_name, n_order, _) in zip(orders[::2], orders[1::2]):
+        columns = lambda order: [entry for entry in order if entry != "|"]
+        p_cross = [(index, entry) for index, entry in enumerate(columns(p_order)) if entry.startswith(CROSS)]
+        n_cross = [(index, entry) for index, entry in enumerate(columns(n_order)) if entry.startswith(CROSS)]
+        if p_cross != n_cross:
+            raise TopologyError(f"{cell.name}: {p_name} and {n_name} must hold each crossing in the same column")
+        for _, entry in p_cross:
+            if cell.height == 1:
+                raise TopologyError(f"{cell.name}: {p_name} has the crossing '{entry}', and a single row has "
+                                    f"no other row to cross to")
+            if entry[1:] not in internal:
+                raise TopologyError(f"{cell.name}: crossing '{entry}' names no internal net of {cell.topology}")
+    if cell.height == 2:
+        lower = {entry for entry in cell.p_order if entry.startswith(CROSS)}
+        upper = {entry for entry in cell.upper_p_order if entry.startswith(CROSS)}
+        if lower != upper:
+            raise TopologyError(f"{cell.name}: crossings {sorted(lower ^ upper)} are in one row only")
+        # a net of both rows other than a supply needs a crossing, since no wire may climb over the middle rail
+        rows = [{net for device in cell.devices if device.name in set(p + n)
+                 for net in (device.drain, device.gate, device.source)} for p, n in cell.rows]
+        shared = sorted(rows[0] & rows[1] - {"VDD", "VSS"} - {entry[1:] for entry in lower})
+        if shared:
+            raise TopologyError(f"{cell.name}: {shared[0]} is used in both rows and crosses in neither order; "
+                                f"a net between the rows needs a '{CROSS}{shared[0]}' column in each row")
+    for row_name, order, kind in orders:
         for entry in order:
-            if entry in ("|", "-"):
+            if entry in ("|", "-") or entry.startswith(CROSS):
                 continue
             if entry not in by_name:
                 raise TopologyError(f"{cell.name}: {row_name} names an unknown device '{entry}'")

@@ -31,9 +31,12 @@ def _rect(cell: gdstk.Cell, rect: Rect, name: str) -> None:
                              layer=number, datatype=datatype))
 
 
-def rails(drawn: Drawn, rail_half: int) -> dict[str, Rect]:
-    return {"VSS": Rect(0, -rail_half, drawn.width, rail_half),
-            "VDD": Rect(0, drawn.height - rail_half, drawn.width, drawn.height + rail_half)}
+def rails(drawn: Drawn, rail_half: int) -> dict[str, list[Rect]]:
+    """The Metal1 rails of each supply net."""
+    found = {}
+    for net, rect in drawn.rails(rail_half):
+        found.setdefault(net, []).append(rect)
+    return found
 
 
 def write_gds(drawn: Drawn, path: Path, rail_half: int) -> None:
@@ -48,15 +51,21 @@ def write_gds(drawn: Drawn, path: Path, rail_half: int) -> None:
     for name, shapes in drawn.upper.items():
         for rect, net in shapes:
             _rect(cell, rect, UPPER[name])
-    for net, rect in rails(drawn, rail_half).items():
-        _rect(cell, rect, "Metal1.drawing")
-        _rect(cell, rect, "Metal1.pin")
+    for net, rects in rails(drawn, rail_half).items():
+        for rect in rects:
+            _rect(cell, rect, "Metal1.drawing")
+            _rect(cell, rect, "Metal1.pin")
     for net, pads in drawn.pins.items():
         for rect in pads:
             _rect(cell, rect, "Metal1.pin")
     text_layer, text_type = layer("Metal1.text")
     for net, (x, y) in drawn.labels.items():
         cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=text_layer, texttype=text_type))
+    # a double-height cell's second VSS rail carries its own label
+    for net, rects in rails(drawn, rail_half).items():
+        for rect in rects[1:]:
+            cell.add(gdstk.Label(net, (drawn.width / 2000, (rect.y0 + rect.y1) / 2000), layer=text_layer,
+                                 texttype=text_type))
     _rect(cell, Rect(0, 0, drawn.width, drawn.height), "prBoundary.boundary")
     path.parent.mkdir(parents=True, exist_ok=True)
     # a fixed stamp, so that a rebuild writes the same bytes
@@ -95,8 +104,9 @@ def diffusion_areas(cell: Cell, drawn: Drawn, rail_half: int) -> dict[str, int]:
         return found
 
     metal = {net: region(rects) for net, rects in drawn.metal.items()}
-    for net, rect in rails(drawn, rail_half).items():
-        metal.setdefault(net, db.Region()).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    for net, rects in rails(drawn, rail_half).items():
+        for rect in rects:
+            metal.setdefault(net, db.Region()).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
     islands = (region(drawn.layers.get("Activ", [])) - region(drawn.layers.get("GatPoly", []))).merged()
     if islands.is_empty():
         raise LefError(f"{cell.name}: the layout draws no source or drain")
@@ -147,11 +157,16 @@ def _antenna(cell: Cell, drawn: Drawn, rail_half: int) -> dict[str, list[str]]:
     return statements
 
 
-def write_lef(cell: Cell, drawn: Drawn, path: Path, rail_half: int, site: str = "CoreSite") -> None:
+def write_lef(cell: Cell, drawn: Drawn, path: Path, rail_half: int, site: str = "CoreSite",
+              site_width: int = 0) -> None:
+    """The abstract; a site_width gives the cell a site of its own, the cell's height tall, defined here."""
     antenna = _antenna(cell, drawn, rail_half)
     lines = [f"# {cell.name}: written by edder from its generated layout; do not edit",
-             "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {cell.name}",
+             "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    if site_width:
+        lines += [f"SITE {site}", "  CLASS CORE ;", "  SYMMETRY Y ;", f"  SIZE {_um(site_width)} BY {_um(drawn.height)} ;",
+                  f"END {site}", ""]
+    lines += [f"MACRO {cell.name}",
              "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;",
@@ -162,7 +177,7 @@ def write_lef(cell: Cell, drawn: Drawn, path: Path, rail_half: int, site: str = 
     for port in cell.ports:
         if port in power:
             direction, use = "INOUT", "POWER" if port == "VDD" else "GROUND"
-            shapes = [power[port]] + drawn.metal.get(port, [])
+            shapes = power[port] + drawn.metal.get(port, [])
         else:
             direction = "INPUT" if port in cell.inputs else "OUTPUT"
             use = "SIGNAL"

@@ -1,6 +1,5 @@
-"""The bench-cost script's walk, deck, output check and failures."""
+"""The bench-cost script's deck, output check and failures."""
 
-import itertools
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,50 +10,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import bench_cost  # noqa: E402
 from bench_cost import restore, spec_bench  # noqa: E402
+import walks  # noqa: E402
 
 EXTRACTED = bench_cost.ROOT / "build" / "extracted"
 PERIOD = restore.PERIOD
 
 
-# walk
-
-@pytest.mark.parametrize("width, pairs", [(1, 2), (2, 12), (3, 56), (4, 240), (5, 992)])
-def test_the_walk_takes_every_ordered_pair_once_from_and_to_all_low(width, pairs):
-    walk = bench_cost.pair_walk(width)
-    low = (0,) * width
-    taken = list(zip(walk, walk[1:]))
-    every = set(itertools.permutations(itertools.product((0, 1), repeat=width), 2))
-    assert len(taken) == pairs and set(taken) == every and len(set(taken)) == len(taken)
-    assert walk[0] == low and walk[-1] == low
-
-
-def test_the_three_input_walk_is_the_spec_benchs_own():
-    assert tuple(bench_cost.pair_walk(3)) == restore.THREE_INPUT_WALK
-
-
-def test_no_inputs_give_no_walk():
-    with pytest.raises(bench_cost.CostError):
-        bench_cost.pair_walk(0)
-
-
-@pytest.mark.parametrize("count", [1, 3, 4, 56])
-def test_segments_take_every_pair_once_each_from_where_the_last_ended(count):
-    walk = bench_cost.pair_walk(3)
-    cuts = bench_cost.segments(walk, count)
-    assert len(cuts) == count and cuts[0][0] == 0
-    taken = [pair for _, vectors in cuts for pair in zip(vectors, vectors[1:])]
-    assert taken == list(zip(walk, walk[1:]))
-    for (first, vectors), (following, after) in zip(cuts, cuts[1:]):
-        assert following == first + len(vectors) - 1 and after[0] == vectors[-1]
-
-
-@pytest.mark.parametrize("count", [0, 57])
-def test_a_segment_count_outside_the_pairs_fails(count):
-    with pytest.raises(bench_cost.CostError, match="do not cut"):
-        bench_cost.segments(bench_cost.pair_walk(3), count)
-
-
 # deck
+
+def test_the_walk_and_its_cut_are_the_spec_benchs_own():
+    assert bench_cost.pair_walk is walks.pair_walk and bench_cost.segments is walks.segments
+
 
 def full_adder():
     return SimpleNamespace(name="FA_1", inputs=["A", "B", "CI"], outputs=["SUM", "COUT"],
@@ -198,6 +164,7 @@ def test_a_wrong_output_stops_with_one_line(tmp_path, monkeypatch, capsys, ngspi
     (["NOSUCH"], 1, "no row for NOSUCH"),
     (["--jobs", "0"], 2, "runs nothing"),
     (["--segments", "0"], 1, "0 segments do not cut a walk of 992 pairs"),
+    (["--segments", "993"], 1, "993 segments do not cut a walk of 992 pairs"),
 ])
 def test_bad_arguments_stop_with_one_line(argv, code, message, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench_cost, "ROOT", tmp_path)

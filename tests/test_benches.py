@@ -1,5 +1,7 @@
+import dataclasses
 import itertools
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -13,6 +15,7 @@ sys.path.insert(0, str(BENCHES))
 import restore  # noqa: E402
 import spec_bench  # noqa: E402
 import table_one_bench  # noqa: E402
+import walks  # noqa: E402
 
 VDD = 1.2
 STEPS_PER_VECTOR = 100
@@ -56,14 +59,16 @@ def pattern_functions(cell):
     return functions
 
 
-def write_pattern(folder, cell_name, levels=None, drift=None, leave_out=()):
-    """levels = {probe: {vector: volts}} overrides the logic levels; drift = {probe: (vector, volts)}."""
+def write_pattern(folder, cell_name, levels=None, drift=None, leave_out=(), walk=None):
+    """levels = {probe: {vector: volts}} overrides the logic levels; drift = {probe: (vector, volts)}; walk, the
+    vectors of one segment, in place of the cell's whole walk."""
     cell = restore.CELLS[cell_name]
-    columns = {"v(vdd)": [VDD] * (STEPS_PER_VECTOR * len(cell.walk) + 1)}
+    walk = cell.walk if walk is None else walk
+    columns = {"v(vdd)": [VDD] * (STEPS_PER_VECTOR * len(walk) + 1)}
     for probe, function in pattern_functions(cell).items():
         if probe not in leave_out:
             overrides = (levels or {}).get(probe)
-            columns[probe] = trace(node_levels(cell.walk, function, overrides), (drift or {}).get(probe))
+            columns[probe] = trace(node_levels(walk, function, overrides), (drift or {}).get(probe))
     rows = [" time " + " ".join(columns)]
     for step in range(len(columns["v(vdd)"])):
         rows.append(" ".join(f"{value:.10e}" for value in [step * STEP] + [column[step] for column in columns.values()]))
@@ -460,9 +465,9 @@ def test_simulation_error_fails_even_when_ngspice_exits_zero(tmp_path, deck, say
 
 # Walks and stages against the cells
 
-@pytest.mark.parametrize("width", [2, 3])
+@pytest.mark.parametrize("width", [2, 3, 5])
 def test_walk_holds_every_ordered_pair_once(width):
-    walk = restore.TWO_INPUT_WALK if width == 2 else restore.THREE_INPUT_WALK
+    walk = {2: restore.TWO_INPUT_WALK, 3: restore.THREE_INPUT_WALK, 5: restore.CELLS["CMP42_1"].walk}[width]
     pairs = list(zip(walk, walk[1:]))
     vectors = list(itertools.product((0, 1), repeat=width))
     assert sorted(pairs) == sorted(itertools.permutations(vectors, 2))
@@ -497,6 +502,36 @@ def test_sum_stage_sweeps_every_state_that_inverts_con():
     assert {restore.state_name(copies[label].state) for label in copies if label.startswith("side")} == {
         output[len("v(xside"):-len(".sn)")] for output in swept}
     assert swept == expected and len(expected) == 6
+
+
+def test_each_compressor_core_sweeps_the_full_adders_side_states():
+    # the lower core adds X1 X2 X3, the upper S1 X4 CI, with S1 = X1 ^ X2 ^ X3
+    full_adder = {copy.state for copy in restore.CELLS["FA_1"].copies if copy.label.startswith("side")}
+    copies = restore.CELLS["CMP42_1"].copies
+    lower = {copy.state[:3] for copy in copies if copy.label.startswith("lower") and copy.forced == ("con1",)}
+    upper = {(copy.state[0] ^ copy.state[1] ^ copy.state[2],) + copy.state[3:]
+             for copy in copies if copy.label.startswith("upper") and copy.forced == ("con2",)}
+    assert lower == upper == full_adder and len(copies) == 13
+    stages = restore.CELLS["CMP42_1"].stages
+    assert {output for _, output in stages["con1"][1:]} == {f"v(x{copy.label}.sn1)" for copy in copies
+                                                            if copy.label.startswith("lower")}
+    assert {output for _, output in stages["con2"][1:]} == {f"v(x{copy.label}.sn2)" for copy in copies
+                                                            if copy.label.startswith("upper")}
+    assert stages["sn1"] == (("v(xinv.sn1)", "v(xinv.s1)"),)
+    assert [stages[node][0][1] for node in ("con1", "con2", "sn2")] == ["v(cout_inv)", "v(carry_inv)", "v(sum_inv)"]
+
+
+@pytest.mark.parametrize("vector", list(itertools.product((0, 1), repeat=5)))
+def test_compressor_functions(vector):
+    cell = restore.CELLS["CMP42_1"]
+    x1, x2, x3, x4, ci = vector
+    s1 = x1 ^ x2 ^ x3
+    assert x1 + x2 + x3 + x4 + ci == (cell.outputs["sum"](*vector) + 2 * cell.outputs["carry"](*vector)
+                                      + 2 * cell.outputs["cout"](*vector))
+    assert cell.outputs["cout"](*vector) == int(x1 + x2 + x3 >= 2)
+    assert cell.outputs["carry"](*vector) == int(s1 + x4 + ci >= 2)
+    assert [cell.restores[node](*vector) for node in ("con1", "sn1", "con2", "sn2")] == [
+        1 - cell.outputs["cout"](*vector), 1 - s1, 1 - cell.outputs["carry"](*vector), 1 - cell.outputs["sum"](*vector)]
 
 
 # Decks against the walk
@@ -594,3 +629,289 @@ def test_cell_ports_follow_the_topology_table(cell_name):
     assert [net.upper() for net in bench.inputs] == cell.inputs
     assert [net.upper() for net in bench.outputs] == cell.outputs
     assert sorted(bench.restores) == sorted(cell.restore)
+
+
+# The pair walk and its segments
+
+@pytest.mark.parametrize("width, pairs", [(1, 2), (2, 12), (3, 56), (4, 240), (5, 992)])
+def test_the_pair_walk_takes_every_ordered_pair_once_from_and_to_all_low(width, pairs):
+    walk = walks.pair_walk(width)
+    low = (0,) * width
+    taken = list(zip(walk, walk[1:]))
+    every = set(itertools.permutations(itertools.product((0, 1), repeat=width), 2))
+    assert len(taken) == pairs and set(taken) == every and len(set(taken)) == len(taken)
+    assert walk[0] == low and walk[-1] == low
+
+
+def test_the_three_input_pair_walk_is_the_full_adders_own():
+    assert tuple(walks.pair_walk(3)) == restore.THREE_INPUT_WALK
+
+
+def test_no_inputs_give_no_walk():
+    with pytest.raises(walks.WalkError):
+        walks.pair_walk(0)
+
+
+@pytest.mark.parametrize("count", [1, 3, 4, 56])
+def test_segments_take_every_pair_once_each_from_where_the_last_ended(count):
+    walk = walks.pair_walk(3)
+    cuts = walks.segments(walk, count)
+    assert len(cuts) == count and cuts[0][0] == 0
+    taken = [pair for _, vectors in cuts for pair in zip(vectors, vectors[1:])]
+    assert taken == list(zip(walk, walk[1:]))
+    for (first, vectors), (following, after) in zip(cuts, cuts[1:]):
+        assert following == first + len(vectors) - 1 and after[0] == vectors[-1]
+
+
+@pytest.mark.parametrize("count", [0, 57])
+def test_a_segment_count_outside_the_pairs_fails(count):
+    with pytest.raises(walks.WalkError, match="do not cut"):
+        walks.segments(walks.pair_walk(3), count)
+
+
+def test_the_compressor_walks_in_four_segments_of_248_pairs():
+    runs = restore.pattern_runs(restore.CELLS["CMP42_1"])
+    assert [(place, first, len(vectors) - 1) for place, first, vectors in runs] == [
+        ("segment1", 0, 248), ("segment2", 248, 248), ("segment3", 496, 248), ("segment4", 744, 248)]
+
+
+# Segmented runs
+
+def cut(monkeypatch, cell_name, count):
+    monkeypatch.setitem(restore.CELLS, cell_name, dataclasses.replace(restore.CELLS[cell_name], segments=count))
+    return restore.pattern_runs(restore.CELLS[cell_name])
+
+
+def write_segments(folder, cell_name, levels=None, drift=None):
+    """One pattern file a segment; levels and drift are keyed by segment number, then as write_pattern's."""
+    for number, (place, _, vectors) in enumerate(restore.pattern_runs(restore.CELLS[cell_name]), 1):
+        (Path(folder) / place).mkdir(exist_ok=True)
+        write_pattern(Path(folder) / place, cell_name, levels=(levels or {}).get(number),
+                      drift=(drift or {}).get(number), walk=vectors)
+
+
+def where(vectors, function, level):
+    return next(index for index, vector in enumerate(vectors) if function(*vector) == level)
+
+
+def test_segments_give_the_figures_of_one_run(tmp_path, monkeypatch, capsys):
+    write_pattern(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    _, whole, _ = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    cut(monkeypatch, "FA_1", 2)
+    write_segments(tmp_path, "FA_1")
+    (tmp_path / "pattern.txt").unlink()
+    code, figures, _ = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code == 0 and figures == whole and figures["restore_margin_v"] == pytest.approx(0.54, abs=1e-3)
+
+
+def test_compressor_rail_to_rail_over_its_segments(tmp_path, monkeypatch, capsys):
+    thresholds = [0.60] * stage_count("CMP42_1")
+    thresholds[9] = 0.67
+    write_segments(tmp_path, "CMP42_1")
+    write_threshold(tmp_path, "CMP42_1", thresholds)
+    code, figures, _ = run_main(tmp_path, "CMP42_1", monkeypatch, capsys)
+    assert code == 0
+    assert figures["swing_frac"] == pytest.approx(1.0)
+    assert figures["restore_margin_v"] == pytest.approx(0.53, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1.10, 1.15), (1.15, 1.10)])
+def test_worst_logic_one_is_the_least_over_segments(tmp_path, monkeypatch, capsys, first, second):
+    runs = cut(monkeypatch, "FA_1", 2)
+    function = restore.CELLS["FA_1"].outputs["sum"]
+    levels = {number: {"v(sum)": {where(vectors, function, 1): level}}
+              for number, (_, _, vectors), level in zip((1, 2), runs, (first, second))}
+    write_segments(tmp_path, "FA_1", levels)
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    code, figures, _ = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code == 0 and figures["swing_frac"] == pytest.approx(1.10 / VDD)
+
+
+@pytest.mark.parametrize("first, second", [(0.45, 0.50), (0.50, 0.45)])
+def test_worst_logic_zero_is_the_greatest_over_segments(tmp_path, monkeypatch, capsys, first, second):
+    runs = cut(monkeypatch, "FA_1", 2)
+    function = restore.CELLS["FA_1"].restores["con"]
+    levels = {number: {"v(xdut.con)": {where(vectors, function, 0): level}}
+              for number, (_, _, vectors), level in zip((1, 2), runs, (first, second))}
+    write_segments(tmp_path, "FA_1", levels)
+    write_threshold(tmp_path, "FA_1", [0.60] * 8)
+    code, figures, _ = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code == 0 and figures["restore_margin_v"] == pytest.approx(0.10, abs=1e-3)
+
+
+def test_a_node_that_moves_names_its_vector_in_the_whole_walk(tmp_path, monkeypatch, capsys):
+    runs = cut(monkeypatch, "FA_1", 2)
+    write_segments(tmp_path, "FA_1", drift={2: {"v(cout)": (4, 0.1 * VDD)}})
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "segment 2 of 2 (segment2): v(cout) moves" in error and f"vector {runs[1][1] + 4} " in error
+
+
+def test_a_missing_segment_fails(tmp_path, monkeypatch, capsys):
+    cut(monkeypatch, "FA_1", 3)
+    write_segments(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    shutil.rmtree(tmp_path / "segment2")
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert error.count("\n") == 1 and "segment 2 of 3" in error and "no such file" in error
+
+
+def test_a_garbled_segment_fails(tmp_path, monkeypatch, capsys):
+    cut(monkeypatch, "FA_1", 2)
+    write_segments(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    path = tmp_path / "segment1" / "pattern.txt"
+    rows = path.read_text().splitlines()
+    rows[100] = " ".join(["1.0e-9"] * (len(rows[0].split()) - 1) + ["1.2x"])
+    path.write_text("\n".join(rows) + "\n")
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures and "segment 1 of 2" in error and "unparsed line" in error
+
+
+def test_a_segment_that_stops_early_fails(tmp_path, monkeypatch, capsys):
+    cut(monkeypatch, "FA_1", 2)
+    write_segments(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    path = tmp_path / "segment2" / "pattern.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-300]) + "\n")
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures and "segment 2 of 2" in error and "before the pattern does" in error
+
+
+def test_segments_on_two_supplies_fail(tmp_path, monkeypatch, capsys):
+    cut(monkeypatch, "FA_1", 2)
+    write_segments(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    path = tmp_path / "segment2" / "pattern.txt"
+    rows = path.read_text().splitlines()
+    column = rows[0].split().index("v(vdd)")
+    moved = [rows[0]] + [" ".join(f"{VDD * 1.01:.10e}" if place == column else field
+                                  for place, field in enumerate(row.split())) for row in rows[1:]]
+    path.write_text("\n".join(moved) + "\n")
+    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
+    assert code != 0 and not figures and "one supply" in error
+
+
+@pytest.mark.parametrize("count, cuts", [(56, True), (57, False)])
+def test_a_segment_count_past_the_pairs_fails(tmp_path, monkeypatch, capsys, count, cuts):
+    cut_cell = dataclasses.replace(restore.CELLS["FA_1"], segments=count)
+    monkeypatch.setitem(restore.CELLS, "FA_1", cut_cell)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    simulated = []
+    monkeypatch.setattr(spec_bench, "simulate", lambda folder, decks: simulated.append(decks))
+    spec_bench.main(["spec_bench.py", "FA_1"])
+    error = capsys.readouterr().err
+    if cuts:
+        assert len(simulated[0]) == 57
+    else:
+        assert not simulated and list(tmp_path.iterdir()) == []
+        assert error == "spec_bench.py FA_1: 57 segments do not cut a walk of 56 pairs\n"
+
+
+def test_segment_decks_start_at_their_first_vector():
+    decks = spec_bench.pattern_decks("CMP42_1", "/h/header.spice", "/h/cells.spice")
+    runs = restore.pattern_runs(restore.CELLS["CMP42_1"])
+    assert list(decks) == [f"{place}/pattern" for place, _, _ in runs]
+    for (place, first, vectors), text in zip(runs, decks.values()):
+        assert f"vectors {first} to {first + len(vectors) - 1} of the walk" in text.splitlines()[0]
+        lines = deck_lines(text)
+        assert lines[:2] == [".include /h/header.spice", ".include /h/cells.spice"]
+        for column, net in enumerate(restore.CELLS["CMP42_1"].inputs):
+            points = pwl_points(lines, f"V{net.upper()}N")
+            assert points[0] == (0.0, 1 - vectors[0][column])
+            for index, vector in enumerate(vectors):
+                settle = (index + 1 - restore.SETTLE_SHARE / 2) * restore.PERIOD
+                assert pwl_level(points, settle) == 1 - vector[column]
+        transient = next(line for line in lines if line.startswith("tran "))
+        assert seconds(transient.split()[2]) == pytest.approx(len(vectors) * restore.PERIOD)
+
+
+def test_a_cell_of_one_segment_keeps_its_deck_in_the_bench_folder():
+    assert spec_bench.pattern_decks("FA_1", "h", "c") == {"pattern": spec_bench.pattern_deck("FA_1", "h", "c")}
+
+
+@pytest.mark.parametrize("seconds_, written", [(5.125e-9, "5.125n"), (999.875e-9, "999.875n"),
+                                               (1002.625e-9, "1002.625n"), (2480e-9, "2480n"), (0.0, "0n")])
+def test_times_keep_every_picosecond(seconds_, written):
+    assert spec_bench.nano(seconds_) == written
+
+
+def test_a_failed_segment_fails_the_bench(tmp_path):
+    fine = "* fine\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    broken = "* missing include\n.include nofile.spice\n.end\n"
+    with pytest.raises(spec_bench.BenchError) as caught:
+        spec_bench.simulate(tmp_path, {"segment1/pattern": fine, "segment2/pattern": broken, "threshold": fine})
+    assert "segment2/pattern.sp" in str(caught.value) and "segment1" not in str(caught.value)
+    assert (tmp_path / "segment2" / "pattern.log").is_file()
+
+
+def test_a_stale_result_is_cleared_before_its_run(tmp_path):
+    (tmp_path / "segment1").mkdir()
+    (tmp_path / "segment1" / "pattern.txt").write_text("stale\n")
+    spec_bench.simulate(tmp_path, {"segment1/pattern": "* nothing written\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"})
+    assert not (tmp_path / "segment1" / "pattern.txt").exists()
+
+
+def test_bench_in_signoff_runs_every_segment(tmp_path, monkeypatch, capsys):
+    cut(monkeypatch, "FA_1", 2)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+
+    def simulated(folder, decks):
+        assert set(decks) == {"segment1/pattern", "segment2/pattern", "threshold"}
+        write_segments(folder, "FA_1")
+        write_threshold(folder, "FA_1", FA_THRESHOLDS)
+
+    monkeypatch.setattr(spec_bench, "simulate", simulated)
+    assert spec_bench.main(["spec_bench.py", "FA_1"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["restore_margin_v"]) == pytest.approx(0.54, abs=1e-3)
+
+
+def test_segments_in_ngspice_give_the_figures_of_one_run(tmp_path, monkeypatch):
+    # FA_1 as extracted, at tt and -40 C, whole and in two segments; the figures must agree within the 1 mV that
+    # the bench's largest step is held to
+    from edder.layers import kit_root
+    netlist = REPOSITORY / "build" / "extracted" / "FA_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract")
+    kit = kit_root()
+    home = tmp_path / "home"
+    home.mkdir()
+    (home / ".spiceinit").write_text((kit / "libs.tech/ngspice/.spiceinit").read_text())
+    monkeypatch.setenv("HOME", str(home))
+    monkeypatch.setenv("PDK_ROOT", str(kit.parent))
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([
+        "* tt at -40 C", f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", ".temp -40", ".param vdd=1.2", ""]))
+
+    decks = {"whole/pattern": spec_bench.pattern_deck("FA_1", header, netlist),
+             "whole/threshold": spec_bench.threshold_deck("FA_1", header, netlist)}
+    whole_cell = restore.CELLS["FA_1"]
+    cut(monkeypatch, "FA_1", 2)
+    decks.update({f"cut/{name}": text for name, text in spec_bench.pattern_decks("FA_1", header, netlist).items()})
+    spec_bench.simulate(tmp_path, decks)
+    shutil.copyfile(tmp_path / "whole" / "threshold.txt", tmp_path / "cut" / "threshold.txt")
+    segmented = restore.measure(tmp_path / "cut", "FA_1")
+    monkeypatch.setitem(restore.CELLS, "FA_1", whole_cell)
+    whole = restore.measure(tmp_path / "whole", "FA_1")
+
+    assert abs(segmented["restore_margin_v"] - whole["restore_margin_v"]) < 1e-3
+    assert abs(segmented["swing_frac"] - whole["swing_frac"]) * 1.2 < 1e-3
+    assert whole["swing_frac"] > 0.95 and whole["restore_margin_v"] > 0.1
+
+
+def test_a_short_window_names_its_vector_in_the_whole_walk():
+    time = [0.0, restore.PERIOD * 0.5, restore.PERIOD, restore.PERIOD * 1.5, restore.PERIOD * 2]
+    with pytest.raises(restore.MeasureError, match="window of vector 40$"):
+        restore.windows(time, [0.0] * len(time), [(0, 0), (0, 1)], first=40)
+
+
+def test_a_stimulus_off_the_walk_names_its_vector_in_the_whole_walk():
+    with pytest.raises(restore.MeasureError, match="in vector 41,"):
+        restore.check_stimulus([(VDD, VDD), (VDD, VDD)], [0, 1], VDD, "v(an)", first=40)

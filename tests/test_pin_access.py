@@ -191,3 +191,156 @@ def test_unreadable_lef_fails_with_one_line(tmp_path, capsys, runs, name, conten
     assert run.main([str(lef), "--out", str(tmp_path / "run")]) == 1
     assert capsys.readouterr().err.splitlines() == [f"pin access: {lef}: {says}"]
     assert runs == []
+
+
+# double-height cells: a row of their own site, fill cells on the kit's rows beside them
+
+TALL = (CASES / "tall_two_points.lef").read_text()
+
+
+def test_double_height_cell_has_its_pins_in_both_halves(tmp_path, capsys):
+    assert run.main([str(CASES / "tall_two_points.lef"), "--out", str(tmp_path), "--jobs", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "pin access: PASS, 8 pins in four orientations" in out
+    assert "PA_TALL: least 2 access points" in out
+    assert (tmp_path / "PA_TALL_MX_B" / "openroad.log").read_text().count("#stdCellPinCnt         = 1") == 1
+
+
+def test_upper_half_pin_with_one_point_fails(tmp_path, capsys):
+    lef = tmp_path / "tall_one.lef"
+    lef.write_text(TALL.replace("        RECT 0.865 5.735 1.055 6.025 ;\n", ""))
+    assert run.main([str(lef), "--out", str(tmp_path / "run"), "--jobs", "2"]) == 1
+    err = capsys.readouterr().err
+    for orientation in ("R0", "MY", "MX", "R180"):
+        assert f"PA_TALL/B in {orientation} has 1 access points, fewer than 2" in err
+    assert "PA_TALL/A" not in err
+
+
+def rows_and_fills(text):
+    rows = re.findall(r"^ROW (\w+) (\w+) (\d+) (\d+) (\w+) ", text, re.M)
+    fills = re.findall(r"^- fill_(?:left|right)\d (\S+) \+ PLACED \( \d+ (\d+) \) (\w+) ;", text, re.M)
+    cell = re.search(r"^- cell \S+ \+ PLACED \( (\d+) (\d+) \) (\w+) ;", text, re.M).groups()
+    return rows, sorted(set(fills)), cell
+
+
+@pytest.mark.parametrize("orientation, below, above, tall", [
+    ("N", "N", "FS", "N"),
+    ("FN", "FN", "S", "N"),
+    ("FS", "N", "FS", "FS"),
+    ("S", "FN", "S", "FS"),
+])
+def test_tall_cell_stands_on_its_row_with_the_kits_rails(orientation, below, above, tall):
+    macro = run.read_lef(CASES / "tall_two_points.lef")["PA_TALL"]
+    rows, fills, cell = rows_and_fills(run.placed_def("PA_TALL", macro, orientation, "A"))
+    upright = {"N": "N", "FN": "N", "FS": "FS", "S": "FS"}
+    assert rows == [("core0", "CoreSite", "0", "0", upright[below]), ("core1", "CoreSite", "0", "3780", upright[above]),
+                    ("tall", "DoubleHeightSite", "0", "0", tall)]
+    assert fills == [("sg13g2_fill_2", "0", below), ("sg13g2_fill_2", "3780", above)]
+    assert cell == ("960", "0", orientation)
+
+
+@pytest.mark.parametrize("orientation", ["N", "FN", "FS", "S"])
+def test_single_height_cell_keeps_one_kit_row(orientation):
+    macro = run.read_lef(CASES / "two_points.lef")["PA_TWO"]
+    rows, fills, cell = rows_and_fills(run.placed_def("PA_TWO", macro, orientation, "A"))
+    assert rows == [("core0", "CoreSite", "0", "0", "N" if orientation in ("N", "FN") else "FS")]
+    assert fills == [("sg13g2_fill_2", "0", orientation)]
+    assert cell == ("960", "0", orientation)
+
+
+def test_tall_cell_off_its_row_fails_the_placement_check(tmp_path, monkeypatch, capsys):
+    placed = run.placed_def
+
+    def without_tall_row(*args):
+        return "\n".join(line for line in placed(*args).splitlines() if not line.startswith("ROW tall"))
+    monkeypatch.setattr(run, "placed_def", without_tall_row)
+    assert run.main([str(CASES / "tall_two_points.lef"), "--out", str(tmp_path), "--jobs", "2"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert "OpenROAD's placement check failed (Placed in rows check failed (1).)" in lines[0]
+
+
+def test_placement_failure_is_no_pass():
+    log = ("[WARNING DPL-0004] Placed in rows check failed (1).\n cell\n"
+           "placement check failed: DPL-0033\n")
+    with pytest.raises(run.AccessError, match=r"placement check failed \(Placed in rows check failed"):
+        run.judge(log)
+    with pytest.raises(run.AccessError, match=r"no reason given"):
+        run.judge("placement check failed: DPL-0033\n" + LOG)
+
+
+def line_of(text, content):
+    return text.splitlines().index(content) + 1
+
+
+@pytest.mark.parametrize("old, new, at, says", [
+    # the macro's height against its site's, just past in both orders
+    ("SIZE 1.92 BY 7.56 ;", "SIZE 1.92 BY 7.57 ;", "  SIZE 1.92 BY 7.57 ;",
+     "PA_TALL is 7.57 um tall, but its SITE DoubleHeightSite is 7.56 um"),
+    ("SIZE 1.92 BY 7.56 ;", "SIZE 1.92 BY 7.55 ;", "  SIZE 1.92 BY 7.55 ;",
+     "PA_TALL is 7.55 um tall, but its SITE DoubleHeightSite is 7.56 um"),
+    ("SIZE 0.48 BY 7.56 ;", "SIZE 0.48 BY 11.34 ;", "  SIZE 1.92 BY 7.56 ;",
+     "PA_TALL is 7.56 um tall, but its SITE DoubleHeightSite is 11.34 um"),
+    ("SIZE 0.48 BY 7.56 ;", "SIZE 0.48 BY 3.78 ;", "  SIZE 1.92 BY 7.56 ;",
+     "PA_TALL is 7.56 um tall, but its SITE DoubleHeightSite is 3.78 um"),
+    # a site that does not stack the kit's rows, and a width off its pitch
+    ("SIZE 0.48 BY 7.56 ;\nEND", "SIZE 0.48 BY 7.57 ;\nEND", "  SITE DoubleHeightSite ;",
+     "SITE DoubleHeightSite is 0.48 by 7.57 um, not a stack of CoreSite rows of 0.48 by 3.78 um"),
+    ("SIZE 0.48 BY 7.56 ;", "SIZE 0.96 BY 7.56 ;", "  SITE DoubleHeightSite ;",
+     "SITE DoubleHeightSite is 0.96 by 7.56 um, not a stack of CoreSite rows of 0.48 by 3.78 um"),
+    ("SIZE 1.92 BY 7.56 ;", "SIZE 1.91 BY 7.56 ;", "  SIZE 1.91 BY 7.56 ;",
+     "PA_TALL is 1.91 um wide, not a whole number of DoubleHeightSite sites"),
+    # a site the run cannot find
+    ("  SITE DoubleHeightSite ;", "  SITE TripleHeightSite ;", "  SITE TripleHeightSite ;",
+     "PA_TALL names SITE TripleHeightSite, which neither its LEF nor the kit defines"),
+    ("  SITE DoubleHeightSite ;\n", "", "MACRO PA_TALL", "PA_TALL names no SITE"),
+    ("  SITE DoubleHeightSite ;", "  SITE ;", "  SITE ;", "unparsed SITE statement"),
+    # garbled SITE blocks
+    ("END DoubleHeightSite\n", "", "MACRO PA_TALL", "SITE DoubleHeightSite has no END before MACRO"),
+    ("END DoubleHeightSite", "END DoubleSite", "END DoubleSite", "SITE DoubleHeightSite ends with END DoubleSite"),
+    ("  SIZE 0.48 BY 7.56 ;\n", "", "END DoubleHeightSite", "SITE DoubleHeightSite has no SIZE"),
+    ("SIZE 0.48 BY 7.56 ;", "SIZE 0.48 7.56 ;", "  SIZE 0.48 7.56 ;", "unparsed SIZE"),
+    ("SIZE 0.48 BY 7.56 ;", "SIZE 0.48 BY tall ;", "  SIZE 0.48 BY tall ;", "unparsed SIZE"),
+    ("SIZE 0.48 BY 7.56 ;", "SIZE 0.48 BY 0 ;", "  SIZE 0.48 BY 0 ;", "SIZE 0.48 BY 0 is not positive"),
+    ("  CLASS CORE ;\n  SYMMETRY Y ;", "  CLASS PAD ;\n  SYMMETRY Y ;", "END DoubleHeightSite",
+     "SITE DoubleHeightSite is not CLASS CORE"),
+    ("SITE DoubleHeightSite\n", "SITE DoubleHeightSite CoreSite\n", "SITE DoubleHeightSite CoreSite",
+     "unparsed SITE statement"),
+    ("END DoubleHeightSite\n", "END DoubleHeightSite\n\nSITE DoubleHeightSite\n  CLASS CORE ;\n"
+     "  SIZE 0.48 BY 7.56 ;\nEND DoubleHeightSite\n", "SITE DoubleHeightSite",
+     "SITE DoubleHeightSite is defined twice"),
+    ("SITE DoubleHeightSite\n  CLASS", "SITE CoreSite\n  CLASS", "SITE CoreSite",
+     "defines SITE CoreSite, which is the kit's own"),
+    ("END PA_TALL\n", "", "MACRO PA_TALL", "MACRO PA_TALL has no END"),
+])
+def test_bad_site_fails_with_one_line(tmp_path, capsys, runs, old, new, at, says):
+    assert old in TALL
+    text = TALL.replace(old, new, 1)
+    if says == "SITE DoubleHeightSite is defined twice":
+        at_line = [number for number, line in enumerate(text.splitlines(), 1) if line == at][1]
+    else:
+        at_line = line_of(text, at)
+    lef = tmp_path / "tall.lef"
+    lef.write_text(text)
+    assert run.main([str(lef), "--out", str(tmp_path / "run")]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"pin access: {lef}:{at_line}: {says}"]
+    assert runs == []
+
+
+def test_site_cut_off_at_the_end_fails(tmp_path, capsys, runs):
+    lef = tmp_path / "cut.lef"
+    lef.write_text(TALL[:TALL.index("END DoubleHeightSite")])
+    assert run.main([str(lef), "--out", str(tmp_path / "run")]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        f"pin access: {lef}:{line_of(TALL, 'SITE DoubleHeightSite')}: SITE DoubleHeightSite has no END"]
+    assert runs == []
+
+
+def test_macro_left_open_before_the_next_fails(tmp_path, capsys, runs):
+    lef = tmp_path / "two.lef"
+    body = TALL.replace("END PA_TALL\n", "").replace("END LIBRARY\n", "")
+    lef.write_text(body + TALL[TALL.index("MACRO PA_TALL"):].replace("PA_TALL", "PA_OTHER"))
+    assert run.main([str(lef), "--out", str(tmp_path / "run")]) == 1
+    err = capsys.readouterr().err.splitlines()
+    assert len(err) == 1 and err[0].endswith("MACRO PA_TALL has no END before MACRO PA_OTHER")
+    assert runs == []

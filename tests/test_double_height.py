@@ -1,0 +1,172 @@
+import copy
+
+import pytest
+
+from edder import layout, rules, topology
+from edder.layout import Drawn, LayoutError, Rect
+
+
+@pytest.fixture(scope="module")
+def rule_table():
+    return rules.load_table()
+
+
+@pytest.fixture(scope="module")
+def compressor_row():
+    return topology.load()["CMP42_1"]
+
+
+def without(order, entry):
+    return [item for item in order if item != entry]
+
+
+def moved_crossing(order):
+    # the crossing one column to the left
+    order = without(order, "^S1")
+    return order[:-1] + ["^S1", order[-1]]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda row: row.pop("upper_p_order"), "a double-height row needs 'upper_p_order'"),
+    (lambda row: row.update(upper_p_order=without(row["upper_p_order"], "^S1"),
+                            upper_n_order=without(row["upper_n_order"], "^S1")), "['^S1'] are in one row only"),
+    (lambda row: row.update(p_order=moved_crossing(row["p_order"])), "must hold each crossing in the same column"),
+    (lambda row: row.update(p_order=[e.replace("^S1", "^X1") for e in row["p_order"]],
+                            n_order=[e.replace("^S1", "^X1") for e in row["n_order"]]),
+     "crossing '^X1' names no internal net"),
+    (lambda row: row.update(**{key: without(row[key], "^S1") for key in
+                               ("p_order", "n_order", "upper_p_order", "upper_n_order")}),
+     "S1 is used in both rows and crosses in neither order"),
+])
+def test_bad_double_height_row_stops(rule_table, compressor_row, change, message):
+    row = copy.deepcopy(compressor_row)
+    change(row)
+    with pytest.raises(topology.TopologyError) as caught:
+        topology.build("CMP42_1", row, rule_table)
+    assert message in str(caught.value)
+
+
+def test_single_row_takes_no_upper_order_or_crossing(rule_table):
+    row = copy.deepcopy(topology.load()["FA_1"])
+    with pytest.raises(topology.TopologyError, match="'upper_p_order' is for the upper row"):
+        topology.build("FA_1", dict(row, upper_p_order=[]), rule_table)
+    row["p_order"].append("^con")
+    row["n_order"].append("^con")
+    with pytest.raises(topology.TopologyError, match="a single row has no other row to cross to"):
+        topology.build("FA_1", row, rule_table)
+
+
+def test_rows_split_by_their_orders(rule_table):
+    cell = topology.build_all(rule_table, None, ["CMP42_1"])["CMP42_1"]
+    lower, upper = layout.row_cells(cell)
+    assert (lower.inputs, lower.outputs) == (["X1", "X2", "X3"], ["COUT"])
+    assert (upper.inputs, upper.outputs) == (["X4", "CI"], ["SUM", "CARRY"])
+    assert len(lower.devices) == len(upper.devices) == 28
+    assert "S1" not in lower.ports + upper.ports
+
+
+def test_rows_share_the_crossing_and_the_width(rule_table):
+    cell = topology.build_all(rule_table, None, ["CMP42_1"])["CMP42_1"]
+    template = layout.template(rule_table)
+    placed = layout.place_rows(layout.row_cells(cell), template)
+    crossings = [[column.x for column in columns if column.cross] for columns, *_ in placed]
+    assert crossings[0] == crossings[1] and len(crossings[0]) == 1
+    assert placed[0][5] == placed[1][5] and placed[0][5] % template.site_nm == 0
+
+
+# rail bands
+
+def drawing(shapes=(), metal2=(), rows=1):
+    drawn = Drawn("RAILS", 4800, rows * 3780, row=3780)
+    for net, rect in shapes:
+        drawn.metal.setdefault(net, []).append(rect)
+    drawn.upper["M2"] = list(metal2)
+    return drawn
+
+
+@pytest.fixture(scope="module")
+def template(rule_table):
+    return layout.template(rule_table)
+
+
+@pytest.mark.parametrize("rows, y, net", [(1, 0, "VSS"), (1, 3780, "VDD"), (2, 3780, "VDD"), (2, 7560, "VSS")])
+def test_metal1_of_another_net_in_a_rail_band_fails(template, rows, y, net):
+    half = template.rail_half_nm
+    below = Rect(1000, y - half - 400, 1160, y - half)
+    above = Rect(1000, y + half, 1160, y + half + 400)
+    layout.check_rails(drawing([("A", below), ("A", above), (net, Rect(1000, y - 100, 1160, y + 100))], rows=rows),
+                       template)
+    for inside in (Rect(1000, y - half - 400, 1160, y - half + 1), Rect(1000, y + half - 1, 1160, y + half + 400)):
+        with pytest.raises(LayoutError, match=f"Metal1 of A .* lies in the band of the {net} rail"):
+            layout.check_rails(drawing([("A", inside)], rows=rows), template)
+
+
+@pytest.mark.parametrize("rows, y, net", [(1, 0, "VSS"), (1, 3780, "VDD"), (2, 3780, "VDD"), (2, 7560, "VSS")])
+def test_metal2_near_a_rail_centre_fails(template, rows, y, net):
+    keep = layout.RAIL_KEEP_M2_NM
+    layout.check_rails(drawing(metal2=[(Rect(960, y + keep, 1160, y + keep + 400), "S1"),
+                                       (Rect(960, y - keep - 400, 1160, y - keep), "S1")], rows=rows), template)
+    for near in (Rect(960, y + keep - 1, 1160, y + keep + 400), Rect(960, y - keep - 400, 1160, y - keep + 1)):
+        with pytest.raises(LayoutError, match=f"Metal2 of S1 .* within 0.43 um of the {net} rail's centre"):
+            layout.check_rails(drawing(metal2=[(near, "S1")], rows=rows), template)
+
+
+# the drawn compressor
+
+@pytest.fixture(scope="module")
+def compressor(rule_table, template):
+    from edder import record
+    cell = topology.build_all(rule_table, None, ["CMP42_1"])["CMP42_1"]
+    drawn, _ = layout.generate(cell, template, record.load(None, set(topology.load()))["CMP42_1"])
+    return cell, drawn
+
+
+def test_compressor_has_three_rails_and_a_whole_middle_one(compressor, template):
+    _, drawn = compressor
+    assert drawn.height == 2 * template.row_nm
+    assert [net for net, _ in drawn.rails(template.rail_half_nm)] == ["VSS", "VDD", "VSS"]
+    layout.check_rails(drawn, template)
+
+
+def test_crossing_runs_in_poly_under_the_middle_rail_through_a_cut_tap(compressor, template):
+    _, drawn = compressor
+    middle = template.row_nm
+    under = [r for r in drawn.layers["GatPoly"] if r.y0 < middle < r.y1]
+    assert len(under) >= 1
+    tap = [r for r in drawn.layers["Activ"] if r.y0 < middle < r.y1]
+    gate = template.rules["Gat.a"] // 2
+    for poly in under:
+        assert all(r.x1 + template.rules["Gat.d"] <= poly.x0 or r.x0 >= poly.x1 + template.rules["Gat.d"]
+                   for r in tap)
+    # nothing but the middle rail's own VDD shapes touch its band
+    band = [shape for net, shapes in drawn.metal.items() if net != "VDD" for shape in shapes
+            if shape.y0 < middle + template.rail_half_nm and shape.y1 > middle - template.rail_half_nm]
+    assert band == []
+    assert all(poly.x1 - poly.x0 == 2 * gate for poly in under)
+
+
+def test_compressor_lef_declares_its_own_site(compressor, template, tmp_path):
+    import klayout.db as db
+    from edder import views
+    cell, drawn = compressor
+    path = tmp_path / "CMP42_1.lef"
+    views.write_lef(cell, drawn, path, template.rail_half_nm, layout.DOUBLE_SITE, template.site_nm)
+    text = path.read_text()
+    assert "SITE DoubleHeightSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 7.56 ;\nEND DoubleHeightSite" in text
+    assert "  SIZE 9.12 BY 7.56 ;\n  SYMMETRY X Y ;\n  SITE DoubleHeightSite ;" in text
+    for net, rails in (("VSS", [(0, -220, 9120, 220), (0, 7340, 9120, 7780)]), ("VDD", [(0, 3560, 9120, 4000)])):
+        pin = db.Region()
+        for line in text.split(f"PIN {net}")[1].split(f"END {net}")[0].splitlines():
+            if line.split()[:1] == ["RECT"]:
+                pin.insert(db.Box(*(round(float(value) * 1000) for value in line.split()[1:5])))
+        for rail in rails:
+            assert (db.Region(db.Box(*rail)) - pin).is_empty()
+
+
+def test_compressor_gds_labels_both_ground_rails(compressor, template, tmp_path):
+    import gdstk
+    from edder import views
+    _, drawn = compressor
+    views.write_gds(drawn, tmp_path / "CMP42_1.gds", template.rail_half_nm)
+    labels = [(label.text, round(label.origin[1], 3)) for label in gdstk.read_gds(str(tmp_path / "CMP42_1.gds")).cells[0].labels]
+    assert ("VSS", 0) in labels and ("VSS", 7.56) in labels and ("VDD", 3.78) in labels
