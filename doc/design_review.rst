@@ -447,3 +447,111 @@ the tables.
      - low
      - None yet. No tolerance, side state or grid point was given up. The README names what could close the gap, each needing its own accuracy check: characterising a compressor from its two restored cores, fewer slews at heavy loads, or characterising only cells whose netlist changed.
      - The README's projection table
+
+The double-height compressor
+----------------------------
+
+Rows 47 to 51 come from drawing CMP42_1 and from the runs that signed it
+off. Row 13 of the plan's review is answered here by a floorplan probe, and
+row 52 gives its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 47
+     - A crossing's contact at a row's end walls off the output beside it.
+     - With the crossing column 0.565 um from the SUM inverter, SUM's N and P contacts could not be joined across the channel: the inverter's gate contact on one side and S1's crossing contact on the other left no room for a Metal1 wire, and the search failed on 8 of its 12 placements with "nets SUM" and on the rest unsettled.
+     - high
+     - The crossing stands one Metal1 wire plus M1.b on each side from a neighbour's gate contact (0.68 um), the router gets a lane beside each crossing contact, and a column next to a crossing counts as an end column, whose gate contact hangs away from it.
+     - ``.venv/bin/python3 -m edder cells CMP42_1 --search`` at commit a1db946 (both rows route); ``tests/test_double_height.py::test_rows_share_the_crossing_and_the_width``
+   * - 48
+     - The n-tap piece between a crossing and the cell's side was an untied island.
+     - CMP42_1's first drawing kept a 0.205 um piece of the middle n-tap strip right of the crossing: the kit's deck flagged Act.d (0.0615 um2 against 0.122), pSD.g and NBL.e, alone and in every abutment.
+     - high
+     - A piece of the cut strip that cannot hold a tap contact of its own is left out.
+     - signoff ``drc`` and ``abutment`` at commit a1db946
+   * - 49
+     - The pin-access run passed a double-height cell placed on a single row.
+     - Before the change, CMP42_1 stood on one 3.78 um CoreSite row, overlapping nothing that OpenROAD checks, and every pin had access points.
+     - medium
+     - The run places a cell on a row of the site its LEF names, with kit fill cells beside each 3.78 um of it, and runs ``check_placement`` first.
+     - ``tests/test_pin_access.py`` (the tall cases, one with a pin of a single access point in the upper half failing in all four orientations)
+   * - 50
+     - The specification bench wrote input times past 1000 ns to six digits.
+     - ``:g`` turned 1002.625 ns into 1002.62 ns, so an input edge of 125 ps came out as 120 ps in a long walk.
+     - low
+     - Times are written in whole picoseconds in full.
+     - ``tests/test_benches.py`` (times past 1000 ns)
+   * - 51
+     - Tall rows alone give the PDN's followpins the wrong nets.
+     - With the floorplan's CoreSite rows removed, ``pdngen`` put a VDD followpin on the VSS rail at the top of every R0 tall row, every 15.12 um, and no followpin on their middle VDD rail (12 clashes, 0 of 12 tall rows kept).
+     - high
+     - None needed in the block as configured: with the kit's rows beside ``ADDITIONAL_SITES = DoubleHeightSite``, every followpin matches every row's rail. The block keeps the CoreSite rows, and the probe reruns on its floorplan.
+     - ``scripts/followpin_probe.py`` on the floorplan of the block's flow with CMP42_1's site added (26 followpins, all 25 CoreSite rows and all 12 tall rows kept), and ``tests/test_followpin_probe.py``
+
+Review of the compressor's design
+---------------------------------
+
+Rows 52 to 58 come from a review of the compressor as built, by a reader of
+the issue's requirements, the plan and a summary of the changes alone. The
+reviewer's own figures are arithmetic on the measured ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 25 7 25 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 52
+     - The ten cells do not fit the CI budget, now measured on the real compressor.
+     - CMP42_1's characterisation takes 3,545 CPU s and 1,784 s wall on two cores, 12.3 times FA_1. Two compressors alone need about 7,100 CPU s of characterisation against 5,400 for the whole CI.
+     - low
+     - None in this issue. No tolerance, side state or grid point was given up. The README gives the projection, by how much it misses and where the time goes. The largest cut left is characterising a compressor from its two restored cores.
+     - The README's ten-cell projection; CI's stage times with the reference run
+   * - 53
+     - The window grows by a depth that the topology states rather than one measured per point.
+     - A later cell that states too small a depth would get windows too short for it.
+     - medium
+     - None. A window too short fails the job: an output not within 2% of its rail at a window's end stops the cell with a line that names the point. The built rule was measured: the proxy's outputs use at most 77% of a window at the slow corner, and CMP42_1's figures hold within 0.5% or 1 ps of a 1 ps step. Windows sized per point were measured before and save 0 to 16% (row 44).
+     - ``tests/test_characterise.py`` (an output 1.95% from its rail at the end of a depth-2 window passes and one at 2.05% fails, through ``run_points`` with the stub ngspice)
+   * - 54
+     - The specification bench's segments start from an operating point, not from the charge the walk left.
+     - At the three cuts of the 992-pair walk the floating stack nodes of both cores start at their DC levels.
+     - low
+     - None. The bench's figures are settled levels at the end of each vector, which stack-node history does not move: four segments give the same figures as the whole walk on CMP42_1's schematic at all three corners, and two give FA_1's extracted figures within 2e-10 of the whole walk.
+     - ``tests/test_benches.py`` (FA_1 extracted, whole against two segments, within 1 mV)
+   * - 55
+     - The double-height cell's neighbours in abutment.
+     - CMP42_1 beside itself in MY puts both crossings' poly against one side.
+     - high
+     - None beyond the design. The crossing's contact keeps half of Gat.b from the side by construction, and signoff's abutment check builds 7.56 um rows with the cell in every flip and the kit's partners.
+     - signoff ``abutment`` (its 7.56 um rows)
+   * - 56
+     - The rail-band guard covers Metal2 only.
+     - The requirement names Metal2 or above.
+     - low
+     - None needed: the generator draws no layer above Metal2. The guard stops on Metal1 of another net in a band and on Metal2 within 0.43 um of a rail's centre, with a test at each edge of each rail.
+     - ``tests/test_double_height.py`` (``test_metal1_of_another_net_in_a_rail_band_fails``, ``test_metal2_near_a_rail_centre_fails``)
+   * - 57
+     - One list of gate contacts for both rows could shift the upper row's choices.
+     - A change to the lower row's number of contacts would move every stored choice of the upper row onto other columns.
+     - low
+     - The record keeps each row's list apart (``pads`` and ``upper_pads``), and a row whose list does not fit it stops the build with a line that names the row.
+     - ``tests/test_double_height.py`` (``test_a_record_that_does_not_fit_a_row_stops``, ``test_record_with_an_unknown_key_fails``)
+   * - 58
+     - Each double-height cell's LEF defines the site.
+     - CMP42_2 will define ``DoubleHeightSite`` again, and OpenROAD's handling of two equal definitions has not been run.
+     - low
+     - None while CMP42_1 is the only tall cell. The cell that adds a second definition runs the pin-access and floorplan runs with both LEFs.
+     - ``library:cell:CMP42_2`` in ``signoff/pending``

@@ -12,7 +12,7 @@ import os
 import re
 import subprocess
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from liberty.boolean_functions import parse_boolean_function
@@ -26,9 +26,9 @@ SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 # thresholds as the kit's Liberty states them: delays at 50%, slews between 20% and 80%
 DELAY_PCT, SLEW_LOW_PCT, SLEW_HIGH_PCT = 50, 20, 80
-# a step's window: the input edge starts LEAD_NS after the window opens; the outputs then have
-# SETTLE_NS plus SETTLE_NS_PER_PF per pF of load after the ramp to reach within SETTLED of a rail. An output
-# that has not settled at its window's end fails the run
+# a step's window: the input edge starts LEAD_NS after the window opens; the outputs then have SETTLE_NS for
+# each adder core in series (the cell's depth) plus SETTLE_NS_PER_PF per pF of load after the ramp to reach
+# within SETTLED of a rail. An output that has not settled at its window's end fails the run
 LEAD_NS, SETTLE_NS, SETTLE_NS_PER_PF = 0.05, 1.0, 30.0
 SETTLED = 0.02
 # largest time step: a twentieth of the slowest edge in the window, within these bounds
@@ -208,6 +208,8 @@ def walk(inputs: list[str], partition=None) -> list[Step]:
 class Point:
     slew_ns: float
     load_pf: float
+    # keyword only, so that a subclass's own fields still follow the slew and load
+    depth: int = field(default=1, kw_only=True)
 
     @property
     def ramp_ns(self) -> float:
@@ -215,7 +217,9 @@ class Point:
 
     @property
     def period_ns(self) -> float:
-        return LEAD_NS + self.ramp_ns + SETTLE_NS + SETTLE_NS_PER_PF * self.load_pf
+        # Only the fixed allowance grows with depth, because the load hangs on the last core's output stage
+        # alone. The sum keeps its old order, so a depth-1 window is the same float as before.
+        return LEAD_NS + self.ramp_ns + self.depth * SETTLE_NS + SETTLE_NS_PER_PF * self.load_pf
 
     @property
     def output_edge_ns(self) -> float:
@@ -239,6 +243,20 @@ class Point:
 
 def grid() -> list[Point]:
     return [Point(slew, load) for slew in SLEWS_NS for load in LOADS_PF]
+
+
+def cell_depth(cell) -> int:
+    """The adder cores in series in cell, 1 for a cell that states none."""
+    depth = getattr(cell, "depth", 1)
+    if isinstance(depth, bool) or not isinstance(depth, int) or depth < 1:
+        raise CharacteriseError(f"{cell.name}: depth {depth!r} is not a whole number of adder cores")
+    return depth
+
+
+def windowed(point: Point, cell) -> Point:
+    """point with the window that cell's depth needs, whatever depth it held."""
+    depth = cell_depth(cell)
+    return point if point.depth == depth else replace(point, depth=depth)
 
 
 def pwl_values(pin: str, steps: list[Step], point: Point, vdd: float) -> list[str]:
@@ -267,8 +285,9 @@ def _header(cell, corner: Corner, netlist: Path, title: str) -> list[str]:
 def point_deck(cell, corner: Corner, netlist: Path, steps: list[Step], points: dict[int, Point], nets=()) -> str:
     """The transients of some grid points, by index: the cell, a ramp source on each input and a load on each
     output, set again for each point; point NN writes pointNN.txt, with the level of each of nets beside the
-    probes."""
+    probes. Each window is the one the cell's depth needs."""
     inputs, outputs = cell.inputs, cell.outputs
+    points = {index: windowed(point, cell) for index, point in points.items()}
     first = next(iter(points.values()))
     lines = _header(cell, corner, netlist, f"grid points {', '.join(str(index) for index in points)}")
     for pin in inputs:
@@ -416,7 +435,8 @@ class Measured:
 def measure_point(columns, cell, steps, point: Point, vdd: float, leak_w: dict | None = None) -> list[Measured]:
     """The measurements of every step of one grid point, with VDD's leakage in each state (W) taken from the
     energy where leak_w is given. An output that changes but does not cross a threshold in its window, or ends
-    its window away from its rail, fails."""
+    its window away from its rail, fails. The windows are the ones the cell's depth needs."""
+    point = windowed(point, cell)
     if "time" not in columns:
         raise CharacteriseError("the waveform has no time column")
     time = [t * 1e9 for t in columns["time"]]
@@ -590,7 +610,8 @@ def run_ngspice(deck_text: str, folder: Path, what: str) -> Cost:
 def run_points(cell, corner: Corner, netlist: Path, folder: Path, points: dict[int, Point], steps=None) \
         -> tuple[dict[int, list[Measured]], Cost]:
     """Some grid points' transients in one ngspice run in folder, over steps (every single-input transition
-    where none are given): the measurements by point index, leakage not yet taken off, and the cost."""
+    where none are given), each window sized by the cell's depth: the measurements by point index, leakage not
+    yet taken off, and the cost."""
     steps = steps or walk(cell.inputs)
     what = f"{cell.name} at {corner.name}"
     cost = run_ngspice(point_deck(cell, corner, Path(netlist).resolve(), steps, points), folder, what)

@@ -104,12 +104,15 @@ def characterise_job(cell, corner, netlist: Path, folder: Path, group: list[int]
 
 
 def lef_area(path: Path) -> float:
-    """The cell's area from its LEF abstract's SIZE line; a missing file or SIZE line raises ValueError."""
+    """The cell's area from the SIZE line of its LEF abstract's MACRO (a SITE defined before it has a SIZE of
+    its own); a missing file or SIZE line raises ValueError."""
     if not path.is_file():
         raise ValueError(f"{path}: no LEF; run make cells")
+    in_macro = False
     for line in path.read_text().splitlines():
         words = line.split()
-        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+        in_macro = in_macro or words[:1] == ["MACRO"]
+        if in_macro and words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
             try:
                 return float(words[1]) * float(words[3])
             except ValueError:

@@ -1237,9 +1237,9 @@ def _score(router):
     return vias, length["M2"], length["M1"]
 
 
-def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list[tuple[int, int]]]:
-    """The drawn cell and its gate contact places, bottom row first. With recorded places the cell is routed
-    once on them; a record that no longer routes is stale and stops the build."""
+def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list[list[tuple[int, int]]]]:
+    """The drawn cell and its gate contact places, a list for each row from the bottom. With recorded places
+    the cell is routed once on them; a record that no longer routes is stale and stops the build."""
     search = f"search again: .venv/bin/python3 -m edder cells --search {cell.name}"
     if cell.height == 1:
         rows, placed = [cell], [place(cell, template)]
@@ -1248,20 +1248,24 @@ def generate(cell: Cell, template: Template, recorded=None) -> tuple[Drawn, list
         placed = place_rows(rows, template)
     parts = [None] * len(rows)
     if recorded is not None:
+        if len(recorded) != len(rows):
+            raise StaleRecord(f"{cell.name}: the routing record has places for {len(recorded)} "
+                              f"{'row' if len(recorded) == 1 else 'rows'} and the cell {len(rows)}; {search}")
         # the gate pads are known once the devices are drawn: a split column has two
-        counts = []
-        for row, (columns, p_sides, n_sides, p_breaks, n_breaks, width) in zip(rows, placed):
+        for index, (row, part, (columns, p_sides, n_sides, p_breaks, n_breaks, width)) in enumerate(
+                zip(rows, recorded, placed)):
             draw_devices(row, template, columns, p_sides, n_sides, p_breaks, n_breaks, width)
-            counts.append(len(gate_pads(columns, row.bars)))
-        if len(recorded) != sum(counts):
-            raise StaleRecord(f"{cell.name}: the routing record has {len(recorded)} gate pads and the cell "
-                              f"{sum(counts)}; {search}")
-        parts = [recorded[sum(counts[:index]):sum(counts[:index + 1])] for index in range(len(rows))]
+            count = len(gate_pads(columns, row.bars))
+            if len(part) != count:
+                which = "" if len(rows) == 1 else f"'s {('lower', 'upper')[index]} row"
+                raise StaleRecord(f"{cell.name}: the routing record{which} has {len(part)} gate pads and the "
+                                  f"{'cell' if len(rows) == 1 else 'row'} {count}; {search}")
+        parts = recorded
     drawn_rows, places = [], []
     for row, row_placed, part in zip(rows, placed, parts):
         drawn, row_places = _generate_row(row, template, part, row_placed, cell.name, search)
         drawn_rows.append(drawn)
-        places += row_places
+        places.append(row_places)
     drawn = drawn_rows[0] if cell.height == 1 else _stack(cell.name, template, *drawn_rows)
     check_rails(drawn, template)
     return drawn, places

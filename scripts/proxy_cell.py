@@ -20,6 +20,6 @@ def load(path: Path = PROXY) -> tuple[SimpleNamespace, Path]:
         row = tomllib.load(handle)
     netlist = Path(path).parent / row["netlist"]
     cell = SimpleNamespace(name=row["name"], inputs=row["inputs"], outputs=row["outputs"],
-                           function=dict(row["function"]), devices=[])
+                           function=dict(row["function"]), devices=[], depth=row.get("depth", 1))
     cell.devices = classes.read_devices(netlist, cell.name)
     return cell, netlist

@@ -102,7 +102,7 @@ def _job(args):
                                           {index: point}, steps)
     names = ["time"] + [f"v({out.lower()})" for out in cell.outputs]
     columns = characterise.read_table(folder / f"point{index:02d}.txt", names)
-    settle = settle_needed(columns, cell, steps, point, corner.vdd)
+    settle = settle_needed(columns, cell, steps, characterise.windowed(point, cell), corner.vdd)
     return index, fine, figures(found[index]), cost, settle
 
 
@@ -155,6 +155,7 @@ def main(argv=None) -> int:
             print(f"step check: {args.cell} at {args.corner}, grid point {index}: {error}", file=sys.stderr)
             return 1
 
+    cell_row = topology.build_all(rules.load_for_layout(), None, [args.cell])[args.cell]
     print(f"{args.cell} at {args.corner}: the step rule against a {FINE_STEP_NS * 1000:g} ps largest step")
     print("| point | slew ns | load pF | step rule | figures | worst change | within 0.5% or 1 ps "
           "| settling needed after the ramp, of the window's |")
@@ -164,7 +165,8 @@ def main(argv=None) -> int:
         change, share, key, every = compared[index]
         rule = f"{point.max_step_ns * 1000:.3g} ps" + (", ramp" if point.slow else "")
         where = f"{key[0]}{'r' if key[1] else 'f'} to {key[3]}{'r' if key[4] else 'f'} {key[5]}" if key else ""
-        allowed = characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * point.load_pf
+        window = characterise.windowed(point, cell_row)
+        allowed = window.period_ns - characterise.LEAD_NS - window.ramp_ns
         print(f"| {index} | {point.slew_ns:g} | {point.load_pf:g} | {rule} | {len(runs[index, True])} | "
               f"{change * 1000:.2f} ps, {share:.2%} ({where}) | {'yes' if every else 'NO'} | "
               f"{settle[index, True]:.2f} of {allowed:.2f} ns |")

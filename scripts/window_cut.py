@@ -122,7 +122,7 @@ def figures_at(cell, netlist, corner, index, point, steps, folder, label):
     try:
         columns = characterise.read_table(folder / f"point{index:02d}.txt", names + list(vectors.values()))
         measured = characterise.measure_point(columns, cell, steps, point, corner.vdd)
-        needed = settling(columns, cell, steps, point, corner.vdd, vectors)
+        needed = settling(columns, cell, steps, characterise.windowed(point, cell), corner.vdd, vectors)
     except (characterise.CharacteriseError, WindowError) as error:
         raise characterise.CharacteriseError(f"point {index} (slew {point.slew_ns:g} ns, load "
                                              f"{point.load_pf:g} pF{label}): {error}") from None

@@ -1,8 +1,10 @@
 """The characteriser's own measurement code, on waveforms written here."""
 
+import dataclasses
 import re
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -27,12 +29,16 @@ def ramp(t, start, length, low, high):
     return low + (high - low) * (t - start) / length
 
 
-def waveforms(cell, steps, point, delays, slew_ns=0.06, stop_early=0.0):
+def waveforms(cell, steps, point, delays, slew_ns=0.06, stop_early=0.0, slews=None):
     """Columns as wrdata writes them: ideal input ramps, and each output a ramp whose 50% point comes
-    delays[(step index, output)] ns after the input's (default 0.05 ns) and whose 20-80% time is slew_ns."""
+    delays[(step index, output)] ns after the input's (default 0.05 ns) and whose 20-80% time is
+    slews[(step index, output)] (default slew_ns). The windows are those of the point as given."""
+    slews = slews or {}
     period = point.period_ns
     stop = len(steps) * period - stop_early
     times = [k * 0.002 for k in range(int(stop / 0.002) + 1)]
+    if times[-1] < stop:
+        times.append(stop)
     truths = characterise.functions(cell)
     columns = {"time": [t * 1e-9 for t in times], "i(vdd)": [0.0] * len(times)}
     for pin in cell.inputs:
@@ -48,7 +54,6 @@ def waveforms(cell, steps, point, delays, slew_ns=0.06, stop_early=0.0):
             else:
                 values.append(level * VDD)
         columns[f"v({pin.lower()})"] = values
-    full = slew_ns / 0.6
     for out in cell.outputs:
         values = []
         for t in times:
@@ -56,6 +61,7 @@ def waveforms(cell, steps, point, delays, slew_ns=0.06, stop_early=0.0):
             step = steps[index]
             was, now = characterise.evaluate(truths[out], step.before), characterise.evaluate(truths[out], step.after)
             middle = index * period + characterise.LEAD_NS + point.ramp_ns / 2 + delays.get((index, out), 0.05)
+            full = slews.get((index, out), slew_ns) / 0.6
             values.append(ramp(t, middle - full / 2, full, was * VDD, now * VDD))
         columns[f"v({out.lower()})"] = values
     return columns
@@ -544,3 +550,136 @@ def test_inner_nets_are_saved_and_written_beside_the_probes(xor):
     saves = [line for line in deck.splitlines() if line.startswith(("save ", "wrdata point"))]
     assert len(saves) == 2 and all(line.endswith("v(xdut.nx)") for line in saves)
     assert all(line.count("v(y)") == 1 for line in saves)
+
+
+# windows by depth
+
+def test_a_depth_one_window_is_exactly_the_old_one():
+    cells = topology.build_all(rules.load_table(), None, ["XOR2_1", "XNOR2_1", "FA_1", "FAS10_1"])
+    for point in characterise.grid():
+        old = characterise.LEAD_NS + point.ramp_ns + characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * point.load_pf
+        assert point.period_ns == old
+        for cell in cells.values():
+            assert characterise.windowed(point, cell).period_ns == old, cell.name
+
+
+def test_a_depth_two_window_doubles_only_its_fixed_allowance(xor):
+    deep = dataclasses.replace(xor, depth=2)
+    for point in characterise.grid():
+        windowed = characterise.windowed(point, deep)
+        assert windowed.depth == 2 and point.depth == 1
+        assert windowed.period_ns - point.period_ns == pytest.approx(characterise.SETTLE_NS, abs=1e-12)
+    middle = characterise.windowed(characterise.grid()[12], deep)
+    assert middle.period_ns == pytest.approx(0.05 + 0.3294 / 0.6 + 2.0 + 30 * 0.0648)
+
+
+def test_a_subclass_keeps_its_own_fields_after_the_depth():
+    @dataclasses.dataclass
+    class Given(characterise.Point):
+        settle_ns: float = 0.5
+
+        @property
+        def period_ns(self):
+            return characterise.LEAD_NS + self.ramp_ns + self.settle_ns
+
+    point = Given(0.0966, 0.0234, 0.7)
+    assert (point.settle_ns, point.depth) == (0.7, 1)
+    deep = characterise.windowed(point, SimpleNamespace(name="DEEP", depth=2))
+    assert type(deep) is Given and (deep.settle_ns, deep.depth) == (0.7, 2)
+
+
+@pytest.mark.parametrize("depth", [0, -1, 1.5, "2", True, None])
+def test_a_garbled_depth_fails_naming_the_cell(depth):
+    with pytest.raises(characterise.CharacteriseError, match=r"^DEEP: depth .* is not a whole number of adder cores"):
+        characterise.windowed(characterise.grid()[0], SimpleNamespace(name="DEEP", depth=depth))
+
+
+def test_a_cell_without_a_depth_has_one_core():
+    assert characterise.windowed(characterise.grid()[0], SimpleNamespace(name="FLAT")).depth == 1
+
+
+def test_the_deck_of_a_depth_two_cell_runs_its_longer_windows(xor):
+    deep = dataclasses.replace(xor, depth=2)
+    steps = characterise.walk(xor.inputs)
+    points = {3: characterise.Point(0.0966, 0.0234), 7: characterise.Point(0.3294, 0.18)}
+    corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    for cell, depth in ((xor, 1), (deep, 2)):
+        deck = characterise.point_deck(cell, corner, Path("XOR2_1.spice"), steps, points)
+        stops = [float(line.split()[2].removesuffix("n")) for line in deck.splitlines() if line.startswith("tran ")]
+        periods = [dataclasses.replace(point, depth=depth).period_ns for point in points.values()]
+        assert stops == pytest.approx([len(steps) * period for period in periods], abs=1e-9)
+        first = characterise.pwl_values("B", steps, dataclasses.replace(points[3], depth=depth), VDD)
+        assert f"pwl({' '.join(first)})" in deck
+
+
+def late_edge(cell, steps, point, share):
+    """Waveforms whose first step's output is a 1 ns ramp that is share of VDD short of its rail at the end of
+    the point's window; every other edge is prompt. A sample is put at the window's end, so that the level
+    read there is the ramp's and not a mix with the next step's first sample."""
+    end = point.period_ns
+    middle = end - (1 - share) + 0.5
+    columns = waveforms(cell, steps, point, {(0, "Y"): middle - characterise.LEAD_NS - point.ramp_ns / 2},
+                        slews={(0, "Y"): 0.6})
+    at = next(k for k, t in enumerate(columns["time"]) if t * 1e9 >= end)
+    for name, values in columns.items():
+        values.insert(at, values[at - 1])
+    columns["time"][at] = end * 1e-9
+    columns["v(y)"][at] = (1 - share) * VDD
+    return columns
+
+
+@pytest.mark.parametrize("share, settles", [(0.0195, True), (0.0205, False)])
+def test_a_depth_two_output_must_settle_by_the_end_of_its_window(xor, share, settles):
+    deep = dataclasses.replace(xor, depth=2)
+    steps = characterise.walk(xor.inputs)
+    point = characterise.windowed(characterise.Point(0.0966, 0.0234), deep)
+    columns = late_edge(deep, steps, point, share)
+    if settles:
+        measured = characterise.measure_point(columns, deep, steps, point, VDD, no_leakage(xor))
+        assert measured[0].window_ns == pytest.approx(point.period_ns)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match=r"^Y ends step 1 .* not within 2% of"):
+            characterise.measure_point(columns, deep, steps, point, VDD, no_leakage(xor))
+
+
+def test_an_edge_past_the_depth_one_window_needs_the_depth_two_one(xor):
+    # the same edge, 1.5 ns after the ramp, settles in a depth-2 window and not in a depth-1 one
+    steps = characterise.walk(xor.inputs)
+    for depth in (1, 2):
+        cell = dataclasses.replace(xor, depth=depth)
+        point = characterise.windowed(characterise.Point(0.0186, 0.001), cell)
+        columns = waveforms(cell, steps, point, {(0, "Y"): 1.5})
+        if depth == 2:
+            (edge,) = characterise.measure_point(columns, cell, steps, point, VDD, no_leakage(xor))[0].edges
+            assert edge.delay_ns == pytest.approx(1.5, abs=0.002)
+        else:
+            with pytest.raises(characterise.CharacteriseError, match="ends step 1"):
+                characterise.measure_point(columns, cell, steps, point, VDD, no_leakage(xor))
+
+
+def write_wrdata(path: Path, columns: dict) -> None:
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[name][k]:.12g}" for name in names)
+                                for k in range(len(columns["time"]))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("share, settles", [(0.0195, True), (0.0205, False)])
+def test_a_run_of_a_depth_two_cell_measures_and_fails_on_its_own_window(tmp_path, xor, ngspice_stub, share,
+                                                                         settles):
+    deep = dataclasses.replace(xor, depth=2)
+    steps = characterise.walk(xor.inputs)
+    point = characterise.Point(0.0966, 0.0234)
+    write_wrdata(tmp_path / "wave.txt", late_edge(deep, steps, characterise.windowed(point, deep), share))
+    ngspice_stub(f"cp {tmp_path / 'wave.txt'} point07.txt\n" + counting_only(0))
+    corner = characterise.Corner("typ_1p20V_25C", "tt", VDD, 25)
+    run = lambda: characterise.run_points(deep, corner, EXTRACTED / "XOR2_1.spice", tmp_path / "job", {7: point},
+                                          steps)
+    if settles:
+        measured, cost = run()
+        assert [m.window_ns for m in measured[7]] == pytest.approx([point.period_ns + 1.0] * len(steps))
+        assert cost.iterations == 1
+    else:
+        with pytest.raises(characterise.CharacteriseError,
+                           match=r"^point 7 \(slew 0.0966 ns, load 0.0234 pF\): Y ends step 1 .* not within 2%"):
+            run()

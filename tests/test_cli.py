@@ -92,3 +92,26 @@ def test_readme_command_runs_as_written_in_a_plain_shell(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, env=plain_shell(tmp_path))
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "build" / "lef" / "XOR2_1.lef").is_file()
+
+
+def test_lef_area_is_the_macros_and_not_its_sites(tmp_path):
+    from edder.cli import lef_area
+    path = tmp_path / "TALL.lef"
+    site = "SITE DoubleHeightSite\n  CLASS CORE ;\n  SIZE 0.48 BY 7.56 ;\nEND DoubleHeightSite\n"
+    macro = "MACRO TALL\n  CLASS CORE ;\n  SIZE 9.12 BY 7.56 ;\n  SITE DoubleHeightSite ;\nEND TALL\n"
+    path.write_text(site + macro)
+    assert lef_area(path) == pytest.approx(68.9472)
+    path.write_text(macro)
+    assert lef_area(path) == pytest.approx(68.9472)
+
+
+@pytest.mark.parametrize("text", ["", "SITE S\n  SIZE 0.48 BY 7.56 ;\nEND S\nMACRO TALL\nEND TALL\n",
+                                  "MACRO TALL\n  SIZE 9.12 BY wide ;\nEND TALL\n"])
+def test_lef_area_without_a_macro_size_fails(tmp_path, text):
+    from edder.cli import lef_area
+    path = tmp_path / "TALL.lef"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="no SIZE line that parses"):
+        lef_area(path)
+    with pytest.raises(ValueError, match="no LEF"):
+        lef_area(tmp_path / "MISSING.lef")

@@ -170,3 +170,46 @@ def test_compressor_gds_labels_both_ground_rails(compressor, template, tmp_path)
     views.write_gds(drawn, tmp_path / "CMP42_1.gds", template.rail_half_nm)
     labels = [(label.text, round(label.origin[1], 3)) for label in gdstk.read_gds(str(tmp_path / "CMP42_1.gds")).cells[0].labels]
     assert ("VSS", 0) in labels and ("VSS", 7.56) in labels and ("VDD", 3.78) in labels
+
+
+# the routing record, row by row
+
+@pytest.fixture(scope="module")
+def compressor_record():
+    from edder import record
+    return record.load(None, set(topology.load()))["CMP42_1"]
+
+
+def test_record_holds_each_row_apart(compressor_record):
+    assert [len(row) for row in compressor_record] == [15, 15]
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda rows: rows[:1], "the routing record has places for 1 row and the cell 2"),
+    (lambda rows: [rows[0], rows[1][:-1]], "the routing record's upper row has 14 gate pads and the row 15"),
+    (lambda rows: [rows[0] + rows[0][-1:], rows[1]], "the routing record's lower row has 16 gate pads and the row 15"),
+])
+def test_a_record_that_does_not_fit_a_row_stops(rule_table, template, compressor_record, change, says):
+    cell = topology.build_all(rule_table, None, ["CMP42_1"])["CMP42_1"]
+    with pytest.raises(layout.StaleRecord) as caught:
+        layout.generate(cell, template, change(compressor_record))
+    assert f"CMP42_1: {says}; search again" in str(caught.value)
+
+
+def test_record_with_an_unknown_key_fails(tmp_path):
+    from edder import record
+    path = tmp_path / "routing.toml"
+    path.write_text("[CMP42_1]\npads = [[0, 1680]]\nmiddle_pads = [[0, 1680]]\n")
+    with pytest.raises(record.RecordError, match="CMP42_1 has an unknown key 'middle_pads'"):
+        record.load(path)
+    path.write_text("[CMP42_1]\npads = [[0, 1680]]\nupper_pads = [[0]]\n")
+    with pytest.raises(record.RecordError, match="CMP42_1 has no list of \\[offset, level\\] pairs under upper_pads"):
+        record.load(path)
+
+
+def test_record_round_trips_both_rows(tmp_path, compressor_record):
+    from edder import record
+    path = tmp_path / "routing.toml"
+    record.write({"CMP42_1": compressor_record, "XOR2_1": [[(-85, 1680), (0, 1260)]]}, path)
+    assert record.load(path) == {"CMP42_1": compressor_record, "XOR2_1": [[(-85, 1680), (0, 1260)]]}
+    assert "upper_pads = [" in path.read_text()

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from edder import topology
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -20,7 +22,7 @@ def tree(tmp_path):
     (tmp_path / ".venv").mkdir()
     (tmp_path / ".venv" / ".installed").write_text("")
     later = time.time() + 60
-    cells = ["XOR2_1", "XNOR2_1", "FA_1", "FAS10_1"]
+    cells = list(topology.load())
     for folder, suffix in (("gds", "gds"), ("lef", "lef"), ("cdl", "cdl"), ("extracted", "spice")):
         (tmp_path / "build" / folder).mkdir(parents=True)
         for cell in cells:

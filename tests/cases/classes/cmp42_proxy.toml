@@ -4,6 +4,8 @@ name = "CMP42P"
 netlist = "cmp42_proxy.cir"
 inputs = ["X1", "X2", "X3", "X4", "CI"]
 outputs = ["SUM", "CARRY", "COUT"]
+# adder cores in series, as CMP42_1's topology states it
+depth = 2
 
 [function]
 SUM = "X1 ^ X2 ^ X3 ^ X4 ^ CI"

@@ -68,6 +68,7 @@ No Debian package is installed: every tool the flow calls is already part of the
 | XNOR2_1 | NAND2 into OAI21 (static CMOS) | 10 | 8 sites, 14.515 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
 | FA_1 | mirror adder, an inverter on each output | 28 | 18 sites, 32.659 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs |
 | FAS10_1 | the paper's S10T with a transmission-gate XNOR, inverters of B and x, transmission-gate muxes and its two-inverter buffers | 26 | 23 sites, 41.731 um2 (one over its goal) | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs; Table I's eight rows right on the extracted cell |
+| CMP42_1 | 4:2 compressor on two rows: a mirror adder of X1 X2 X3 (COUT, and S1 through an inverter) below, one of S1 X4 CI (CARRY, SUM) above | 56 | 19 double-height sites, 68.947 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs; not yet placed in the block |
 
 The status is that of the whole sign-off and the pin-access run in CI on commit ff64c94 (a clean clone with an
 empty HOME on eight cores, green in 585 s).
@@ -129,7 +130,8 @@ cell with a line that names the corner and the grid point. Nothing in it is rand
   not meet, the walk joins them by the shortest way there and back, and those moves are simulated but not
   measured. A walk that cannot be built stops with one line.
 - Each input is a straight ramp from rail to rail whose 20 to 80% time is the index slew, each output carries
-  the index load, and a step's window grows with the slew and the load (30 ns per pF). An output that has not
+  the index load, and a step's window grows with the slew and the load (30 ns per pF). A cell of two adder cores
+  in series (its topology's depth, 2 for CMP42_1) gets 1 ns more in each window. An output that has not
   come within 2% of its rail by the end of its window, an input or output edge that is missing, an ngspice error
   line, a log without ngspice's iteration count, a short or garbled waveform file and a run past 30 minutes each
   fail the run.
@@ -309,6 +311,32 @@ characterisation, none at the slow corner, where the compressor needs a longer w
 spread is not a window effect either. At 125 C floating stack nodes were still drifting by more than 2% of VDD
 3.9 ns into a 6 ns window.
 
+### CMP42_1's characterisation
+
+The two-FA_1 proxy found today's windows too short at the slow corner (SUM ends a step at 1.041 V at 0.0966 ns
+and 1 fF, where the second core needs 1.04 to 1.08 ns after the ramp against 1.03 ns). CMP42_1 therefore gets
+1 ns more in every window. Only the fixed part grows, because the load hangs on the last core's output inverter
+alone. On the proxy at the slow corner over the whole grid, this rule and one that also doubles the 30 ns/pF agree
+on all 1,800 figures within 0.5% or 1 ps (largest difference 10.06 ps, 0.38%), and the built rule costs 20% fewer
+device evaluations (121,688,784 against 152,118,848). The outputs then use at most 77% of a window (FA_1 uses
+79% of its own). Against a 1 ps largest step at the slow corner's middle point, CMP42_1's 432 figures move by
+1.64 ps (0.10%) at most, within the step check's limits, and its outputs settle 2.48 ns after the ramp of the
+3.94 ns they have.
+
+Characterisation of the three corners on two cores (`taskset -c 0,1`, a two-worker pool as `make lib` runs
+it, on the work tree of a1db946 with other jobs on the remaining cores):
+
+| cell | Newton iterations | device evaluations | ngspice CPU | wall |
+| --- | --- | --- | --- | --- |
+| FA_1 | 1,071,994 | 30,015,832 | 345 s | 193 s |
+| CMP42_1 | 6,593,091 | 369,213,096 | 3,480 s | 1,784 s |
+
+A compressor costs 12.3 times FA_1: twice the devices, 4.67 times the transitions (112 against 24), and 1.32
+times the iterations a transition (785 against 596) for its longer windows. The extra nanosecond alone costs
+16.7% at the typical corner (on the proxy). The 1 fF and 23.4 fF loads take 54% of the iterations, because
+their largest steps (5 and 10.4 ps) hold over their whole windows, and 52% of the time points at the typical
+corner (38% at the slow) come after every output is already within 2% of its rail.
+
 ### The specification bench on a compressor
 
 `.venv/bin/python3 scripts/bench_cost.py` builds the specification's pattern transient (every ordered pair of
@@ -426,13 +454,33 @@ net looks for a way that clashes with nothing. Where a settled routing leaves a 
 pins keep their Metal1, get landings above and below the diffusion rows first, and only the inner nets that
 then break a rule, or clash, are routed again (review row 25).
 
+A double-height cell (`height = 2`, so far CMP42_1) is two such rows. The table row gives the lower row's
+orders under `p_order` and `n_order` and the upper row's under `upper_p_order` and `upper_n_order`. Each row is
+placed and routed as a cell of its own, then the upper one is mirrored onto the lower, so the rails run VSS,
+VDD, VSS over 7.56 um and one NWell straddles the middle rail, as in the kit's fill cell turned over. A net
+between the rows (CMP42_1's S1) has an entry `^S1` in all four orders. That entry is a column with no device,
+where the net gets a gate contact in each row's channel and a poly line from it to the middle rail, so the two
+lines meet under the rail. The n-tap strip is cut there (Gat.d clear of the poly), and a piece of it too short
+for a contact of its own is left out. The rail stays whole, because in a block the PDN's Metal1 followpin covers
+the rail and would short a Metal1 crossing, and its via stacks put Metal2 pads on the followpins that the detailed
+placer does not see. For the same reason the generator stops on any Metal1 of another net inside a rail's band
+and on any signal Metal2 within 0.43 um of a rail's centre, in every cell (`edder.layout.check_rails`,
+`tests/test_double_height.py`). Both rows of CMP42_1 end in the crossing column, beside the output inverter of
+S1 in the lower row and of SUM in the upper one. The crossing stands 0.68 um from that inverter's poly, so that
+SUM can climb across the channel between the two contacts. The routing record lists the lower row's contacts
+before the upper row's. The LEF defines the site `DoubleHeightSite` (0.48 by 7.56 um, CLASS CORE, SYMMETRY Y)
+and the cell uses it.
+
 `make pin-access` (`pin_access/run.py`) checks that with OpenROAD. It places each cell between two
 `sg13g2_fill_2` on the block's tracks (Metal2 pitch across, Metal1 pitch up, read from the kit's technology
 LEF), in each of the four orientations, connects one pin at a time and runs OpenROAD's pin access. The access
 points of a pin are OpenROAD's count of valid via and planar points for it, and a router error on the pin (no
 access point, DRT-0073, or no access pattern, DRT-0085) counts as none. A pin with fewer than two, a log without
 the statistics block, an unparsed statistics line, a crash or a run past 600 s fails, and so does a cell of the
-topology table that has no LEF in `build/lef/`.
+topology table that has no LEF in `build/lef/`. A cell whose LEF names its own site stands on a row of that site,
+with a pair of fill cells on a kit row beside each 3.78 um of its height, turned so that their rails meet the
+cell's. OpenROAD's `check_placement` runs first, so a cell that is not on a row of its own site fails. A LEF whose
+site is missing, garbled, or of another height than its cell stops the run with one line.
 
 The NWell is drawn to the kit's fill cell, read from the kit's GDS by `edder.kit.fill_nwell()`: from y = 1.75 um
 to 4.17 um, 0.24 um past each side (its value at commit 67abcda). Our cells therefore meet the kit's logic and fill cells flush, and the abutment check names
@@ -455,14 +503,14 @@ narrower than its contacts need is floored to the contact's width (`narrow = "fl
 | --- | --- |
 | `cells/topologies.toml` | the topology table |
 | `cells/routing.toml` | the recorded routing choice of each cell, generated by `--search` |
-| `benches/` | the specification bench and its measurement code |
+| `benches/` | the specification bench, its measurement code and its walks over every ordered pair of input vectors (`walks.py`) |
 | `pin_access/` | the pin-access run (OpenROAD) |
 | `rules/sg13g2.toml` | kit rule values the layout uses |
 | `edder/` | the generator (`.venv/bin/python3 -m edder cells`), the characteriser (`lib`, with its side-state classes in `classes.py`) and the Verilog writer (`verilog`) |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `rtl/`, `tb/`, `design.json` | the multiplier, its tree's generator and its bench |
 | `flow/mult8/` | the multiplier's synthesis script and runner |
-| `scripts/` | stage timing (`timed`), `make bench-speed`, the time step check (`step_check.py`), the walk-order spread (`walk_order.py`), the window cut (`window_cut.py`), the specification bench's cost (`bench_cost.py`) and the compressor proxy's loader (`proxy_cell.py`) |
+| `scripts/` | stage timing (`timed`), `make bench-speed`, the time step check (`step_check.py`), the walk-order spread (`walk_order.py`), the window cut (`window_cut.py`), the specification bench's cost (`bench_cost.py`), the compressor proxy's loader (`proxy_cell.py`) and the followpin probe of a floorplan (`followpin_probe.py`) |
 | `study/`, `reports/` | schematic studies and their short reports |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
