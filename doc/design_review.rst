@@ -515,7 +515,7 @@ reviewer's own figures are arithmetic on the measured ones.
      - Covered by
    * - 52
      - The ten cells do not fit the CI budget, now measured on the real compressor.
-     - CMP42_1's characterisation takes 3,545 CPU s and 1,784 s wall on two cores, 12.3 times FA_1. Two compressors alone need about 7,100 CPU s of characterisation against 5,400 for the whole CI.
+     - CMP42_1's characterisation takes 3,545 CPU s and 1,784 s wall on two cores, 12.3 times FA_1. Two compressors alone need about 7,100 CPU s of characterisation against 5,400 for the whole CI. The two-core CI of commit d88a1d8, with five cells, took 6,139 CPU s and 3,356 s: within the 60 minutes, over the 5,400 CPU s.
      - low
      - None in this issue. No tolerance, side state or grid point was given up. The README gives the projection, by how much it misses and where the time goes. The largest cut left is characterising a compressor from its two restored cores.
      - The README's ten-cell projection; CI's stage times with the reference run

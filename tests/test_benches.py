@@ -759,40 +759,34 @@ def test_a_missing_segment_fails(tmp_path, monkeypatch, capsys):
     assert error.count("\n") == 1 and "segment 2 of 3" in error and "no such file" in error
 
 
-def test_a_garbled_segment_fails(tmp_path, monkeypatch, capsys):
-    cut(monkeypatch, "FA_1", 2)
-    write_segments(tmp_path, "FA_1")
-    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
-    path = tmp_path / "segment1" / "pattern.txt"
-    rows = path.read_text().splitlines()
+def garble(rows):
     rows[100] = " ".join(["1.0e-9"] * (len(rows[0].split()) - 1) + ["1.2x"])
-    path.write_text("\n".join(rows) + "\n")
-    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
-    assert code != 0 and not figures and "segment 1 of 2" in error and "unparsed line" in error
+    return rows
 
 
-def test_a_segment_that_stops_early_fails(tmp_path, monkeypatch, capsys):
-    cut(monkeypatch, "FA_1", 2)
-    write_segments(tmp_path, "FA_1")
-    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
-    path = tmp_path / "segment2" / "pattern.txt"
-    path.write_text("\n".join(path.read_text().splitlines()[:-300]) + "\n")
-    code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
-    assert code != 0 and not figures and "segment 2 of 2" in error and "before the pattern does" in error
+def stop_early(rows):
+    return rows[:-300]
 
 
-def test_segments_on_two_supplies_fail(tmp_path, monkeypatch, capsys):
-    cut(monkeypatch, "FA_1", 2)
-    write_segments(tmp_path, "FA_1")
-    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
-    path = tmp_path / "segment2" / "pattern.txt"
-    rows = path.read_text().splitlines()
+def raise_supply(rows):
     column = rows[0].split().index("v(vdd)")
-    moved = [rows[0]] + [" ".join(f"{VDD * 1.01:.10e}" if place == column else field
-                                  for place, field in enumerate(row.split())) for row in rows[1:]]
-    path.write_text("\n".join(moved) + "\n")
+    return [rows[0]] + [" ".join(f"{VDD * 1.01:.10e}" if place == column else field
+                                 for place, field in enumerate(row.split())) for row in rows[1:]]
+
+
+@pytest.mark.parametrize("segment, damage, says", [
+    (1, garble, ("segment 1 of 2", "unparsed line")),
+    (2, stop_early, ("segment 2 of 2", "before the pattern does")),
+    (2, raise_supply, ("one supply",)),
+])
+def test_a_damaged_segment_fails(tmp_path, monkeypatch, capsys, segment, damage, says):
+    cut(monkeypatch, "FA_1", 2)
+    write_segments(tmp_path, "FA_1")
+    write_threshold(tmp_path, "FA_1", FA_THRESHOLDS)
+    path = tmp_path / f"segment{segment}" / "pattern.txt"
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
     code, figures, error = run_main(tmp_path, "FA_1", monkeypatch, capsys)
-    assert code != 0 and not figures and "one supply" in error
+    assert code != 0 and not figures and all(part in error for part in says)
 
 
 @pytest.mark.parametrize("count, cuts", [(56, True), (57, False)])

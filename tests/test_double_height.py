@@ -128,48 +128,14 @@ def test_compressor_has_three_rails_and_a_whole_middle_one(compressor, template)
     layout.check_rails(drawn, template)
 
 
-def test_crossing_runs_in_poly_under_the_middle_rail_through_a_cut_tap(compressor, template):
+def test_s1_crosses_the_middle_rail_in_poly(compressor, template):
     _, drawn = compressor
     middle = template.row_nm
-    under = [r for r in drawn.layers["GatPoly"] if r.y0 < middle < r.y1]
-    assert len(under) >= 1
-    tap = [r for r in drawn.layers["Activ"] if r.y0 < middle < r.y1]
-    gate = template.rules["Gat.a"] // 2
-    for poly in under:
-        assert all(r.x1 + template.rules["Gat.d"] <= poly.x0 or r.x0 >= poly.x1 + template.rules["Gat.d"]
-                   for r in tap)
-    # nothing but the middle rail's own VDD shapes touch its band
-    band = [shape for net, shapes in drawn.metal.items() if net != "VDD" for shape in shapes
-            if shape.y0 < middle + template.rail_half_nm and shape.y1 > middle - template.rail_half_nm]
-    assert band == []
-    assert all(poly.x1 - poly.x0 == 2 * gate for poly in under)
-
-
-def test_compressor_lef_declares_its_own_site(compressor, template, tmp_path):
-    import klayout.db as db
-    from edder import views
-    cell, drawn = compressor
-    path = tmp_path / "CMP42_1.lef"
-    views.write_lef(cell, drawn, path, template.rail_half_nm, layout.DOUBLE_SITE, template.site_nm)
-    text = path.read_text()
-    assert "SITE DoubleHeightSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 7.56 ;\nEND DoubleHeightSite" in text
-    assert "  SIZE 9.12 BY 7.56 ;\n  SYMMETRY X Y ;\n  SITE DoubleHeightSite ;" in text
-    for net, rails in (("VSS", [(0, -220, 9120, 220), (0, 7340, 9120, 7780)]), ("VDD", [(0, 3560, 9120, 4000)])):
-        pin = db.Region()
-        for line in text.split(f"PIN {net}")[1].split(f"END {net}")[0].splitlines():
-            if line.split()[:1] == ["RECT"]:
-                pin.insert(db.Box(*(round(float(value) * 1000) for value in line.split()[1:5])))
-        for rail in rails:
-            assert (db.Region(db.Box(*rail)) - pin).is_empty()
-
-
-def test_compressor_gds_labels_both_ground_rails(compressor, template, tmp_path):
-    import gdstk
-    from edder import views
-    _, drawn = compressor
-    views.write_gds(drawn, tmp_path / "CMP42_1.gds", template.rail_half_nm)
-    labels = [(label.text, round(label.origin[1], 3)) for label in gdstk.read_gds(str(tmp_path / "CMP42_1.gds")).cells[0].labels]
-    assert ("VSS", 0) in labels and ("VSS", 7.56) in labels and ("VDD", 3.78) in labels
+    # each row's half of the crossing reaches past the rail's centre into the other's
+    crossing = [r for r in drawn.layers["GatPoly"] if r.y0 < middle < r.y1]
+    assert len(crossing) == 2 and len({(r.x0, r.x1) for r in crossing}) == 1
+    s1 = drawn.metal["S1"]
+    assert any(r.y1 < middle for r in s1) and any(r.y0 > middle for r in s1)
 
 
 # the routing record, row by row

@@ -70,8 +70,8 @@ No Debian package is installed: every tool the flow calls is already part of the
 | FAS10_1 | the paper's S10T with a transmission-gate XNOR, inverters of B and x, transmission-gate muxes and its two-inverter buffers | 26 | 23 sites, 41.731 um2 (one over its goal) | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs; Table I's eight rows right on the extracted cell |
 | CMP42_1 | 4:2 compressor on two rows: a mirror adder of X1 X2 X3 (COUT, and S1 through an inverter) below, one of S1 X4 CI (CARRY, SUM) above | 56 | 19 double-height sites, 68.947 um2 | clean in DRC, LVS, abutment, LEF and pin access; meets its spec rows; Liberty and Verilog pass logic, liberty and arcs; not yet placed in the block |
 
-The status is that of the whole sign-off and the pin-access run in CI on commit ff64c94 (a clean clone with an
-empty HOME on eight cores, green in 585 s).
+The status is that of the whole sign-off and the pin-access run in CI on commit d88a1d8 (a clean clone with an
+empty HOME on two cores, green in 3,356 s).
 
 The specification's swing and restore rows run on the extracted cells at -40 C at each corner, with every input
 driven through the kit's `sg13g2_inv_1`. `benches/spec_bench.py` is the bench, which signoff runs as a command.
@@ -82,7 +82,9 @@ figures. The transient's largest step is 100 ps. In a sweep of that step on the 
 e5d8c51; the run is not recorded), 100 ps moved no figure by more than 0.8 mV from a 5 ps run at any of the
 three corners. In the whole `signoff run signoff/edder.toml` of CI on commit b9d1a48 (spec check, report.json),
 every drawn cell gives a swing_frac of 0.9997 or more, and the least restore margin is 0.517 V (XOR2_1, slow
-corner). FA_1's is 0.533 V and FAS10_1's 0.530 V.
+corner). FA_1's is 0.533 V and FAS10_1's 0.530 V. In the CI of d88a1d8, CMP42_1's swing_frac is 0.99993 and its
+least restore margin 0.532 V (slow corner). Its bench walks all 992 ordered pairs of its five inputs in four
+segments, side by side, each starting from the operating point of the vector where the one before ends.
 
 The two-input cells were chosen by a schematic study of six candidates over all 12 input transitions at the
 corners and at -40 C (`reports/xor_study.md`, made by `.venv/bin/python3 study/xor/run.py`). The paper's 4T and 3T cores
@@ -234,6 +236,7 @@ prints the largest change of each arc. On the work tree of this repair the large
 | FA_1, fast | 3.52 ps, 0.96% | B to SUM, A&CI | 4 of 18 | 1.05 ps |
 | FAS10_1, typical | 12.63 ps, 1.65% | B to SUM, A&!CI | 5 of 18 | 0.21 ps |
 | XOR2_1, typical (4 of 8 predecessors changed) | 0.66 ps, 0.14% | B to Y, A | 0 of 4 | |
+| CMP42_1, typical (160-transition walk, commit d88a1d8) | 15.81 ps, 1.83% | X1 to SUM, !CI&X2&X3&X4 | 30 of 144 | 1.02 ps |
 
 Run at a 1 ps largest step, both walks of FA_1 and FAS10_1 gave the same differences within 0.1 ps, so these
 are charge, not the step. They are larger than the step check's own limits, and `make lib` measures each arc
@@ -355,51 +358,54 @@ that the plan's review feared. Four segments cost 0.8% more and cut the wall tim
 
 ### The whole CI and the ten cells
 
-The whole CI of commit 9723834 on two cores (clean clone, empty HOME, `taskset -c 0,1`; other jobs ran on the
-machine's other cores) took 1,037 s and passed, after an 8 s reference run:
+The whole CI of commit d88a1d8 on two cores (clean clone, empty HOME, `taskset -c 0,1`; nothing else ran on
+those cores) took 3,356 s and passed, after a 7 s reference run:
 
 | stage | wall | CPU |
 | --- | --- | --- |
-| setup | 43 s | 42 s |
-| cells | 26 s | 30 s |
-| characterise | 382 s | 757 s |
-| pin access | 21 s | 40 s |
-| pytest (548 tests) | 136 s | 142 s |
-| the block | 130 s | 169 s |
-| the cells' sign-off | 175 s | 327 s |
-| the block's sign-off | 117 s | 218 s |
-| all stages | 986 s | 1,683 s |
+| setup | 45 s | 45 s |
+| cells | 20 s | 31 s |
+| characterise (434.6 million device evaluations) | 2,004 s | 3,995 s |
+| pin access | 27 s | 51 s |
+| pytest (769 tests) | 182 s | 196 s |
+| the block | 119 s | 154 s |
+| the cells' sign-off | 861 s | 1,541 s |
+| the block's sign-off | 90 s | 169 s |
+| all stages | 3,303 s | 6,139 s |
 
-The ten cells of the first release, projected stage by stage against the plan's budget of 5,400 CPU s for the
-whole CI on the measuring machine. Characterisation is projected in device evaluations at this run's 11.6 us
-each. Cells not drawn yet are taken as the nearest drawn cell (FA9_1 and FAMB_1 as FAS10_1, FA_2 as FA_1, HA_1
-as 1.6 times XOR2_1 for its two outputs and about 16 devices, each compressor as the proxy, its slow corner as
-its typical one):
+CMP42_1 alone is 369.2 million of the device evaluations (85%). In the cells' sign-off its arcs, logic and
+specification bench take most of the 1,214 CPU s that the stage grew by since the four-cell run of 9723834.
+Its specification bench, run on its own on two cores over the same extracted netlist and headers as that CI
+(`/tmp` harness around `benches/spec_bench.py`, four segments), took 41.4, 44.7 and 47.3 s wall and 81.8, 88.0
+and 93.9 s CPU at the typical, slow and fast corners. The whole walk in one run took 63.9 s wall and 85.7 s CPU
+at the typical corner, with the same swing and a restore margin 30 uV apart.
 
-| stage | four cells, measured | ten cells, projected | how |
+The ten cells of the first release, projected stage by stage against the plan's 5,400 CPU s for the whole CI.
+Characterisation is projected in device evaluations at this run's 9.19 us each. Cells not drawn yet are taken as
+the nearest drawn cell (FA9_1 and FAMB_1 as FAS10_1, FA_2 as FA_1, HA_1 as 1.6 times XOR2_1, CMP42_2 as
+CMP42_1):
+
+| stage | five cells, measured | ten cells, projected | how |
 | --- | --- | --- | --- |
-| setup and reference | 52 s | 52 s | the same |
-| cells | 30 s | 115 s | by devices, 74 to about 284 |
-| characterise | 757 s (65.4 million evaluations) | 9,100 s (785 million) | by evaluations; the two compressors are 627 million |
-| characterise with the window cut | | 8,560 s | the savings above at the typical and fast corners |
-| pin access | 40 s | 128 s | by signal pins, 16 to 51 |
-| pytest | 142 s | 170 s | the tests grow little with the cells |
-| the block | 169 s | 200 s | a few more cells placed |
-| the cells' sign-off, without the compressors' benches | 327 s | 2,380 s | by timing groups, 44 to 320 (108 for each compressor) |
-| the compressors' specification benches | | 450 s | 75 s a corner, measured on the proxy |
-| the block's sign-off | 218 s | 250 s | a few more cells |
-| whole CI | 1,683 s | about 12,800 s | |
+| setup and reference | 54 s | 54 s | the same |
+| cells | 31 s | 64 s | by devices, 130 to about 267 |
+| characterise | 3,995 s (434.6 million evaluations) | 8,240 s (896 million) | by evaluations; the two compressors are 738 million |
+| pin access | 51 s | 108 s | by signal pins, 24 to 51 |
+| pytest | 196 s | 220 s | the tests grow little with the cells |
+| the block | 154 s | 200 s | compressors placed |
+| the cells' sign-off | 1,541 s | 3,050 s | CMP42_2 as CMP42_1 (1,214 s), the single-height cells as the four drawn ones (about 80 s each) |
+| the block's sign-off | 169 s | 250 s | a few more cells |
+| whole CI | 6,139 s | about 12,200 s | |
 
-With side-state classes the ten cells still need about 12,800 CPU s, 2.4 times the plan's 5,400. On two
-cores that is at least 107 minutes, well past the 60 minutes CI is held to and close to CI's 120-minute limit.
-Classes cut the compressor's characterisation to 0.7 of its full walk, and the window cut would take off about
-6% more, but a compressor still costs ten times FA_1 at each point (twice the
-devices and 4.7 times the transitions), and the two compressors alone are 80% of all the device evaluations.
-About 7,400 CPU s are left over. Neither a tolerance, a side state nor a grid point has been given up to fit.
-What could close the gap is for the compressor's issue and the plan: characterising a compressor from its two
-restored cores (which the classes show are joined only through S1), fewer slews at the heavy loads where the
-tables are nearly linear, or a CI that characterises only cells whose netlist changed and checks the rest
-against the committed Liberty. Each needs its own accuracy check before it is built.
+The five cells already take 6,139 CPU s, 1.14 times the plan's 5,400, and the ten would take about 12,200 s,
+2.3 times. On two cores that is about 102 minutes, past the 60 minutes CI is held to. The time goes into the
+compressors: each costs 12.3 times FA_1 in characterisation (twice the devices, 4.67 times the transitions and
+1.32 times the iterations a transition for its longer windows), and CMP42_1 alone is 1,476 of the 2,444 items that
+signoff's arcs check re-simulates (report.json of that CI). Neither a tolerance, a side state nor a grid point has been given up. The cut with the
+most in it is to characterise a compressor from its two restored cores, which the classes show are joined only
+through S1: each core as a full adder with S1's load, the arcs through S1 composed. It needs its own accuracy
+check against the flat cell before it is built. Characterising only the cells whose netlist changed would
+also fit, but CI rebuilds and characterises every cell.
 
 ## The test block
 
