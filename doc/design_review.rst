@@ -117,8 +117,8 @@ measures them.
      - Ideal sources hide failures where an input feeds an internal node through source or drain.
      - The 3T XOR of FA9_1 at inputs 1 and 0 reaches 0.86 V from an ideal source but 0.72 V from a PMOS-sized driver (threshold 0.70 V).
      - high
-     - Benches and characterisation drive each such input through the weakest driver a block may use.
-     - The inputs of XOR2_1, XNOR2_1 and FA_1 drive gates only, and those of FAS10_1 also feed sources and drains. The XOR study runs every candidate from ideal sources and through sg13g2_inv_1, and the 3T core pulls the driving inv_1 92 mV below VDD at ff -40 C, while its ratioed 1 falls from 0.248 V to 0.203 V (``python3 study/xor/run.py`` at commit 1122d65). The specification bench of every drawn cell (``benches/spec_bench.py``) drives every input through sg13g2_inv_1. Characterisation (``edder/characterise.py``) drives every input from an ideal ramp, FAS10_1's included, and no pending row stands for that
+     - Benches drive each such input through sg13g2_inv_1. Characterisation drives every input from an ideal source, FAS10_1's included, so its tables leave the held pin's driver out (README, Liberty and Verilog).
+     - The inputs of XOR2_1, XNOR2_1 and FA_1 drive gates only, and those of FAS10_1 also feed sources and drains. The XOR study runs every candidate from ideal sources and through sg13g2_inv_1, and the 3T core pulls the driving inv_1 92 mV below VDD at ff -40 C, while its ratioed 1 falls from 0.248 V to 0.203 V (``python3 study/xor/run.py`` at commit 1122d65). The specification bench of every drawn cell (``benches/spec_bench.py``) drives every input through sg13g2_inv_1. No test covers the Liberty's ideal sources
    * - 13
      - Liberty that keeps only the slowest side state makes fast-corner hold checks optimistic.
      - A to SUM takes 60 ps with B=CI=0 and 90 ps with B=CI=1, so one 90 ps arc hides -20 ps of hold slack.
@@ -425,9 +425,9 @@ the tables.
      - ``tests/test_characterise.py`` (``test_iterations_are_the_last_tally_of_the_log``, ``test_a_log_without_an_iteration_tally_fails``); 65,408,172 evaluations in both a run on eight cores of the work tree and the two-core CI of commit 9723834
    * - 43
      - A transition's figures depend on the transition before it.
-     - Another predecessor moves FA_1's delays at the middle grid point by up to 5.67 ps (0.94%) at the typical corner and 9.90 ps at the slow, and FAS10_1's by 12.63 ps (1.65%), past the step check's own 0.5% and 1 ps. A 1 ps step gives the same differences.
+     - At the middle grid point, one other walk changes FA_1's delays by as much as 5.67 ps (0.94%) at the typical corner and 9.90 ps at the slow, and FAS10_1's by 12.63 ps (1.65%), past the step check's own 0.5% and 1 ps. A 1 ps step gives the same differences. At 0.001 pF with the fastest or slowest slew the predecessor moves some figures past the specification's 5% or 2 ps: FAS10_1 typical and slow, FA_1 and XNOR2_1 slow.
      - medium
-     - None yet. The Liberty carries these figures until the characteriser settles the stack nodes before each measured transition, or keeps the worst of two walks.
+     - None yet. The Liberty carries these figures: the characteriser does not settle the stack nodes before a measured transition.
      - ``scripts/walk_order.py`` and ``tests/test_walk_order.py``; ``library:view:liberty`` in ``signoff/pending``
    * - 44
      - Today's windows are too short for a two-stage cell at the slow corner.

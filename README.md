@@ -137,6 +137,9 @@ cell with a line that names the corner and the grid point. Nothing in it is rand
   come within 2% of its rail by the end of its window, an input or output edge that is missing, an ngspice error
   line, a log without ngspice's iteration count, a short or garbled waveform file and a run past 30 minutes each
   fail the run.
+- Every input pin is driven from an ideal source. FAS10_1's A, B and CI feed pass gates, so the driver of a pin
+  that is held while another switches is in the signal path. Its tables leave that driver's delay out: driven by
+  real cells, FAS10_1 is slower than its tables, the more so the weaker the driver and the lighter the load.
 - Each input, output and class in which the input moves the output is one timing group and one internal-power
   group, with a `when` that holds in every side state of the class (the state itself where the class has one,
   otherwise the least sum of products), so a block sees FA_1's fast carry state as well as its slow one.
@@ -227,7 +230,10 @@ two different predecessors gives two figures. `.venv/bin/python3 scripts/walk_or
 middle grid point (0.3294 ns, 0.0648 pF) twice, over today's walk and over another closed walk of the same
 transitions in which every transition follows another one (found by a seeded search of at most 5,000 tries;
 for two inputs no such walk exists, and at most 4 of the 8 transitions can change their predecessor). It
-prints the largest change of each arc. On the work tree of this repair the largest changes were:
+prints the largest change of each arc between those two walks, at that point. Each transition is measured after
+one other predecessor only, so a change here is not a bound: the spread over every predecessor that can come
+before a transition is at least as wide, and no script here measures it. On the work tree of this repair the
+largest changes at the middle point were:
 
 | cell and corner | largest delay change | arc | arcs past 0.5% and 1 ps | largest slew change |
 | --- | --- | --- | --- | --- |
@@ -240,9 +246,11 @@ prints the largest change of each arc. On the work tree of this repair the large
 
 Run at a 1 ps largest step, both walks of FA_1 and FAS10_1 gave the same differences within 0.1 ps, so these
 are charge, not the step. They are larger than the step check's own limits, and `make lib` measures each arc
-after one predecessor only, so the Liberty carries them. `library:view:liberty` in `signoff/pending` holds the
-figures until the characteriser settles the stack nodes before each measured transition or keeps the worst
-of two walks.
+after one predecessor only, so the Liberty carries them. At the grid's edge points (0.001 pF with the fastest
+or the slowest slew) the transition before an arc moves some delays and slews past the specification's 5% or
+2 ps, so the Liberty misses the specification there: FAS10_1 at the typical and slow corners, FA_1 and XNOR2_1
+at the slow corner. `library:view:liberty` in `signoff/pending` holds both: the characteriser does not settle
+the stack nodes before a measured transition.
 
 ### Classes on a compressor
 
